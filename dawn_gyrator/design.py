@@ -1,0 +1,124 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS = {"nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"}
+
+# Smallest drawn sizes the kit's models bin, in um
+MINIMUM_W = {"nfet_01v8_lvt": 0.42, "nfet_01v8": 0.42, "pfet_01v8": 0.42, "pfet_01v8_lvt": 0.42}
+MINIMUM_L = {"nfet_01v8_lvt": 0.35, "nfet_01v8": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
+
+DEVICE_KEYS = ("m1", "m3", "m2", "mt", "ml", "mp")
+
+PORTS = ("inp", "inn", "il_ref", "iqp_ref", "iqn_ref", "vdd", "vss")
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w: float
+    l: float
+    fingers: int
+    units: int
+
+    @property
+    def width(self):
+        return self.w * self.fingers * self.units
+
+
+@dataclass(frozen=True)
+class Mim:
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Design:
+    cell: str
+    il_ua: float
+    ratio: float
+    devices: dict
+    mim: Mim
+    source: str
+
+
+def _number(table, key, where, minimum=None, whole=False):
+    if key not in table:
+        raise DesignError(f"{where}: field '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (whole and not isinstance(value, int)):
+        kind = "a whole number" if whole else "a number"
+        raise DesignError(f"{where}: field '{key}' must be {kind}, not {value!r}")
+    if minimum is not None and value < minimum:
+        raise DesignError(f"{where}: field '{key}' is {value}, below the least allowed {minimum}")
+    return value
+
+
+def load_design(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+    where = str(path)
+    if table.get("cell") != "dai_core":
+        raise DesignError(f"{where}: field 'cell' must be \"dai_core\", not {table.get('cell')!r}")
+    il_ua = _number(table, "il_ua", where, minimum=0.01)
+    ratio = _number(table, "ratio", where, minimum=0.0)
+
+    devices = {}
+    given = table.get("device", {})
+    for key in DEVICE_KEYS:
+        if key not in given:
+            raise DesignError(f"{where}: table 'device.{key}' is missing")
+        entry, name = given[key], f"{where}: device.{key}"
+        model = entry.get("model")
+        if model not in MODELS:
+            raise DesignError(f"{name}: field 'model' must be one of {sorted(MODELS)}, not {model!r}")
+        devices[key] = Device(model=model,
+                              w=_number(entry, "w", name, MINIMUM_W[model]),
+                              l=_number(entry, "l", name, MINIMUM_L[model]),
+                              fingers=_number(entry, "fingers", name, 1, whole=True),
+                              units=_number(entry, "units", name, 1, whole=True))
+
+    if "mim" not in table:
+        raise DesignError(f"{where}: table 'mim' is missing")
+    mim = Mim(w=_number(table["mim"], "w", f"{where}: mim", 2.0), l=_number(table["mim"], "l", f"{where}: mim", 2.0))
+    return Design(cell="dai_core", il_ua=il_ua, ratio=ratio, devices=devices, mim=mim, source=path.name)
+
+
+def _mos(name, key, design, drain, gate, source, body):
+    device = design.devices[key]
+    return [dict(kind="mos", name=f"{name}_{unit + 1}_{finger + 1}", drain=drain, gate=gate, source=source, body=body,
+                 model=device.model, w=f"{device.w:g}", l=f"{device.l:g}")
+            for unit in range(device.units) for finger in range(device.fingers)]
+
+
+def instance_groups(design):
+    """Every kit instance of dai_core, one per finger, in the order the netlist lists them."""
+    mim = dict(kind="mim", w=f"{design.mim.w:g}", l=f"{design.mim.l:g}")
+    return [
+        dict(title="M3 stabilisers, bodies on their sources in isolated p-wells",
+             devices=_mos("M3a", "m3", design, "vdd", "vdd", "n2a", "n2a") + _mos("M3b", "m3", design, "vdd", "vdd", "n2b", "n2b")),
+        dict(title="M1 gyrator pair, bodies on their sources in isolated p-wells",
+             devices=_mos("M1a", "m1", design, "n2a", "n2b", "inp", "inp") + _mos("M1b", "m1", design, "n2b", "n2a", "inn", "inn")),
+        dict(title="M2 negative-impedance pair",
+             devices=_mos("M2a", "m2", design, "inp", "inn", "tail", "vss") + _mos("M2b", "m2", design, "inn", "inp", "tail", "vss")),
+        dict(title="MT Q-tuning sink and its reference",
+             devices=_mos("MT", "mt", design, "tail", "iqn_ref", "vss", "vss") + _mos("MTr", "mt", design, "iqn_ref", "iqn_ref", "vss", "vss")),
+        dict(title="ML IL sinks and their reference",
+             devices=_mos("MLa", "ml", design, "inp", "il_ref", "vss", "vss") + _mos("MLb", "ml", design, "inn", "il_ref", "vss", "vss")
+             + _mos("MLr", "ml", design, "il_ref", "il_ref", "vss", "vss")),
+        dict(title="MP Q-tuning sources and their reference",
+             devices=_mos("MPa", "mp", design, "inp", "iqp_ref", "vdd", "vdd") + _mos("MPb", "mp", design, "inn", "iqp_ref", "vdd", "vdd")
+             + _mos("MPr", "mp", design, "iqp_ref", "iqp_ref", "vdd", "vdd")),
+        dict(title="C2 gyrator capacitor, two cross-connected MiM halves (top plate first)",
+             devices=[dict(mim, name="C2a", top="n2a", bottom="n2b"), dict(mim, name="C2b", top="n2b", bottom="n2a")]),
+    ]
