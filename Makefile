@@ -1,0 +1,16 @@
+PYTHON ?= python3
+SPEC ?= specs/dai.toml
+
+.PHONY: install build signoff test
+
+install:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+
+build: install
+	$(PYTHON) -m dawn_gyrator build $(SPEC)
+
+signoff: build
+	signoff run signoff/dai.toml
+
+test: install
+	$(PYTHON) -m pytest -q
