@@ -1,0 +1,246 @@
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+COLUMNS = ("frequency", "zin_re", "zin_im")
+MINIMUM_POINTS = 5
+FIT_BAND = 0.7
+FIT_RMS_LIMIT = 0.10
+FIT_EVALUATIONS = 2000
+
+
+class ZinError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    frequency: np.ndarray
+    zin: np.ndarray
+
+    @property
+    def omega(self):
+        return 2 * math.pi * self.frequency
+
+
+@dataclass(frozen=True)
+class Fit:
+    rs: float
+    l: float
+    rp: float
+    cp: float
+    rms: float
+    points: int
+
+
+@dataclass(frozen=True)
+class PeakQ:
+    q: float
+    frequency: float
+    unstable_at: float | None
+
+
+def model_zin(omega, rs, l, rp, cp):
+    s = 1j * np.asarray(omega, dtype=float)
+    return 1 / (s * cp + 1 / rp + 1 / (rs + s * l))
+
+
+# READING
+
+def read_sweep(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ZinError(f"{path}: no such file") from None
+    except OSError as error:
+        raise ZinError(f"{path}: cannot be read ({error.strerror})") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not numbered:
+        raise ZinError(f"{path}: empty file")
+
+    header_number, header = numbered[0]
+    for name in COLUMNS:
+        if name not in header:
+            raise ZinError(f"{path}:{header_number}: column '{name}' missing from header {' '.join(header)!r}")
+    if len(set(header)) != len(header):
+        raise ZinError(f"{path}:{header_number}: repeated column in header {' '.join(header)!r}")
+    where = [header.index(name) for name in COLUMNS]
+
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(header):
+            raise ZinError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ZinError(f"{path}:{number}: unparsed line {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ZinError(f"{path}:{number}: non-finite value in {' '.join(fields)!r}")
+        rows.append((number, [values[index] for index in where]))
+
+    if len(rows) < MINIMUM_POINTS:
+        raise ZinError(f"{path}: {len(rows)} points, at least {MINIMUM_POINTS} needed")
+
+    numbers = [number for number, _ in rows]
+    data = np.array([values for _, values in rows])
+    frequency = data[:, 0]
+    if frequency[0] <= 0:
+        raise ZinError(f"{path}:{numbers[0]}: frequency {frequency[0]:g} is not positive")
+    backward = np.flatnonzero(np.diff(frequency) <= 0)
+    if backward.size:
+        index = backward[0]
+        raise ZinError(f"{path}:{numbers[index + 1]}: frequency {frequency[index + 1]:g} does not increase "
+                       f"from {frequency[index]:g}")
+
+    return Sweep(frequency=frequency, zin=data[:, 1] + 1j * data[:, 2])
+
+
+# SELF-RESONANCE
+
+def self_resonance(sweep):
+    reactance = sweep.zin.imag
+    downward = np.flatnonzero((reactance[:-1] > 0) & (reactance[1:] <= 0))
+    if downward.size == 0:
+        raise ZinError(f"no downward zero crossing of Im(Zin) from {sweep.frequency[0]:g} Hz "
+                       f"to {sweep.frequency[-1]:g} Hz, so no self-resonance in the sweep")
+
+    index = downward[0]
+    upper, lower = reactance[index], reactance[index + 1]
+    step = math.log(sweep.frequency[index + 1] / sweep.frequency[index])
+    return sweep.frequency[index] * math.exp(step * upper / (upper - lower))
+
+
+# PEAK Q
+
+def peak_q(sweep, resonance):
+    below = sweep.frequency <= resonance
+    resistance = sweep.zin.real[below]
+
+    unstable = np.flatnonzero(resistance <= 0)
+    if unstable.size:
+        return PeakQ(q=0.0, frequency=math.nan, unstable_at=float(sweep.frequency[unstable[0]]))
+
+    q = sweep.zin.imag[below] / resistance
+    best = int(np.argmax(q))
+    return PeakQ(q=float(q[best]), frequency=float(sweep.frequency[best]), unstable_at=None)
+
+
+# RS-L-RP-CP FIT
+
+def fit_model(sweep, resonance):
+    band = sweep.frequency < FIT_BAND * resonance
+    points = int(band.sum())
+    if points < MINIMUM_POINTS:
+        raise ZinError(f"{points} points below {FIT_BAND:g} times the self-resonance "
+                       f"({resonance / 1e6:.4g} MHz), at least {MINIMUM_POINTS} needed for the fit")
+    omega = sweep.omega[band]
+    zin = sweep.zin[band]
+
+    l_start = zin[0].imag / omega[0]
+    if l_start <= 0:
+        raise ZinError(f"Im(Zin) is {zin[0].imag:g} ohm at {sweep.frequency[0]:g} Hz, "
+                       f"so the port is not inductive at the start of the sweep")
+    # An unstable port can start with Re(Zin) <= 0. Start Rs small and positive instead, and let the
+    # rms error judge the fit.
+    rs_start = zin[0].real if zin[0].real > 0 else 1e-3 * omega[0] * l_start
+    cp_start = 1 / ((2 * math.pi * resonance) ** 2 * l_start)
+    shunt = 1 / zin[-1] - 1 / (rs_start + 1j * omega[-1] * l_start)
+    rp_start = 1 / shunt.real if shunt.real > 0 else 100 * omega[-1] * l_start
+    start = np.array([rs_start, l_start, rp_start, cp_start])
+
+    scale = np.abs(zin)
+
+    def residual(x):
+        error = (model_zin(omega, *(start * np.exp(x))) - zin) / scale
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, np.zeros(4), method="trf", xtol=1e-12, ftol=1e-12, gtol=1e-12,
+                           max_nfev=FIT_EVALUATIONS)
+    if result.status <= 0:
+        raise ZinError(f"the Rs-L-Rp-Cp fit stopped without converging ({result.message})")
+
+    rs, l, rp, cp = start * np.exp(result.x)
+    error = (model_zin(omega, rs, l, rp, cp) - zin) / scale
+    rms = float(np.sqrt(np.mean(np.abs(error) ** 2)))
+    return Fit(rs=float(rs), l=float(l), rp=float(rp), cp=float(cp), rms=rms, points=points)
+
+
+def check_fit(fit):
+    if not fit.rms <= FIT_RMS_LIMIT:
+        raise ZinError(f"rms error of the Rs-L-Rp-Cp fit is {100 * fit.rms:.3g}%, above "
+                       f"{100 * FIT_RMS_LIMIT:g}%, so the port is not that model and L is not reported")
+
+
+# REPORT
+
+@dataclass(frozen=True)
+class Analysis:
+    resonance: float
+    peak: PeakQ
+    fit: Fit
+
+    def figures(self):
+        return {"l_max_uh": self.fit.l * 1e6, "srf_mhz": self.resonance / 1e6, "q_peak": self.peak.q}
+
+
+def analyse(sweep):
+    resonance = self_resonance(sweep)
+    peak = peak_q(sweep, resonance)
+    fit = fit_model(sweep, resonance)
+    check_fit(fit)
+    return Analysis(resonance=resonance, peak=peak, fit=fit)
+
+
+def fit_report(fit):
+    lines = [
+        f"rs_ohm = {fit.rs:.6g}",
+        f"l_uh = {fit.l * 1e6:.6g}",
+        f"rp_ohm = {fit.rp:.6g}",
+        f"cp_ff = {fit.cp * 1e15:.6g}",
+        f"rms_error_pct = {100 * fit.rms:.4g}",
+        f"points = {fit.points}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if len(argv) > 1:
+            raise ZinError(f"one argument at most, the zin.dat to read, not {len(argv)}")
+        if argv:
+            source = Path(argv[0])
+        elif run_folder:
+            source = Path(run_folder) / "zin.dat"
+        else:
+            raise ZinError("SIGNOFF_DIR is not set and no zin.dat was given")
+
+        analysis = analyse(read_sweep(source))
+
+        report_folder = Path(run_folder) if run_folder else source.parent
+        try:
+            (report_folder / "zin_fit.txt").write_text(fit_report(analysis.fit))
+        except OSError as error:
+            raise ZinError(f"{report_folder / 'zin_fit.txt'}: cannot be written ({error.strerror})") from None
+    except ZinError as error:
+        print(f"zin: {error}", file=sys.stderr)
+        return 1
+
+    if analysis.peak.unstable_at is not None:
+        print(f"zin: Re(Zin) is zero or negative at {analysis.peak.unstable_at:.6g} Hz, below the self-resonance, "
+              f"so the port is unstable and q_peak is reported as 0", file=sys.stderr)
+    for name, value in analysis.figures().items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

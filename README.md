@@ -1,0 +1,48 @@
+# dawn-gyrator
+
+dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The first block is the gyrator core cell `dai_core`; the PTAT bias, the IL replica and the trim DACs that make the whole block `dai` come next.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up. The first installs the package, builds the default spec `specs/dai.toml` (netlists, benches and the Magic layout into `build/`) and runs `signoff run signoff/dai.toml`:
+
+```
+make signoff
+```
+
+The second installs the package and runs the tests:
+
+```
+make test
+```
+
+The project needs the machine's `signoff` command, which judges what we build: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, extraction, and the specification's rows over the fifteen corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet. Magic, netgen, ngspice 45 and KLayout must be on the PATH and `PDK_ROOT` must hold sky130A. `.ci/run` runs the test command, builds everything from source, runs the sign-off whole and prints `signoff/pending` and its own run time.
+
+## The cell dai_core
+
+The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT in weak inversion, each fed from a diode-connected reference of equal size inside the cell.
+
+| order | port | function |
+|---|---|---|
+| 1 | `inp` | inductor port, positive side |
+| 2 | `inn` | inductor port, negative side |
+| 3 | `il_ref` | IL reference current, into the diode MLr |
+| 4 | `iqp_ref` | MP reference current, drawn out of the diode MPr (r·IL) |
+| 5 | `iqn_ref` | MT reference current, into the diode MTr (IQ = 2·r·IL) |
+| 6 | `vdd` | 1.8 V supply, and the deep n-well |
+| 7 | `vss` | ground, substrate and guard ring |
+
+The sizes come from the design file `specs/dai_core.design.toml`, a starting point that follows the design review until the sizing step writes its own. `dawn-gyrator build SPEC` renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `dawn_gyrator/` | the package: spec and design loading, netlist, bench and Tcl rendering, the Zin fit, command line |
+| `templates/` | Jinja2 netlist and bench templates |
+| `specs/` | the first chip's spec file and the design file |
+| `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
+| `layout/` | the guard-ring check |
+| `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for fault patches |
+| `doc/` | the design review table |
+| `build/` | everything generated, ignored by git |
