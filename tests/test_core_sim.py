@@ -1,0 +1,64 @@
+import re
+
+import pytest
+
+from dawn_gyrator import PROJECT_ROOT
+from dawn_gyrator.bench import run_zin
+from dawn_gyrator.design import load_design
+from dawn_gyrator.netlist import render_core
+
+DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
+
+# Row l_target asks at least 200 uH, and the MiM must be at least 70% of C2
+L_TARGET_ROW_UH = 200
+MIM_SHARE = 0.7
+
+M1A = [f"@m.xdut.xm1a_{unit}_1.msky130_fd_pr__nfet_01v8_lvt" for unit in (1, 2)]
+MIM = ["@c.xdut.xc2a.c1[capacitance]", "@c.xdut.xc2b.c1[capacitance]"]
+PROBES = [f"{device}[{quantity}]" for device in M1A for quantity in ("gm", "gds")] + MIM
+
+
+@pytest.fixture(scope="module")
+def design():
+    return load_design(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def with_mim(design, tmp_path_factory):
+    return run_zin(design, "tt", 27, tmp_path_factory.mktemp("with_mim"), probes=PROBES)
+
+
+@pytest.fixture(scope="module")
+def without_mim(design, tmp_path_factory):
+    core = re.sub(r"(?m)^XC2[ab] .*\n", "", render_core(design))
+    assert "cap_mim" not in core
+    return run_zin(design, "tt", 27, tmp_path_factory.mktemp("without_mim"), core=core)[0]
+
+
+def test_starting_design_meets_the_rows_at_tt_27(with_mim):
+    figures = with_mim[0].figures()
+    assert 300 < figures["l_max_uh"] < 550
+    assert figures["srf_mhz"] > 20
+    assert figures["q_peak"] > 10
+
+
+def test_open_mim_takes_l_below_the_target_row(without_mim):
+    assert without_mim.fit.l * 1e6 < L_TARGET_ROW_UH
+
+
+def test_mim_is_most_of_the_gyrator_capacitance(with_mim, without_mim):
+    # L is proportional to C2, so the L lost with the MiM open is the MiM's share of C2
+    share = 1 - without_mim.fit.l / with_mim[0].fit.l
+    assert share >= MIM_SHARE
+
+
+def test_fitted_l_against_hand_figure(with_mim, without_mim):
+    analysis, values = with_mim
+    gm1 = sum(values[f"{device}[gm]"] for device in M1A)
+    gds1 = sum(values[f"{device}[gds]"] for device in M1A)
+
+    # The floating MiM halves appear as twice their sum on each node in differential mode
+    c2_mim = 2 * sum(values[probe] for probe in MIM)
+    l_mim = 2 * c2_mim / (gm1 ** 2 - gds1 ** 2)
+
+    assert l_mim == pytest.approx(analysis.fit.l - without_mim.fit.l, rel=0.05)
