@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .bench import write_benches
 from .design import DesignError, load_design
+from .layout import LayoutError, build_layout
 from .netlist import write_core
 from .spec import SpecError, load_spec
 
@@ -16,8 +17,6 @@ def check(arguments):
 
 
 def build(arguments):
-    from .layout import build_layout
-
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     folder = Path(arguments.out) / design.cell
@@ -40,7 +39,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (SpecError, DesignError) as error:
+    except (SpecError, DesignError, LayoutError) as error:
         print(f"dawn-gyrator: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,529 @@
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .design import PORTS, instance_groups
+from .netlist import environment
+
+GRID = 0.005
+
+# Track plan, in um
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.32
+STUB_WIDTH = 0.32
+SPINE_PITCH = 0.8
+SPINE_WIDTH = 0.4
+SLOT_GAP = 0.4
+TAP_HEIGHT = 0.29
+TAP_CLEARANCE = 0.35
+RING_WIDTH = 0.29
+RING_CLEARANCE = 1.0
+
+# Isolated p-well islands in the deep n-well
+WELL_ENCLOSURE = 0.34
+ISLAND_GAP = 1.0
+RING_INSIDE = 1.03
+RING_OUTSIDE = 0.4
+
+# Long-channel mirrors folded into stacked rows
+ML_ROWS = 4
+MP_ROWS = 2
+
+# Spine order from the core outwards, vdd shielding inp from inn
+SPINE_ORDER = ("n2a", "n2b", "inp", "vdd", "inn", "tail", "vss", "iqn_ref", "il_ref", "iqp_ref")
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class Fet:
+    """Geometry of one kit generator call with gate contacts on top only, taken from the sky130A generator."""
+    model: str
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def pmos(self):
+        return self.model.startswith("pfet")
+
+    @property
+    def pitch(self):
+        return self.l + 0.29
+
+    @property
+    def half_width(self):
+        return self.nf * self.pitch / 2 + 0.145
+
+    @property
+    def channel_bottom(self):
+        return -self.w / 2 - (0.18 if self.pmos else 0.155)
+
+    @property
+    def channel_top(self):
+        return self.w / 2 - (0.18 if self.pmos else 0.155)
+
+    @property
+    def pad_middle(self):
+        return self.channel_top + (0.32 if self.pmos else 0.275)
+
+    @property
+    def pad_top(self):
+        return self.channel_top + (0.435 if self.pmos else 0.39)
+
+    def strips(self):
+        return [(index - self.nf / 2) * self.pitch for index in range(self.nf + 1)]
+
+    def gates(self):
+        return [(index + 0.5 - self.nf / 2) * self.pitch for index in range(self.nf)]
+
+    def parameters(self):
+        return (f"w {self.w:g} l {self.l:g} nf {self.nf} guard 0 topc 1 botc 0 full_metal 1 "
+                f"viasrc 100 viadrn 100 viagate 100")
+
+
+@dataclass
+class Slot:
+    fet: Fet
+    drains: list
+    gates: list
+    names: list
+    bridges: tuple = ()
+    x: float = 0.0
+
+
+@dataclass
+class Row:
+    kind: str
+    slots: list
+    body: str = "vss"
+
+
+@dataclass
+class Plan:
+    shapes: list = field(default_factory=list)
+    cells: dict = field(default_factory=dict)
+    placements: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    points: dict = field(default_factory=dict)
+    names: list = field(default_factory=list)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.shapes.append((layer, x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square("metal1", x, y, 0.32)
+        self.square("metal2", x, y, 0.32)
+        self.square("via1", x, y, 0.26)
+
+    def via2(self, x, y):
+        self.square("metal2", x, y, 0.4)
+        self.square("metal3", x, y, 0.4)
+        self.square("via2", x, y, 0.28)
+
+    def via3(self, x, y):
+        self.square("metal3", x, y, 0.4)
+        self.square("metal4", x, y, 0.4)
+        self.square("via3", x, y, 0.32)
+
+    def mcon(self, x, y):
+        self.square("locali", x, y, 0.17)
+        self.square("metal1", x, y, 0.23)
+        self.square("mcon", x, y, 0.17)
+
+    def point(self, net, y, x):
+        self.points.setdefault((net, snap(y)), []).append(snap(x))
+
+    def stub(self, x, y0, y1):
+        self.rect("metal1", x - STUB_WIDTH / 2, y0, x + STUB_WIDTH / 2, y1)
+
+    def place(self, device, parameters, x, y, names):
+        key = (device, parameters)
+        if key not in self.cells:
+            self.cells[key] = f"cell{len(self.cells)}"
+        self.placements.append((self.cells[key], snap(x), snap(y), names))
+        self.names.extend(names)
+
+    def tap(self, kind, x0, y0, x1, y1):
+        diffusion, contact = ("nsubdiff", "nsubdiffcont") if kind == "n" else ("psubdiff", "psubdiffcont")
+        self.rect(diffusion, x0, y0, x1, y1)
+        self.rect("locali", x0, y0, x1, y1)
+
+        # Contacts need 0.12 um of tap at the ends of a strip and 0.06 um at its sides
+        if x1 - x0 >= y1 - y0:
+            self.rect(contact, x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06)
+        else:
+            self.rect(contact, x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12)
+
+
+# DEVICE ROWS
+
+def _fet(design, key, fingers=None):
+    device = design.devices[key]
+    return Fet(device.model, device.w, device.l, device.fingers if fingers is None else fingers)
+
+
+def _units(design, key, name, drain, gate, source):
+    """One generator call per unit holding all its fingers, sources on the outer strips."""
+    device = design.devices[key]
+    fet = _fet(design, key)
+    slots = []
+    for unit in range(device.units):
+        strips = [source if index % 2 == 0 else drain for index in range(device.fingers + 1)]
+        names = [f"{name}_{unit + 1}_{finger + 1}" for finger in range(device.fingers)]
+        slots.append(Slot(fet, strips, [gate] * device.fingers, names))
+    return slots
+
+
+def _dummy(design, key, net):
+    return Slot(_fet(design, key, 1), [net, net], [net], [], bridges=((0, 0),))
+
+
+def _centroid(design, key, groups, net):
+    """Units of each group split over the two halves, mirrored about the centre, a dummy at each end."""
+    units = design.devices[key].units
+    if units % 2:
+        raise LayoutError(f"device.{key}: field 'units' must be even for a common-centroid row, not {units}")
+    left = [group[index] for index in range(0, units, 2) for group in groups]
+    right = [group[index] for index in range(1, units, 2) for group in groups]
+    return [_dummy(design, key, net)] + left + right[::-1] + [_dummy(design, key, net)]
+
+
+def _island(design, name, unit, drain, gate, source, dummy_left):
+    """One M1 unit with a dummy finger on the island's outer edge, all of the dummy on the source."""
+    device = design.devices["m1"]
+    fet = _fet(design, "m1", device.fingers + 1)
+    strips = [source if index % 2 == 0 else drain for index in range(device.fingers + 1)]
+    gates = [gate] * device.fingers
+    names = [f"{name}_{unit}_{finger + 1}" for finger in range(device.fingers)]
+    if dummy_left:
+        return Slot(fet, [source] + strips, [source] + gates, names, bridges=((0, 0),))
+    return Slot(fet, strips[::-1] + [source], gates + [source], names, bridges=((fet.nf - 1, fet.nf),))
+
+
+def island_row(design):
+    units = design.devices["m1"].units
+    if units != 2:
+        raise LayoutError(f"device.m1: field 'units' must be 2 for the A B B A islands, not {units}")
+    islands = [(slot, "n2a") for slot in _units(design, "m3", "M3a", "vdd", "vdd", "n2a")]
+    islands.append((_island(design, "M1a", 1, "n2a", "n2b", "inp", True), "inp"))
+    islands.append((_island(design, "M1b", 1, "n2b", "n2a", "inn", True), "inn"))
+    islands.append((_island(design, "M1b", 2, "n2b", "n2a", "inn", False), "inn"))
+    islands.append((_island(design, "M1a", 2, "n2a", "n2b", "inp", False), "inp"))
+    islands += [(slot, "n2b") for slot in _units(design, "m3", "M3b", "vdd", "vdd", "n2b")]
+    return islands
+
+
+def _fold(title, kind, slots, rows, body="vss"):
+    """A mirrored row cut into stacked rows; consecutive pieces keep every group's centroid in the middle."""
+    if len(slots) % rows:
+        raise LayoutError(f"{title}: {len(slots)} devices do not fold into {rows} rows")
+    size = len(slots) // rows
+    return [Row(kind, slots[index * size:(index + 1) * size], body) for index in range(rows)]
+
+
+def device_rows(design):
+    m2a = _units(design, "m2", "M2a", "inp", "inn", "tail")
+    m2b = _units(design, "m2", "M2b", "inn", "inp", "tail")
+    mt = _units(design, "mt", "MT", "tail", "iqn_ref", "vss")
+    mtr = _units(design, "mt", "MTr", "iqn_ref", "iqn_ref", "vss")
+    mla = _units(design, "ml", "MLa", "inp", "il_ref", "vss")
+    mlb = _units(design, "ml", "MLb", "inn", "il_ref", "vss")
+    mlr = _units(design, "ml", "MLr", "il_ref", "il_ref", "vss")
+    mpa = _units(design, "mp", "MPa", "inp", "iqp_ref", "vdd")
+    mpb = _units(design, "mp", "MPb", "inn", "iqp_ref", "vdd")
+    mpr = _units(design, "mp", "MPr", "iqp_ref", "iqp_ref", "vdd")
+    return (_fold("M2 negative-impedance pair", "substrate", _centroid(design, "m2", [m2a, m2b], "vss"), 1)
+            + _fold("MT Q-tuning sink and reference", "substrate", _centroid(design, "mt", [mt, mtr], "vss"), 1)
+            + _fold("ML IL sinks and reference", "substrate", _centroid(design, "ml", [mla, mlb, mlr], "vss"), ML_ROWS)
+            + _fold("MP Q-tuning sources and reference", "nwell", _centroid(design, "mp", [mpa, mpb, mpr], "vdd"),
+                    MP_ROWS, body="vdd"))
+
+
+# DRAWING
+
+def _unique(nets):
+    """Distinct nets in order, with inp and inn at the two ends of a band to keep their coupling low."""
+    nets = list(dict.fromkeys(nets))
+    return [net for net in nets if net == "inp"] + [net for net in nets if net not in ("inp", "inn")] \
+        + [net for net in nets if net == "inn"]
+
+
+def _bridge(plan, slot, y, gate, strip):
+    """Ties a dummy gate to its neighbouring strip on local interconnect, beside the gate contact."""
+    fet = slot.fet
+    gate_x = slot.x + fet.gates()[gate]
+    strip_x = slot.x + fet.strips()[strip]
+    outer = strip_x - 0.085 if strip_x < gate_x else strip_x + 0.085
+    plan.rect("locali", outer, y + fet.channel_top - 0.1, gate_x, y + fet.pad_middle + 0.085)
+
+    # The gate contact's own met1 is under the minimum area on short gates
+    plan.rect("metal1", gate_x - 0.16, y + fet.pad_middle - 0.115, gate_x + 0.16, y + fet.pad_middle + 0.3)
+
+
+def _wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, tap_middle):
+    fet = slot.fet
+    for offset, net in zip(fet.strips(), slot.drains):
+        x = slot.x + offset
+        if net in strip_tracks:
+            end = strip_tracks[net] - 0.16
+            plan.via1(x, strip_tracks[net])
+            plan.point(net, strip_tracks[net], x)
+        elif net == body:
+            end = tap_middle - 0.16
+        else:
+            raise LayoutError(f"dai_core layout: strip on {net} has no track and is not on the body {body}")
+        plan.stub(x, end, y + fet.channel_bottom + 0.1)
+        if net == body:
+            plan.mcon(x, tap_middle)
+    bridged = {gate for gate, _ in slot.bridges}
+    for gate, strip in slot.bridges:
+        if slot.gates[gate] != slot.drains[strip]:
+            raise LayoutError(f"dai_core layout: gate on {slot.gates[gate]} bridged to a strip on {slot.drains[strip]}")
+        _bridge(plan, slot, y, gate, strip)
+    for index, (offset, net) in enumerate(zip(fet.gates(), slot.gates)):
+        if index in bridged:
+            continue
+        x = slot.x + offset
+        plan.stub(x, y + fet.pad_middle, gate_tracks[net] + 0.16)
+        plan.via1(x, gate_tracks[net])
+        plan.point(net, gate_tracks[net], x)
+
+
+def _bands(slots, top, gate_order=()):
+    """Gate tracks above the devices and strip tracks below them, a tap strip in between."""
+    active = [slot for slot in slots if slot.names]
+    gate_nets = _unique(list(gate_order) + [net for slot in slots for index, net in enumerate(slot.gates)
+                                            if index not in {gate for gate, _ in slot.bridges}])
+    strip_nets = _unique(net for slot in active for net in slot.drains)
+    gate_tracks = {net: snap(top - 0.35 - index * TRACK_PITCH) for index, net in enumerate(gate_nets)}
+    lowest = top - 0.35 - (len(gate_nets) - 1) * TRACK_PITCH
+    y = snap(lowest - 0.45 - max(slot.fet.pad_top for slot in slots))
+    tap_top = y + min(slot.fet.channel_bottom for slot in slots) - TAP_CLEARANCE
+    tap_bottom = tap_top - TAP_HEIGHT
+    strip_tracks = {net: snap(tap_bottom - 0.45 - index * TRACK_PITCH) for index, net in enumerate(strip_nets)}
+    bottom = tap_bottom - 0.45 - (len(strip_nets) - 1) * TRACK_PITCH - 0.35
+    return gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom
+
+
+def draw_islands(plan, islands, left, top):
+    """Isolated p-well islands in one deep n-well, with n-well between the islands and around them."""
+    slots = [slot for slot, _ in islands]
+    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(slots, top, ("vdd", "n2b", "n2a"))
+    well_bottom = tap_bottom - 0.2
+    well_top = y + max(slot.fet.pad_top for slot in slots) + 0.1
+
+    # Island positions
+    wells = []
+    cursor = left + RING_OUTSIDE + RING_INSIDE
+    for slot, body in islands:
+        slot.x = snap(cursor + WELL_ENCLOSURE + slot.fet.half_width)
+        wells.append((cursor, cursor + 2 * (WELL_ENCLOSURE + slot.fet.half_width)))
+        cursor = wells[-1][1] + ISLAND_GAP
+    right = wells[-1][1] + RING_INSIDE + RING_OUTSIDE
+
+    # Wells
+    deep = (left + RING_OUTSIDE, well_bottom - RING_INSIDE, right - RING_OUTSIDE, well_top + RING_INSIDE)
+    plan.rect("dnwell", *deep)
+    plan.rect("nwell", left, deep[1] - RING_OUTSIDE, right, deep[3] + RING_OUTSIDE)
+    for x0, x1 in wells:
+        plan.rect("pwell", x0, well_bottom, x1, well_top)
+
+    # N-well ring taps
+    inset = (RING_INSIDE - RING_OUTSIDE) / 2
+    ring = (deep[0] + inset, deep[1] + inset, deep[2] - inset, deep[3] - inset)
+    half = TAP_HEIGHT / 2
+    plan.tap("n", ring[0] - half, ring[1] - half, ring[2] + half, ring[1] + half)
+    plan.tap("n", ring[0] - half, ring[3] - half, ring[2] + half, ring[3] + half)
+    plan.tap("n", ring[0] - half, ring[1] - half, ring[0] + half, ring[3] + half)
+    plan.tap("n", ring[2] - half, ring[1] - half, ring[2] + half, ring[3] + half)
+
+    # Deep n-well tie to vdd
+    middle = snap((well_bottom + well_top) / 2)
+    plan.mcon(ring[0], middle)
+    plan.square("metal1", ring[0], middle, 0.4)
+    plan.via1(ring[0], middle)
+    plan.point("vdd", middle, ring[0])
+
+    # Devices, island taps and wiring
+    for slot, body in islands:
+        plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
+        plan.tap("p", slot.x - slot.fet.half_width, tap_bottom, slot.x + slot.fet.half_width, tap_top)
+        _wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, (tap_bottom + tap_top) / 2)
+
+    bottom = min(bottom, deep[1] - RING_OUTSIDE - 0.5)
+    return dict(gate_tracks=gate_tracks, right=right, bottom=bottom, top=top)
+
+
+def draw_row(plan, row, left, top, ring_left):
+    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(row.slots, top)
+    margin = 0.5 if row.kind == "nwell" else 0.3
+    cursor = left + margin
+    for slot in row.slots:
+        slot.x = snap(cursor + slot.fet.half_width)
+        cursor += 2 * slot.fet.half_width + SLOT_GAP
+    first = row.slots[0].x - row.slots[0].fet.half_width
+    last = row.slots[-1].x + row.slots[-1].fet.half_width
+
+    # Body tap
+    if row.kind == "nwell":
+        plan.tap("n", first - 0.1, tap_bottom, last + 0.1, tap_top)
+        well = (first - 0.5, tap_bottom - 0.4, last + 0.5, y + max(slot.fet.pad_top for slot in row.slots) + 0.25)
+        plan.rect("nwell", *well)
+        bottom = min(bottom, well[1] - 0.5)
+        right = well[2]
+    else:
+        plan.tap("p", ring_left, tap_bottom, last + 0.1, tap_top)
+        right = last + 0.1
+
+    for slot in row.slots:
+        plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
+        _wire_slot(plan, slot, y, gate_tracks, strip_tracks, row.body, (tap_bottom + tap_top) / 2)
+    return dict(right=right, bottom=bottom, top=top)
+
+
+def draw_mim(plan, design, left, gate_tracks):
+    """Two cross-connected MiM halves over the islands' gate tracks, bottom plates on met3, tops on met4."""
+    half_width, half_length = design.mim.w / 2, design.mim.l / 2
+    y = snap((gate_tracks["n2a"] + gate_tracks["n2b"]) / 2)
+    if abs(gate_tracks["n2a"] - y) > half_length - 0.4:
+        raise LayoutError(f"mim: field 'l' of {design.mim.l:g} um is too short to reach the n2a and n2b tracks")
+
+    # Capacitor cut and top plate, from the generator with its bottom-plate contact on the right
+    capm_left, capm_right = -half_width - 0.73, half_width - 0.73
+    contact_left = capm_left + 0.2
+    plate_right = half_width + 0.93
+
+    # Unrelated met3 stays 1.34 um away from the capacitor cut
+    pad = capm_left - 1.6
+    x = snap(left + 0.6 - pad)
+    for name, top, bottom in (("C2a", "n2a", "n2b"), ("C2b", "n2b", "n2a")):
+        plan.place("sky130_fd_pr__cap_mim_m3_1", f"w {design.mim.w:g} l {design.mim.l:g}", x, y, [name])
+        plan.square("metal3", x + pad, gate_tracks[top], 0.5)
+        plan.via2(x + pad, gate_tracks[top])
+        plan.via3(x + pad, gate_tracks[top])
+        plan.rect("metal4", x + pad - 0.2, gate_tracks[top] - 0.2, x + contact_left + 0.3, gate_tracks[top] + 0.2)
+        plan.point(top, gate_tracks[top], x + pad)
+        plan.via2(x + capm_right + 0.5, gate_tracks[bottom])
+        plan.point(bottom, gate_tracks[bottom], x + capm_right + 0.5)
+        right = x + plate_right
+        x = snap(x + 2 * half_width + 4.0)
+    return right
+
+
+def draw_ring(plan, left, bottom, right, top):
+    """Closed p-tap guard ring on vss with metal 1 over its contacts."""
+    width = RING_WIDTH
+    sides = [(left - width, bottom - width, right + width, bottom), (left - width, top, right + width, top + width),
+             (left - width, bottom - width, left, top + width), (right, bottom - width, right + width, top + width)]
+    for x0, y0, x1, y1 in sides:
+        plan.tap("p", x0, y0, x1, y1)
+        plan.rect("metal1", x0, y0, x1, y1)
+        plan.rect("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+
+
+def draw_spines(plan, left):
+    """Met2 tracks run left to a met3 spine of their net; ports are labelled on the spines."""
+    nets = [net for net in SPINE_ORDER if any(track[0] == net for track in plan.points)]
+    unknown = {net for net, _ in plan.points} - set(SPINE_ORDER)
+    if unknown:
+        raise LayoutError(f"dai_core layout: no spine for nets {sorted(unknown)}")
+    for index, net in enumerate(nets):
+        x = snap(left - index * SPINE_PITCH)
+        ys = sorted(y for name, y in plan.points if name == net)
+        plan.rect("metal3", x - SPINE_WIDTH / 2, ys[0] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2)
+        for y in ys:
+            end = max(plan.points[(net, y)])
+            plan.rect("metal2", x - 0.2, y - TRACK_WIDTH / 2, end + 0.16, y + TRACK_WIDTH / 2)
+            plan.via2(x, y)
+        if net in PORTS:
+            plan.labels.append((net, x - SPINE_WIDTH / 2, ys[-1] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2))
+
+
+def plan_layout(design):
+    plan = Plan()
+    left = 0.0
+    ring_left = left - RING_CLEARANCE
+
+    core = draw_islands(plan, island_row(design), left, 0.0)
+    mim_right = draw_mim(plan, design, left, core["gate_tracks"])
+    rights = [core["right"], mim_right]
+    bottom = core["bottom"]
+    for row in device_rows(design):
+        placed = draw_row(plan, row, left, bottom, ring_left)
+        rights.append(placed["right"])
+        bottom = placed["bottom"]
+
+    draw_ring(plan, ring_left, bottom - RING_CLEARANCE, max(rights) + RING_CLEARANCE, core["top"] + RING_CLEARANCE)
+    draw_spines(plan, ring_left - RING_WIDTH - 1.0)
+
+    # Every kit instance of the netlist drawn once
+    wanted = sorted(device["name"] for group in instance_groups(design) for device in group["devices"])
+    if sorted(plan.names) != wanted:
+        raise LayoutError(f"dai_core layout: drawn instances {sorted(plan.names)} differ from the netlist's {wanted}")
+    return plan
+
+
+# MAGIC
+
+def render_tcl(design):
+    plan = plan_layout(design)
+    template = environment().get_template("dai_core.tcl.j2")
+    cells = [dict(name=name, device=device, parameters=parameters) for (device, parameters), name in plan.cells.items()]
+    return template.render(source=design.source, cells=cells, placements=plan.placements, shapes=plan.shapes,
+                           labels=plan.labels)
+
+
+def write_tcl(design, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "dai_core.tcl"
+    path.write_text(render_tcl(design))
+    return path
+
+
+def run_magic(script, folder):
+    """Runs a Tcl script in Magic batch mode with the kit's rc file; any failure raises LayoutError."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LayoutError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rcfile.is_file():
+        raise LayoutError(f"no Magic rc file for sky130A at {rcfile}")
+    magic = shutil.which("magic")
+    if magic is None:
+        raise LayoutError("magic is not on PATH")
+
+    folder = Path(folder)
+    run = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), Path(script).name], cwd=folder,
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = folder / (Path(script).stem + ".magic.log")
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-10:])
+        raise LayoutError(f"magic failed on {script} with exit code {run.returncode}:\n{tail}")
+    return log
+
+
+def build_layout(design, folder):
+    folder = Path(folder)
+    script = write_tcl(design, folder)
+    gds = folder / "dai_core.gds"
+    gds.unlink(missing_ok=True)
+    log = run_magic(script, folder)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise LayoutError(f"magic wrote no {gds}; see {log}")
+    return gds

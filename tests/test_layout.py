@@ -1,0 +1,119 @@
+import re
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from dawn_gyrator import layout
+from dawn_gyrator.design import PORTS, DesignError, instance_groups, load_design
+from dawn_gyrator.layout import LayoutError, build_layout, write_tcl
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "specs" / "dai_core.design.toml"
+CASES = ROOT / "tests" / "cases"
+
+PLACEMENT = re.compile(r"^\s*# (.+)\n\s*box values .+\n\s*getcell \$cell\d+ child 0 0$", re.MULTILINE)
+
+
+def placed(tcl):
+    return [name for names in PLACEMENT.findall(tcl) for name in names.split() if name != "dummy"]
+
+
+def test_every_instance_is_placed_once(tmp_path):
+    design = load_design(DESIGN)
+    tcl = write_tcl(design, tmp_path).read_text()
+    expected = Counter(device["name"] for group in instance_groups(design) for device in group["devices"])
+    assert Counter(placed(tcl)) == expected
+    assert tcl.count("getcell ") == len(PLACEMENT.findall(tcl))
+
+
+def test_two_dummies_per_mirrored_group(tmp_path):
+    tcl = write_tcl(load_design(DESIGN), tmp_path).read_text()
+    dummies = [names for names in PLACEMENT.findall(tcl) if names == "dummy"]
+
+    # Two for each mirrored group: M2, MT, ML and MP
+    assert len(dummies) == 8
+
+
+def test_ports_are_labelled_on_metal(tmp_path):
+    tcl = write_tcl(load_design(DESIGN), tmp_path).read_text()
+    assert sorted(re.findall(r"label (\w+) c metal3", tcl)) == sorted(PORTS)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("dai_core_odd_m1.design.toml", ("device.m1", "'units'")),
+    ("dai_core_odd_ml.design.toml", ("device.ml", "'units'")),
+])
+def test_design_the_layout_cannot_draw(tmp_path, case, words):
+    with pytest.raises(LayoutError) as error:
+        write_tcl(load_design(CASES / case), tmp_path)
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_design_with_a_missing_field(tmp_path):
+    with pytest.raises(DesignError, match=r"mim: field 'l' is missing"):
+        write_tcl(load_design(CASES / "dai_core_no_mim_l.design.toml"), tmp_path)
+
+
+def test_magic_writes_the_gds(tmp_path):
+    gds = build_layout(load_design(DESIGN), tmp_path)
+    assert gds == tmp_path / "dai_core.gds"
+    cell = db.Layout()
+    cell.read(str(gds))
+    assert cell.top_cell().name == "dai_core"
+    texts = {shape.text.string for shape in cell.top_cell().shapes(cell.layer(70, 5)).each() if shape.is_text()}
+    assert texts == set(PORTS)
+
+
+def test_missing_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
+        build_layout(load_design(DESIGN), tmp_path)
+
+
+def test_missing_magic(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="magic is not on PATH"):
+        build_layout(load_design(DESIGN), tmp_path)
+
+
+def test_magic_failure(tmp_path, monkeypatch):
+    real = layout.render_tcl
+
+    # Deliberate test bug: the script stops with a Tcl error before it writes the GDS.
+    def broken(design):
+        return real(design).replace("gds write dai_core.gds", "error {deliberate test bug}")
+
+    monkeypatch.setattr(layout, "render_tcl", broken)
+    with pytest.raises(LayoutError, match="magic failed .* exit code 1"):
+        build_layout(load_design(DESIGN), tmp_path)
+    assert not (tmp_path / "dai_core.gds").exists()
+
+
+def test_generator_geometry(tmp_path):
+    design = load_design(DESIGN)
+    slots = [slot for slot, _ in layout.island_row(design)]
+    slots += [slot for row in layout.device_rows(design) for slot in row.slots]
+    fets = sorted({slot.fet for slot in slots}, key=repr)
+    lines = ["drc off", "load probe"]
+    for index, fet in enumerate(fets):
+        lines += [f"set cell [magic::gencell_makecell sky130::sky130_fd_pr__{fet.model} {fet.parameters()}]",
+                  f"box values {index * 40}um 0 {index * 40}um 0", "getcell $cell child 0 0"]
+    (tmp_path / "probe.tcl").write_text("\n".join(lines + ["gds write probe.gds", "quit -noprompt", ""]))
+    layout.run_magic(tmp_path / "probe.tcl", tmp_path)
+
+    probe = db.Layout()
+    probe.read(str(tmp_path / "probe.gds"))
+    metal = db.Region(probe.top_cell().begin_shapes_rec(probe.layer(68, 20))).merged()
+
+    def covered(x0, y0, x1, y1):
+        return (db.Region(db.DBox(x0, y0, x1, y1).to_itype(probe.dbu)) - metal).is_empty()
+
+    for index, fet in enumerate(fets):
+        for x in fet.strips():
+            assert covered(index * 40 + x - 0.1, fet.channel_bottom, index * 40 + x + 0.1, fet.channel_top), fet
+        for x in fet.gates():
+            assert covered(index * 40 + x - 0.1, fet.pad_top - 0.23, index * 40 + x + 0.1, fet.pad_top), fet
+            assert not covered(index * 40 + x - 0.1, fet.pad_top, index * 40 + x + 0.1, fet.pad_top + 0.01), fet
