@@ -1,0 +1,54 @@
+Design review of the DAI: findings and their cover
+==================================================
+
+The design review of the first plan found eight faults in the DAI design. This table gives each finding with its failing case, its severity, the fix now in the design and the test, row or run that covers it. A cover marked *not written* does not exist yet; its part is listed in ``signoff/pending`` under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1. The top IQ code from the node-1 balance is unstable
+     - IL = 2 µA, 0.1 pF MiM, IQ = 1.85·IL: Re(Zin) below zero at all fifteen corners, while the grounded-capacitance model put G1 = 0 far higher.
+     - high
+     - The model takes every capacitance, transcapacitances included, from the operating point. The top code is the simulated Re(Zin) limit less 3σ of r. The ``zin`` analysis reports a port with Re(Zin) ≤ 0 below self-resonance as unstable with q_peak = 0.
+     - ``tests/test_zin.py`` (``test_negative_resistance_gives_zero_q``, ``test_script_reports_unstable_port``) for the analysis. *Not written:* the test of the model's Re(Zin) = 0 point against simulation (``unbuilt:tool:op_model``), the ``stab`` bench for row ``re_zin_min`` and the IQ search for row ``q_peak`` at the final code.
+   * - 2. The Q-trim ratio follows the N/P skew
+     - MP as a plain 20/1 µm pfet_01v8_lvt mirror at r = 0.875: effective r from 0.95 to 1.22 over the corners.
+     - high
+     - ML and MP are long-channel devices in strong inversion, each fed from a reference of equal size in ``dai_core``. The replica that holds the reference drains at V(inp) comes with the bias cell.
+     - *Not written:* the test of the simulated r against the code at every corner (``unbuilt:dai:replica``, ``unbuilt:dai:trim``).
+   * - 3. Mirror mismatch is wider than the Q window
+     - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
+     - high
+     - ML and MP in strong inversion with equal-size unit references. In the starting design each of MLa, MLb, MLr is 24 µm² and each of MPa, MPb, MPr is 22.75 µm².
+     - Row ``q_peak_mc`` runs on the ``zin`` bench at one IQ setting. *Not written:* the per-sample IQ trim, row ``re_zin_min_mc`` (no ``stab`` bench), and the test of the predicted σ(r) against a 30-sample run.
+   * - 4. The capacitance budget leaves no margin on self-resonance
+     - 10/1 µm devices: C1 of 175 to 195 fF plus 34 fF of well junction, f0 near 20 MHz at −40 °C.
+     - medium
+     - M1 and M3 at 0.5 µm, M2 at 0.35 µm, small isolated wells, ML and MP narrow.
+     - Row ``srf_lmax`` on the extracted ``dai_core`` at all fifteen corners. *Not written:* the comparison of the extracted C1 with the kit's pw2dn junction model.
+   * - 5. An open MiM does not fail the L target
+     - 400 µH needing C2 ≈ 137 fF of which 84 fF came from devices: with the MiM open L stayed at 271 to 361 µH.
+     - high
+     - Device capacitance on node 2 is counted and the MiM is at least 70% of C2. In the starting design the MiM halves are 3 × 3 µm, and the schematic ``zin`` run at tt 27 °C gives 419 µH with them and 56 µH without, so the MiM is about 87% of C2.
+     - *Not written:* faults ``mim_open_lvs`` and ``mim_open_l`` and the test of the predicted open-MiM L against simulation.
+   * - 6. The doubled M2 may not fail Re(Zin) at a lowered top code
+     - ILmin, 0.1 pF MiM, r = 0.85: with M2 doubled Re(Zin) stays positive at all fifteen corners.
+     - medium
+     - None to the design. The fault runs at the final top code, and a miss stays listed.
+     - *Not written:* fault ``m2_double_width``.
+   * - 7. The start-up row passes a block that never starts
+     - Start-up branch removed: the supply current sits at leakage and settles at once.
+     - medium
+     - Row ``startup_current`` compares the final current with the running block's operating point, and the bench adds a 1 ms ramp.
+     - *Not written:* the ``startup`` bench and fault ``startup_open``, which come with the PTAT cell.
+   * - 8. CI time and the sensitivity method
+     - Serial runs with 9 s of model loading each took about 90 minutes. A one-sided +10% IL step read −1.58 against −2.
+     - medium
+     - Each bench runs its search in one ngspice process and signoff spreads the processes over the cores. The sensitivity is ln(L2/L1)/ln(gm2/gm1) over a central ±5% step.
+     - The extracted ``zin`` run and the whole ``.ci/run`` are timed in the README, and ``.ci/run`` prints its run time. *Not written:* the test of the sensitivity method against the analytic −2.
