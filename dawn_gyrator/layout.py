@@ -27,12 +27,24 @@ ISLAND_GAP = 1.0
 RING_INSIDE = 1.03
 RING_OUTSIDE = 0.4
 
-# Long-channel mirrors folded into stacked rows
+# Track pitch under the islands, wider than in the rows
+CORE_PITCH = 1.0
+
+# Mirrors folded into stacked rows
+MT_ROWS = 2
 ML_ROWS = 4
 MP_ROWS = 2
 
-# Spine order from the core outwards, vdd shielding inp from inn
-SPINE_ORDER = ("n2a", "n2b", "inp", "vdd", "inn", "tail", "vss", "iqn_ref", "il_ref", "iqp_ref")
+# Spine order across the bus between the columns
+LEFT_SPINES = ("tail", "iqn_ref", "vss", "inp", "vdd", "inn")
+RIGHT_SPINES = ("inp", "vdd", "inn", "vss", "il_ref", "iqp_ref")
+STRAP_WIDTH = 0.4
+STRAP_SEPARATION = 1.2
+COLUMN_GAP = 0.8
+
+# Strip tracks under the islands from the top, n2a and n2b each beside one port only
+CORE_STRIPS = ("n2a", "inp", "vdd", "inn", "n2b")
+LOCAL_NETS = ("n2a", "n2b")
 
 
 class LayoutError(RuntimeError):
@@ -105,6 +117,13 @@ class Row:
     kind: str
     slots: list
     body: str = "vss"
+    column: str = "left"
+
+    @property
+    def width(self):
+        margin = 0.5 if self.kind == "nwell" else 0.3
+        devices = sum(2 * slot.fet.half_width for slot in self.slots) + (len(self.slots) - 1) * SLOT_GAP
+        return margin + devices + (0.5 if self.kind == "nwell" else 0.1)
 
 
 @dataclass
@@ -176,13 +195,15 @@ def _fet(design, key, fingers=None):
     return Fet(device.model, device.w, device.l, device.fingers if fingers is None else fingers)
 
 
-def _units(design, key, name, drain, gate, source):
+def _units(design, key, name, drain, gate, source, drain_left=False):
     """One generator call per unit holding all its fingers, sources on the outer strips."""
     device = design.devices[key]
     fet = _fet(design, key)
     slots = []
     for unit in range(device.units):
         strips = [source if index % 2 == 0 else drain for index in range(device.fingers + 1)]
+        if drain_left:
+            strips = strips[::-1]
         names = [f"{name}_{unit + 1}_{finger + 1}" for finger in range(device.fingers)]
         slots.append(Slot(fet, strips, [gate] * device.fingers, names))
     return slots
@@ -214,43 +235,53 @@ def _island(design, name, unit, drain, gate, source, dummy_left):
     return Slot(fet, strips[::-1] + [source], gates + [source], names, bridges=((fet.nf - 1, fet.nf),))
 
 
+def _load(design, name, source):
+    """M3 units with every gate tied to the vdd drain beside it, so no vdd track runs above the core."""
+    slots = _units(design, "m3", name, "vdd", "vdd", source)
+    for slot in slots:
+        slot.bridges = tuple((gate, gate + 1 - gate % 2) for gate in range(slot.fet.nf))
+    return slots
+
+
 def island_row(design):
     units = design.devices["m1"].units
     if units != 2:
         raise LayoutError(f"device.m1: field 'units' must be 2 for the A B B A islands, not {units}")
-    islands = [(slot, "n2a") for slot in _units(design, "m3", "M3a", "vdd", "vdd", "n2a")]
+    islands = [(slot, "n2a") for slot in _load(design, "M3a", "n2a")]
     islands.append((_island(design, "M1a", 1, "n2a", "n2b", "inp", True), "inp"))
     islands.append((_island(design, "M1b", 1, "n2b", "n2a", "inn", True), "inn"))
     islands.append((_island(design, "M1b", 2, "n2b", "n2a", "inn", False), "inn"))
     islands.append((_island(design, "M1a", 2, "n2a", "n2b", "inp", False), "inp"))
-    islands += [(slot, "n2b") for slot in _units(design, "m3", "M3b", "vdd", "vdd", "n2b")]
+    islands += [(slot, "n2b") for slot in _load(design, "M3b", "n2b")]
     return islands
 
 
-def _fold(title, kind, slots, rows, body="vss"):
+def _fold(title, kind, slots, rows, body="vss", column="left"):
     """A mirrored row cut into stacked rows; consecutive pieces keep every group's centroid in the middle."""
     if len(slots) % rows:
         raise LayoutError(f"{title}: {len(slots)} devices do not fold into {rows} rows")
     size = len(slots) // rows
-    return [Row(kind, slots[index * size:(index + 1) * size], body) for index in range(rows)]
+    return [Row(kind, slots[index * size:(index + 1) * size], body, column) for index in range(rows)]
 
 
 def device_rows(design):
+    """M2 and MT go under the core, ML and MP in a column beside it with their drains towards the core."""
     m2a = _units(design, "m2", "M2a", "inp", "inn", "tail")
     m2b = _units(design, "m2", "M2b", "inn", "inp", "tail")
     mt = _units(design, "mt", "MT", "tail", "iqn_ref", "vss")
     mtr = _units(design, "mt", "MTr", "iqn_ref", "iqn_ref", "vss")
-    mla = _units(design, "ml", "MLa", "inp", "il_ref", "vss")
-    mlb = _units(design, "ml", "MLb", "inn", "il_ref", "vss")
-    mlr = _units(design, "ml", "MLr", "il_ref", "il_ref", "vss")
-    mpa = _units(design, "mp", "MPa", "inp", "iqp_ref", "vdd")
-    mpb = _units(design, "mp", "MPb", "inn", "iqp_ref", "vdd")
-    mpr = _units(design, "mp", "MPr", "iqp_ref", "iqp_ref", "vdd")
+    mla = _units(design, "ml", "MLa", "inp", "il_ref", "vss", drain_left=True)
+    mlb = _units(design, "ml", "MLb", "inn", "il_ref", "vss", drain_left=True)
+    mlr = _units(design, "ml", "MLr", "il_ref", "il_ref", "vss", drain_left=True)
+    mpa = _units(design, "mp", "MPa", "inp", "iqp_ref", "vdd", drain_left=True)
+    mpb = _units(design, "mp", "MPb", "inn", "iqp_ref", "vdd", drain_left=True)
+    mpr = _units(design, "mp", "MPr", "iqp_ref", "iqp_ref", "vdd", drain_left=True)
     return (_fold("M2 negative-impedance pair", "substrate", _centroid(design, "m2", [m2a, m2b], "vss"), 1)
-            + _fold("MT Q-tuning sink and reference", "substrate", _centroid(design, "mt", [mt, mtr], "vss"), 1)
-            + _fold("ML IL sinks and reference", "substrate", _centroid(design, "ml", [mla, mlb, mlr], "vss"), ML_ROWS)
+            + _fold("MT Q-tuning sink and reference", "substrate", _centroid(design, "mt", [mt, mtr], "vss"), MT_ROWS)
+            + _fold("ML IL sinks and reference", "substrate", _centroid(design, "ml", [mla, mlb, mlr], "vss"), ML_ROWS,
+                    column="right")
             + _fold("MP Q-tuning sources and reference", "nwell", _centroid(design, "mp", [mpa, mpb, mpr], "vdd"),
-                    MP_ROWS, body="vdd"))
+                    MP_ROWS, body="vdd", column="right"))
 
 
 # DRAWING
@@ -303,26 +334,30 @@ def _wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, tap_middle):
         plan.point(net, gate_tracks[net], x)
 
 
-def _bands(slots, top, gate_order=()):
+def _bands(slots, top, gate_order=(), strip_order=(), pitch=TRACK_PITCH):
     """Gate tracks above the devices and strip tracks below them, a tap strip in between."""
     active = [slot for slot in slots if slot.names]
     gate_nets = _unique(list(gate_order) + [net for slot in slots for index, net in enumerate(slot.gates)
                                             if index not in {gate for gate, _ in slot.bridges}])
-    strip_nets = _unique(net for slot in active for net in slot.drains)
-    gate_tracks = {net: snap(top - 0.35 - index * TRACK_PITCH) for index, net in enumerate(gate_nets)}
-    lowest = top - 0.35 - (len(gate_nets) - 1) * TRACK_PITCH
+    strip_nets = list(strip_order) or _unique(net for slot in active for net in slot.drains)
+    missing = {net for slot in active for net in slot.drains} - set(strip_nets)
+    if missing:
+        raise LayoutError(f"dai_core layout: no strip track for nets {sorted(missing)}")
+    gate_tracks = {net: snap(top - 0.35 - index * pitch) for index, net in enumerate(gate_nets)}
+    lowest = top - 0.35 - (len(gate_nets) - 1) * pitch
     y = snap(lowest - 0.45 - max(slot.fet.pad_top for slot in slots))
     tap_top = y + min(slot.fet.channel_bottom for slot in slots) - TAP_CLEARANCE
     tap_bottom = tap_top - TAP_HEIGHT
-    strip_tracks = {net: snap(tap_bottom - 0.45 - index * TRACK_PITCH) for index, net in enumerate(strip_nets)}
-    bottom = tap_bottom - 0.45 - (len(strip_nets) - 1) * TRACK_PITCH - 0.35
+    strip_tracks = {net: snap(tap_bottom - 0.45 - index * pitch) for index, net in enumerate(strip_nets)}
+    bottom = tap_bottom - 0.45 - (len(strip_nets) - 1) * pitch - 0.35
     return gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom
 
 
 def draw_islands(plan, islands, left, top):
     """Isolated p-well islands in one deep n-well, with n-well between the islands and around them."""
     slots = [slot for slot, _ in islands]
-    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(slots, top, ("vdd", "n2b", "n2a"))
+    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(slots, top, ("n2b", "n2a"), CORE_STRIPS,
+                                                                       CORE_PITCH)
     well_bottom = tap_bottom - 0.2
     well_top = y + max(slot.fet.pad_top for slot in slots) + 0.1
 
@@ -351,12 +386,12 @@ def draw_islands(plan, islands, left, top):
     plan.tap("n", ring[0] - half, ring[1] - half, ring[0] + half, ring[3] + half)
     plan.tap("n", ring[2] - half, ring[1] - half, ring[2] + half, ring[3] + half)
 
-    # Deep n-well tie to vdd
+    # Deep n-well tie to vdd, on the side facing the spines
     middle = snap((well_bottom + well_top) / 2)
-    plan.mcon(ring[0], middle)
-    plan.square("metal1", ring[0], middle, 0.4)
-    plan.via1(ring[0], middle)
-    plan.point("vdd", middle, ring[0])
+    plan.mcon(ring[2], middle)
+    plan.square("metal1", ring[2], middle, 0.4)
+    plan.via1(ring[2], middle)
+    plan.point("vdd", middle, ring[2])
 
     # Devices, island taps and wiring
     for slot, body in islands:
@@ -365,10 +400,10 @@ def draw_islands(plan, islands, left, top):
         _wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, (tap_bottom + tap_top) / 2)
 
     bottom = min(bottom, deep[1] - RING_OUTSIDE - 0.5)
-    return dict(gate_tracks=gate_tracks, right=right, bottom=bottom, top=top)
+    return dict(gate_tracks=gate_tracks, strip_tracks=strip_tracks, right=right, bottom=bottom, top=top)
 
 
-def draw_row(plan, row, left, top, ring_left):
+def draw_row(plan, row, left, top, tap_span):
     gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(row.slots, top)
     margin = 0.5 if row.kind == "nwell" else 0.3
     cursor = left + margin
@@ -386,7 +421,7 @@ def draw_row(plan, row, left, top, ring_left):
         bottom = min(bottom, well[1] - 0.5)
         right = well[2]
     else:
-        plan.tap("p", ring_left, tap_bottom, last + 0.1, tap_top)
+        plan.tap("p", min(tap_span[0], first - 0.1), tap_bottom, max(tap_span[1], last + 0.1), tap_top)
         right = last + 0.1
 
     for slot in row.slots:
@@ -396,7 +431,10 @@ def draw_row(plan, row, left, top, ring_left):
 
 
 def draw_mim(plan, design, left, gate_tracks):
-    """Two cross-connected MiM halves over the islands' gate tracks, bottom plates on met3, tops on met4."""
+    """Two cross-connected MiM halves over the islands' gate tracks, bottom plates on met3, tops on met4.
+
+    Returns the right edge and, for each top-plate net, the x of its met3 pad, where the net's local
+    connector drops to the strip tracks."""
     half_width, half_length = design.mim.w / 2, design.mim.l / 2
     y = snap((gate_tracks["n2a"] + gate_tracks["n2b"]) / 2)
     if abs(gate_tracks["n2a"] - y) > half_length - 0.4:
@@ -410,6 +448,7 @@ def draw_mim(plan, design, left, gate_tracks):
     # Unrelated met3 stays 1.34 um away from the capacitor cut
     pad = capm_left - 1.6
     x = snap(left + 0.6 - pad)
+    pads = {}
     for name, top, bottom in (("C2a", "n2a", "n2b"), ("C2b", "n2b", "n2a")):
         plan.place("sky130_fd_pr__cap_mim_m3_1", f"w {design.mim.w:g} l {design.mim.l:g}", x, y, [name])
         plan.square("metal3", x + pad, gate_tracks[top], 0.5)
@@ -417,11 +456,12 @@ def draw_mim(plan, design, left, gate_tracks):
         plan.via3(x + pad, gate_tracks[top])
         plan.rect("metal4", x + pad - 0.2, gate_tracks[top] - 0.2, x + contact_left + 0.3, gate_tracks[top] + 0.2)
         plan.point(top, gate_tracks[top], x + pad)
+        pads[top] = snap(x + pad)
         plan.via2(x + capm_right + 0.5, gate_tracks[bottom])
         plan.point(bottom, gate_tracks[bottom], x + capm_right + 0.5)
         right = x + plate_right
         x = snap(x + 2 * half_width + 4.0)
-    return right
+    return right, pads
 
 
 def draw_ring(plan, left, bottom, right, top):
@@ -435,40 +475,116 @@ def draw_ring(plan, left, bottom, right, top):
         plan.rect("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
 
 
-def draw_spines(plan, left):
-    """Met2 tracks run left to a met3 spine of their net; ports are labelled on the spines."""
-    nets = [net for net in SPINE_ORDER if any(track[0] == net for track in plan.points)]
-    unknown = {net for net, _ in plan.points} - set(SPINE_ORDER)
-    if unknown:
-        raise LayoutError(f"dai_core layout: no spine for nets {sorted(unknown)}")
-    for index, net in enumerate(nets):
-        x = snap(left - index * SPINE_PITCH)
-        ys = sorted(y for name, y in plan.points if name == net)
-        plan.rect("metal3", x - SPINE_WIDTH / 2, ys[0] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2)
-        for y in ys:
-            end = max(plan.points[(net, y)])
-            plan.rect("metal2", x - 0.2, y - TRACK_WIDTH / 2, end + 0.16, y + TRACK_WIDTH / 2)
+def draw_spine(plan, points, net, x, extra=()):
+    """A met3 spine at x with a met2 track from the spine to the far point of each of the net's tracks."""
+    ys = sorted({y for name, y in points if name == net} | set(extra))
+    if not ys:
+        raise LayoutError(f"dai_core layout: net {net} has nothing to join")
+    plan.rect("metal3", x - SPINE_WIDTH / 2, ys[0] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2)
+    for y in ys:
+        xs = points.get((net, y))
+        if xs:
+            plan.rect("metal2", min(xs + [x]) - 0.16, y - TRACK_WIDTH / 2, max(xs + [x]) + 0.16, y + TRACK_WIDTH / 2)
             plan.via2(x, y)
-        if net in PORTS:
-            plan.labels.append((net, x - SPINE_WIDTH / 2, ys[-1] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2))
+    return ys
+
+
+def _span(points, net):
+    ys = [y for name, y in points if name == net]
+    return min(ys), max(ys)
+
+
+def _strap_level(spans, taken):
+    """A strap height inside both spines where they overlap, clear of the straps already placed."""
+    low = max(span[0] for span in spans)
+    high = min(span[1] for span in spans)
+    if low > high:
+        low, high = high, low
+    steps = int(round((high - low) / GRID))
+    for step in sorted(range(steps + 1), key=lambda step: abs(2 * step - steps)):
+        y = snap(low + step * GRID)
+        if all(abs(y - other) >= STRAP_SEPARATION for other in taken):
+            return y
+    raise LayoutError(f"dai_core layout: no room for a strap between {low:.3f} and {high:.3f} um")
+
+
+def draw_bus(plan, left_points, right_points, x):
+    """Spines of the left column, then of the right; a net on both gets a met4 strap across the bus."""
+    for side, order, points in (("left", LEFT_SPINES, left_points), ("right", RIGHT_SPINES, right_points)):
+        stray = {net for net, _ in points} - set(order)
+        if stray:
+            raise LayoutError(f"dai_core layout: no spine on the {side} of the bus for nets {sorted(stray)}")
+
+    spines = {}
+    for side, order, points in (("left", LEFT_SPINES, left_points), ("right", RIGHT_SPINES, right_points)):
+        for net in order:
+            if any(name == net for name, _ in points):
+                spines[(side, net)] = snap(x)
+                x += SPINE_PITCH
+
+    # Straps
+    straps = {}
+    for net in RIGHT_SPINES:
+        if ("left", net) in spines and ("right", net) in spines:
+            straps[net] = _strap_level([_span(left_points, net), _span(right_points, net)], straps.values())
+
+    # Spines and port labels
+    tops = {}
+    for (side, net), spine in spines.items():
+        points = left_points if side == "left" else right_points
+        ys = draw_spine(plan, points, net, spine, [straps[net]] if net in straps else [])
+        if net in straps:
+            plan.via3(spine, straps[net])
+        if net in PORTS and net not in tops:
+            tops[net] = (spine, ys[-1])
+    for net, y in straps.items():
+        plan.rect("metal4", spines[("left", net)] - 0.2, y - STRAP_WIDTH / 2, spines[("right", net)] + 0.2,
+                  y + STRAP_WIDTH / 2)
+    for net, (spine, y) in tops.items():
+        plan.labels.append((net, spine - SPINE_WIDTH / 2, y - 0.2, spine + SPINE_WIDTH / 2, y + 0.2))
+    return x - SPINE_PITCH
 
 
 def plan_layout(design):
     plan = Plan()
-    left = 0.0
-    ring_left = left - RING_CLEARANCE
+    rows = device_rows(design)
+    ring_left = -RING_CLEARANCE
 
-    core = draw_islands(plan, island_row(design), left, 0.0)
-    mim_right = draw_mim(plan, design, left, core["gate_tracks"])
-    rights = [core["right"], mim_right]
-    bottom = core["bottom"]
-    for row in device_rows(design):
-        placed = draw_row(plan, row, left, bottom, ring_left)
-        rights.append(placed["right"])
-        bottom = placed["bottom"]
+    # LEFT COLUMN
+    core = draw_islands(plan, island_row(design), 0.0, 0.0)
+    mim_right, pads = draw_mim(plan, design, 0.0, core["gate_tracks"])
+    column_right = max(core["right"], mim_right)
+    left_bottom = core["bottom"]
+    for row in rows:
+        if row.column == "left":
+            placed = draw_row(plan, row, column_right - row.width, left_bottom, (ring_left, ring_left))
+            left_bottom = placed["bottom"]
 
-    draw_ring(plan, ring_left, bottom - RING_CLEARANCE, max(rights) + RING_CLEARANCE, core["top"] + RING_CLEARANCE)
-    draw_spines(plan, ring_left - RING_WIDTH - 1.0)
+    # Local n2a and n2b
+    for net in LOCAL_NETS:
+        draw_spine(plan, plan.points, net, pads[net])
+    left_points = {key: xs for key, xs in plan.points.items() if key[0] not in LOCAL_NETS}
+
+    # RIGHT COLUMN
+    right_rows = [row for row in rows if row.column == "right"]
+    right_nets = {net for row in right_rows for slot in row.slots for net in slot.drains + slot.gates}
+    count = len([net for net in LEFT_SPINES if any(name == net for name, _ in left_points)])
+    count += len([net for net in RIGHT_SPINES if net in right_nets])
+    column_left = snap(column_right + 2 * COLUMN_GAP + (count - 1) * SPINE_PITCH)
+    ring_right = column_left + max(row.width for row in right_rows) + RING_CLEARANCE
+    plan.points = {}
+    right_bottom = 0.0
+    for row in right_rows:
+        placed = draw_row(plan, row, column_left, right_bottom, (ring_right, ring_right))
+        right_bottom = placed["bottom"]
+    right_points = plan.points
+
+    # BUS AND RING
+    end = draw_bus(plan, left_points, right_points, column_right + COLUMN_GAP)
+    if end > column_left - COLUMN_GAP + 1e-6:
+        raise LayoutError(f"dai_core layout: bus ends at {end:.3f} um, too close to the right column")
+    draw_ring(plan, ring_left, min(left_bottom, right_bottom) - RING_CLEARANCE, ring_right,
+              core["top"] + RING_CLEARANCE)
 
     # Every kit instance of the netlist drawn once
     wanted = sorted(device["name"] for group in instance_groups(design) for device in group["devices"])

@@ -117,3 +117,21 @@ def test_generator_geometry(tmp_path):
         for x in fet.gates():
             assert covered(index * 40 + x - 0.1, fet.pad_top - 0.23, index * 40 + x + 0.1, fet.pad_top), fet
             assert not covered(index * 40 + x - 0.1, fet.pad_top, index * 40 + x + 0.1, fet.pad_top + 0.01), fet
+
+
+def test_strap_keeps_clear_of_the_straps_placed():
+    level = layout._strap_level([(-10.0, 0.0), (-6.0, -2.0)], [-4.0])
+    assert -6.0 <= level <= -2.0
+    assert abs(level + 4.0) >= layout.STRAP_SEPARATION
+
+
+def test_strap_without_room_fails():
+    with pytest.raises(LayoutError, match="no room for a strap"):
+        layout._strap_level([(-4.5, -3.5), (-4.5, -3.5)], [-4.0])
+
+
+def test_core_nets_have_no_spine(tmp_path):
+    plan = layout.plan_layout(load_design(DESIGN))
+    spines = [shape for shape in plan.shapes if shape[0] == "metal3" and shape[4] - shape[2] > 10.0]
+    core_right = max(shape[3] for shape in plan.shapes if shape[0] == "dnwell")
+    assert spines and all(shape[1] > core_right for shape in spines)
