@@ -26,17 +26,17 @@ The design review of the first plan found eight faults in the DAI design. This t
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high
      - ML and MP in strong inversion with equal-size unit references. In the starting design each of MLa, MLb, MLr is 24 µm² and each of MPa, MPb, MPr is 22.75 µm².
-     - Row ``q_peak_mc`` runs on the ``zin`` bench at one IQ setting. *Not written:* the per-sample IQ trim, row ``re_zin_min_mc`` (no ``stab`` bench), and the test of the predicted σ(r) against a 30-sample run.
+     - Row ``q_peak_mc`` runs on the ``zin`` bench at one IQ setting and misses, as expected without the trim; it stays in ``signoff/pending``. *Not written:* the per-sample IQ trim, row ``re_zin_min_mc`` (no ``stab`` bench), and the test of the predicted σ(r) against a 30-sample run.
    * - 4. The capacitance budget leaves no margin on self-resonance
      - 10/1 µm devices: C1 of 175 to 195 fF plus 34 fF of well junction, f0 near 20 MHz at −40 °C.
      - medium
-     - M1 and M3 at 0.5 µm, M2 at 0.35 µm, small isolated wells, ML and MP narrow.
-     - Row ``srf_lmax`` on the extracted ``dai_core`` at all fifteen corners. *Not written:* the comparison of the extracted C1 with the kit's pw2dn junction model.
+     - M1 and M3 at 0.5 µm, M2 at 0.35 µm, small isolated wells, ML and MP narrow, and n2a and n2b routed inside the core.
+     - Row ``srf_lmax`` on the extracted ``dai_core`` at all fifteen corners in ``signoff run signoff/dai.toml``. *Not written:* the comparison of the extracted C1 with the kit's pw2dn junction model.
    * - 5. An open MiM does not fail the L target
      - 400 µH needing C2 ≈ 137 fF of which 84 fF came from devices: with the MiM open L stayed at 271 to 361 µH.
      - high
-     - Device capacitance on node 2 is counted and the MiM is at least 70% of C2. In the starting design the MiM halves are 3 × 3 µm, and the schematic ``zin`` run at tt 27 °C gives 419 µH with them and 56 µH without, so the MiM is about 87% of C2.
-     - *Not written:* faults ``mim_open_lvs`` and ``mim_open_l`` and the test of the predicted open-MiM L against simulation.
+     - Device and wiring capacitance on node 2 are counted, and the MiM is at least 70% of C2. The starting design runs the Lmax setting at IL = 1.35 µA with 3.8 × 3.8 µm MiM halves, so that the MiM keeps that share after extraction and L is near 400 µH at tt 27 °C.
+     - Faults ``mim_open_lvs`` and ``mim_open_l`` (``tests/faults/mim_open.patch``), run by ``signoff run signoff/dai.toml``; with both top plates floating the extracted L fell to 84 to 162 µH at the fifteen corners in ``signoff run signoff/dai.toml --only lvs,pex,spec`` on a patched copy. ``tests/test_core_sim.py`` holds the schematic open-MiM L below 200 µH and the MiM share at 70% or more at tt 27 °C, and checks the MiM part of the fitted L against the hand figure 2·C2/gm1² from the operating point. *Not written:* the tool's prediction of the open-MiM L (``unbuilt:tool:op_model``).
    * - 6. The doubled M2 may not fail Re(Zin) at a lowered top code
      - ILmin, 0.1 pF MiM, r = 0.85: with M2 doubled Re(Zin) stays positive at all fifteen corners.
      - medium

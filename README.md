@@ -32,7 +32,36 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 | 6 | `vdd` | 1.8 V supply, and the deep n-well |
 | 7 | `vss` | ground, substrate and guard ring |
 
-The sizes come from the design file `specs/dai_core.design.toml`, a starting point that follows the design review until the sizing step writes its own. `dawn-gyrator build SPEC` renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS.
+The sizes come from the design file `specs/dai_core.design.toml`, a starting point that follows the design review until the sizing step writes its own. `dawn-gyrator build SPEC` renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
+
+## Layout
+
+The layout is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
+
+- The left column holds the core. M1 sits in four isolated p-well islands A B B A, each with a dummy finger tied to its body, and M3a and M3b take two more islands, all in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The M2 row and the MT rows sit below.
+- The right column holds the ML rows with MLr and the MP rows with MPr, each row A B B A about its centre with end dummies.
+- The seven ports are labelled on metal 3 in the top cell.
+
+`python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring.
+
+## Benches and results
+
+The `zin` bench drives a 1 A AC current into `inp` and out of `inn` at the Lmax setting (IL = 1.35 µA at 27 °C) and one IQ setting (r = I_MP/I_ML = 0.98), with ideal PTAT reference currents in the testbench. Its post script, `python3 -m dawn_gyrator.zin`, finds the self-resonance, the peak Q below it, and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. A port whose Re(Zin) reaches zero below self-resonance is reported with q_peak = 0.
+
+The table gives the least and greatest figure over the fifteen corners on the extracted netlist, from `signoff run signoff/dai.toml`.
+
+| figure | row | least | greatest |
+|---|---|---|---|
+| `l_max_uh` | l_target, at least 200 µH | 349 (sf_125) | 661 (fs_m40) |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 38.2 (fs_m40) | 53.1 (sf_125) |
+| `q_peak` | q_peak, at least 10 | 10.7 (ss_m40) | 14.4 (ff_125) |
+| `dai_core.area_um2` | | 2512.5 | |
+
+The faults `mim_open_lvs` and `mim_open_l` leave both MiM top plates floating (`tests/faults/mim_open.patch`); signoff checks that LVS and the L target then fail.
+
+## CI time
+
+One extracted `zin` run at one corner took 2.6 s of wall time, measured with `time signoff sim signoff/dai.toml zin --corner tt_27 --samples 0`. The whole `.ci/run` on a fresh clone with an empty HOME took 58 s on this 8-core machine, measured with `time env HOME=$(mktemp -d) bash .ci/run`; `.ci/run` prints its own run time too. Both are far inside the budget of 45 minutes.
 
 ## Repository
 
