@@ -20,7 +20,7 @@ The project needs the machine's `signoff` command, which judges what we build: D
 
 ## The cell dai_core
 
-The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT in weak inversion, each fed from a diode-connected reference of equal size inside the cell.
+The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT near weak inversion, each fed from a diode-connected reference of equal size inside the cell.
 
 | order | port | function |
 |---|---|---|
@@ -57,21 +57,21 @@ The table gives the least and greatest figure over the fifteen corners on the ex
 | `q_peak` | q_peak, at least 10 | 10.7 (ss_m40) | 14.4 (ff_125) |
 | `dai_core.area_um2` | | 2512.5 | |
 
-The faults `mim_open_lvs` and `mim_open_l` leave both MiM top plates floating (`tests/faults/mim_open.patch`); signoff checks that LVS and the L target then fail.
+The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail.
 
 ## CI time
 
-One extracted `zin` run at one corner took 2.6 s of wall time, measured with `time signoff sim signoff/dai.toml zin --corner tt_27 --samples 0`. The whole `.ci/run` on a fresh clone with an empty HOME took 58 s on this 8-core machine, measured with `time env HOME=$(mktemp -d) bash .ci/run`; `.ci/run` prints its own run time too. Both are far inside the budget of 45 minutes.
+One extracted `zin` run at one corner took 2.6 s of wall time, measured with `time signoff sim signoff/dai.toml zin --corner tt_27 --samples 0`. The whole `.ci/run` on a fresh clone with an empty HOME took 58 s on this 8-core machine, measured with `time env HOME=$(mktemp -d) bash .ci/run`. `.ci/run` prints its own run time too. Both are far inside the budget of 45 minutes.
 
 ## Repository
 
 | folder | holds |
 |---|---|
-| `dawn_gyrator/` | the package: spec and design loading, netlist, bench and Tcl rendering, the Zin fit, command line |
+| `dawn_gyrator/` | the package, with spec and design loading, netlist, bench and Tcl rendering, the Zin fit and the command line |
 | `templates/` | Jinja2 netlist and bench templates |
 | `specs/` | the first chip's spec file and the design file |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
 | `layout/` | the guard-ring check |
-| `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for fault patches |
+| `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
 | `doc/` | the design review table |
 | `build/` | everything generated, ignored by git |
