@@ -31,7 +31,7 @@ The design review of the first plan found eight faults in the DAI design. This t
      - 10/1 µm devices: C1 of 175 to 195 fF plus 34 fF of well junction, f0 near 20 MHz at −40 °C.
      - medium
      - M1 and M3 at 0.5 µm, M2 at 0.35 µm, small isolated wells, ML and MP narrow, and n2a and n2b routed inside the core.
-     - Row ``srf_lmax`` on the extracted ``dai_core`` at all fifteen corners in ``signoff run signoff/dai.toml``. *Not written:* the comparison of the extracted C1 with the kit's pw2dn junction model.
+     - Row ``srf_lmax`` on the extracted ``dai_core`` at all fifteen corners in ``signoff run signoff/dai.toml``. ``layout/well_junction.py`` and the note *Isolated-well junction capacitance of dai_core* compare the extracted well capacitance with the kit's pw2dn model at four corners: Magic's area term misses 6.5 to 12.1 fF on each port node, which takes the lowest self-resonance from 38.2 to 34.4 MHz, still above the row.
    * - 5. An open MiM does not fail the L target
      - 400 µH needing C2 ≈ 137 fF of which 84 fF came from devices: with the MiM open L stayed at 271 to 361 µH.
      - high

@@ -12,6 +12,8 @@ from dawn_gyrator.design import load_design
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "guard_ring.py"
 
+# The layout scripts import their shared reader from beside them, as they do when run
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("guard_ring", SCRIPT)
 guard_ring = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(guard_ring)

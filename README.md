@@ -42,7 +42,7 @@ The layout is drawn in two columns with a wiring bus between them, inside one p-
 - The right column holds the ML rows with MLr and the MP rows with MPr, each row A B B A about its centre with end dummies.
 - The seven ports are labelled on metal 3 in the top cell.
 
-`python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring.
+`python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
 
 ## Benches and results
 
@@ -71,7 +71,7 @@ One extracted `zin` run at one corner took 2.6 s of wall time, measured with `ti
 | `templates/` | Jinja2 netlist and bench templates |
 | `specs/` | the first chip's spec file and the design file |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
-| `layout/` | the guard-ring check |
+| `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the isolated-well junction note |
 | `build/` | everything generated, ignored by git |
