@@ -125,6 +125,15 @@ def parse_spec(table, folder=Path(".")):
                 current_ua=values["current_ua"], area_um2=values["area_um2"], corners=corners)
 
 
+def _garbled_line(text, error):
+    """The line that TOML could not read, so that the message names its field."""
+    found = re.search(r"at line (\d+)", str(error))
+    lines = text.splitlines()
+    if not found or not 0 < int(found[1]) <= len(lines):
+        return ""
+    return f": {lines[int(found[1]) - 1].strip()!r}"
+
+
 def load_spec(path):
     path = Path(path)
     try:
@@ -136,7 +145,7 @@ def load_spec(path):
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
+        raise SpecError(f"{path}: not valid TOML ({error}){_garbled_line(text, error)}") from None
     try:
         return parse_spec(table, path.parent)
     except SpecError as error:

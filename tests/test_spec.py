@@ -44,7 +44,7 @@ def test_top_of_supply_range_loads():
 @pytest.mark.parametrize("case, words", [
     ("nokit.toml", ["'kit'", "nokit", "sky130A"]),
     ("missing_l_target.toml", ["'inductor.l_target_uh'", "missing"]),
-    ("garbled.toml", ["not valid TOML"]),
+    ("garbled.toml", ["not valid TOML", "l_ratio = = 3"]),
     ("string_q_peak.toml", ["'inductor.q_peak'", "number"]),
     ("vdd_over.toml", ["'supply.vdd'", "1.96"]),
     ("corner_too_cold.toml", ["'corner[1].temp'", "-56"]),
