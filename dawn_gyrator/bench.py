@@ -1,9 +1,9 @@
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+from . import KitError, kit_file
 from .netlist import environment, render_core
 from .zin import analyse, read_sweep
 
@@ -29,13 +29,10 @@ def write_benches(design, folder):
 
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the sky130A models cannot be found")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise SimulationError(f"{library}: no sky130A model library")
-    return library
+    try:
+        return kit_file("libs.tech", "combined", "sky130.lib.spice")
+    except KitError as error:
+        raise SimulationError(str(error)) from None
 
 
 def run_zin(design, process, temp, folder, vdd=1.8, core=None, probes=()):

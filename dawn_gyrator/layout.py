@@ -1,9 +1,9 @@
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import KitError, kit_file
 from .design import PORTS, instance_groups
 from .netlist import environment
 
@@ -613,12 +613,10 @@ def write_tcl(design, folder):
 
 def run_magic(script, folder):
     """Runs a Tcl script in Magic batch mode with the kit's rc file; any failure raises LayoutError."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LayoutError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        raise LayoutError(f"no Magic rc file for sky130A at {rcfile}")
+    try:
+        rcfile = kit_file("libs.tech", "magic", "sky130A.magicrc")
+    except KitError as error:
+        raise LayoutError(str(error)) from None
     magic = shutil.which("magic")
     if magic is None:
         raise LayoutError("magic is not on PATH")

@@ -62,3 +62,44 @@ def test_fitted_l_against_hand_figure(with_mim, without_mim):
     l_mim = 2 * c2_mim / (gm1 ** 2 - gds1 ** 2)
 
     assert l_mim == pytest.approx(analysis.fit.l - without_mim.fit.l, rel=0.05)
+
+
+# FAILING INPUTS
+
+def test_missing_pdk_root_fails(design, tmp_path, monkeypatch):
+    from dawn_gyrator.bench import SimulationError
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        run_zin(design, "tt", 27, tmp_path)
+
+
+def test_kit_without_models_fails(design, tmp_path, monkeypatch):
+    from dawn_gyrator.bench import SimulationError
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="no such sky130A file"):
+        run_zin(design, "tt", 27, tmp_path / "run")
+
+
+def test_missing_ngspice_fails(design, tmp_path, monkeypatch):
+    from dawn_gyrator.bench import SimulationError
+
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice is not on the PATH"):
+        run_zin(design, "tt", 27, tmp_path)
+
+
+def test_probe_ngspice_cannot_print_fails(design, tmp_path):
+    from dawn_gyrator.bench import SimulationError
+
+    with pytest.raises(SimulationError):
+        run_zin(design, "tt", 27, tmp_path, probes=["@m.xdut.xnothing.msky130_fd_pr__nfet_01v8_lvt[gm]"])
+
+
+def test_garbled_core_netlist_fails(design, tmp_path):
+    from dawn_gyrator.bench import SimulationError
+
+    core = render_core(design).replace("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_nothing")
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        run_zin(design, "tt", 27, tmp_path, core=core)

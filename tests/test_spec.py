@@ -90,3 +90,19 @@ def test_design_file_refuses_missing_mim(tmp_path):
     broken.write_text(text.split("[mim]")[0])
     with pytest.raises(DesignError, match="table 'mim' is missing"):
         load_design(broken)
+
+
+def test_design_file_refuses_garbled_toml(tmp_path):
+    text = (ROOT / "specs" / "dai_core.design.toml").read_text()
+    broken = tmp_path / "garbled.design.toml"
+    broken.write_text(text.replace("ratio = 0.98", "ratio = = 0.98"))
+    with pytest.raises(DesignError, match="not valid TOML"):
+        load_design(broken)
+
+
+def test_design_file_refuses_another_cell(tmp_path):
+    text = (ROOT / "specs" / "dai_core.design.toml").read_text()
+    broken = tmp_path / "other.design.toml"
+    broken.write_text(text.replace('cell = "dai_core"', 'cell = "dai_bias"'))
+    with pytest.raises(DesignError, match="field 'cell'"):
+        load_design(broken)
