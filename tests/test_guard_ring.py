@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from dawn_gyrator.design import load_design
+from gds_shapes import DBU, GRID, box, nm
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "guard_ring.py"
@@ -18,18 +19,8 @@ spec = importlib.util.spec_from_file_location("guard_ring", SCRIPT)
 guard_ring = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(guard_ring)
 
-DBU = 0.001
-GRID = 0.005
 PITCH = 1.0
 CONTACT = 0.17
-
-
-def nm(microns):
-    return int(round(microns / DBU))
-
-
-def box(left, bottom, right, top):
-    return db.Region(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
 
 
 def frame(left, bottom, right, top, width):

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from dawn_gyrator.design import load_design
+from gds_shapes import DBU, GRID, box, nm
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "well_junction.py"
@@ -19,8 +20,6 @@ spec = importlib.util.spec_from_file_location("well_junction", SCRIPT)
 well_junction = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(well_junction)
 
-DBU = 0.001
-GRID = 0.005
 
 # Hand figures for the synthetic cell. Well A is 3 x 5 um: 15 um2 and
 # 16 um around. Well B is 4 x 6 um: 24 um2 and 20 um around. Well C is
@@ -39,14 +38,6 @@ CARD_MJ = 0.33982
 CARD_PB = 0.58758
 CARD_MJSW = 0.23357
 CARD_PHP = 0.5348
-
-
-def nm(microns):
-    return int(round(microns / DBU))
-
-
-def box(left, bottom, right, top):
-    return db.Region(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
 
 
 def tapped(layers, well, label=None):
