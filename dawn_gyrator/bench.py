@@ -1,32 +1,76 @@
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import KitError, kit_file
+from .design import L_CODES, Q_CODES
 from .netlist import environment, render_core
-from .zin import analyse, read_sweep
+from .zin import read_sweep
 
-ZIN_SWEEP = dict(points_per_decade=100, start_hz="10k", stop_hz="1G")
-SIMULATION_SECONDS = 300
+SWEEP = dict(points_per_decade=100, start_hz="10k", stop_hz="1G")
+
+# Power-up transient that gives each setting its operating point. At 100 ns steps the end point kept a
+# 1.4 mV offset between inp and inn at tt -40 C; at 20 ns it is within 20 uV of smaller steps.
+OPTRAN = dict(step_ns=20, stop_us=50)
+SIMULATION_SECONDS = 600
+
+BENCHES = ("zin", "stab")
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def render_zin(design):
-    return environment().get_template("zin.sp.j2").render(
-        source=design.source, il=f"{design.il_ua:g}u", ratio=f"{design.ratio:g}", **ZIN_SWEEP)
+@dataclass(frozen=True)
+class Setting:
+    name: str
+    il_ua: float
+    ratio: float
+
+    def values(self):
+        return dict(name=self.name, il=f"{self.il_ua:.6g}u", ratio=f"{self.ratio:.6g}")
+
+
+def setting_name(lcode, qcode, repeat=False):
+    return f"lcode{lcode}_qcode{qcode:02d}" + ("_repeat" if repeat else "")
+
+
+def zin_settings(design):
+    """Every qcode upward at the Lmax setting, then the lowest code again to show that the run kept its mismatch."""
+    settings = [Setting(setting_name(0, code), design.il(0), design.trim.ratio(code)) for code in range(Q_CODES)]
+    settings.append(Setting(setting_name(0, 0, repeat=True), design.il(0), design.trim.ratio(0)))
+    return settings
+
+
+def stab_settings(design):
+    top = Q_CODES - 1
+    return [Setting(setting_name(code, top), design.il(code), design.trim.ratio(top)) for code in range(L_CODES)]
+
+
+def render_bench(bench, design, settings=None, probes=()):
+    if bench not in BENCHES:
+        raise ValueError(f"no bench named {bench}")
+    if settings is None:
+        settings = zin_settings(design) if bench == "zin" else stab_settings(design)
+    return environment().get_template(f"{bench}.sp.j2").render(
+        source=design.source, settings=[setting.values() for setting in settings], probes=list(probes),
+        optran=OPTRAN, **SWEEP)
 
 
 def write_benches(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "zin.sp"
-    path.write_text(render_zin(design))
-    return [path]
+    paths = []
+    for bench in BENCHES:
+        path = folder / f"{bench}.sp"
+        path.write_text(render_bench(bench, design))
+        paths.append(path)
+    return paths
 
+
+# SCHEMATIC RUNS
 
 def kit_library():
     try:
@@ -35,37 +79,66 @@ def kit_library():
         raise SimulationError(str(error)) from None
 
 
-def run_zin(design, process, temp, folder, vdd=1.8, core=None, probes=()):
-    """Run the zin deck on the schematic (or on the core netlist given) in folder.
+def simulate(deck, folder, core, process, temp, vdd=1.8, seed=None):
+    """Runs a bench deck on a dai_core netlist in its own folder with one ngspice thread.
 
-    Returns the analysis of its sweep and the operating-point values of the probes, such as
-    @m.xdut.xm1a_1_1.msky130_fd_pr__nfet_01v8_lvt[gm].
-    """
+    The kit's corner, temperature and supply go in under the title line, as signoff adds them. A seed
+    selects the corner's mismatch section and fixes the draw, which ngspice keeps across reset.
+    Returns ngspice's standard output."""
     if not shutil.which("ngspice"):
         raise SimulationError("ngspice is not on the PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     library = kit_library()
     (folder / ".spiceinit").write_text((library.parent / "spinit").read_text() + "set num_threads=1\n")
-    (folder / "dai_core.spice").write_text(render_core(design) if core is None else core)
-    deck = render_zin(design).replace(
-        ".param il=", f'.lib "{library}" {process}\n.include dai_core.spice\n.temp {temp:g}\n.param vdd={vdd:g}\n.param il=', 1)
-    if probes:
-        deck = deck.replace("\nop\n", "\nop\n" + "".join(f"print {probe}\n" for probe in probes), 1)
-    (folder / "zin.sp").write_text(deck)
+    (folder / "dai_core.spice").write_text(core)
+
+    section = process if seed is None else f"{process}_mm"
+    header = [f'.lib "{library}" {section}', ".include dai_core.spice", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    if seed is not None:
+        header.append(f".option seed={seed}")
+    title, body = deck.split("\n", 1)
+    (folder / "bench.sp").write_text("\n".join([title, *header, body]))
 
     try:
-        done = subprocess.run(["ngspice", "-b", "zin.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=SIMULATION_SECONDS)
+        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=SIMULATION_SECONDS, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran over {SIMULATION_SECONDS} s in {folder}") from None
-    (folder / "zin.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "Error" in done.stdout or not (folder / "zin.dat").is_file():
-        raise SimulationError(f"ngspice failed in {folder}; see zin.log there")
+    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error|\bError:", done.stdout + done.stderr):
+        raise SimulationError(f"ngspice failed in {folder}; see bench.log there")
+    return done.stdout
+
+
+def probe_values(output, settings, probes, folder):
+    """The printed operating-point values, by setting name and probe."""
     values = {}
-    for probe in probes:
-        found = re.search(rf"(?m)^{re.escape(probe)} = (\S+)$", done.stdout)
-        if not found:
-            raise SimulationError(f"ngspice printed no value for {probe} in {folder}")
-        values[probe] = float(found[1])
-    return analyse(read_sweep(folder / "zin.dat")), values
+    sections = re.split(r"(?m)^setting (\S+)$", output)
+    found = dict(zip(sections[1::2], sections[2::2]))
+    for setting in settings:
+        if setting.name not in found:
+            raise SimulationError(f"ngspice printed no values for setting {setting.name} in {folder}")
+        values[setting.name] = {}
+        for probe in probes:
+            match = re.search(rf"(?m)^{re.escape(probe)} = (\S+)$", found[setting.name])
+            if not match:
+                raise SimulationError(f"ngspice printed no value for {probe} in {folder}")
+            values[setting.name][probe] = float(match[1])
+    return values
+
+
+def run_settings(design, settings, process, temp, folder, vdd=1.8, core=None, seed=None, probes=(), offsets=None,
+                 bench="zin"):
+    """Runs settings of a bench on the schematic; returns the sweep of each setting and the probe values."""
+    folder = Path(folder)
+    deck = render_bench(bench, design, settings, probes)
+    core = render_core(design, offsets) if core is None else core
+    output = simulate(deck, folder, core, process, temp, vdd=vdd, seed=seed)
+    sweeps = {}
+    for setting in settings:
+        path = folder / f"{setting.name}.dat"
+        if not path.is_file():
+            raise SimulationError(f"ngspice wrote no {path.name} in {folder}; see bench.log there")
+        sweeps[setting.name] = read_sweep(path)
+    return sweeps, probe_values(output, settings, probes, folder) if probes else {}

@@ -1,12 +1,16 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
-from .bench import write_benches
-from .design import DesignError, load_design
+from .bench import SimulationError, write_benches, zin_settings
+from .design import PORTS, DesignError, load_design
 from .layout import LayoutError, build_layout
 from .netlist import write_core
+from .powerup import powerup_table, run_powerup
 from .spec import SpecError, load_spec
+from .window import (Grid, WindowError, budget, budget_table, combined, corner_jobs, offset_jobs, sample_jobs,
+                     search, spread, window_table)
 
 
 def check(arguments):
@@ -26,6 +30,101 @@ def build(arguments):
     print(f"layout     {build_layout(design, folder)}")
 
 
+def _corner(spec, name):
+    for corner in spec.corners:
+        if corner.name == name:
+            return corner
+    raise SpecError(f"{spec.name}: no corner named {name!r}")
+
+
+def _report(text, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text, end="")
+
+
+def _core(path):
+    """A dai_core netlist given in place of the schematic, or None."""
+    if path is None:
+        return None
+    try:
+        core = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot be read ({error.strerror})") from None
+    if not re.search(rf"(?m)^\.subckt dai_core {' '.join(PORTS)}\s*$", core):
+        raise SimulationError(f"{path}: no .subckt dai_core with the ports {' '.join(PORTS)}")
+    return core
+
+
+def window(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(spec.design)
+    grid = Grid(arguments.start, arguments.stop, arguments.step)
+    if arguments.samples < 0:
+        raise WindowError(f"--samples is {arguments.samples}; give a count of 1 or more, or leave it out")
+    if arguments.samples and not arguments.corner:
+        raise WindowError("--samples needs --corner, the corner whose mismatch is drawn")
+    if arguments.samples:
+        jobs = sample_jobs(_corner(spec, arguments.corner), arguments.samples)
+    elif arguments.corner:
+        jobs = corner_jobs([_corner(spec, arguments.corner)])
+    else:
+        jobs = corner_jobs(spec.corners)
+    core = _core(arguments.core)
+    folder = Path(arguments.out) / design.cell / ("window_extracted" if core else "window")
+    windows = search(design, jobs, grid, folder, lcodes=arguments.lcodes, workers=arguments.workers, core=core)
+    name = f"{arguments.corner}_samples" if arguments.samples else (arguments.corner or "corners")
+    _report(window_table(windows) + "\n" + spread(windows), folder / f"{name}.txt")
+
+
+def mismatch_budget(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(spec.design)
+    corner = _corner(spec, arguments.corner)
+    grid = Grid(arguments.start, arguments.stop, arguments.step)
+    folder = Path(arguments.out) / design.cell / "budget"
+    windows = search(design, offset_jobs(corner, arguments.offset_mv), grid, folder, lcodes=arguments.lcodes,
+                     workers=arguments.workers)
+    text = window_table(windows)
+    for lcode in arguments.lcodes:
+        shares = budget(design, windows, corner, arguments.offset_mv, lcode)
+        text += f"\nlcode {lcode}, {corner.name}, offsets of +-{arguments.offset_mv:g} mV\n" + budget_table(shares)
+    _report(text, folder / "budget.txt")
+
+
+def powerup(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(spec.design)
+    corner = _corner(spec, arguments.corner)
+    settings = zin_settings(design)[:-1]
+    label = corner.name if arguments.seed is None else f"{corner.name}_sample_{arguments.seed}"
+    core = _core(arguments.core)
+    folder = Path(arguments.out) / design.cell / ("powerup_extracted" if core else "powerup") / label
+    starts = run_powerup(design, settings, corner.process, corner.temp, folder, vdd=corner.vdd, seed=arguments.seed,
+                         core=core)
+    _report(powerup_table(starts), folder / "powerup.txt")
+    if not all(start.same_state for start in starts):
+        raise SimulationError(f"{label}: a setting settles elsewhere after the supply ramp than at its operating point")
+
+
+def _codes(text):
+    try:
+        return [int(code) for code in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of whole numbers") from None
+
+
+def _grid_arguments(parser):
+    parser.add_argument("spec")
+    parser.add_argument("--start", type=float, default=0.85, help="lowest ratio r of the grid (default 0.85)")
+    parser.add_argument("--stop", type=float, default=1.10, help="highest ratio r of the grid (default 1.10)")
+    parser.add_argument("--step", type=float, default=0.005, help="grid step in r (default 0.005)")
+    parser.add_argument("--lcodes", type=_codes, default=[0],
+                        help="IL codes, comma-separated (default 0)")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    parser.add_argument("--out", default="build", help="folder for generated files (default build)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dawn-gyrator", description="Sizes and builds gyrator-C differential active inductors on sky130A.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -36,10 +135,28 @@ def main(argv=None):
     building.add_argument("spec")
     building.add_argument("--out", default="build", help="folder for generated files (default build)")
     building.set_defaults(run=build)
+    windowing = commands.add_parser("window", help="find the Q window in r at corners or on mismatch samples")
+    _grid_arguments(windowing)
+    windowing.add_argument("--corner", help="one corner of the spec (default: all)")
+    windowing.add_argument("--samples", type=int, default=0, help="mismatch samples at --corner, seeds 1 to N")
+    windowing.add_argument("--core", help="a dai_core netlist in place of the schematic, such as the extracted one")
+    windowing.set_defaults(run=window)
+    budgeting = commands.add_parser("budget", help="window edge shifts per mV of VT offset on each device group")
+    _grid_arguments(budgeting)
+    budgeting.add_argument("--corner", required=True, help="corner of the spec")
+    budgeting.add_argument("--offset-mv", type=float, default=2.0, help="VT offset either way (default 2 mV)")
+    budgeting.set_defaults(run=mismatch_budget)
+    starting = commands.add_parser("powerup", help="each qcode's operating point against a supply ramp from zero")
+    starting.add_argument("spec")
+    starting.add_argument("--corner", required=True, help="corner of the spec")
+    starting.add_argument("--seed", type=int, default=None, help="mismatch sample (default: none)")
+    starting.add_argument("--core", help="a dai_core netlist in place of the schematic, such as the extracted one")
+    starting.add_argument("--out", default="build", help="folder for generated files (default build)")
+    starting.set_defaults(run=powerup)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (SpecError, DesignError, LayoutError) as error:
+    except (SpecError, DesignError, LayoutError, SimulationError, WindowError) as error:
         print(f"dawn-gyrator: {error}", file=sys.stderr)
         return 2
     return 0

@@ -12,6 +12,10 @@ DEVICE_KEYS = ("m1", "m3", "m2", "mt", "ml", "mp")
 
 PORTS = ("inp", "inn", "il_ref", "iqp_ref", "iqn_ref", "vdd", "vss")
 
+# Codes of qcode[3:0] and lcode[1:0]
+Q_CODES = 16
+L_CODES = 4
+
 
 class DesignError(ValueError):
     pass
@@ -37,13 +41,31 @@ class Mim:
 
 
 @dataclass(frozen=True)
+class Trim:
+    top_ratio: float
+    step: float
+
+    def ratio(self, code):
+        """r = I_MP/I_ML at qcode, the top code being Q_CODES - 1."""
+        if not 0 <= code < Q_CODES:
+            raise DesignError(f"qcode {code} is outside 0 to {Q_CODES - 1}")
+        return self.top_ratio - (Q_CODES - 1 - code) * self.step
+
+
+@dataclass(frozen=True)
 class Design:
     cell: str
     il_ua: float
-    ratio: float
+    trim: Trim
     devices: dict
     mim: Mim
     source: str
+
+    def il(self, code):
+        """IL in uA at lcode, from ILmin at code 0 (the Lmax setting) to 2 ILmin at the top code."""
+        if not 0 <= code < L_CODES:
+            raise DesignError(f"lcode {code} is outside 0 to {L_CODES - 1}")
+        return self.il_ua * (1 + code / (L_CODES - 1))
 
 
 def _number(table, key, where, minimum=None, whole=False):
@@ -71,7 +93,14 @@ def load_design(path):
     if table.get("cell") != "dai_core":
         raise DesignError(f"{where}: field 'cell' must be \"dai_core\", not {table.get('cell')!r}")
     il_ua = _number(table, "il_ua", where, minimum=0.01)
-    ratio = _number(table, "ratio", where, minimum=0.0)
+
+    if "trim" not in table:
+        raise DesignError(f"{where}: table 'trim' is missing")
+    trim = Trim(top_ratio=_number(table["trim"], "top_ratio", f"{where}: trim", 0.1),
+                step=_number(table["trim"], "step", f"{where}: trim", 0.001))
+    if trim.ratio(0) <= 0:
+        raise DesignError(f"{where}: trim: {Q_CODES - 1} steps of {trim.step:g} below the top ratio "
+                          f"{trim.top_ratio:g} leave no current in MP at code 0")
 
     devices = {}
     given = table.get("device", {})
@@ -91,7 +120,7 @@ def load_design(path):
     if "mim" not in table:
         raise DesignError(f"{where}: table 'mim' is missing")
     mim = Mim(w=_number(table["mim"], "w", f"{where}: mim", 2.0), l=_number(table["mim"], "l", f"{where}: mim", 2.0))
-    return Design(cell="dai_core", il_ua=il_ua, ratio=ratio, devices=devices, mim=mim, source=path.name)
+    return Design(cell="dai_core", il_ua=il_ua, trim=trim, devices=devices, mim=mim, source=path.name)
 
 
 def _mos(name, key, design, drain, gate, source, body):

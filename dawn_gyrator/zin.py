@@ -7,11 +7,19 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from .design import Q_CODES
+
 COLUMNS = ("frequency", "zin_re", "zin_im")
 MINIMUM_POINTS = 5
 FIT_BAND = 0.7
 FIT_RMS_LIMIT = 0.10
 FIT_EVALUATIONS = 2000
+
+# Re(Zin) is judged from the start of the sweep to this multiple of the self-resonance
+BAND_FACTOR = 3
+
+# The repeated lowest code must give the same Zin to this relative tolerance
+REPEAT_TOLERANCE = 1e-6
 
 
 class ZinError(ValueError):
@@ -178,6 +186,80 @@ def check_fit(fit):
                        f"{100 * FIT_RMS_LIMIT:g}%, so the port is not that model and L is not reported")
 
 
+# PORT STATE
+
+@dataclass(frozen=True)
+class State:
+    """One setting judged: reason is None when the port is inductive and Re(Zin) stays positive up to 3x SRF.
+    capacitive marks a port that is capacitive at the start of the sweep, such as a latched block."""
+    resonance: float | None
+    re_zin_min: float | None
+    re_zin_min_at: float | None
+    peak: PeakQ | None
+    reason: str | None
+    capacitive: bool = False
+
+    @property
+    def passes(self):
+        return self.reason is None
+
+
+def judge(sweep):
+    start = sweep.zin[0]
+    if start.imag <= 0:
+        return State(None, None, None, None, f"Im(Zin) is {start.imag:.4g} ohm at {sweep.frequency[0]:g} Hz, "
+                                             f"so the port is not inductive", capacitive=True)
+    try:
+        resonance = self_resonance(sweep)
+    except ZinError as error:
+        return State(None, None, None, None, f"not inductive, {error}")
+
+    top = BAND_FACTOR * resonance
+    if sweep.frequency[-1] < top:
+        raise ZinError(f"the sweep ends at {sweep.frequency[-1]:g} Hz, below {BAND_FACTOR} times the "
+                       f"self-resonance ({top:.4g} Hz)")
+    band = sweep.frequency <= top
+    lowest = int(np.argmin(sweep.zin.real[band]))
+    re_zin_min = float(sweep.zin.real[band][lowest])
+    at = float(sweep.frequency[band][lowest])
+    peak = peak_q(sweep, resonance)
+    if re_zin_min <= 0:
+        return State(resonance, re_zin_min, at, peak, f"Re(Zin) is {re_zin_min:.4g} ohm at {at:.4g} Hz, "
+                                                      f"below {BAND_FACTOR} times the self-resonance")
+    return State(resonance, re_zin_min, at, peak, None)
+
+
+# TRIM SEARCH
+
+@dataclass(frozen=True)
+class Trim:
+    """The codes tried upward until the first that fails; code is the passing one with the best peak Q."""
+    states: tuple
+    code: int | None
+    failed_at: int | None
+
+    @property
+    def q(self):
+        return 0.0 if self.code is None else self.states[self.code].peak.q
+
+
+def trim_search(states):
+    failed_at = next((code for code, state in enumerate(states) if not state.passes), None)
+    tried = states if failed_at is None else states[:failed_at]
+    best = None
+    for code, state in enumerate(tried):
+        if best is None or state.peak.q > tried[best].peak.q:
+            best = code
+    return Trim(states=tuple(states), code=best, failed_at=failed_at)
+
+
+def same_sweep(first, second, tolerance=REPEAT_TOLERANCE):
+    """True when two sweeps of one setting agree point by point within the relative tolerance."""
+    if first.frequency.shape != second.frequency.shape or not np.array_equal(first.frequency, second.frequency):
+        return False
+    return bool(np.all(np.abs(first.zin - second.zin) <= tolerance * np.abs(first.zin)))
+
+
 # REPORT
 
 @dataclass(frozen=True)
@@ -210,35 +292,79 @@ def fit_report(fit):
     return "\n".join(lines) + "\n"
 
 
+def trim_report(trim):
+    lines = ["qcode  q_peak  re_zin_min_ohm  state"]
+    for code, state in enumerate(trim.states):
+        q = f"{state.peak.q:7.3f}" if state.peak else "      -"
+        re_min = f"{state.re_zin_min:14.4g}" if state.re_zin_min is not None else "             -"
+        mark = "chosen" if code == trim.code else ("passes" if state.passes else "fails: " + state.reason)
+        if trim.failed_at is not None and code > trim.failed_at:
+            mark = "not tried, above the first code that fails"
+        lines.append(f"{code:5d}  {q}  {re_min}  {mark}")
+    return "\n".join(lines) + "\n"
+
+
+def read_codes(folder):
+    """The zin bench's sweeps, one per qcode upward, and the repeat of the lowest code."""
+    folder = Path(folder)
+    sweeps = [read_sweep(folder / f"lcode0_qcode{code:02d}.dat") for code in range(Q_CODES)]
+    return sweeps, read_sweep(folder / "lcode0_qcode00_repeat.dat")
+
+
+def analyse_codes(folder):
+    """Trim search over the zin bench's codes, and the port analysed at the chosen code.
+
+    With no passing code the analysis is of code 0, and None where code 0 cannot be fitted either."""
+    sweeps, repeat = read_codes(folder)
+    if not same_sweep(sweeps[0], repeat):
+        raise ZinError("qcode 0 repeated after the search gave another Zin, so the run did not keep its "
+                       "operating point or its mismatch")
+    trim = trim_search([judge(sweep) for sweep in sweeps])
+    if trim.code is not None:
+        return trim, analyse(sweeps[trim.code])
+    try:
+        return trim, analyse(sweeps[0])
+    except ZinError:
+        return trim, None
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run_folder = os.environ.get("SIGNOFF_DIR")
     try:
         if len(argv) > 1:
-            raise ZinError(f"one argument at most, the zin.dat to read, not {len(argv)}")
+            raise ZinError(f"one argument at most, the folder of the zin sweeps, not {len(argv)}")
         if argv:
-            source = Path(argv[0])
+            folder = Path(argv[0])
         elif run_folder:
-            source = Path(run_folder) / "zin.dat"
+            folder = Path(run_folder)
         else:
-            raise ZinError("SIGNOFF_DIR is not set and no zin.dat was given")
+            raise ZinError("SIGNOFF_DIR is not set and no folder was given")
 
-        analysis = analyse(read_sweep(source))
+        trim, analysis = analyse_codes(folder)
 
-        report_folder = Path(run_folder) if run_folder else source.parent
+        report = trim_report(trim) + ("" if analysis is None else fit_report(analysis.fit))
         try:
-            (report_folder / "zin_fit.txt").write_text(fit_report(analysis.fit))
+            (folder / "zin_fit.txt").write_text(report)
         except OSError as error:
-            raise ZinError(f"{report_folder / 'zin_fit.txt'}: cannot be written ({error.strerror})") from None
+            raise ZinError(f"{folder / 'zin_fit.txt'}: cannot be written ({error.strerror})") from None
     except ZinError as error:
         print(f"zin: {error}", file=sys.stderr)
         return 1
 
-    if analysis.peak.unstable_at is not None:
-        print(f"zin: Re(Zin) is zero or negative at {analysis.peak.unstable_at:.6g} Hz, below the self-resonance, "
-              f"so the port is unstable and q_peak is reported as 0", file=sys.stderr)
-    for name, value in analysis.figures().items():
-        print(f"{name} = {value:.6g}")
+    if trim.failed_at is not None:
+        print(f"zin: qcode {trim.failed_at} fails ({trim.states[trim.failed_at].reason}), so the search stops there",
+              file=sys.stderr)
+    if trim.code is None:
+        print("zin: no qcode passes, so q_peak is reported as 0", file=sys.stderr)
+    if analysis is None:
+        print("zin: qcode 0 cannot be fitted either, so L and the self-resonance are not reported", file=sys.stderr)
+    else:
+        print(f"l_max_uh = {analysis.fit.l * 1e6:.6g}")
+        print(f"srf_mhz = {analysis.resonance / 1e6:.6g}")
+    print(f"q_peak = {trim.q:.6g}")
+    if trim.code is not None:
+        print(f"q_code = {trim.code}")
     return 0
 
 

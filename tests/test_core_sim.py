@@ -3,9 +3,10 @@ import re
 import pytest
 
 from dawn_gyrator import PROJECT_ROOT
-from dawn_gyrator.bench import run_zin
+from dawn_gyrator.bench import SimulationError, run_settings, zin_settings
 from dawn_gyrator.design import load_design
 from dawn_gyrator.netlist import render_core
+from dawn_gyrator.zin import analyse, analyse_codes
 
 DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
 
@@ -23,23 +24,38 @@ def design():
     return load_design(DESIGN)
 
 
+def run_zin(design, folder, core=None, probes=()):
+    """The zin bench's trim search on the schematic at tt 27 C: the chosen code's analysis and probe values."""
+    settings = zin_settings(design)
+    sweeps, values = run_settings(design, settings, "tt", 27, folder, core=core, probes=probes)
+    trim, analysis = analyse_codes(folder)
+    assert trim.code is not None, "no qcode passes at tt 27 C"
+    chosen = settings[trim.code].name
+    return trim, analysis, values.get(chosen, {})
+
+
 @pytest.fixture(scope="module")
 def with_mim(design, tmp_path_factory):
-    return run_zin(design, "tt", 27, tmp_path_factory.mktemp("with_mim"), probes=PROBES)
+    return run_zin(design, tmp_path_factory.mktemp("with_mim"), probes=PROBES)
 
 
 @pytest.fixture(scope="module")
-def without_mim(design, tmp_path_factory):
+def without_mim(design, with_mim, tmp_path_factory):
+    # L with the MiM open is read at the code chosen with it
     core = re.sub(r"(?m)^XC2[ab] .*\n", "", render_core(design))
     assert "cap_mim" not in core
-    return run_zin(design, "tt", 27, tmp_path_factory.mktemp("without_mim"), core=core)[0]
+    chosen = zin_settings(design)[with_mim[0].code]
+    folder = tmp_path_factory.mktemp("without_mim")
+    sweeps, _ = run_settings(design, [chosen], "tt", 27, folder, core=core)
+    return analyse(sweeps[chosen.name])
 
 
-def test_starting_design_meets_the_rows_at_tt_27(with_mim):
-    figures = with_mim[0].figures()
+def test_design_meets_the_rows_at_tt_27(with_mim):
+    trim, analysis, _ = with_mim
+    figures = analysis.figures()
     assert 300 < figures["l_max_uh"] < 550
     assert figures["srf_mhz"] > 20
-    assert figures["q_peak"] > 10
+    assert trim.q > 10
 
 
 def test_open_mim_takes_l_below_the_target_row(without_mim):
@@ -48,58 +64,71 @@ def test_open_mim_takes_l_below_the_target_row(without_mim):
 
 def test_mim_is_most_of_the_gyrator_capacitance(with_mim, without_mim):
     # L is proportional to C2, so the L lost with the MiM open is the MiM's share of C2
-    share = 1 - without_mim.fit.l / with_mim[0].fit.l
+    share = 1 - without_mim.fit.l / with_mim[1].fit.l
     assert share >= MIM_SHARE
 
 
-def test_fitted_l_against_hand_figure(with_mim, without_mim):
-    analysis, values = with_mim
+def l_against_hand_figure(analysis, values, without):
     gm1 = sum(values[f"{device}[gm]"] for device in M1A)
     gds1 = sum(values[f"{device}[gds]"] for device in M1A)
 
     # The floating MiM halves appear as twice their sum on each node in differential mode
     c2_mim = 2 * sum(values[probe] for probe in MIM)
-    l_mim = 2 * c2_mim / (gm1 ** 2 - gds1 ** 2)
+    return 2 * c2_mim / (gm1 ** 2 - gds1 ** 2), analysis.fit.l - without.fit.l
 
-    assert l_mim == pytest.approx(analysis.fit.l - without_mim.fit.l, rel=0.05)
+
+def test_fitted_l_against_hand_figure(with_mim, without_mim):
+    _, analysis, values = with_mim
+
+    hand, simulated = l_against_hand_figure(analysis, values, without_mim)
+
+    assert hand == pytest.approx(simulated, rel=0.05)
 
 
 # FAILING INPUTS
 
-def test_missing_pdk_root_fails(design, tmp_path, monkeypatch):
-    from dawn_gyrator.bench import SimulationError
+def one_setting(design):
+    return zin_settings(design)[:1]
 
+
+def test_missing_pdk_root_fails(design, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
-        run_zin(design, "tt", 27, tmp_path)
+        run_settings(design, one_setting(design), "tt", 27, tmp_path)
 
 
 def test_kit_without_models_fails(design, tmp_path, monkeypatch):
-    from dawn_gyrator.bench import SimulationError
-
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SimulationError, match="no such sky130A file"):
-        run_zin(design, "tt", 27, tmp_path / "run")
+        run_settings(design, one_setting(design), "tt", 27, tmp_path / "run")
 
 
 def test_missing_ngspice_fails(design, tmp_path, monkeypatch):
-    from dawn_gyrator.bench import SimulationError
-
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimulationError, match="ngspice is not on the PATH"):
-        run_zin(design, "tt", 27, tmp_path)
+        run_settings(design, one_setting(design), "tt", 27, tmp_path)
 
 
 def test_probe_ngspice_cannot_print_fails(design, tmp_path):
-    from dawn_gyrator.bench import SimulationError
-
     with pytest.raises(SimulationError):
-        run_zin(design, "tt", 27, tmp_path, probes=["@m.xdut.xnothing.msky130_fd_pr__nfet_01v8_lvt[gm]"])
+        run_settings(design, one_setting(design), "tt", 27, tmp_path,
+                     probes=["@m.xdut.xnothing.msky130_fd_pr__nfet_01v8_lvt[gm]"])
 
 
 def test_garbled_core_netlist_fails(design, tmp_path):
-    from dawn_gyrator.bench import SimulationError
-
     core = render_core(design).replace("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_nothing")
     with pytest.raises(SimulationError, match="ngspice failed"):
-        run_zin(design, "tt", 27, tmp_path, core=core)
+        run_settings(design, one_setting(design), "tt", 27, tmp_path, core=core)
+
+
+def test_fitted_l_against_hand_figure_inside_the_window(design, tmp_path):
+    # qcode 10 sits well inside the window at tt 27 C, where the Rs-L-Rp-Cp model holds best
+    setting = zin_settings(design)[10]
+    sweeps, values = run_settings(design, [setting], "tt", 27, tmp_path / "with", probes=PROBES)
+    core = re.sub(r"(?m)^XC2[ab] .*\n", "", render_core(design))
+    open_sweeps, _ = run_settings(design, [setting], "tt", 27, tmp_path / "without", core=core)
+
+    hand, simulated = l_against_hand_figure(analyse(sweeps[setting.name]), values[setting.name],
+                                            analyse(open_sweeps[setting.name]))
+
+    assert hand == pytest.approx(simulated, rel=0.05)

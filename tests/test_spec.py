@@ -95,7 +95,9 @@ def test_design_file_refuses_missing_mim(tmp_path):
 def test_design_file_refuses_garbled_toml(tmp_path):
     text = (ROOT / "specs" / "dai_core.design.toml").read_text()
     broken = tmp_path / "garbled.design.toml"
-    broken.write_text(text.replace("ratio = 0.98", "ratio = = 0.98"))
+    garbled = text.replace("step = 0.01", "step = = 0.01")
+    assert garbled != text
+    broken.write_text(garbled)
     with pytest.raises(DesignError, match="not valid TOML"):
         load_design(broken)
 

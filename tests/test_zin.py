@@ -1,20 +1,24 @@
+import dataclasses
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from dawn_gyrator import PROJECT_ROOT
-from dawn_gyrator.bench import render_zin
-from dawn_gyrator.zin import (FIT_RMS_LIMIT, MINIMUM_POINTS, Fit, Sweep, ZinError, check_fit, fit_model,
-                              model_zin, peak_q, read_sweep, self_resonance)
+from dawn_gyrator.bench import render_bench, stab_settings, zin_settings
+from dawn_gyrator.design import L_CODES, Q_CODES, load_design
+from dawn_gyrator.stab import read_codes as read_stab_codes
+from dawn_gyrator.zin import (BAND_FACTOR, FIT_RMS_LIMIT, MINIMUM_POINTS, Fit, PeakQ, State, Sweep, ZinError,
+                              check_fit, fit_model, judge, model_zin, peak_q, read_codes, read_sweep, same_sweep,
+                              self_resonance, trim_search)
 
 CASES = PROJECT_ROOT / "tests" / "cases"
+DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
 
 # The bench's sweep, 10 kHz to 1 GHz at 100 points a decade
 FREQUENCY = 10 ** (4 + np.arange(501) / 100)
@@ -25,6 +29,8 @@ PORTS = {
     "high_q": dict(rs=500.0, l=1e-3, rp=5e6, cp=1e-15),
     "low_l": dict(rs=5e3, l=200e-6, rp=300e3, cp=20e-15),
 }
+
+REPEAT_FILE = "lcode0_qcode00_repeat.dat"
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -54,11 +60,47 @@ def port_sweep(port, frequency=FREQUENCY):
     return Sweep(frequency=frequency, zin=model_zin(2 * np.pi * frequency, **port))
 
 
-def run_zin(folder, *arguments, signoff_dir=True):
+def capacitive_sweep():
+    omega = 2 * np.pi * FREQUENCY
+    return Sweep(frequency=FREQUENCY, zin=1 / (1 / 10e3 + 1j * omega * 1e-12))
+
+
+def with_resistance_at(factor, resistance, port=BENCH_PORT):
+    """The port's sweep with one point added at factor times its self-resonance, where Re(Zin) is set."""
+    added = factor * self_resonance(port_sweep(port))
+    frequency = np.sort(np.append(FREQUENCY, added))
+    zin = model_zin(2 * np.pi * frequency, **port)
+    index = int(np.searchsorted(frequency, added))
+    zin[index] = complex(resistance, zin[index].imag)
+    return Sweep(frequency=frequency, zin=zin)
+
+
+def code_file(code):
+    return f"lcode0_qcode{code:02d}.dat"
+
+
+def code_port(code, rising=True):
+    """Rs falls with the code when Q rises with it, and grows with the code otherwise."""
+    return dict(BENCH_PORT, rs=2.2e3 - 100 * code if rising else 700 + 100 * code)
+
+
+def code_sweeps(rising=True):
+    return [port_sweep(code_port(code, rising)) for code in range(Q_CODES)]
+
+
+def write_codes(folder, sweeps, repeat=None):
+    for code, sweep in enumerate(sweeps):
+        write_zin(folder / code_file(code), sweep.frequency, sweep.zin)
+    repeat = sweeps[0] if repeat is None else repeat
+    write_zin(folder / REPEAT_FILE, repeat.frequency, repeat.zin)
+    return folder
+
+
+def run_zin(*arguments, signoff_dir=None):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
-    if signoff_dir:
-        environment["SIGNOFF_DIR"] = str(folder)
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
     return subprocess.run([sys.executable, "-m", "dawn_gyrator.zin", *map(str, arguments)], cwd=PROJECT_ROOT,
                           env=environment, capture_output=True, text=True, timeout=120)
 
@@ -99,46 +141,6 @@ def test_peak_q_matches_dense_maximum(name):
 
     assert peak.unstable_at is None
     assert peak.q == pytest.approx(dense_peak_q(port), rel=5e-4)
-
-
-# IDEAL PORT IN NGSPICE
-
-def control_block(deck):
-    lines = [line.strip() for line in deck.splitlines()]
-    return lines[lines.index(".control"):lines.index(".endc") + 1]
-
-
-def test_ideal_deck_keeps_bench_lines():
-    design = SimpleNamespace(source="dai_core.design.toml", il_ua=1.1, ratio=1.0)
-    bench = render_zin(design)
-    case = (CASES / "zin_rlc.sp").read_text()
-
-    assert control_block(case) == control_block(bench)
-    assert "Iac inn inp dc 0 ac 1" in case.splitlines()
-    assert "Iac inn inp dc 0 ac 1" in bench.splitlines()
-
-
-def test_ideal_deck_in_ngspice(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    shutil.copy(CASES / "zin_rlc.sp", tmp_path)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    simulation = subprocess.run([ngspice, "-b", "zin_rlc.sp"], cwd=tmp_path, capture_output=True, text=True,
-                                timeout=120)
-    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
-
-    result = run_zin(tmp_path)
-
-    assert result.returncode == 0, result.stderr
-    reported = figures(result.stdout)
-    fit = figures((tmp_path / "zin_fit.txt").read_text())
-    assert reported["l_max_uh"] == pytest.approx(420, rel=0.02)
-    assert reported["srf_mhz"] == pytest.approx(analytic_resonance(**BENCH_PORT) / 1e6, rel=0.02)
-    assert reported["q_peak"] == pytest.approx(dense_peak_q(BENCH_PORT), rel=0.02)
-    assert fit["rs_ohm"] == pytest.approx(2.2e3, rel=0.02)
-    assert fit["l_uh"] == pytest.approx(420, rel=0.02)
-    assert fit["rp_ohm"] == pytest.approx(1e6, rel=0.02)
-    assert fit["cp_ff"] == pytest.approx(4, rel=0.02)
 
 
 # PEAK Q
@@ -258,49 +260,317 @@ def test_fit_rms_limit():
         check_fit(Fit(rms=math.nan, **port))
 
 
+# PORT STATE
+
+@pytest.mark.parametrize("factor, resistance, passes", [
+    (2.99, -1e-6, False),
+    (2.99, 0.0, False),
+    (2.99, 1e-6, True),
+    (3.01, -1e-6, True),
+])
+def test_resistance_judged_to_three_times_resonance(factor, resistance, passes):
+    state = judge(with_resistance_at(factor, resistance))
+
+    assert state.passes is passes
+    assert state.resonance == pytest.approx(analytic_resonance(**BENCH_PORT), rel=5e-4)
+    if factor < BAND_FACTOR:
+        assert state.re_zin_min == resistance
+        assert state.re_zin_min_at == pytest.approx(factor * state.resonance, rel=1e-6)
+    else:
+        assert state.re_zin_min > 1e3
+    if not passes:
+        assert state.reason.startswith("Re(Zin) is")
+
+
+@pytest.mark.parametrize("resistance, passes", [(-1e-6, False), (1e-6, True)])
+def test_resistance_judged_from_sweep_start(resistance, passes):
+    sweep = port_sweep(BENCH_PORT)
+    zin = sweep.zin.copy()
+    zin[0] = complex(resistance, zin[0].imag)
+
+    state = judge(Sweep(FREQUENCY, zin))
+
+    assert state.passes is passes
+    assert state.re_zin_min == resistance
+    assert state.re_zin_min_at == FREQUENCY[0]
+
+
+@pytest.mark.parametrize("reactance, passes", [(0.0, False), (1e-6, True)])
+def test_port_inductive_at_sweep_start(reactance, passes):
+    sweep = port_sweep(BENCH_PORT)
+    zin = sweep.zin.copy()
+    zin[0] = complex(zin[0].real, reactance)
+
+    state = judge(Sweep(FREQUENCY, zin))
+
+    assert state.passes is passes
+    if not passes:
+        assert "not inductive" in state.reason
+        assert state.resonance is None and state.re_zin_min is None and state.peak is None
+
+
+def test_port_without_resonance_is_not_inductive():
+    state = judge(port_sweep(BENCH_PORT, FREQUENCY[FREQUENCY < 100e6]))
+
+    assert not state.passes
+    assert "not inductive" in state.reason
+    assert "no self-resonance" in state.reason
+    assert state.re_zin_min is None
+
+
+@pytest.mark.parametrize("factor", [2.99, 3.01])
+def test_sweep_reaches_three_times_resonance(factor):
+    resonance = self_resonance(port_sweep(BENCH_PORT))
+    frequency = np.append(FREQUENCY[FREQUENCY < 2.9 * resonance], factor * resonance)
+    sweep = port_sweep(BENCH_PORT, frequency)
+
+    if factor < BAND_FACTOR:
+        with pytest.raises(ZinError, match="below 3 times the self-resonance"):
+            judge(sweep)
+    else:
+        assert judge(sweep).passes
+
+
+# TRIM SEARCH
+
+def judged(q, passes=True):
+    peak = PeakQ(q=q, frequency=1e6, unstable_at=None)
+    if passes:
+        return State(resonance=1.2e8, re_zin_min=100.0, re_zin_min_at=1e4, peak=peak, reason=None)
+    return State(resonance=1.2e8, re_zin_min=-1.0, re_zin_min_at=3e8, peak=peak, reason="Re(Zin) is -1 ohm")
+
+
+@pytest.mark.parametrize("qs, code", [
+    ([30.0, 20.0, 10.0], 0),
+    ([10.0, 20.0, 30.0], 2),
+    ([20.0, 30.0, 30.0, 10.0], 1),
+], ids=["best_first", "best_last", "tie_keeps_lower_code"])
+def test_trim_picks_best_q(qs, code):
+    trim = trim_search([judged(q) for q in qs])
+
+    assert trim.code == code
+    assert trim.q == max(qs)
+    assert trim.failed_at is None
+
+
+def test_trim_stops_at_first_failing_code():
+    trim = trim_search([judged(10.0), judged(20.0), judged(40.0, passes=False), judged(50.0)])
+
+    assert trim.failed_at == 2
+    assert trim.code == 1
+    assert trim.q == 20.0
+
+
+def test_trim_without_passing_code():
+    trim = trim_search([judged(40.0, passes=False), judged(50.0)])
+
+    assert trim.failed_at == 0
+    assert trim.code is None
+    assert trim.q == 0
+
+
+# REPEATED CODE
+
+@pytest.mark.parametrize("change, same", [(0.5e-6, True), (2e-6, False)])
+def test_repeat_tolerance(change, same):
+    first = port_sweep(BENCH_PORT)
+    zin = first.zin.copy()
+    zin[200] *= 1 + change
+
+    assert same_sweep(first, Sweep(FREQUENCY, zin)) is same
+
+
+def test_repeat_on_other_frequencies_differs():
+    first = port_sweep(BENCH_PORT)
+
+    assert not same_sweep(first, port_sweep(BENCH_PORT, FREQUENCY[:-1]))
+    assert not same_sweep(first, port_sweep(BENCH_PORT, FREQUENCY * (1 + 1e-9)))
+
+
+# BENCH SETTINGS
+
+def test_zin_settings_search_upward_then_repeat():
+    design = load_design(DESIGN)
+
+    settings = zin_settings(design)
+
+    names = [f"lcode0_qcode{code:02d}" for code in range(Q_CODES)] + ["lcode0_qcode00_repeat"]
+    assert [setting.name for setting in settings] == names
+    assert {setting.il_ua for setting in settings} == {design.il_ua}
+    ratios = [setting.ratio for setting in settings]
+    np.testing.assert_allclose(np.diff(ratios[:Q_CODES]), design.trim.step, rtol=1e-9)
+    assert ratios[Q_CODES - 1] == design.trim.top_ratio
+    assert ratios[-1] == ratios[0]
+
+
+def test_stab_settings_top_code_every_lcode():
+    design = load_design(DESIGN)
+
+    settings = stab_settings(design)
+
+    assert [setting.name for setting in settings] == [f"lcode{code}_qcode15" for code in range(L_CODES)]
+    assert {setting.ratio for setting in settings} == {design.trim.top_ratio}
+    expected = [design.il_ua * factor for factor in (1, 4 / 3, 5 / 3, 2)]
+    assert [setting.il_ua for setting in settings] == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("bench", ["zin", "stab"])
+def test_post_scripts_read_what_the_bench_writes(tmp_path, bench):
+    deck = render_bench(bench, load_design(DESIGN))
+    written = re.findall(r"(?m)^wrdata (\S+) zin_re zin_im$", deck)
+    for name in written:
+        write_zin(tmp_path / name, FREQUENCY, model_zin(2 * np.pi * FREQUENCY, **BENCH_PORT))
+
+    if bench == "zin":
+        sweeps, _ = read_codes(tmp_path)
+        read = len(sweeps) + 1
+    else:
+        read = len(read_stab_codes(tmp_path))
+
+    assert len(set(written)) == len(written) == read
+
+
+# IDEAL PORT IN NGSPICE
+
+# Rs of zin_rlc.sp at qcode 11, the last code before Rs turns negative
+CASE_CHOSEN_PORT = dict(BENCH_PORT, rs=100.0)
+
+
+def control_block(deck):
+    lines = [line.strip() for line in deck.splitlines()]
+    return lines[lines.index(".control"):lines.index(".endc") + 1]
+
+
+def case_design():
+    """The design whose zin bench zin_rlc.sp repeats: IL of 1 uA, and ratios 0.85 to 1 in steps of 0.01."""
+    design = load_design(DESIGN)
+    return dataclasses.replace(design, il_ua=1.0, trim=dataclasses.replace(design.trim, top_ratio=1.0, step=0.01))
+
+
+def test_ideal_deck_keeps_bench_lines():
+    bench = render_bench("zin", case_design())
+    case = (CASES / "zin_rlc.sp").read_text()
+
+    assert control_block(case) == control_block(bench)
+    parameters = next(line for line in bench.splitlines() if line.startswith(".param"))
+    assert parameters in case.splitlines()
+    assert "Iac inn inp dc 0 ac 1" in case.splitlines()
+    assert "Iac inn inp dc 0 ac 1" in bench.splitlines()
+
+
+def test_ideal_deck_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    shutil.copy(CASES / "zin_rlc.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    simulation = subprocess.run([ngspice, "-b", "zin_rlc.sp"], cwd=tmp_path, capture_output=True, text=True,
+                                timeout=120)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+
+    result = run_zin(signoff_dir=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert "qcode 12 fails" in result.stderr
+    reported = figures(result.stdout)
+    fit = figures((tmp_path / "zin_fit.txt").read_text())
+    assert reported["q_code"] == 11
+    assert reported["l_max_uh"] == pytest.approx(420, rel=0.02)
+    assert reported["srf_mhz"] == pytest.approx(analytic_resonance(**CASE_CHOSEN_PORT) / 1e6, rel=0.02)
+    assert reported["q_peak"] == pytest.approx(dense_peak_q(CASE_CHOSEN_PORT), rel=0.02)
+    assert fit["rs_ohm"] == pytest.approx(100, rel=0.02)
+    assert fit["l_uh"] == pytest.approx(420, rel=0.02)
+    assert fit["rp_ohm"] == pytest.approx(1e6, rel=0.02)
+    assert fit["cp_ff"] == pytest.approx(4, rel=0.02)
+
+
 # SCRIPT
 
-def test_script_prints_three_figures(tmp_path):
-    write_zin(tmp_path / "zin.dat", FREQUENCY, model_zin(2 * np.pi * FREQUENCY, **BENCH_PORT))
+@pytest.mark.parametrize("rising, code", [(True, Q_CODES - 1), (False, 0)], ids=["q_rising", "q_falling"])
+def test_script_reports_best_code(tmp_path, rising, code):
+    write_codes(tmp_path, code_sweeps(rising))
 
-    result = run_zin(tmp_path)
+    result = run_zin(signoff_dir=tmp_path)
 
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    lines = result.stdout.splitlines()
-    assert [FIGURE.match(line)[1] for line in lines] == ["l_max_uh", "srf_mhz", "q_peak"]
+    assert [FIGURE.match(line)[1] for line in result.stdout.splitlines()] == ["l_max_uh", "srf_mhz", "q_peak",
+                                                                              "q_code"]
     reported = figures(result.stdout)
+    port = code_port(code, rising)
+    assert reported["q_code"] == code
+    assert reported["q_peak"] == pytest.approx(dense_peak_q(port), rel=5e-4)
     assert reported["l_max_uh"] == pytest.approx(420, rel=5e-4)
-    assert reported["srf_mhz"] == pytest.approx(analytic_resonance(**BENCH_PORT) / 1e6, rel=5e-4)
-    assert reported["q_peak"] == pytest.approx(dense_peak_q(BENCH_PORT), rel=5e-4)
-    assert set(figures((tmp_path / "zin_fit.txt").read_text())) == {
-        "rs_ohm", "l_uh", "rp_ohm", "cp_ff", "rms_error_pct", "points"}
+    assert reported["srf_mhz"] == pytest.approx(analytic_resonance(**port) / 1e6, rel=5e-4)
+    fit = figures((tmp_path / "zin_fit.txt").read_text())
+    assert set(fit) == {"rs_ohm", "l_uh", "rp_ohm", "cp_ff", "rms_error_pct", "points"}
+    assert fit["rs_ohm"] == pytest.approx(port["rs"], rel=0.01)
 
 
-def test_script_reports_unstable_port(tmp_path):
-    sweep = port_sweep(BENCH_PORT)
-    zin = sweep.zin.copy()
-    zin[300] = complex(-1e-6, zin[300].imag)
-    write_zin(tmp_path / "zin.dat", FREQUENCY, zin)
+@pytest.mark.parametrize("factor, code", [(2.99, 8), (3.01, Q_CODES - 1)])
+def test_script_stops_at_first_failing_code(tmp_path, factor, code):
+    # Code 9's Q is above code 8's and the codes above it are higher still
+    sweeps = code_sweeps()
+    sweeps[9] = with_resistance_at(factor, -1e-6, code_port(9))
+    write_codes(tmp_path, sweeps)
 
-    result = run_zin(tmp_path)
-
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["q_peak"] == 0
-    assert len(result.stdout.splitlines()) == 3
-    assert "unstable" in result.stderr
-
-
-def test_script_reads_given_path(tmp_path):
-    write_zin(tmp_path / "port.dat", FREQUENCY, model_zin(2 * np.pi * FREQUENCY, **BENCH_PORT))
-
-    result = run_zin(tmp_path, tmp_path / "port.dat", signoff_dir=False)
+    result = run_zin(signoff_dir=tmp_path)
 
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "zin_fit.txt").exists()
+    reported = figures(result.stdout)
+    assert reported["q_code"] == code
+    assert reported["q_peak"] == pytest.approx(dense_peak_q(code_port(code)), rel=5e-4)
+    table = (tmp_path / "zin_fit.txt").read_text()
+    assert re.search(rf"(?m)^ +{code} .* chosen$", table)
+    if code == 8:
+        assert "qcode 9 fails" in result.stderr
+        assert re.search(r"(?m)^ +9 .* fails: Re\(Zin\) is -1e-06 ohm", table)
+        assert re.search(r"(?m)^ +10 .* not tried", table)
 
 
-def bench_lines():
+@pytest.mark.parametrize("code_zero", [port_sweep(dict(BENCH_PORT, rs=-100.0)), with_resistance_at(2.99, -1e-6)],
+                         ids=["negative_rs", "negative_above_resonance"])
+def test_script_reports_zero_q_for_unstable_port(tmp_path, code_zero):
+    write_codes(tmp_path, [code_zero] + code_sweeps()[1:])
+
+    result = run_zin(signoff_dir=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    reported = figures(result.stdout)
+    assert result.stdout.splitlines()[-1] == "q_peak = 0"
+    assert "q_code" not in reported
+    assert "qcode 0 fails" in result.stderr
+    assert "no qcode passes" in result.stderr
+
+
+def test_script_reports_zero_q_for_port_that_is_not_inductive(tmp_path):
+    write_codes(tmp_path, [capacitive_sweep()] * Q_CODES)
+
+    result = run_zin(signoff_dir=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["q_peak = 0"]
+    assert "not inductive" in result.stderr
+
+
+@pytest.mark.parametrize("change, same", [(0.5e-6, True), (2e-6, False)])
+def test_script_checks_repeated_code(tmp_path, change, same):
+    sweeps = code_sweeps()
+    zin = sweeps[0].zin.copy()
+    zin[200] *= 1 + change
+    write_codes(tmp_path, sweeps, repeat=Sweep(FREQUENCY, zin))
+
+    result = run_zin(signoff_dir=tmp_path)
+
+    if same:
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["q_code"] == Q_CODES - 1
+    else:
+        assert result.returncode != 0
+        assert result.stdout == ""
+        assert "qcode 0 repeated" in result.stderr
+
+
+def sweep_lines():
     zin = model_zin(2 * np.pi * FREQUENCY, **BENCH_PORT)
     return [" frequency       zin_re          zin_im"] + [f" {f:.8e}  {z.real:.8e}  {z.imag:.8e}"
                                                       for f, z in zip(FREQUENCY, zin)]
@@ -330,10 +600,6 @@ def non_finite(lines):
     return lines
 
 
-def no_crossing(lines):
-    return lines[:1] + [line for line in lines[1:] if float(line.split()[0]) < 100e6]
-
-
 def short_sweep(lines):
     return lines[:MINIMUM_POINTS]
 
@@ -343,16 +609,8 @@ def extra_field(lines):
     return lines
 
 
-def capacitive_start(lines):
-    fields = lines[1].split()
-    lines[1] = " ".join(fields[:2] + ["-" + fields[2]])
-    return lines
-
-
-def two_sections(lines):
-    omega = 2 * np.pi * FREQUENCY
-    zin = model_zin(omega, **BENCH_PORT) + model_zin(omega, rs=100.0, l=100e-6, rp=1e5, cp=1e-12)
-    return lines[:1] + [f" {f:.8e}  {z.real:.8e}  {z.imag:.8e}" for f, z in zip(FREQUENCY, zin)]
+def empty(lines):
+    return []
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -361,41 +619,73 @@ def two_sections(lines):
     (decreasing, "does not increase"),
     (repeated, "does not increase"),
     (non_finite, "non-finite"),
-    (no_crossing, "no self-resonance"),
     (short_sweep, "points"),
     (extra_field, "fields"),
-    (capacitive_start, "not inductive"),
-    (two_sections, "rms error"),
+    (empty, "empty file"),
 ])
 def test_script_fails_on_bad_sweep(tmp_path, damage, message):
-    (tmp_path / "zin.dat").write_text("\n".join(damage(bench_lines())) + "\n")
+    write_codes(tmp_path, code_sweeps())
+    (tmp_path / code_file(3)).write_text("\n".join(damage(sweep_lines())) + "\n")
 
-    result = run_zin(tmp_path)
+    result = run_zin(signoff_dir=tmp_path)
 
     assert result.returncode != 0
     assert result.stdout == ""
+    assert code_file(3) in result.stderr
     assert message in result.stderr
 
 
-def test_script_fails_on_missing_file(tmp_path):
-    result = run_zin(tmp_path)
+def test_script_fails_when_chosen_code_is_not_the_model(tmp_path):
+    omega = 2 * np.pi * FREQUENCY
+    two_sections = model_zin(omega, **BENCH_PORT) + model_zin(omega, rs=100.0, l=100e-6, rp=1e5, cp=1e-12)
+    write_codes(tmp_path, [Sweep(FREQUENCY, two_sections)] * Q_CODES)
+
+    result = run_zin(signoff_dir=tmp_path)
 
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "no such file" in result.stderr
+    assert "rms error" in result.stderr
 
 
-def test_script_fails_on_empty_file(tmp_path):
-    (tmp_path / "zin.dat").write_text("")
+@pytest.mark.parametrize("name", [code_file(0), code_file(7), code_file(Q_CODES - 1), REPEAT_FILE])
+def test_script_fails_on_missing_file(tmp_path, name):
+    write_codes(tmp_path, code_sweeps())
+    (tmp_path / name).unlink()
 
-    result = run_zin(tmp_path)
-
-    assert result.returncode != 0
-    assert "empty" in result.stderr
-
-
-def test_script_fails_without_run_folder(tmp_path):
-    result = run_zin(tmp_path, signoff_dir=False)
+    result = run_zin(signoff_dir=tmp_path)
 
     assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"{name}: no such file" in result.stderr
+
+
+def test_script_reads_given_folder(tmp_path):
+    given = tmp_path / "given"
+    elsewhere = tmp_path / "elsewhere"
+    given.mkdir()
+    elsewhere.mkdir()
+    write_codes(given, code_sweeps())
+
+    result = run_zin(given, signoff_dir=elsewhere)
+
+    assert result.returncode == 0, result.stderr
+    assert (given / "zin_fit.txt").exists()
+    assert not (elsewhere / "zin_fit.txt").exists()
+
+
+def test_script_fails_without_run_folder():
+    result = run_zin()
+
+    assert result.returncode != 0
+    assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_script_fails_on_two_arguments(tmp_path):
+    write_codes(tmp_path, code_sweeps())
+
+    result = run_zin(tmp_path, tmp_path, signoff_dir=tmp_path)
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "one argument at most" in result.stderr

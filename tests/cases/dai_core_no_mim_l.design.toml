@@ -2,7 +2,10 @@
 
 cell = "dai_core"
 il_ua = 1.1
-ratio = 1.0
+
+[trim]
+top_ratio = 1.0
+step = 0.01
 
 [device.m1]
 model = "nfet_01v8_lvt"
