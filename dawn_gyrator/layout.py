@@ -33,7 +33,7 @@ CORE_PITCH = 1.0
 # Mirrors folded into stacked rows
 MT_ROWS = 2
 ML_ROWS = 4
-MP_ROWS = 2
+MP_ROWS = 4
 
 # Spine order across the bus between the columns
 LEFT_SPINES = ("tail", "iqn_ref", "vss", "inp", "vdd", "inn")
@@ -265,7 +265,8 @@ def _fold(title, kind, slots, rows, body="vss", column="left"):
 
 
 def device_rows(design):
-    """M2 and MT go under the core, ML and MP in a column beside it with their drains towards the core."""
+    """M2 goes under the core in the same deep n-well, MT below it, and ML and MP in a column beside the core with
+    their drains towards it."""
     m2a = _units(design, "m2", "M2a", "inp", "inn", "tail")
     m2b = _units(design, "m2", "M2b", "inn", "inp", "tail")
     mt = _units(design, "mt", "MT", "tail", "iqn_ref", "vss")
@@ -276,7 +277,7 @@ def device_rows(design):
     mpa = _units(design, "mp", "MPa", "inp", "iqp_ref", "vdd", drain_left=True)
     mpb = _units(design, "mp", "MPb", "inn", "iqp_ref", "vdd", drain_left=True)
     mpr = _units(design, "mp", "MPr", "iqp_ref", "iqp_ref", "vdd", drain_left=True)
-    return (_fold("M2 negative-impedance pair", "substrate", _centroid(design, "m2", [m2a, m2b], "vss"), 1)
+    return (_fold("M2 negative-impedance pair", "island", _centroid(design, "m2", [m2a, m2b], "tail"), 1, body="tail")
             + _fold("MT Q-tuning sink and reference", "substrate", _centroid(design, "mt", [mt, mtr], "vss"), MT_ROWS)
             + _fold("ML IL sinks and reference", "substrate", _centroid(design, "ml", [mla, mlb, mlr], "vss"), ML_ROWS,
                     column="right")
@@ -354,7 +355,7 @@ def _bands(slots, top, gate_order=(), strip_order=(), pitch=TRACK_PITCH):
 
 
 def draw_islands(plan, islands, left, top):
-    """Isolated p-well islands in one deep n-well, with n-well between the islands and around them."""
+    """Isolated p-well islands side by side, to go inside a deep n-well that draw_deep_well adds."""
     slots = [slot for slot, _ in islands]
     gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(slots, top, ("n2b", "n2a"), CORE_STRIPS,
                                                                        CORE_PITCH)
@@ -366,16 +367,53 @@ def draw_islands(plan, islands, left, top):
     cursor = left + RING_OUTSIDE + RING_INSIDE
     for slot, body in islands:
         slot.x = snap(cursor + WELL_ENCLOSURE + slot.fet.half_width)
-        wells.append((cursor, cursor + 2 * (WELL_ENCLOSURE + slot.fet.half_width)))
-        cursor = wells[-1][1] + ISLAND_GAP
-    right = wells[-1][1] + RING_INSIDE + RING_OUTSIDE
+        wells.append((cursor, well_bottom, cursor + 2 * (WELL_ENCLOSURE + slot.fet.half_width), well_top))
+        cursor = wells[-1][2] + ISLAND_GAP
+    for well in wells:
+        plan.rect("pwell", *well)
 
-    # Wells
-    deep = (left + RING_OUTSIDE, well_bottom - RING_INSIDE, right - RING_OUTSIDE, well_top + RING_INSIDE)
+    # Devices, island taps and wiring
+    for slot, body in islands:
+        plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
+        plan.tap("p", slot.x - slot.fet.half_width, tap_bottom, slot.x + slot.fet.half_width, tap_top)
+        _wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, (tap_bottom + tap_top) / 2)
+
+    right = wells[-1][2] + RING_INSIDE + RING_OUTSIDE
+    return dict(gate_tracks=gate_tracks, strip_tracks=strip_tracks, right=right, bottom=bottom, top=top, wells=wells)
+
+
+def draw_well_row(plan, row, left, top):
+    """A row in one isolated p-well whose body tap is on the row's body net, to go inside a deep n-well."""
+    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(row.slots, top)
+    cursor = left + RING_OUTSIDE + RING_INSIDE + WELL_ENCLOSURE
+    for slot in row.slots:
+        slot.x = snap(cursor + slot.fet.half_width)
+        cursor += 2 * slot.fet.half_width + SLOT_GAP
+    first = row.slots[0].x - row.slots[0].fet.half_width
+    last = row.slots[-1].x + row.slots[-1].fet.half_width
+    well = (first - WELL_ENCLOSURE, tap_bottom - 0.2, last + WELL_ENCLOSURE,
+            y + max(slot.fet.pad_top for slot in row.slots) + 0.1)
+    plan.rect("pwell", *well)
+    plan.tap("p", first, tap_bottom, last, tap_top)
+
+    for slot in row.slots:
+        plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
+        _wire_slot(plan, slot, y, gate_tracks, strip_tracks, row.body, (tap_bottom + tap_top) / 2)
+    return dict(right=well[2] + RING_INSIDE + RING_OUTSIDE, bottom=bottom, top=top, wells=[well])
+
+
+def draw_deep_well(plan, wells, left, right):
+    """One deep n-well around the isolated p-wells, with n-well between them and a closed n-tap ring on vdd.
+
+    Returns the bottom edge of the n-well."""
+    deep = (left + RING_OUTSIDE, min(well[1] for well in wells) - RING_INSIDE, right - RING_OUTSIDE,
+            max(well[3] for well in wells) + RING_INSIDE)
     plan.rect("dnwell", *deep)
     plan.rect("nwell", left, deep[1] - RING_OUTSIDE, right, deep[3] + RING_OUTSIDE)
-    for x0, x1 in wells:
-        plan.rect("pwell", x0, well_bottom, x1, well_top)
+
+    # Magic paints the later of two well layers over the earlier, so the n-well goes in before the p-wells
+    plan.shapes[0:0] = plan.shapes[-2:]
+    del plan.shapes[-2:]
 
     # N-well ring taps
     inset = (RING_INSIDE - RING_OUTSIDE) / 2
@@ -386,21 +424,13 @@ def draw_islands(plan, islands, left, top):
     plan.tap("n", ring[0] - half, ring[1] - half, ring[0] + half, ring[3] + half)
     plan.tap("n", ring[2] - half, ring[1] - half, ring[2] + half, ring[3] + half)
 
-    # Deep n-well tie to vdd, on the side facing the spines
-    middle = snap((well_bottom + well_top) / 2)
+    # Deep n-well tie to vdd, on the side facing the spines, beside the topmost wells
+    middle = snap((wells[0][1] + wells[0][3]) / 2)
     plan.mcon(ring[2], middle)
     plan.square("metal1", ring[2], middle, 0.4)
     plan.via1(ring[2], middle)
     plan.point("vdd", middle, ring[2])
-
-    # Devices, island taps and wiring
-    for slot, body in islands:
-        plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
-        plan.tap("p", slot.x - slot.fet.half_width, tap_bottom, slot.x + slot.fet.half_width, tap_top)
-        _wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, (tap_bottom + tap_top) / 2)
-
-    bottom = min(bottom, deep[1] - RING_OUTSIDE - 0.5)
-    return dict(gate_tracks=gate_tracks, strip_tracks=strip_tracks, right=right, bottom=bottom, top=top)
+    return deep[1] - RING_OUTSIDE
 
 
 def draw_row(plan, row, left, top, tap_span):
@@ -552,11 +582,21 @@ def plan_layout(design):
 
     # LEFT COLUMN
     core = draw_islands(plan, island_row(design), 0.0, 0.0)
-    mim_right, pads = draw_mim(plan, design, 0.0, core["gate_tracks"])
-    column_right = max(core["right"], mim_right)
+    wells = list(core["wells"])
+    deep_right = core["right"]
     left_bottom = core["bottom"]
     for row in rows:
-        if row.column == "left":
+        if row.kind == "island":
+            placed = draw_well_row(plan, row, 0.0, left_bottom)
+            wells += placed["wells"]
+            deep_right = max(deep_right, placed["right"])
+            left_bottom = placed["bottom"]
+    well_bottom = draw_deep_well(plan, wells, 0.0, deep_right)
+    left_bottom = min(left_bottom, well_bottom - 0.5)
+    mim_right, pads = draw_mim(plan, design, 0.0, core["gate_tracks"])
+    column_right = max(deep_right, mim_right)
+    for row in rows:
+        if row.column == "left" and row.kind != "island":
             placed = draw_row(plan, row, column_right - row.width, left_bottom, (ring_left, ring_left))
             left_bottom = placed["bottom"]
 

@@ -1,12 +1,12 @@
 Isolated-well junction capacitance of dai_core
 ==============================================
 
-M1 and M3 of ``dai_core`` sit in six isolated p-wells over one deep n-well on ``vdd``, each well tied to its device's source. Two wells are on ``inp`` (M1a), two on ``inn`` (M1b), one on ``n2a`` (M3a) and one on ``n2b`` (M3b). Each well puts its p-well to deep n-well junction on a signal node, with the deep n-well as AC ground. Magic's sky130A tech file has only an area term for this junction, so the extracted C1 misses the sidewall and the bias dependence. This note compares the extracted well capacitance with the kit's junction model ``sky130_fd_pr__model__parasitic__diode_pw2dn`` at the operating bias. It answers the open item of finding 4 in *Design review of the DAI plan*.
+M1 and M3 of ``dai_core`` sit in six isolated p-wells over one deep n-well on ``vdd``, each well tied to its device's source. The figures below were measured before M2 moved into a seventh well on ``tail``, which is a common-mode node, and the six wells of M1 and M3 have not changed since. Two wells are on ``inp`` (M1a), two on ``inn`` (M1b), one on ``n2a`` (M3a) and one on ``n2b`` (M3b). Each well puts its p-well to deep n-well junction on a signal node, with the deep n-well as AC ground. Magic's sky130A tech file has only an area term for this junction, so the extracted C1 misses the sidewall and the bias dependence. This note compares the extracted well capacitance with the kit's junction model ``sky130_fd_pr__model__parasitic__diode_pw2dn`` at the operating bias. It answers the open item of finding 4 in *Design review of the DAI plan*.
 
 Method
 ------
 
-``layout/well_junction.py`` reads the built GDS and finds the isolated p-wells. Magic writes no p-well layer (64/44) to GDS, because its output style derives NWELL with the p-well islands cut out. The script therefore takes each isolated p-well as deep n-well (64/18) that no n-well (64/20) covers, and it refuses a well that reaches the deep n-well edge. It names each well by tracing its p-tap through li, metal and vias to the port labels. ``n2a`` and ``n2b`` carry no label in the GDS, so the script names them as the drain nets of the devices in the ``inp`` and ``inn`` wells.
+``layout/well_junction.py`` reads the built GDS and finds the isolated p-wells. Magic writes no p-well layer (64/44) to GDS, because its output style derives NWELL with the p-well islands cut out. The script therefore takes each isolated p-well as deep n-well (64/18) that no n-well (64/20) covers, and it refuses a well that reaches the deep n-well edge. It names each well by tracing its p-tap through li, metal and vias to the port labels. ``n2a`` and ``n2b`` carry no label in the GDS, so the script names them as the drain nets of the devices in the ``inp`` and ``inn`` wells. It names ``tail`` as the body of the well whose devices drain into both ports.
 
 For each well it reports two figures.
 

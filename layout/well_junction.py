@@ -17,7 +17,8 @@ LABELLED = ("li", "met1", "met2", "met3", "met4")
 
 # The GDS carries port labels only. The gyrator pair's drains in the inp
 # wells are n2a and in the inn wells n2b, so an unlabelled net is named
-# after the port whose wells it drains.
+# after the port whose wells it drains. The well of the cross-coupled pair,
+# with drains on both ports, is named tail.
 DRAIN_NETS = {"inp": "n2a", "inn": "n2b"}
 
 KIT_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
@@ -155,6 +156,15 @@ def name_wells(wells, layout, cell, islands):
                    and not shapes(net, source_drain).inside(port_wells).is_empty()]
         if len(drained) == 1:
             names[drained[0].cluster_id] = internal
+
+    # The cross-coupled pair's well holds drains on both ports, and its body is tail
+    for well, owner in zip(wells, owners):
+        if owner is None or owner.cluster_id in names:
+            continue
+        inside = {names.get(net.cluster_id) for net in nets
+                  if not shapes(net, source_drain).inside(well.shape).is_empty()}
+        if {"inp", "inn"} <= inside:
+            names[owner.cluster_id] = "tail"
 
     for index, (well, owner) in enumerate(zip(wells, owners), 1):
         if owner is None or shapes(owner, ptap).is_empty():

@@ -333,7 +333,7 @@ def built_cell(tmp_path_factory):
 
 def test_built_cell_wells_sit_on_their_bodies(built_cell):
     wells = measured(built_cell)
-    assert [well.net for well in wells] == ["n2a", "inp", "inn", "inn", "inp", "n2b"]
+    assert [well.net for well in wells] == ["tail", "n2a", "inp", "inn", "inn", "inp", "n2b"]
     assert all(well.area > 0 and well.perimeter > 0 for well in wells)
 
 

@@ -20,7 +20,7 @@ The project needs the machine's `signoff` command, which judges what we build: D
 
 ## The cell dai_core
 
-The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT near weak inversion, each fed from a diode-connected reference of equal size inside the cell.
+The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. M2 has its body on `tail` in an isolated p-well of its own, so that its slope factor follows M1's and the Q window stays in place from −40 to 125 °C. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT near weak inversion, each fed from a diode-connected reference of equal size inside the cell.
 
 | order | port | function |
 |---|---|---|
@@ -38,7 +38,7 @@ The sizes come from the design file `specs/dai_core.design.toml`, a starting poi
 
 The layout is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
 
-- The left column holds the core. M1 sits in four isolated p-well islands A B B A, each with a dummy finger tied to its body, and M3a and M3b take two more islands, all in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The M2 row and the MT rows sit below.
+- The left column holds the core. M1 sits in four isolated p-well islands A B B A, each with a dummy finger tied to its body, and M3a and M3b take two more islands. The M2 row, A B B A with a dummy at each end, lies below them in a seventh isolated p-well on `tail`. All seven sit in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The MT rows sit below the deep n-well.
 - The right column holds the ML rows with MLr and the MP rows with MPr, each row A B B A about its centre with end dummies.
 - The seven ports are labelled on metal 3 in the top cell.
 
