@@ -15,8 +15,8 @@ The design review of the first plan found eight faults in the DAI design. This t
    * - 1. The top IQ code from the node-1 balance is unstable
      - IL = 2 µA, 0.1 pF MiM, IQ = 1.85·IL: Re(Zin) below zero at all fifteen corners, while the grounded-capacitance model put G1 = 0 far higher.
      - high
-     - The model takes every capacitance, transcapacitances included, from the operating point. The top code is the simulated Re(Zin) limit less 3σ of r. The ``zin`` analysis reports a port with Re(Zin) ≤ 0 below self-resonance as unstable with q_peak = 0.
-     - ``tests/test_zin.py`` (``test_negative_resistance_gives_zero_q``, ``test_script_reports_unstable_port``) for the analysis. *Not written:* the test of the model's Re(Zin) = 0 point against simulation (``unbuilt:tool:op_model``), the ``stab`` bench for row ``re_zin_min`` and the IQ search for row ``q_peak`` at the final code.
+     - The top code comes from simulation, not from the model: ``dawn-gyrator window`` finds the last stable r at each corner and on mismatch samples, on the extracted netlist, and qcode 15 is set at r = 1.02, 0.0056 below the lowest corner edge. Each setting's operating point is the one the block powers up in. The ``zin`` analysis reports a port with Re(Zin) ≤ 0 below self-resonance as unstable with q_peak = 0.
+     - Rows ``re_zin_min`` and ``re_zin_min_mc`` on the ``stab`` bench at the top code at every IL code, met at the fifteen corners and on 30 samples in ``signoff run signoff/dai.toml``, and the window per corner in *The Q window of dai_core under corners and mismatch*. ``tests/test_zin.py`` and ``tests/test_stab.py`` for the analyses. *Not written:* the test of the model's Re(Zin) = 0 point against simulation (``unbuilt:tool:op_model``).
    * - 2. The Q-trim ratio follows the N/P skew
      - MP as a plain 20/1 µm pfet_01v8_lvt mirror at r = 0.875: effective r from 0.95 to 1.22 over the corners.
      - high
@@ -25,8 +25,8 @@ The design review of the first plan found eight faults in the DAI design. This t
    * - 3. Mirror mismatch is wider than the Q window
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high
-     - ML and MP in strong inversion with equal-size unit references. In the starting design each of MLa, MLb, MLr is 24 µm² and each of MPa, MPb, MPr is 22.75 µm².
-     - Row ``q_peak_mc`` runs on the ``zin`` bench at one IQ setting and misses, as expected without the trim; it stays in ``signoff/pending``. *Not written:* the per-sample IQ trim, row ``re_zin_min_mc`` (no ``stab`` bench), and the test of the predicted σ(r) against a 30-sample run.
+     - ML and MP in strong inversion at the kit's longest channel, 20 µm, with equal-size references: each of MLa, MLb, MLr is 66.8 µm² and each of MPa, MPb, MPr is 216 µm². M2's body on ``tail`` holds the window still over temperature. The ``zin`` bench trims each sample by searching the codes upward.
+     - Row ``re_zin_min_mc`` is met on 30 extracted samples. Row ``q_peak_mc`` misses on 2 of 30 (least Q 9.20), whose node-2 imbalance from M1 and M3 mismatch lifts their window above the top code, and stays in ``signoff/pending``. The variance budget from VT offsets is compared with 30 schematic samples in *The Q window of dai_core under corners and mismatch*.
    * - 4. The capacitance budget leaves no margin on self-resonance
      - 10/1 µm devices: C1 of 175 to 195 fF plus 34 fF of well junction, f0 near 20 MHz at −40 °C.
      - medium
@@ -41,7 +41,7 @@ The design review of the first plan found eight faults in the DAI design. This t
      - ILmin, 0.1 pF MiM, r = 0.85: with M2 doubled Re(Zin) stays positive at all fifteen corners.
      - medium
      - None to the design. The fault runs at the final top code, and a miss stays listed.
-     - *Not written:* fault ``m2_double_width``.
+     - Fault ``m2_double_width`` (``tests/faults/m2_double_width.patch``) at the top code 1.02: with M2 doubled the block powers up latched at 13 of 15 corners, the port is capacitive at 10 kHz and row ``re_zin_min`` fails, in ``signoff run signoff/dai.toml``.
    * - 7. The start-up row passes a block that never starts
      - Start-up branch removed: the supply current sits at leakage and settles at once.
      - medium
@@ -52,3 +52,29 @@ The design review of the first plan found eight faults in the DAI design. This t
      - medium
      - Each bench runs its search in one ngspice process and signoff spreads the processes over the cores. The sensitivity is ln(L2/L1)/ln(gm2/gm1) over a central ±5% step.
      - The extracted ``zin`` run and the whole ``.ci/run`` are timed in the README, and ``.ci/run`` prints its run time. *Not written:* the test of the sensitivity method against the analytic −2.
+
+Second review
+-------------
+
+A second reading of the plan, with nothing simulated, raised three cases. Each is entered here with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Claim
+     - Run
+     - Outcome
+   * - 1
+     - ``reset`` redraws the mismatch, so a trim search over codes picks the best of many chips.
+     - The ``zin`` bench repeats qcode 0 after qcode 15 on every sample of ``signoff run signoff/dai.toml``.
+     - Does not hold here: signoff and ``dawn-gyrator window`` set the sample's seed with ``.option seed``, and the repeated code gave the same Zin on all 30 samples. The post script fails a run where it does not.
+   * - 2
+     - ngspice holds res_xhigh_po flat against its stated tc1 of −2.5e-3/K, so a simulated 16 µA at 125 °C is about 21 µA on silicon, and a cold self-resonance of 22 MHz is nearer 19 MHz.
+     - Not run: the bias cell is not built.
+     - The rule, simulated total current at 125 °C at most 15 µA and self-resonance at −40 °C at least 23.5 MHz on the schematic and the extracted netlist, stands in the pending row of the PTAT cell (``unbuilt:dai:ptat_bias``).
+   * - 3
+     - The σ(r) ≤ 1% budget does not fit the window once M1 and M3 are short.
+     - ``dawn-gyrator window`` at the final lengths on the extracted netlist, corners and 30 samples.
+     - Holds in part: r spreads with about 0.0067 of sigma from the mirrors, which fits, but the node-2 imbalance adds more on the extracted netlist and 2 of 30 samples miss Q = 10 at the top code. Listed under ``dai:spec:q_peak_mc``.

@@ -1,0 +1,352 @@
+The Q window of dai_core under corners and mismatch
+====================================================
+
+The Q of ``dai_core`` is trimmed by the ratio r = I_MP/I_ML, which sets how far the cross-coupled M2 pair cancels the loss at the port. Too little r leaves Q below 10, too much makes Re(Zin) negative and the block oscillates. This note gives the window of r between those two edges at the fifteen corners and on 30 mismatch samples, what sets its width and its spread, the design changes that came from it, and the top IQ code and step that the IQ DAC will take. It answers case 3 of the second review and the mismatch rows of the specification.
+
+Method
+------
+
+``dawn-gyrator window`` runs the ``zin`` bench's settings with the ideal PTAT references of the testbench, stepping r upward on a grid at each IL code asked for. For each point it judges the sweep from 10 kHz to 1 GHz as the ``zin`` and ``stab`` post scripts do.
+
+- ``q_start`` is the lowest r at which the peak Q below self-resonance reaches 10.
+- ``stable_to`` is the last r before Re(Zin) reaches zero anywhere from 10 kHz to three times the self-resonance, or before the port stops being inductive at 10 kHz.
+- Both edges are interpolated linearly between grid points. An edge found by a port that stops being inductive is the last grid point that passed.
+- The grid runs in batches of eight points, one ngspice process each, and stops after the batch that holds the first failing point, because a port past its edge oscillates in the power-up transient and is slow to simulate.
+- ``--core`` puts a netlist in place of the schematic, here the extracted one that ``signoff extract signoff/dai.toml dai_core`` writes. ``--samples N`` runs seeds 1 to N of the corner's mismatch section, as signoff does for the mismatch rows.
+
+``dawn-gyrator budget`` runs the schematic with a DC source in series with the gates of one device group at a time, plus and minus a few millivolts, which shifts that group's VT. The edges' slope per millivolt times the kit's VT mismatch sigma for the group's size gives its share of the edges' sigma, and the root sum of squares gives the whole. The mean of the plus and minus windows against the nominal one gives each group's bend, which times the sigma squared is the mean shift of an edge under mismatch. A group whose offset narrows the window whichever way it goes shows up there and not in the slope.
+
+Operating point from power-up
+-----------------------------
+
+Near the top of the window the block has a second DC state, latched with one side of M1 nearly off, and a plain ``op`` can land in either state. A probe of the extracted netlist before M2's body tie, at tt −40 °C and not kept as a command, found ``op`` in the latched state at r = 1.025 and in the running one at 1.02 and 1.03. A setting that latches this way looks capacitive at 10 kHz, as some samples did at review. The benches therefore take each setting's operating point from ngspice's ``optran``: a transient from zero with the supply switched on, 50 µs long in 20 ns steps, after every ``reset``. ``dawn-gyrator powerup`` checks that state against the end of a separate transient with a 10 µs supply ramp and references that rise with the supply, for every IQ code at one corner.
+
+Runs
+----
+
+Every figure below names one of these runs. All are from this design file unless a change is named, and the extracted netlist is the one ``signoff extract signoff/dai.toml dai_core`` writes from the current layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Run
+     - Command
+     - What it gives
+   * - W1
+     - ``dawn-gyrator window specs/dai.toml --core build/extracted/dai_core.spice --lcodes 0,1,2,3 --start 0.9 --stop 1.1``
+     - extracted window at the fifteen corners
+   * - W2
+     - ``dawn-gyrator window specs/dai.toml --core build/extracted/dai_core.spice --corner tt_m40 --samples 30 --lcodes 0,3 --start 0.9 --stop 1.12``
+     - extracted window on 30 samples
+   * - W3
+     - ``dawn-gyrator window specs/dai.toml --lcodes 0,3 --start 0.88 --stop 1.1``
+     - schematic window at the fifteen corners
+   * - W4
+     - ``dawn-gyrator window specs/dai.toml --corner tt_m40 --samples 30 --lcodes 0,3 --start 0.88 --stop 1.12``
+     - schematic window on 30 samples
+   * - B1
+     - ``dawn-gyrator budget specs/dai.toml --corner tt_m40 --offset-mv 5 --start 0.88 --stop 1.12``
+     - variance budget on the schematic
+   * - P1
+     - ``dawn-gyrator powerup specs/dai.toml --corner fs_m40 --core build/extracted/dai_core.spice``
+     - power-up check at the corner with the narrowest window
+   * - P2
+     - ``dawn-gyrator powerup specs/dai.toml --corner tt_m40 --seed 13 --core build/extracted/dai_core.spice``, and the same with ``--seed 24``
+     - power-up check and node-2 imbalance of two samples
+   * - S1
+     - ``signoff run signoff/dai.toml``
+     - the rows on the extracted netlist
+
+Power-up check
+--------------
+
+P1 and P2 ran all sixteen IQ codes at the Lmax setting on the extracted netlist. At every code the operating point that the benches use and the state at the end of the 300 µs ramp run agree to 4 µV or better on ``inp``, ``inn``, ``n2a``, ``n2b`` and ``tail``, at fs −40 °C and on samples 13 and 24 at tt −40 °C. The benches therefore judge the state that the block powers up in.
+
+Window at the corners
+---------------------
+
+W1 gives the extracted window at each corner. The table holds the Lmax setting (lcode 0) and the highest IL code (lcode 3). The two middle codes lie between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - q_start, lcode 0
+     - stable_to, lcode 0
+     - q_start, lcode 3
+     - stable_to, lcode 3
+   * - tt_m40
+     - 0.9758
+     - 1.0523
+     - 0.9745
+     - 1.0577
+   * - tt_27
+     - 0.9672
+     - 1.0477
+     - 0.9697
+     - 1.0643
+   * - tt_125
+     - 0.9711
+     - 1.0466
+     - 0.9761
+     - 1.0693
+   * - ss_m40
+     - 0.9777
+     - 1.0512
+     - 0.9814
+     - 1.0401
+   * - ss_27
+     - 0.9676
+     - 1.0487
+     - 0.9725
+     - 1.0629
+   * - ss_125
+     - 0.9697
+     - 1.0481
+     - 0.9775
+     - 1.0732
+   * - ff_m40
+     - 0.9752
+     - 1.0523
+     - 0.9725
+     - 1.0593
+   * - ff_27
+     - 0.9678
+     - 1.0467
+     - 0.9683
+     - 1.0610
+   * - ff_125
+     - 0.9733
+     - 1.0458
+     - 0.9767
+     - 1.0655
+   * - sf_m40
+     - 0.9825
+     - 1.0606
+     - 0.9807
+     - 1.0693
+   * - sf_27
+     - 0.9741
+     - 1.0549
+     - 0.9773
+     - 1.0727
+   * - sf_125
+     - 0.9789
+     - 1.0533
+     - 0.9860
+     - 1.0771
+   * - fs_m40
+     - 0.9721
+     - 1.0404
+     - 0.9800
+     - 1.0256
+   * - fs_27
+     - 0.9618
+     - 1.0406
+     - 0.9657
+     - 1.0473
+   * - fs_125
+     - 0.9644
+     - 1.0410
+     - 0.9687
+     - 1.0605
+
+Over all four IL codes the corners share the window from r = 0.9860 (sf 125 °C, lcode 3) to 1.0256 (fs −40 °C, lcode 3), 0.040 wide. Each corner on its own is 0.046 to 0.096 wide. At lcode 0 neither edge moves more than 0.008 from −40 to 125 °C at any process; at lcode 3 the upper edge of ss and fs drops by 0.033 and 0.035 at −40 °C. The upper edge at fs −40 °C sits lowest because ``tail`` is only about 55 mV there, so MT falls out of saturation. An operating-point probe of the schematic at r = 1, which we did not keep as a command, gave M2 16% below IL there. That lowers M1 and M2 together, which the node-1 balance allows, but it moves the window. Twice and three times the MT width left that deficit within 1%, since MT is already near weak inversion.
+
+Window under mismatch
+---------------------
+
+W2 and W4 draw seeds 1 to 30 of the tt corner's mismatch at −40 °C, where signoff runs the mismatch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 17 17 17 17
+
+   * - Netlist, IL code
+     - Run
+     - q_start mean, sd
+     - q_start greatest
+     - stable_to mean, sd
+     - stable_to least
+   * - extracted, lcode 0
+     - W2
+     - 0.9868, 0.0165
+     - 1.0368 (sample 13)
+     - 1.0611, 0.0124
+     - 1.0390 (sample 5)
+   * - extracted, lcode 3
+     - W2
+     - 0.9826, 0.0130
+     - 1.0206 (sample 13)
+     - 1.0628, 0.0076
+     - 1.0466 (sample 5)
+   * - schematic, lcode 0
+     - W4
+     - 0.9587, 0.0080
+     - 0.9774 (sample 19)
+     - 1.0483, 0.0077
+     - 1.0350 (sample 16)
+   * - schematic, lcode 3
+     - W4
+     - 0.9570, 0.0067
+     - 0.9707 (sample 19)
+     - 1.0529, 0.0062
+     - 1.0400 (sample 16)
+
+On the extracted netlist the samples lift both edges on average, q_start by 0.011 and stable_to by 0.009 over the nominal tt −40 °C window of W1, and the spread of q_start is twice the schematic's. The samples whose window lies highest carry the largest node-2 imbalance. P2 gives n2a − n2b of −19.4 mV at the top code on sample 13, whose q_start is the highest, against 0.3 mV on sample 24, which sits near the middle. An operating-point probe of all 30 samples at r = 1, which we did not keep as a command, put the imbalance's sd at 9.9 mV on the extracted netlist and 8.4 mV on the schematic, and its largest values on samples 2, 13 and 16. Node 2 has almost no net conductance by design (gm3 ≈ gm1), so VT mismatch between M1a and M1b or M3a and M3b shifts it by tens of millivolts, the two halves then run at different currents, and Q falls whichever way the imbalance goes. That effect is of second order and does not show in a first-order budget.
+
+Variance budget
+---------------
+
+B1 shifted each group by ±5 mV on the schematic at tt −40 °C, lcode 0. The kit's sigma is for the group's size, from Avt of 5.456 mV·µm for nfet_01v8_lvt, 3.356 mV·µm for nfet_01v8 with the card's size factor and 5.856 mV·µm for pfet_01v8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - Group
+     - σ(VT), mV
+     - q_start σ
+     - stable_to σ
+     - q_start mean shift
+     - stable_to mean shift
+   * - MLr
+     - 0.455
+     - 0.0042
+     - 0.0047
+     - 0.0000
+     - 0.0000
+   * - MPr
+     - 0.398
+     - 0.0033
+     - 0.0038
+     - 0.0000
+     - 0.0000
+   * - MLa, MLb each
+     - 0.455
+     - 0.0021
+     - 0.0023
+     - 0.0000
+     - 0.0000
+   * - MPa, MPb each
+     - 0.398
+     - 0.0017
+     - 0.0020
+     - 0.0000
+     - 0.0000
+   * - MT, MTr each
+     - 0.643
+     - 0.0008
+     - 0.0009
+     - 0.0000
+     - 0.0000
+   * - M2a, M2b each
+     - 6.521
+     - 0.0001 or less
+     - 0.0000
+     - 0.0014
+     - 0.0006
+   * - M1a, M1b, M3a, M3b each
+     - 3.858
+     - 0.0002 or less
+     - 0.0002 or less
+     - 0.0004 to 0.0005
+     - 0.0002 to 0.0004
+   * - all
+     -
+     - 0.0067
+     - 0.0075
+     - 0.0045
+     - 0.0023
+
+The ratio mirrors ML and MP set the spread, their references most, since a reference error moves both halves. M1, M2 and M3 add nothing to first order and only the mean shift. Against W4 on the schematic the budget gives q_start σ of 0.0067 for a sample sd of 0.0080, and stable_to σ of 0.0075 for 0.0077. It puts the mean shift of q_start at 0.0045 where the samples give 0.0035 over the nominal window of W3, and of stable_to at 0.0023 for 0.0032. On the extracted netlist the mean shift and the sd are about twice as large (W2), while the imbalance itself is nearly the same. We read this as the extracted port having less Q in hand, so that the same imbalance costs more of it. The budget does not cover that, and the extracted samples are the figure to size against.
+
+Design changes and attempts
+---------------------------
+
+We ran each change below on the extracted netlist of its own layout, or on the schematic where the layout was not drawn, with the command of the run named and the one change made in the design file or netlist. All but the second row ran while the power-up transient still took 50 ns steps over 100 µs, On the design file the two settings gave W1 edges within 0.0006 of each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Design
+     - Runs
+     - Result
+   * - ML and MP at 20 µm, M2's body on the substrate
+     - W1, W2
+     - Corners share 0.9799 to 1.0088 over the four IL codes. Both edges fall by 0.019 to 0.035 from −40 to 125 °C at lcode 0. The samples reach q_start 1.0082, which leaves 0.0006 for a top code.
+   * - The design file: as above, M2's body on ``tail``
+     - W1, W2
+     - Corners share 0.9860 to 1.0256. The edges hold within 0.008 over temperature at lcode 0. The samples reach q_start 1.0368, and two of them lie above 1.0256.
+   * - M3 with three, then four fingers
+     - W2 at lcode 0
+     - gm3 above gm1 damps node 2, but G2 then costs the Q. With three fingers 23 of 30 samples never reach Q = 10 before Re(Zin) turns negative, with four all 30.
+   * - M2 2 µm wide
+     - W3
+     - The window moves down by about 0.07 and the IL codes part, lcode 0 from 0.9125 to 0.9650 and lcode 3 from 0.8969 to 0.9540 at the worst corners, so they share 0.042 against 0.053 for the design file on the schematic (W3, 0.9676 to 1.0203).
+
+The M2 body tie is the change that holds. Its slope factor then follows M1's, and the balance G1 = 0 no longer drifts as ``tail`` rises with temperature. The M2 row moved into the core's deep n-well as a seventh isolated p-well on ``tail``, which is a common-mode node, and the cell stays at 78.95 × 59.53 µm.
+
+Top code and step
+-----------------
+
+We set the top IQ code, qcode 15, to r = 1.02, and the step to 0.01, so that qcode 0 is r = 0.87. The IQ DAC of the whole block takes that range and step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Edge against r = 1.02
+     - Margin
+     - Where
+   * - least stable_to of the corners (W1)
+     - 0.0056
+     - fs −40 °C, lcode 3
+   * - least stable_to of the samples (W2)
+     - 0.019
+     - sample 5, lcode 0
+   * - greatest q_start of the corners (W1)
+     - 0.034
+     - sf 125 °C, lcode 3
+   * - greatest q_start of the samples (W2)
+     - −0.017
+     - sample 13, lcode 0, and −0.0069 on sample 16
+
+Every corner is stable at the top code and reaches Q ≥ 10 at it, and so does every sample but 13 and 16. The code cannot rise far enough for them, as fs −40 °C at lcode 3 would then go unstable. Raising it to 1.025 would leave 0.0006 of margin there and still miss sample 13. Each sample's best code in S1 is the top code itself, because Q rises with r up to the edge. The codes below the top serve a chip that is unstable at the top code, and lower Q where the application wants less peaking.
+
+Rows at sign-off
+----------------
+
+S1 runs the ``zin`` bench, which searches every code upward and repeats the lowest, and the ``stab`` bench at the top code at every IL code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Row
+     - Least figure
+     - Verdict
+   * - ``re_zin_min``
+     - 267.5 Ω at fs −40 °C
+     - met at all fifteen corners
+   * - ``re_zin_min_mc``
+     - 414.6 Ω on sample 5
+     - met on all 30 samples
+   * - ``q_peak``
+     - 12.65 at sf −40 °C
+     - met at all fifteen corners
+   * - ``q_peak_mc``
+     - 9.197 on sample 13
+     - 2 of 30 below 10 (samples 13 and 16, 9.640), listed in ``signoff/pending``
+
+Fault ``m2_double_width`` doubles the M2 width. The block then powers up latched at 13 of the 15 corners, the port is capacitive at 10 kHz, and the ``stab`` post script reports it as 0 Ω, so row ``re_zin_min`` fails as the fault asks.
+
+Open
+----
+
+- Row ``q_peak_mc`` misses on two samples. Closing it needs less node-2 imbalance, from larger M1 and M3 at the same W/L, which adds to C1 and C2 and takes from the self-resonance and the MiM's share of C2, or more headroom for MT at fs −40 °C. Neither has been tried.
+- The window is searched with the testbench's ideal references. The IQ DAC and the replica of the whole block add their own ratio error, which this budget does not hold.
+- Mismatch runs at tt −40 °C only, as signoff does. The window under mismatch at ff 125 °C and fs −40 °C, where the corner edges lie, has not been run.

@@ -46,18 +46,32 @@ The layout is drawn in two columns with a wiring bus between them, inside one p-
 
 ## Benches and results
 
-The `zin` bench drives a 1 A AC current into `inp` and out of `inn` at the Lmax setting (IL = 1.35 µA at 27 °C) and one IQ setting (r = I_MP/I_ML = 0.98), with ideal PTAT reference currents in the testbench. Its post script, `python3 -m dawn_gyrator.zin`, finds the self-resonance, the peak Q below it, and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. A port whose Re(Zin) reaches zero below self-resonance is reported with q_peak = 0.
+Both benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents in the testbench until the bias cell is built. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
 
-The table gives the least and greatest figure over the fifteen corners on the extracted netlist, from `signoff run signoff/dai.toml`.
+- `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.35 µA at 27 °C) and then qcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0.
+- `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
+
+The table gives the least and greatest figure over the fifteen corners on the extracted netlist, and the least over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml`.
 
 | figure | row | least | greatest |
 |---|---|---|---|
-| `l_max_uh` | l_target, at least 200 µH | 349 (sf_125) | 661 (fs_m40) |
-| `srf_mhz` | srf_lmax, at least 20 MHz | 38.2 (fs_m40) | 53.1 (sf_125) |
-| `q_peak` | q_peak, at least 10 | 10.7 (ss_m40) | 14.4 (ff_125) |
-| `dai_core.area_um2` | | 2512.5 | |
+| `l_max_uh` | l_target, at least 200 µH | 344 (sf_125) | 640 (fs_m40) |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 34.1 (fs_m40) | 46.2 (sf_125) |
+| `q_peak` | q_peak, at least 10 | 12.6 (sf_m40) | 15.7 (fs_27) |
+| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 267 (fs_m40) | 620 (sf_m40) |
+| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.20 (sample 13), 2 below 10 | |
+| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 415 (sample 5) | |
+| `dai_core.area_um2` | | 4699.9 | |
 
-The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail.
+The top code and step come from the window study, *The Q window of dai_core under corners and mismatch*, which gives the window per corner and per sample, the mismatch budget and the attempts at closing row q_peak_mc. Its runs use these commands.
+
+| command | does |
+|---|---|
+| `dawn-gyrator window SPEC` | the r where Q first reaches 10 and the last stable r, per corner, or per sample with `--corner C --samples N`, on the schematic or on a netlist given by `--core` |
+| `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch |
+| `dawn-gyrator powerup SPEC --corner C` | each qcode's operating point against the end of a supply ramp |
+
+The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which doubles the M2 width, and signoff checks that row re_zin_min then fails.
 
 ## CI time
 
@@ -67,11 +81,11 @@ One extracted `zin` run at one corner took 2.6 s of wall time, measured with `ti
 
 | folder | holds |
 |---|---|
-| `dawn_gyrator/` | the package, with spec and design loading, netlist, bench and Tcl rendering, the Zin fit and the command line |
+| `dawn_gyrator/` | the package, with spec and design loading, netlist, bench and Tcl rendering, the zin and stab post scripts, the window search and the command line |
 | `templates/` | Jinja2 netlist and bench templates |
 | `specs/` | the first chip's spec file and the design file |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
 | `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
-| `doc/` | the design review table and the isolated-well junction note |
+| `doc/` | the design review table, the isolated-well junction note and the Q-window study |
 | `build/` | everything generated, ignored by git |
