@@ -75,7 +75,7 @@ The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, 
 
 ## CI time
 
-One extracted `zin` run at one corner took 2.6 s of wall time, measured with `time signoff sim signoff/dai.toml zin --corner tt_27 --samples 0`. The whole `.ci/run` on a fresh clone with an empty HOME took 127 s on this 8-core machine, measured with `time env HOME=$(mktemp -d) bash .ci/run`. `.ci/run` prints its own run time too. Both are far inside the budget of 45 minutes.
+One extracted `zin` run at one corner, seventeen settings with their power-up transients, took 9.8 s of wall time, measured with `time signoff sim signoff/dai.toml zin --corner tt_27 --samples 0`. The whole `.ci/run` on a fresh clone with an empty HOME took 316 s on this 8-core machine, measured with `time env HOME=$(mktemp -d) bash .ci/run`. `.ci/run` prints its own run time too. Both are far inside the budget of 45 minutes.
 
 ## Repository
 
