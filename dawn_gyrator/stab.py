@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 from .design import L_CODES, Q_CODES
-from .zin import ZinError, judge, read_sweep
+from .zin import ZinError, judge, read_sweep, sweep_folder
 
 
 def read_codes(folder):
@@ -29,16 +28,8 @@ def least_resistance(states):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    run_folder = os.environ.get("SIGNOFF_DIR")
     try:
-        if len(argv) > 1:
-            raise ZinError(f"one argument at most, the folder of the stab sweeps, not {len(argv)}")
-        if argv:
-            folder = Path(argv[0])
-        elif run_folder:
-            folder = Path(run_folder)
-        else:
-            raise ZinError("SIGNOFF_DIR is not set and no folder was given")
+        folder = sweep_folder(argv, "stab")
         states = [judge(sweep) for sweep in read_codes(folder)]
         re_zin_min, worst = least_resistance(states)
     except ZinError as error:

@@ -328,18 +328,21 @@ def analyse_codes(folder):
         return trim, None
 
 
+def sweep_folder(argv, bench):
+    """The folder of a bench's sweeps: the one argument, or else signoff's run folder."""
+    if len(argv) > 1:
+        raise ZinError(f"one argument at most, the folder of the {bench} sweeps, not {len(argv)}")
+    if argv:
+        return Path(argv[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    raise ZinError("SIGNOFF_DIR is not set and no folder was given")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    run_folder = os.environ.get("SIGNOFF_DIR")
     try:
-        if len(argv) > 1:
-            raise ZinError(f"one argument at most, the folder of the zin sweeps, not {len(argv)}")
-        if argv:
-            folder = Path(argv[0])
-        elif run_folder:
-            folder = Path(run_folder)
-        else:
-            raise ZinError("SIGNOFF_DIR is not set and no folder was given")
+        folder = sweep_folder(argv, "zin")
 
         trim, analysis = analyse_codes(folder)
 
