@@ -79,8 +79,8 @@ def kit_library():
         raise SimulationError(str(error)) from None
 
 
-def simulate(deck, folder, core, process, temp, vdd=1.8, seed=None):
-    """Runs a bench deck on a dai_core netlist in its own folder with one ngspice thread.
+def simulate(deck, folder, core, process, temp, vdd=1.8, seed=None, cell="dai_core"):
+    """Runs a bench deck on a cell's netlist in its own folder with one ngspice thread.
 
     The kit's corner, temperature and supply go in under the title line, as signoff adds them. A seed
     selects the corner's mismatch section and fixes the draw, which ngspice keeps across reset.
@@ -91,10 +91,10 @@ def simulate(deck, folder, core, process, temp, vdd=1.8, seed=None):
     folder.mkdir(parents=True, exist_ok=True)
     library = kit_library()
     (folder / ".spiceinit").write_text((library.parent / "spinit").read_text() + "set num_threads=1\n")
-    (folder / "dai_core.spice").write_text(core)
+    (folder / f"{cell}.spice").write_text(core)
 
     section = process if seed is None else f"{process}_mm"
-    header = [f'.lib "{library}" {section}', ".include dai_core.spice", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    header = [f'.lib "{library}" {section}', f".include {cell}.spice", f".temp {temp:g}", f".param vdd={vdd:g}"]
     if seed is not None:
         header.append(f".option seed={seed}")
     title, body = deck.split("\n", 1)

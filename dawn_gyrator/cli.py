@@ -1,8 +1,11 @@
 import argparse
+import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .bias import corner_table, load_bias, run_corner, write_bias
 from .bench import SimulationError, write_benches, zin_settings
 from .design import PORTS, DesignError, load_design
 from .layout import LayoutError, build_layout
@@ -28,6 +31,8 @@ def build(arguments):
     for path in write_benches(design, folder):
         print(f"bench      {path}")
     print(f"layout     {build_layout(design, folder)}")
+    if spec.bias is not None:
+        print(f"schematic  {write_bias(load_bias(spec.bias), Path(arguments.out) / 'dai_bias')}")
 
 
 def _corner(spec, name):
@@ -114,6 +119,19 @@ def _codes(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of whole numbers") from None
 
 
+def bias(arguments):
+    spec = load_spec(arguments.spec)
+    if spec.bias is None:
+        raise SpecError(f"{arguments.spec}: field 'bias' is missing, so there is no bias design to run")
+    design = load_bias(spec.bias)
+    corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
+    folder = Path(arguments.out) / "dai_bias" / "corners"
+    workers = arguments.workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda corner: run_corner(design, corner, folder), corners))
+    _report(corner_table(results), folder / f"{arguments.corner or 'corners'}.txt")
+
+
 def _grid_arguments(parser):
     parser.add_argument("spec")
     parser.add_argument("--start", type=float, default=0.85, help="lowest ratio r of the grid (default 0.85)")
@@ -153,6 +171,12 @@ def main(argv=None):
     starting.add_argument("--core", help="a dai_core netlist in place of the schematic, such as the extracted one")
     starting.add_argument("--out", default="build", help="folder for generated files (default build)")
     starting.set_defaults(run=powerup)
+    biasing = commands.add_parser("bias", help="the PTAT bias cell's current and start-up at the corners")
+    biasing.add_argument("spec")
+    biasing.add_argument("--corner", help="one corner of the spec (default: all)")
+    biasing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    biasing.add_argument("--out", default="build", help="folder for generated files (default build)")
+    biasing.set_defaults(run=bias)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

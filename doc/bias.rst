@@ -1,0 +1,215 @@
+The PTAT bias cell dai_bias
+==========================
+
+``dai_bias`` makes the reference current of the whole block. Its schematic is written from ``specs/dai_bias.design.toml`` into ``build/dai_bias/dai_bias.spice`` by ``dawn-gyrator build``. Its layout and the DACs and replica that carry its current into ``dai_core`` are not built yet.
+
+Circuit
+-------
+
+Two branches share a PMOS mirror. In the first, the diode-connected NMOS MN1 sits on one pnp_05v5, Q1. In the second, MN2 shares MN1's gate and sits on the resistor R1 over eight pnp_05v5 in parallel, Q8_1 to Q8_8, each a separate kit instance because the kit's ``mult`` does not multiply the device. MN1 and MN2 hold the top of R1 at Q1's emitter, so the resistor carries the difference of the two emitter-base voltages, UT·ln 8, and each branch carries UT·ln 8/R, about 0.5 µA at 27 °C with R1 a res_xhigh_po_0p35 of 15 µm. A third PMOS leg gives the cell's output ``iref``.
+
+The zero-current state is also a solution, so the cell has a start-up branch. A leaker of four long PMOS in series lifts the node ``kick`` while the cell is off, and the NMOS MSkick on ``kick`` then pulls ``pbias`` down, which starts both branches. Once MN1's gate voltage rises, the long NMOS MSsense takes the leaker's current and ``kick`` falls, which turns MSkick off. MSsense is long, 0.42/8 µm, so that the small gate voltage of the cell that is still off, set by leakage through MN1 and Q1, does not turn it on before the cell has started.
+
+The mirror and the NMOS pair are low-threshold devices near weak inversion, because the second branch stacks a PMOS, MN2 and R1 over a pnp's emitter-base voltage under 1.8 V at −40 °C.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - ``pbias``
+     - gate of the PMOS mirror, for the DAC legs
+   * - ``nbias``
+     - gate of the NMOS pair
+   * - ``iref``
+     - output leg, one branch current sourced from ``vdd``
+   * - ``vdd``
+     - 1.8 V supply
+   * - ``vss``
+     - ground, and the collectors and bases of the PNPs
+
+Results
+-------
+
+``dawn-gyrator bias specs/dai.toml`` runs the schematic at the fifteen corners: the operating point with ``iref`` into 0.9 V, and a supply ramp from zero over 10 µs and over 1 ms with no nodeset or initial condition. ``t_settle_us`` is the time from the end of the ramp until the supply current stays within 2% of its final value, and ``i_final_ratio`` is that final current over the operating point's. The hand figure is k·T·ln 8/q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 10 9 9 9 11 11 11 11
+
+   * - Corner
+     - iref (µA)
+     - Supply (µA)
+     - ΔVBE (mV)
+     - Hand (mV)
+     - Error (%)
+     - t_settle, 10 µs ramp (µs)
+     - t_settle, 1 ms ramp (µs)
+     - Final ratio, 10 µs
+     - Final ratio, 1 ms
+   * - tt_m40
+     - 0.3675
+     - 1.2327
+     - 40.17
+     - 41.78
+     - -3.85
+     - 0.002
+     - 0.000
+     - 0.99996
+     - 1.00000
+   * - tt_27
+     - 0.4973
+     - 1.6155
+     - 54.29
+     - 53.78
+     - 0.95
+     - 0.002
+     - 0.000
+     - 0.99999
+     - 1.00000
+   * - tt_125
+     - 0.6871
+     - 2.1806
+     - 74.71
+     - 71.35
+     - 4.71
+     - 0.002
+     - 0.000
+     - 1.00000
+     - 1.00000
+   * - ss_m40
+     - 0.3591
+     - 1.1939
+     - 39.37
+     - 41.78
+     - -5.77
+     - 0.030
+     - 0.000
+     - 1.00013
+     - 1.00000
+   * - ss_27
+     - 0.4898
+     - 1.5775
+     - 53.62
+     - 53.78
+     - -0.31
+     - 0.002
+     - 0.000
+     - 1.00001
+     - 1.00000
+   * - ss_125
+     - 0.6779
+     - 2.1372
+     - 73.98
+     - 71.35
+     - 3.70
+     - 0.002
+     - 0.000
+     - 1.00001
+     - 1.00000
+   * - ff_m40
+     - 0.3755
+     - 1.2715
+     - 40.92
+     - 41.78
+     - -2.05
+     - 0.002
+     - 0.000
+     - 1.00004
+     - 1.00000
+   * - ff_27
+     - 0.5049
+     - 1.6540
+     - 54.97
+     - 53.78
+     - 2.20
+     - 0.002
+     - 0.000
+     - 0.99999
+     - 1.00000
+   * - ff_125
+     - 0.7000
+     - 2.2337
+     - 75.64
+     - 71.35
+     - 6.02
+     - 0.000
+     - 0.000
+     - 1.00000
+     - 1.00000
+   * - sf_m40
+     - 0.3575
+     - 1.1882
+     - 39.28
+     - 41.78
+     - -5.97
+     - 0.190
+     - 0.103
+     - 1.00004
+     - 1.00000
+   * - sf_27
+     - 0.4885
+     - 1.5766
+     - 53.57
+     - 53.78
+     - -0.40
+     - 0.002
+     - 0.000
+     - 0.99997
+     - 1.00000
+   * - sf_125
+     - 0.6760
+     - 2.1383
+     - 73.91
+     - 71.35
+     - 3.60
+     - 0.002
+     - 0.000
+     - 1.00001
+     - 1.00000
+   * - fs_m40
+     - 0.3765
+     - 1.2750
+     - 40.95
+     - 41.78
+     - -1.99
+     - 0.002
+     - 0.000
+     - 0.99994
+     - 1.00000
+   * - fs_27
+     - 0.5071
+     - 1.6577
+     - 55.07
+     - 53.78
+     - 2.39
+     - 0.002
+     - 0.000
+     - 1.00000
+     - 1.00000
+   * - fs_125
+     - 0.7121
+     - 2.2588
+     - 76.30
+     - 71.35
+     - 6.94
+     - 0.490
+     - 0.000
+     - 1.00000
+     - 1.00000
+
+The cell starts within 0.5 µs of the end of either ramp at every corner. The loop holds ΔVBE within 7% of the hand figure. Across temperature iref goes from 0.36 to 0.71 µA. At tt it rises 1.87 times from −40 to 125 °C, against 1.71 for the absolute temperature, and the ΔVBE error moves with it from about −4% to +5%. We have not traced the cause.
+
+In ``tests/test_bias.py`` the cell with MSkick removed stays off after a 1 ms ramp at tt −40 °C, at under a tenth of the running current. Two earlier sizings with MSsense at 1/1 µm started 169 and 189 µs after the end of a 1 ms ramp at ff 27 °C in the same command, because the off cell's leakage already turned MSsense on. The long MSsense is the fix.
+
+Not built
+---------
+
+- The layout, with the PNPs in a 3 × 3 common-centroid array inside guard rings, and its DRC and LVS through signoff.
+- The replica, the DACs and the whole block ``dai`` that carry ``pbias`` into ``dai_core``, and the rows ``total_current``, ``startup`` and ``startup_current`` on it.
+- Mismatch runs of the cell, and the run with the resistor's stated temperature coefficient.
+- The supply current here includes the output leg and about 0.12 µA of leaker current at 27 °C, which the current budget of the whole block must hold.

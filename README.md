@@ -1,6 +1,6 @@
 # dawn-gyrator
 
-dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The first block is the gyrator core cell `dai_core`; the PTAT bias, the IL replica and the trim DACs that make the whole block `dai` come next.
+dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The first cells are the gyrator core `dai_core`, laid out and signed off, and the PTAT bias `dai_bias`, so far as a schematic. The IL replica and the trim DACs that make the whole block `dai` come next.
 
 ## Set-up
 
@@ -34,6 +34,10 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 
 The sizes come from the design file `specs/dai_core.design.toml`, a starting point that follows the design review until the sizing step writes its own. `dawn-gyrator build SPEC` renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
 
+## The cell dai_bias
+
+`dai_bias` is the PTAT reference, from one pnp_05v5 against eight across a res_xhigh_po resistor, about 0.5 µA per branch at 27 °C, with a start-up branch. `dawn-gyrator build` writes its schematic from `specs/dai_bias.design.toml`, which the spec file names in its field `bias`. `dawn-gyrator bias SPEC` runs it at the corners, its current and ΔVBE against k·T·ln 8/q and its start-up from 10 µs and 1 ms supply ramps. The note *The PTAT bias cell dai_bias* gives the circuit and the results. Its layout and the DACs and replica that join it to `dai_core` are not built yet.
+
 ## Layout
 
 The layout is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
@@ -46,7 +50,7 @@ The layout is drawn in two columns with a wiring bus between them, inside one p-
 
 ## Benches and results
 
-Both benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents in the testbench until the bias cell is built. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
+Both benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents in the testbench until the bias cell is joined to the core. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
 
 - `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.35 µA at 27 °C) and then qcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0.
 - `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
@@ -70,6 +74,7 @@ The top code and step come from the window study, *The Q window of dai_core unde
 | `dawn-gyrator window SPEC` | the r where Q first reaches 10 and the last stable r, per corner, or per sample with `--corner C --samples N`, on the schematic or on a netlist given by `--core` |
 | `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch |
 | `dawn-gyrator powerup SPEC --corner C` | each qcode's operating point against the end of a supply ramp |
+| `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners |
 
 The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which doubles the M2 width, and signoff checks that row re_zin_min then fails.
 
@@ -83,9 +88,9 @@ One extracted `zin` run at one corner, seventeen settings with their power-up tr
 |---|---|
 | `dawn_gyrator/` | the package, with spec and design loading, netlist, bench and Tcl rendering, the zin and stab post scripts, the window search and the command line |
 | `templates/` | Jinja2 netlist and bench templates |
-| `specs/` | the first chip's spec file and the design file |
+| `specs/` | the first chip's spec file and the design files of dai_core and dai_bias |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
 | `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
-| `doc/` | the design review table, the isolated-well junction note and the Q-window study |
+| `doc/` | the design review table, the isolated-well junction note, the Q-window study and the bias cell note |
 | `build/` | everything generated, ignored by git |
