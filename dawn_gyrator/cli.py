@@ -11,6 +11,7 @@ from .design import PORTS, DesignError, load_design
 from .layout import LayoutError, build_layout
 from .netlist import write_core
 from .powerup import powerup_table, run_powerup
+from .ratio import misses, ratio_table, run_ratio
 from .spec import SpecError, load_spec
 from .window import (Grid, WindowError, budget, budget_table, combined, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
@@ -132,6 +133,22 @@ def bias(arguments):
     _report(corner_table(results), folder / f"{arguments.corner or 'corners'}.txt")
 
 
+def ratio(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(spec.design)
+    corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
+    folder = Path(arguments.out) / design.cell / "ratio"
+    workers = arguments.workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(lambda corner: run_ratio(design, corner, folder / corner.name, arguments.lcode),
+                              corners))
+    results = list(zip([corner.name for corner in corners], found))
+    _report(ratio_table(results, design.trim.step), folder / f"{arguments.corner or 'corners'}.txt")
+    off = [name for name, ratios in results if misses(ratios, design.trim.step)]
+    if off:
+        raise SimulationError(f"I_MP/I_ML is more than one step from the code at {', '.join(off)}")
+
+
 def _grid_arguments(parser):
     parser.add_argument("spec")
     parser.add_argument("--start", type=float, default=0.85, help="lowest ratio r of the grid (default 0.85)")
@@ -171,6 +188,13 @@ def main(argv=None):
     starting.add_argument("--core", help="a dai_core netlist in place of the schematic, such as the extracted one")
     starting.add_argument("--out", default="build", help="folder for generated files (default build)")
     starting.set_defaults(run=powerup)
+    rating = commands.add_parser("ratio", help="I_MP/I_ML from the device currents against each qcode's ratio")
+    rating.add_argument("spec")
+    rating.add_argument("--corner", help="one corner of the spec (default: all)")
+    rating.add_argument("--lcode", type=int, default=0, help="IL code (default 0)")
+    rating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    rating.add_argument("--out", default="build", help="folder for generated files (default build)")
+    rating.set_defaults(run=ratio)
     biasing = commands.add_parser("bias", help="the PTAT bias cell's current and start-up at the corners")
     biasing.add_argument("spec")
     biasing.add_argument("--corner", help="one corner of the spec (default: all)")

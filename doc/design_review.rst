@@ -21,7 +21,7 @@ The design review of the first plan found eight faults in the DAI design. This t
      - MP as a plain 20/1 µm pfet_01v8_lvt mirror at r = 0.875: effective r from 0.95 to 1.22 over the corners.
      - high
      - ML and MP are long-channel devices in strong inversion, each fed from a reference of equal size in ``dai_core``. The replica that holds the reference drains at V(inp) comes with the bias cell.
-     - *Not written:* the test of the simulated r against the code at every corner (``unbuilt:dai:replica``, ``unbuilt:dai:trim``).
+     - ``dawn-gyrator ratio specs/dai.toml`` reads I_MP/I_ML of each half from the device currents at every qcode and corner, with the testbench's ideal references: every code lies within 0.0048 of its ratio, the worst at sf 27 °C, against a step of 0.01. ``tests/test_ratio.py`` holds it at tt 27 °C and checks a VT step on MPr against gm/ID. *Not written:* the same through the replica and the DACs (``unbuilt:dai:replica``, ``unbuilt:dai:trim``).
    * - 3. Mirror mismatch is wider than the Q window
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high

@@ -1,0 +1,65 @@
+from dataclasses import dataclass
+
+from .bench import Setting, SimulationError, run_settings
+from .design import Q_CODES
+
+# Output devices of the two mirrors whose ratio trims Q, by half
+HALVES = {"a": ("MPa", "MLa"), "b": ("MPb", "MLb")}
+
+
+@dataclass(frozen=True)
+class CodeRatio:
+    code: int
+    wanted: float
+    half_a: float
+    half_b: float
+
+    @property
+    def error(self):
+        """The half further from the code's ratio, signed."""
+        return max((self.half_a - self.wanted, self.half_b - self.wanted), key=abs)
+
+
+def _probes(design, group):
+    device = design.devices["mp" if group.startswith("MP") else "ml"]
+    return [f"@m.xdut.x{group.lower()}_{unit}_{finger}.msky130_fd_pr__{device.model}[id]"
+            for unit in range(1, device.units + 1) for finger in range(1, device.fingers + 1)]
+
+
+def run_ratio(design, corner, folder, lcode=0, offsets=None):
+    """I_MP/I_ML of each half at every qcode, read from the device currents of the schematic."""
+    settings = [Setting(f"lcode{lcode}_qcode{code:02d}", design.il(lcode), design.trim.ratio(code))
+                for code in range(Q_CODES)]
+    probes = [probe for pair in HALVES.values() for group in pair for probe in _probes(design, group)]
+    _, values = run_settings(design, settings, corner.process, corner.temp, folder, vdd=corner.vdd, probes=probes,
+                             offsets=offsets)
+    ratios = []
+    for code, setting in enumerate(settings):
+        found = values[setting.name]
+        halves = {}
+        for half, (source, sink) in HALVES.items():
+            sinking = sum(abs(found[probe]) for probe in _probes(design, sink))
+            if sinking <= 0:
+                raise SimulationError(f"{corner.name}: {sink} carries no current at qcode {code}")
+            halves[half] = sum(abs(found[probe]) for probe in _probes(design, source)) / sinking
+        ratios.append(CodeRatio(code, setting.ratio, halves["a"], halves["b"]))
+    return ratios
+
+
+def worst(ratios):
+    return max(ratios, key=lambda ratio: abs(ratio.error))
+
+
+def misses(ratios, step):
+    """The codes whose ratio is more than one step from the code's."""
+    return [ratio for ratio in ratios if abs(ratio.error) > step]
+
+
+def ratio_table(results, step):
+    lines = ["corner   worst qcode  wanted   half a   half b   error     codes more than one step off"]
+    for name, ratios in results:
+        ratio = worst(ratios)
+        off = ", ".join(str(item.code) for item in misses(ratios, step)) or "none"
+        lines.append(f"{name:7s}  {ratio.code:11d}  {ratio.wanted:6.4f}  {ratio.half_a:7.4f}  {ratio.half_b:7.4f}  "
+                     f"{ratio.error:+8.4f}  {off}")
+    return "\n".join(lines) + "\n"
