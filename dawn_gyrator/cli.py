@@ -12,6 +12,7 @@ from .layout import LayoutError, build_layout
 from .netlist import write_core
 from .powerup import powerup_table, run_powerup
 from .ratio import misses, ratio_table, run_ratio
+from .temperature import run_temperatures, temperature_table
 from .spec import SpecError, load_spec
 from .window import (Grid, WindowError, budget, budget_table, combined, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
@@ -149,6 +150,24 @@ def ratio(arguments):
         raise SimulationError(f"I_MP/I_ML is more than one step from the code at {', '.join(off)}")
 
 
+def temperature(arguments):
+    spec = load_spec(arguments.spec)
+    if spec.bias is None:
+        raise SpecError(f"{arguments.spec}: field 'bias' is missing, so there is no bias design to run")
+    design, bias_design = load_design(spec.design), load_bias(spec.bias)
+    folder = Path(arguments.out) / design.cell / "temperature"
+    runs = [run_temperatures(design, bias_design, arguments.process, arguments.temps, folder / kind, stated=stated,
+                             workers=arguments.workers) for kind, stated in (("kit", False), ("stated", True))]
+    _report(temperature_table(*runs), folder / f"{arguments.process}.txt")
+
+
+def _temperatures(text):
+    try:
+        return [float(temp) for temp in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of temperatures") from None
+
+
 def _grid_arguments(parser):
     parser.add_argument("spec")
     parser.add_argument("--start", type=float, default=0.85, help="lowest ratio r of the grid (default 0.85)")
@@ -195,6 +214,15 @@ def main(argv=None):
     rating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     rating.add_argument("--out", default="build", help="folder for generated files (default build)")
     rating.set_defaults(run=ratio)
+    heating = commands.add_parser("temperature", help="L over temperature with the PTAT bias, with the kit's resistor "
+                                  "and with one carrying its stated coefficient")
+    heating.add_argument("spec")
+    heating.add_argument("--process", default="tt", choices=("tt", "ss", "ff", "sf", "fs"), help="default tt")
+    heating.add_argument("--temps", type=_temperatures, default=[-40.0, 0.0, 27.0, 85.0, 125.0],
+                         help="temperatures in C, comma-separated (default -40,0,27,85,125)")
+    heating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    heating.add_argument("--out", default="build", help="folder for generated files (default build)")
+    heating.set_defaults(run=temperature)
     biasing = commands.add_parser("bias", help="the PTAT bias cell's current and start-up at the corners")
     biasing.add_argument("spec")
     biasing.add_argument("--corner", help="one corner of the spec (default: all)")

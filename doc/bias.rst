@@ -206,10 +206,77 @@ The cell starts within 0.5 µs of the end of either ramp at every corner. The lo
 
 In ``tests/test_bias.py`` the cell with MSkick removed stays off after a 1 ms ramp at tt −40 °C, at under a tenth of the running current. Two earlier sizings with MSsense at 1/1 µm started 169 and 189 µs after the end of a 1 ms ramp at ff 27 °C in the same command, because the off cell's leakage already turned MSsense on. The long MSsense is the fix.
 
+Temperature study
+-----------------
+
+``dawn-gyrator temperature specs/dai.toml`` joins the schematics of ``dai_bias`` and ``dai_core`` in a study deck. Ideal testbench mirrors copy the output leg into the core's three references, with the gain that gives IL = 1.35 µA at 27 °C and the top IQ code, r = 1.02, at the Lmax setting. Each temperature takes its operating point from a power-up transient, so the bias starts itself. The second half repeats the run with the kit resistor replaced by a plain one of the same value at 27 °C that carries the kit's stated coefficient, tc1 = −2.5e-3/K, which its ngspice model leaves out. Both are at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 10 10
+
+   * - Temp (°C)
+     - iref (µA)
+     - L (µH)
+     - SRF (MHz)
+     - Q
+     - iref, stated tc1 (µA)
+     - L, stated tc1 (µH)
+     - SRF, stated tc1 (MHz)
+     - Q, stated tc1
+   * - −40
+     - 0.3675
+     - 478.8
+     - 77.35
+     - 16.86
+     - 0.3196
+     - 613.1
+     - 68.60
+     - 16.84
+   * - 0
+     - 0.4453
+     - 385.3
+     - 86.08
+     - 17.63
+     - 0.4225
+     - 424.6
+     - 82.14
+     - 18.37
+   * - 27
+     - 0.4973
+     - 350.6
+     - 90.02
+     - 19.27
+     - 0.5026
+     - 344.0
+     - 90.71
+     - 19.24
+   * - 85
+     - 0.6088
+     - 304.4
+     - 95.72
+     - 19.39
+     - 0.7164
+     - 227.8
+     - 109.89
+     - 18.59
+   * - 125
+     - 0.6871
+     - 285.6
+     - 97.83
+     - 19.13
+     - 0.9121
+     - 172.7
+     - 123.91
+     - 17.58
+
+With the kit's resistor the PTAT bias does not hold L still: L falls by 40% from −40 to 125 °C. The cell's current rises faster than the absolute temperature, and we expect that M1 is not deep enough in weak inversion for gm to follow the current alone; the two causes have not been separated. With the stated coefficient the current at 125 °C is 1.33 times higher again, as the hand figure 1/(1 − 0.0025 × 98) gives, and L falls to 173 µH, under the 200 µH of row ``l_target``. At −40 °C the self-resonance drops from 77.4 to 68.6 MHz. These are schematic figures; the extracted self-resonance of ``dai_core`` is about half the schematic's. The bias must therefore be compensated before the block can meet ``l_target`` at 125 °C on silicon, for instance with part of the resistor in a material of the opposite coefficient. That is not designed yet.
+
 Not built
 ---------
 
 - The layout, with the PNPs in a 3 × 3 common-centroid array inside guard rings, and its DRC and LVS through signoff.
 - The replica, the DACs and the whole block ``dai`` that carry ``pbias`` into ``dai_core``, and the rows ``total_current``, ``startup`` and ``startup_current`` on it.
-- Mismatch runs of the cell, and the run with the resistor's stated temperature coefficient.
+- Mismatch runs of the cell.
+- A bias that holds L at 125 °C with the resistor's stated coefficient.
 - The supply current here includes the output leg and about 0.12 µA of leaker current at 27 °C, which the current budget of the whole block must hold.

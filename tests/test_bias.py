@@ -9,6 +9,7 @@ from dawn_gyrator.bias import (PNP_RATIO, SETTLE_BAND, load_bias, read_current, 
                                settle_time)
 from dawn_gyrator.cli import main
 from dawn_gyrator.design import DesignError
+from dawn_gyrator.temperature import STATED_TC1, stated_resistor
 
 DESIGN = PROJECT_ROOT / "specs" / "dai_bias.design.toml"
 
@@ -146,3 +147,25 @@ def test_spec_without_bias_design(tmp_path, capsys):
 
     assert main(["bias", str(spec), "--out", str(tmp_path)]) == 2
     assert "field 'bias' is missing" in capsys.readouterr().err
+
+
+# STATED RESISTOR COEFFICIENT
+
+def test_stated_resistor_replaces_the_one_kit_resistor(design):
+    netlist = stated_resistor(render_bias(design), 109.2e3)
+
+    assert not re.search(r"(?m)^X.*res_xhigh_po", netlist)
+    assert re.search(r"(?m)^R1 rtop e8 109200 tc1=-0.0025$", netlist)
+
+
+def test_stated_resistor_needs_the_kit_resistor(design):
+    with pytest.raises(SimulationError, match="no single resistor XR1"):
+        stated_resistor(render_bias(design).replace("XR1 ", "XR9 "), 109.2e3)
+
+
+def test_stated_coefficient_against_hand_figure(design, points, tmp_path):
+    # By hand: at 125 C the resistor is 1 + tc1 * 98 of its 27 C value, so the current is that much higher
+    ohms = points[27].delta_vbe / points[27].iref
+    hot = run_point(design, "tt", 125, tmp_path, core=stated_resistor(render_bias(design), ohms))
+
+    assert hot.iref / points[125].iref == pytest.approx(1 / (1 + STATED_TC1 * 98), rel=0.02)

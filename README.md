@@ -76,6 +76,7 @@ The top code and step come from the window study, *The Q window of dai_core unde
 | `dawn-gyrator powerup SPEC --corner C` | each qcode's operating point against the end of a supply ramp |
 | `dawn-gyrator ratio SPEC` | I_MP/I_ML from the device currents at every qcode and corner, against the code's ratio |
 | `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners |
+| `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistor and with its stated coefficient |
 
 The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which doubles the M2 width, and signoff checks that row re_zin_min then fails.
 
