@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 import warnings
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .bench import SimulationError, simulate
-from .design import MINIMUM_L, MINIMUM_W, MODELS, DesignError, Device, _number
+from .design import DesignError, _number, read_devices, read_table
 from .netlist import environment
 
 PORTS = ("pbias", "nbias", "iref", "vdd", "vss")
@@ -35,29 +34,12 @@ class BiasDesign:
 
 def load_bias(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    table = read_table(path)
 
     where = str(path)
     if table.get("cell") != "dai_bias":
         raise DesignError(f"{where}: field 'cell' must be \"dai_bias\", not {table.get('cell')!r}")
-    devices = {}
-    given = table.get("device", {})
-    for key in DEVICE_KEYS:
-        if key not in given:
-            raise DesignError(f"{where}: table 'device.{key}' is missing")
-        entry, name = given[key], f"{where}: device.{key}"
-        model = entry.get("model")
-        if model not in MODELS:
-            raise DesignError(f"{name}: field 'model' must be one of {sorted(MODELS)}, not {model!r}")
-        devices[key] = Device(model=model, w=_number(entry, "w", name, MINIMUM_W[model]),
-                              l=_number(entry, "l", name, MINIMUM_L[model]),
-                              fingers=_number(entry, "fingers", name, 1, whole=True),
-                              units=_number(entry, "units", name, 1, whole=True))
+    devices = read_devices(table, where, DEVICE_KEYS)
     if "resistor" not in table:
         raise DesignError(f"{where}: table 'resistor' is missing")
     length = _number(table["resistor"], "l", f"{where}: resistor", RESISTOR_L[0])

@@ -5,16 +5,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .bias import corner_table, load_bias, run_corner, write_bias
 from .bench import SimulationError, write_benches, zin_settings
+from .bias import corner_table, load_bias, run_corner, write_bias
 from .design import PORTS, DesignError, load_design
 from .layout import LayoutError, build_layout
 from .netlist import write_core
 from .powerup import powerup_table, run_powerup
 from .ratio import misses, ratio_table, run_ratio
-from .temperature import run_temperatures, temperature_table
 from .spec import SpecError, load_spec
-from .window import (Grid, WindowError, budget, budget_table, combined, corner_jobs, offset_jobs, sample_jobs,
+from .temperature import run_temperatures, temperature_table
+from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
 
 
@@ -121,11 +121,15 @@ def _codes(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of whole numbers") from None
 
 
+def _bias_design(spec, path):
+    if spec.bias is None:
+        raise SpecError(f"{path}: field 'bias' is missing, so there is no bias design to run")
+    return load_bias(spec.bias)
+
+
 def bias(arguments):
     spec = load_spec(arguments.spec)
-    if spec.bias is None:
-        raise SpecError(f"{arguments.spec}: field 'bias' is missing, so there is no bias design to run")
-    design = load_bias(spec.bias)
+    design = _bias_design(spec, arguments.spec)
     corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
     folder = Path(arguments.out) / "dai_bias" / "corners"
     workers = arguments.workers or os.cpu_count() or 1
@@ -152,9 +156,7 @@ def ratio(arguments):
 
 def temperature(arguments):
     spec = load_spec(arguments.spec)
-    if spec.bias is None:
-        raise SpecError(f"{arguments.spec}: field 'bias' is missing, so there is no bias design to run")
-    design, bias_design = load_design(spec.design), load_bias(spec.bias)
+    design, bias_design = load_design(spec.design), _bias_design(spec, arguments.spec)
     folder = Path(arguments.out) / design.cell / "temperature"
     runs = [run_temperatures(design, bias_design, arguments.process, arguments.temps, folder / kind, stated=stated,
                              workers=arguments.workers) for kind, stated in (("kit", False), ("stated", True))]

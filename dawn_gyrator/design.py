@@ -80,14 +80,39 @@ def _number(table, key, where, minimum=None, whole=False):
     return value
 
 
-def load_design(path):
+def read_table(path):
+    """A design file's TOML table, or DesignError naming the file."""
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise DesignError(f"{path}: no such design file") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
+def read_devices(table, where, keys):
+    """The design file's [device.KEY] tables for each of keys."""
+    devices = {}
+    given = table.get("device", {})
+    for key in keys:
+        if key not in given:
+            raise DesignError(f"{where}: table 'device.{key}' is missing")
+        entry, name = given[key], f"{where}: device.{key}"
+        model = entry.get("model")
+        if model not in MODELS:
+            raise DesignError(f"{name}: field 'model' must be one of {sorted(MODELS)}, not {model!r}")
+        devices[key] = Device(model=model,
+                              w=_number(entry, "w", name, MINIMUM_W[model]),
+                              l=_number(entry, "l", name, MINIMUM_L[model]),
+                              fingers=_number(entry, "fingers", name, 1, whole=True),
+                              units=_number(entry, "units", name, 1, whole=True))
+    return devices
+
+
+def load_design(path):
+    path = Path(path)
+    table = read_table(path)
 
     where = str(path)
     if table.get("cell") != "dai_core":
@@ -102,20 +127,7 @@ def load_design(path):
         raise DesignError(f"{where}: trim: {Q_CODES - 1} steps of {trim.step:g} below the top ratio "
                           f"{trim.top_ratio:g} leave no current in MP at code 0")
 
-    devices = {}
-    given = table.get("device", {})
-    for key in DEVICE_KEYS:
-        if key not in given:
-            raise DesignError(f"{where}: table 'device.{key}' is missing")
-        entry, name = given[key], f"{where}: device.{key}"
-        model = entry.get("model")
-        if model not in MODELS:
-            raise DesignError(f"{name}: field 'model' must be one of {sorted(MODELS)}, not {model!r}")
-        devices[key] = Device(model=model,
-                              w=_number(entry, "w", name, MINIMUM_W[model]),
-                              l=_number(entry, "l", name, MINIMUM_L[model]),
-                              fingers=_number(entry, "fingers", name, 1, whole=True),
-                              units=_number(entry, "units", name, 1, whole=True))
+    devices = read_devices(table, where, DEVICE_KEYS)
 
     if "mim" not in table:
         raise DesignError(f"{where}: table 'mim' is missing")
