@@ -153,7 +153,7 @@ W1 gives the extracted window at each corner. The table holds the Lmax setting (
      - 0.9687
      - 1.0605
 
-Over all four IL codes the corners share the window from r = 0.9860 (sf 125 °C, lcode 3) to 1.0256 (fs −40 °C, lcode 3), 0.040 wide. Each corner on its own is 0.046 to 0.096 wide. At lcode 0 neither edge moves more than 0.008 from −40 to 125 °C at any process; at lcode 3 the upper edge of ss and fs drops by 0.033 and 0.035 at −40 °C. The upper edge at fs −40 °C sits lowest because ``tail`` is only about 55 mV there, so MT falls out of saturation. An operating-point probe of the schematic at r = 1, which we did not keep as a command, gave M2 16% below IL there. That lowers M1 and M2 together, which the node-1 balance allows, but it moves the window. Twice and three times the MT width left that deficit within 1%, since MT is already near weak inversion.
+Over all four IL codes the corners share the window from r = 0.9860 (sf 125 °C, lcode 3) to 1.0256 (fs −40 °C, lcode 3), 0.040 wide. Each corner on its own is 0.046 to 0.096 wide. At lcode 0 neither edge moves more than 0.008 from −40 to 125 °C at any process; at lcode 3 the upper edge of ss and fs drops by 0.033 and 0.035 at −40 °C. The upper edge at fs −40 °C sits lowest because ``tail`` is only about 55 mV there, so MT falls out of saturation. An operating-point probe of the schematic at r = 1, which we did not keep as a command, gave M2 16% below IL there. That lowers M1 and M2 together, which the node-1 balance allows, but it moves the window. Twice and three times the MT width won back only about 1% of it, since MT is already near weak inversion.
 
 Window under mismatch
 ---------------------
@@ -266,7 +266,7 @@ The ratio mirrors ML and MP set the spread, their references most, since a refer
 Design changes and attempts
 ---------------------------
 
-We ran each change below on the extracted netlist of its own layout, or on the schematic where the layout was not drawn, with the command of the run named and the one change made in the design file or netlist. All but the second row ran while the power-up transient still took 50 ns steps over 100 µs, On the design file the two settings gave W1 edges within 0.0006 of each other.
+We ran each change below on the extracted netlist of its own layout, or on the schematic where the layout was not drawn, with the command of the run named and the one change made in the design file or netlist. All but the second row ran while the power-up transient still took 50 ns steps over 100 µs. On the design file the two settings gave W1 edges within 0.0006 of each other.
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +276,7 @@ We ran each change below on the extracted netlist of its own layout, or on the s
      - Runs
      - Result
    * - ML and MP at 20 µm, M2's body on the substrate
-     - W1, W2
+     - W1, W2 to r = 1.08
      - Corners share 0.9799 to 1.0088 over the four IL codes. Both edges fall by 0.019 to 0.035 from −40 to 125 °C at lcode 0. The samples reach q_start 1.0082, which leaves 0.0006 for a top code.
    * - The design file: as above, M2's body on ``tail``
      - W1, W2
