@@ -77,4 +77,4 @@ A second reading of the plan, with nothing simulated, raised three cases. Each i
    * - 3
      - The σ(r) ≤ 1% budget does not fit the window once M1 and M3 are short.
      - ``dawn-gyrator window`` at the final lengths on the extracted netlist, corners and 30 samples.
-     - Holds in part: r spreads with about 0.0067 of sigma from the mirrors, which fits, but the node-2 imbalance adds more on the extracted netlist and 2 of 30 samples miss Q = 10 at the top code. Listed under ``dai:spec:q_peak_mc``.
+     - Holds: at the final lengths the extracted corners share a window of 0.040, and the mirrors alone give r a sigma of about 0.0067, so 6σ fills it with no margin. The node-2 imbalance adds more on the extracted netlist, and 2 of 30 samples miss Q = 10 at the top code. Still open, under ``dai:spec:q_peak_mc``.
