@@ -45,6 +45,9 @@ Every figure below names one of these runs. All are from this design file unless
    * - W4
      - ``dawn-gyrator window specs/dai.toml --corner tt_m40 --samples 30 --lcodes 0,3 --start 0.88 --stop 1.12``
      - schematic window on 30 samples
+   * - W5
+     - W2 with ``--corner fs_m40``, and the same with ``--corner sf_125``
+     - extracted window on 30 samples at the corners of the lowest stable edge and the highest Q edge
    * - B1
      - ``dawn-gyrator budget specs/dai.toml --corner tt_m40 --offset-mv 5 --start 0.88 --stop 1.12``
      - variance budget on the schematic
@@ -317,6 +320,38 @@ We set the top IQ code, qcode 15, to r = 1.02, and the step to 0.01, so that qco
 
 Every corner is stable at the top code and reaches Q ≥ 10 at it, and so does every sample but 13 and 16. The code cannot rise far enough for them, as fs −40 °C at lcode 3 would then go unstable. Raising it to 1.025 would leave 0.0006 of margin there and still miss sample 13. Each sample's best code in S1 is the top code itself, because Q rises with r up to the edge. The codes below the top serve a chip that is unstable at the top code, and lower Q where the application wants less peaking.
 
+Mismatch at the edge corners
+----------------------------
+
+Signoff draws mismatch at tt −40 °C only. W5 draws the same 30 seeds at fs −40 °C, where the corners' stable edge is lowest, and at sf 125 °C, where their Q edge is highest, on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner, IL code
+     - q_start greatest
+     - stable_to least
+     - Samples outside r = 1.02
+   * - fs −40 °C, lcode 0
+     - 1.0233 (sample 13)
+     - 1.0256 (sample 5)
+     - sample 13 below Q = 10
+   * - fs −40 °C, lcode 3
+     - 1.0123 (sample 13)
+     - 1.0151 (sample 5), 1.0193 (sample 7)
+     - samples 5 and 7 unstable
+   * - sf 125 °C, lcode 0
+     - 1.0141 (sample 13)
+     - 1.0453 (sample 5)
+     - none
+   * - sf 125 °C, lcode 3
+     - 1.0152 (sample 13)
+     - 1.0710 (sample 5)
+     - none
+
+At fs −40 °C two samples go unstable at the top code at the highest IL code. Signoff does not see this, as its mismatch rows run at tt −40 °C, but a chip team must: the top code is not stable on every chip at that corner. Lowering it to 1.015 would still leave sample 5 on the edge there and would drop a third tt sample, sample 2, below Q = 10.
+
 Rows at sign-off
 ----------------
 
@@ -349,4 +384,4 @@ Open
 
 - Row ``q_peak_mc`` misses on two samples. Closing it needs less node-2 imbalance, from larger M1 and M3 at the same W/L, which adds to C1 and C2 and takes from the self-resonance and the MiM's share of C2, or more headroom for MT at fs −40 °C. Neither has been tried.
 - The window is searched with the testbench's ideal references. The IQ DAC and the replica of the whole block add their own ratio error, which this budget does not hold.
-- Mismatch runs at tt −40 °C only, as signoff does. The window under mismatch at ff 125 °C and fs −40 °C, where the corner edges lie, has not been run.
+- At fs −40 °C and lcode 3, 2 of 30 samples are unstable at the top code (W5). Widening the window at that corner needs more headroom for MT, which none of the attempts above gave. Mismatch at the other corners has not been run.
