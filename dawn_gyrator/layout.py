@@ -1,25 +1,10 @@
-import shutil
-import subprocess
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import KitError, kit_file
 from .design import PORTS, instance_groups
 from .netlist import environment
+from .primitives import (GRID, RING_CLEARANCE, SLOT_GAP, SPINE_PITCH, SPINE_WIDTH, TAP_HEIGHT, Fet, LayoutError, Plan,
+                         Row, Slot, bands, draw_ring, draw_row, draw_spine, run_magic, snap, wire_slot)
 
-GRID = 0.005
-
-# Track plan, in um
-TRACK_PITCH = 0.6
-TRACK_WIDTH = 0.32
-STUB_WIDTH = 0.32
-SPINE_PITCH = 0.8
-SPINE_WIDTH = 0.4
-SLOT_GAP = 0.4
-TAP_HEIGHT = 0.29
-TAP_CLEARANCE = 0.35
-RING_WIDTH = 0.29
-RING_CLEARANCE = 1.0
 
 # Isolated p-well islands in the deep n-well
 WELL_ENCLOSURE = 0.34
@@ -45,147 +30,6 @@ COLUMN_GAP = 0.8
 # Strip tracks under the islands from the top, n2a and n2b each beside one port only
 CORE_STRIPS = ("n2a", "inp", "vdd", "inn", "n2b")
 LOCAL_NETS = ("n2a", "n2b")
-
-
-class LayoutError(RuntimeError):
-    pass
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-@dataclass(frozen=True)
-class Fet:
-    """Geometry of one kit generator call with gate contacts on top only, taken from the sky130A generator."""
-    model: str
-    w: float
-    l: float
-    nf: int
-
-    @property
-    def pmos(self):
-        return self.model.startswith("pfet")
-
-    @property
-    def pitch(self):
-        return self.l + 0.29
-
-    @property
-    def half_width(self):
-        return self.nf * self.pitch / 2 + 0.145
-
-    @property
-    def channel_bottom(self):
-        return -self.w / 2 - (0.18 if self.pmos else 0.155)
-
-    @property
-    def channel_top(self):
-        return self.w / 2 - (0.18 if self.pmos else 0.155)
-
-    @property
-    def pad_middle(self):
-        return self.channel_top + (0.32 if self.pmos else 0.275)
-
-    @property
-    def pad_top(self):
-        return self.channel_top + (0.435 if self.pmos else 0.39)
-
-    def strips(self):
-        return [(index - self.nf / 2) * self.pitch for index in range(self.nf + 1)]
-
-    def gates(self):
-        return [(index + 0.5 - self.nf / 2) * self.pitch for index in range(self.nf)]
-
-    def parameters(self):
-        return (f"w {self.w:g} l {self.l:g} nf {self.nf} guard 0 topc 1 botc 0 full_metal 1 "
-                f"viasrc 100 viadrn 100 viagate 100")
-
-
-@dataclass
-class Slot:
-    fet: Fet
-    drains: list
-    gates: list
-    names: list
-    bridges: tuple = ()
-    x: float = 0.0
-
-
-@dataclass
-class Row:
-    kind: str
-    slots: list
-    body: str = "vss"
-    column: str = "left"
-
-    @property
-    def width(self):
-        margin = 0.5 if self.kind == "nwell" else 0.3
-        devices = sum(2 * slot.fet.half_width for slot in self.slots) + (len(self.slots) - 1) * SLOT_GAP
-        return margin + devices + (0.5 if self.kind == "nwell" else 0.1)
-
-
-@dataclass
-class Plan:
-    shapes: list = field(default_factory=list)
-    cells: dict = field(default_factory=dict)
-    placements: list = field(default_factory=list)
-    labels: list = field(default_factory=list)
-    points: dict = field(default_factory=dict)
-    names: list = field(default_factory=list)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.shapes.append((layer, x0, y0, x1, y1))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via1(self, x, y):
-        self.square("metal1", x, y, 0.32)
-        self.square("metal2", x, y, 0.32)
-        self.square("via1", x, y, 0.26)
-
-    def via2(self, x, y):
-        self.square("metal2", x, y, 0.4)
-        self.square("metal3", x, y, 0.4)
-        self.square("via2", x, y, 0.28)
-
-    def via3(self, x, y):
-        self.square("metal3", x, y, 0.4)
-        self.square("metal4", x, y, 0.4)
-        self.square("via3", x, y, 0.32)
-
-    def mcon(self, x, y):
-        self.square("locali", x, y, 0.17)
-        self.square("metal1", x, y, 0.23)
-        self.square("mcon", x, y, 0.17)
-
-    def point(self, net, y, x):
-        self.points.setdefault((net, snap(y)), []).append(snap(x))
-
-    def stub(self, x, y0, y1):
-        self.rect("metal1", x - STUB_WIDTH / 2, y0, x + STUB_WIDTH / 2, y1)
-
-    def place(self, device, parameters, x, y, names):
-        key = (device, parameters)
-        if key not in self.cells:
-            self.cells[key] = f"cell{len(self.cells)}"
-        self.placements.append((self.cells[key], snap(x), snap(y), names))
-        self.names.extend(names)
-
-    def tap(self, kind, x0, y0, x1, y1):
-        diffusion, contact = ("nsubdiff", "nsubdiffcont") if kind == "n" else ("psubdiff", "psubdiffcont")
-        self.rect(diffusion, x0, y0, x1, y1)
-        self.rect("locali", x0, y0, x1, y1)
-
-        # Contacts need 0.12 um of tap at the ends of a strip and 0.06 um at its sides
-        if x1 - x0 >= y1 - y0:
-            self.rect(contact, x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06)
-        else:
-            self.rect(contact, x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12)
 
 
 # DEVICE ROWS
@@ -287,77 +131,10 @@ def device_rows(design):
 
 # DRAWING
 
-def _unique(nets):
-    """Distinct nets in order, with inp and inn at the two ends of a band to keep their coupling low."""
-    nets = list(dict.fromkeys(nets))
-    return [net for net in nets if net == "inp"] + [net for net in nets if net not in ("inp", "inn")] \
-        + [net for net in nets if net == "inn"]
-
-
-def _bridge(plan, slot, y, gate, strip):
-    """Ties a dummy gate to its neighbouring strip on local interconnect, beside the gate contact."""
-    fet = slot.fet
-    gate_x = slot.x + fet.gates()[gate]
-    strip_x = slot.x + fet.strips()[strip]
-    outer = strip_x - 0.085 if strip_x < gate_x else strip_x + 0.085
-    plan.rect("locali", outer, y + fet.channel_top - 0.1, gate_x, y + fet.pad_middle + 0.085)
-
-    # The gate contact's own met1 is under the minimum area on short gates
-    plan.rect("metal1", gate_x - 0.16, y + fet.pad_middle - 0.115, gate_x + 0.16, y + fet.pad_middle + 0.3)
-
-
-def _wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, tap_middle):
-    fet = slot.fet
-    for offset, net in zip(fet.strips(), slot.drains):
-        x = slot.x + offset
-        if net in strip_tracks:
-            end = strip_tracks[net] - 0.16
-            plan.via1(x, strip_tracks[net])
-            plan.point(net, strip_tracks[net], x)
-        elif net == body:
-            end = tap_middle - 0.16
-        else:
-            raise LayoutError(f"dai_core layout: strip on {net} has no track and is not on the body {body}")
-        plan.stub(x, end, y + fet.channel_bottom + 0.1)
-        if net == body:
-            plan.mcon(x, tap_middle)
-    bridged = {gate for gate, _ in slot.bridges}
-    for gate, strip in slot.bridges:
-        if slot.gates[gate] != slot.drains[strip]:
-            raise LayoutError(f"dai_core layout: gate on {slot.gates[gate]} bridged to a strip on {slot.drains[strip]}")
-        _bridge(plan, slot, y, gate, strip)
-    for index, (offset, net) in enumerate(zip(fet.gates(), slot.gates)):
-        if index in bridged:
-            continue
-        x = slot.x + offset
-        plan.stub(x, y + fet.pad_middle, gate_tracks[net] + 0.16)
-        plan.via1(x, gate_tracks[net])
-        plan.point(net, gate_tracks[net], x)
-
-
-def _bands(slots, top, gate_order=(), strip_order=(), pitch=TRACK_PITCH):
-    """Gate tracks above the devices and strip tracks below them, a tap strip in between."""
-    active = [slot for slot in slots if slot.names]
-    gate_nets = _unique(list(gate_order) + [net for slot in slots for index, net in enumerate(slot.gates)
-                                            if index not in {gate for gate, _ in slot.bridges}])
-    strip_nets = list(strip_order) or _unique(net for slot in active for net in slot.drains)
-    missing = {net for slot in active for net in slot.drains} - set(strip_nets)
-    if missing:
-        raise LayoutError(f"dai_core layout: no strip track for nets {sorted(missing)}")
-    gate_tracks = {net: snap(top - 0.35 - index * pitch) for index, net in enumerate(gate_nets)}
-    lowest = top - 0.35 - (len(gate_nets) - 1) * pitch
-    y = snap(lowest - 0.45 - max(slot.fet.pad_top for slot in slots))
-    tap_top = y + min(slot.fet.channel_bottom for slot in slots) - TAP_CLEARANCE
-    tap_bottom = tap_top - TAP_HEIGHT
-    strip_tracks = {net: snap(tap_bottom - 0.45 - index * pitch) for index, net in enumerate(strip_nets)}
-    bottom = tap_bottom - 0.45 - (len(strip_nets) - 1) * pitch - 0.35
-    return gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom
-
-
 def draw_islands(plan, islands, left, top):
     """Isolated p-well islands side by side, to go inside a deep n-well that draw_deep_well adds."""
     slots = [slot for slot, _ in islands]
-    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(slots, top, ("n2b", "n2a"), CORE_STRIPS,
+    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = bands(slots, top, ("n2b", "n2a"), CORE_STRIPS,
                                                                        CORE_PITCH)
     well_bottom = tap_bottom - 0.2
     well_top = y + max(slot.fet.pad_top for slot in slots) + 0.1
@@ -376,7 +153,7 @@ def draw_islands(plan, islands, left, top):
     for slot, body in islands:
         plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
         plan.tap("p", slot.x - slot.fet.half_width, tap_bottom, slot.x + slot.fet.half_width, tap_top)
-        _wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, (tap_bottom + tap_top) / 2)
+        wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, (tap_bottom + tap_top) / 2)
 
     right = wells[-1][2] + RING_INSIDE + RING_OUTSIDE
     return dict(gate_tracks=gate_tracks, strip_tracks=strip_tracks, right=right, bottom=bottom, top=top, wells=wells)
@@ -384,7 +161,7 @@ def draw_islands(plan, islands, left, top):
 
 def draw_well_row(plan, row, left, top):
     """A row in one isolated p-well whose body tap is on the row's body net, to go inside a deep n-well."""
-    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(row.slots, top)
+    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = bands(row.slots, top)
     cursor = left + RING_OUTSIDE + RING_INSIDE + WELL_ENCLOSURE
     for slot in row.slots:
         slot.x = snap(cursor + slot.fet.half_width)
@@ -398,7 +175,7 @@ def draw_well_row(plan, row, left, top):
 
     for slot in row.slots:
         plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
-        _wire_slot(plan, slot, y, gate_tracks, strip_tracks, row.body, (tap_bottom + tap_top) / 2)
+        wire_slot(plan, slot, y, gate_tracks, strip_tracks, row.body, (tap_bottom + tap_top) / 2)
     return dict(right=well[2] + RING_INSIDE + RING_OUTSIDE, bottom=bottom, top=top, wells=[well])
 
 
@@ -433,33 +210,6 @@ def draw_deep_well(plan, wells, left, right):
     return deep[1] - RING_OUTSIDE
 
 
-def draw_row(plan, row, left, top, tap_span):
-    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = _bands(row.slots, top)
-    margin = 0.5 if row.kind == "nwell" else 0.3
-    cursor = left + margin
-    for slot in row.slots:
-        slot.x = snap(cursor + slot.fet.half_width)
-        cursor += 2 * slot.fet.half_width + SLOT_GAP
-    first = row.slots[0].x - row.slots[0].fet.half_width
-    last = row.slots[-1].x + row.slots[-1].fet.half_width
-
-    # Body tap
-    if row.kind == "nwell":
-        plan.tap("n", first - 0.1, tap_bottom, last + 0.1, tap_top)
-        well = (first - 0.5, tap_bottom - 0.4, last + 0.5, y + max(slot.fet.pad_top for slot in row.slots) + 0.25)
-        plan.rect("nwell", *well)
-        bottom = min(bottom, well[1] - 0.5)
-        right = well[2]
-    else:
-        plan.tap("p", min(tap_span[0], first - 0.1), tap_bottom, max(tap_span[1], last + 0.1), tap_top)
-        right = last + 0.1
-
-    for slot in row.slots:
-        plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
-        _wire_slot(plan, slot, y, gate_tracks, strip_tracks, row.body, (tap_bottom + tap_top) / 2)
-    return dict(right=right, bottom=bottom, top=top)
-
-
 def draw_mim(plan, design, left, gate_tracks):
     """Two cross-connected MiM halves over the islands' gate tracks, bottom plates on met3, tops on met4.
 
@@ -492,31 +242,6 @@ def draw_mim(plan, design, left, gate_tracks):
         right = x + plate_right
         x = snap(x + 2 * half_width + 4.0)
     return right, pads
-
-
-def draw_ring(plan, left, bottom, right, top):
-    """Closed p-tap guard ring on vss with metal 1 over its contacts."""
-    width = RING_WIDTH
-    sides = [(left - width, bottom - width, right + width, bottom), (left - width, top, right + width, top + width),
-             (left - width, bottom - width, left, top + width), (right, bottom - width, right + width, top + width)]
-    for x0, y0, x1, y1 in sides:
-        plan.tap("p", x0, y0, x1, y1)
-        plan.rect("metal1", x0, y0, x1, y1)
-        plan.rect("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
-
-
-def draw_spine(plan, points, net, x, extra=()):
-    """A met3 spine at x with a met2 track from the spine to the far point of each of the net's tracks."""
-    ys = sorted({y for name, y in points if name == net} | set(extra))
-    if not ys:
-        raise LayoutError(f"dai_core layout: net {net} has nothing to join")
-    plan.rect("metal3", x - SPINE_WIDTH / 2, ys[0] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2)
-    for y in ys:
-        xs = points.get((net, y))
-        if xs:
-            plan.rect("metal2", min(xs + [x]) - 0.16, y - TRACK_WIDTH / 2, max(xs + [x]) + 0.16, y + TRACK_WIDTH / 2)
-            plan.via2(x, y)
-    return ys
 
 
 def _span(points, net):
@@ -649,27 +374,6 @@ def write_tcl(design, folder):
     path = folder / "dai_core.tcl"
     path.write_text(render_tcl(design))
     return path
-
-
-def run_magic(script, folder):
-    """Runs a Tcl script in Magic batch mode with the kit's rc file; any failure raises LayoutError."""
-    try:
-        rcfile = kit_file("libs.tech", "magic", "sky130A.magicrc")
-    except KitError as error:
-        raise LayoutError(str(error)) from None
-    magic = shutil.which("magic")
-    if magic is None:
-        raise LayoutError("magic is not on PATH")
-
-    folder = Path(folder)
-    run = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), Path(script).name], cwd=folder,
-                         stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = folder / (Path(script).stem + ".magic.log")
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-10:])
-        raise LayoutError(f"magic failed on {script} with exit code {run.returncode}:\n{tail}")
-    return log
 
 
 def build_layout(design, folder):
