@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import KitError, kit_file
 from .design import L_CODES, Q_CODES
-from .netlist import environment, render_core
+from .netlist import environment, render_core, render_references
 from .zin import read_sweep
 
 SWEEP = dict(points_per_decade=100, start_hz="10k", stop_hz="1G")
@@ -49,14 +49,14 @@ def stab_settings(design):
     return [Setting(setting_name(code, top), design.il(code), design.trim.ratio(top)) for code in range(L_CODES)]
 
 
-def render_bench(bench, design, settings=None, probes=()):
+def render_bench(bench, design, settings=None, probes=(), offsets=None):
     if bench not in BENCHES:
         raise ValueError(f"no bench named {bench}")
     if settings is None:
         settings = zin_settings(design) if bench == "zin" else stab_settings(design)
     return environment().get_template(f"{bench}.sp.j2").render(
         source=design.source, settings=[setting.values() for setting in settings], probes=list(probes),
-        optran=OPTRAN, **SWEEP)
+        references=render_references(design, offsets), optran=OPTRAN, **SWEEP)
 
 
 def write_benches(design, folder):
@@ -132,7 +132,7 @@ def run_settings(design, settings, process, temp, folder, vdd=1.8, core=None, se
                  bench="zin"):
     """Runs settings of a bench on the schematic; returns the sweep of each setting and the probe values."""
     folder = Path(folder)
-    deck = render_bench(bench, design, settings, probes)
+    deck = render_bench(bench, design, settings, probes, offsets)
     core = render_core(design, offsets) if core is None else core
     output = simulate(deck, folder, core, process, temp, vdd=vdd, seed=seed)
     sweeps = {}

@@ -12,6 +12,9 @@ DEVICE_KEYS = ("m1", "m3", "m2", "mt", "ml", "mp")
 
 PORTS = ("inp", "inn", "il_ref", "iqp_ref", "iqn_ref", "vdd", "vss")
 
+# The diode references that stand in for the trim cell when dai_core runs alone
+REFERENCE_PORTS = ("il_ref", "iqp_ref", "iqn_ref", "vdd", "vss")
+
 # Codes of qcode[3:0] and lcode[1:0]
 Q_CODES = 16
 L_CODES = 4
@@ -152,14 +155,21 @@ def instance_groups(design):
              devices=_mos("M1a", "m1", design, "n2a", "n2b", "inp", "inp") + _mos("M1b", "m1", design, "n2b", "n2a", "inn", "inn")),
         dict(title="M2 negative-impedance pair, bodies on tail in an isolated p-well",
              devices=_mos("M2a", "m2", design, "inp", "inn", "tail", "tail") + _mos("M2b", "m2", design, "inn", "inp", "tail", "tail")),
-        dict(title="MT Q-tuning sink and its reference",
-             devices=_mos("MT", "mt", design, "tail", "iqn_ref", "vss", "vss") + _mos("MTr", "mt", design, "iqn_ref", "iqn_ref", "vss", "vss")),
-        dict(title="ML IL sinks and their reference",
-             devices=_mos("MLa", "ml", design, "inp", "il_ref", "vss", "vss") + _mos("MLb", "ml", design, "inn", "il_ref", "vss", "vss")
-             + _mos("MLr", "ml", design, "il_ref", "il_ref", "vss", "vss")),
-        dict(title="MP Q-tuning sources and their reference",
-             devices=_mos("MPa", "mp", design, "inp", "iqp_ref", "vdd", "vdd") + _mos("MPb", "mp", design, "inn", "iqp_ref", "vdd", "vdd")
-             + _mos("MPr", "mp", design, "iqp_ref", "iqp_ref", "vdd", "vdd")),
+        dict(title="MT Q-tuning sink", devices=_mos("MT", "mt", design, "tail", "iqn_ref", "vss", "vss")),
+        dict(title="ML IL sinks",
+             devices=_mos("MLa", "ml", design, "inp", "il_ref", "vss", "vss") + _mos("MLb", "ml", design, "inn", "il_ref", "vss", "vss")),
+        dict(title="MP Q-tuning sources",
+             devices=_mos("MPa", "mp", design, "inp", "iqp_ref", "vdd", "vdd") + _mos("MPb", "mp", design, "inn", "iqp_ref", "vdd", "vdd")),
         dict(title="C2 gyrator capacitor, two cross-connected MiM halves (top plate first)",
              devices=[dict(mim, name="C2a", top="n2a", bottom="n2b"), dict(mim, name="C2b", top="n2b", bottom="n2a")]),
+    ]
+
+
+def reference_groups(design):
+    """Diode references of the same size as MT, ML and MP, which the benches of dai_core alone feed with ideal
+    currents."""
+    return [
+        dict(title="MT reference", devices=_mos("MTr", "mt", design, "iqn_ref", "iqn_ref", "vss", "vss")),
+        dict(title="ML reference", devices=_mos("MLr", "ml", design, "il_ref", "il_ref", "vss", "vss")),
+        dict(title="MP reference", devices=_mos("MPr", "mp", design, "iqp_ref", "iqp_ref", "vdd", "vdd")),
     ]

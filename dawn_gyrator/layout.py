@@ -17,8 +17,8 @@ CORE_PITCH = 1.0
 
 # Mirrors folded into stacked rows
 MT_ROWS = 2
-ML_ROWS = 4
-MP_ROWS = 4
+ML_ROWS = 3
+MP_ROWS = 3
 
 # Spine order across the bus between the columns
 LEFT_SPINES = ("tail", "iqn_ref", "vss", "inp", "vdd", "inn")
@@ -114,18 +114,15 @@ def device_rows(design):
     m2a = _units(design, "m2", "M2a", "inp", "inn", "tail")
     m2b = _units(design, "m2", "M2b", "inn", "inp", "tail")
     mt = _units(design, "mt", "MT", "tail", "iqn_ref", "vss")
-    mtr = _units(design, "mt", "MTr", "iqn_ref", "iqn_ref", "vss")
     mla = _units(design, "ml", "MLa", "inp", "il_ref", "vss", drain_left=True)
     mlb = _units(design, "ml", "MLb", "inn", "il_ref", "vss", drain_left=True)
-    mlr = _units(design, "ml", "MLr", "il_ref", "il_ref", "vss", drain_left=True)
     mpa = _units(design, "mp", "MPa", "inp", "iqp_ref", "vdd", drain_left=True)
     mpb = _units(design, "mp", "MPb", "inn", "iqp_ref", "vdd", drain_left=True)
-    mpr = _units(design, "mp", "MPr", "iqp_ref", "iqp_ref", "vdd", drain_left=True)
     return (_fold("M2 negative-impedance pair", "island", _centroid(design, "m2", [m2a, m2b], "tail"), 1, body="tail")
-            + _fold("MT Q-tuning sink and reference", "substrate", _centroid(design, "mt", [mt, mtr], "vss"), MT_ROWS)
-            + _fold("ML IL sinks and reference", "substrate", _centroid(design, "ml", [mla, mlb, mlr], "vss"), ML_ROWS,
+            + _fold("MT Q-tuning sink", "substrate", _centroid(design, "mt", [mt], "vss"), MT_ROWS)
+            + _fold("ML IL sinks", "substrate", _centroid(design, "ml", [mla, mlb], "vss"), ML_ROWS,
                     column="right")
-            + _fold("MP Q-tuning sources and reference", "nwell", _centroid(design, "mp", [mpa, mpb, mpr], "vdd"),
+            + _fold("MP Q-tuning sources", "nwell", _centroid(design, "mp", [mpa, mpb], "vdd"),
                     MP_ROWS, body="vdd", column="right"))
 
 

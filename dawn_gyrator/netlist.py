@@ -3,7 +3,7 @@ from pathlib import Path
 import jinja2
 
 from . import TEMPLATES
-from .design import PORTS, instance_groups
+from .design import PORTS, REFERENCE_PORTS, instance_groups, reference_groups
 
 
 def environment():
@@ -11,17 +11,29 @@ def environment():
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def render_core(design, offsets=None):
-    """The dai_core subcircuit; offsets maps a device such as "MLr" to a VT shift in volts.
+def _owner(device):
+    return device["name"].split("_")[0]
+
+
+def check_offsets(design, offsets):
+    known = {_owner(device) for groups in (instance_groups(design), reference_groups(design))
+             for group in groups for device in group["devices"]}
+    unknown = set(offsets or {}) - known
+    if unknown:
+        raise ValueError(f"no device named {sorted(unknown)} in {design.cell} or its references")
+
+
+def _render(design, cell, description, ports, groups, offsets):
+    """A subcircuit of groups; offsets maps a device such as "MLr" to a VT shift in volts.
 
     A VT shift is drawn as a DC source in series with the device's gates, so that the gate sees its net
     less the shift, for NMOS and PMOS alike (the kit's delvto adds to vth0 in both)."""
-    groups = instance_groups(design)
+    check_offsets(design, offsets)
     offsets = dict(offsets or {})
     sources = []
     for group in groups:
         for device in group["devices"]:
-            owner = device["name"].split("_")[0]
+            owner = _owner(device)
             if device["kind"] == "mos" and owner in offsets:
                 net = device["gate"]
                 device["gate"] = f"{net}_{owner.lower()}"
@@ -29,13 +41,22 @@ def render_core(design, offsets=None):
                               volts=f"{offsets[owner]:.9g}")
                 if source not in sources:
                     sources.append(source)
-    unknown = set(offsets) - {device["name"].split("_")[0] for group in groups for device in group["devices"]}
-    if unknown:
-        raise ValueError(f"no device named {sorted(unknown)} in {design.cell}")
     if sources:
         groups.append(dict(title="VT offsets for the mismatch budget", devices=sources))
-    template = environment().get_template("dai_core.spice.j2")
-    return template.render(source=design.source, ports=PORTS, groups=groups)
+    return environment().get_template("cell.spice.j2").render(
+        source=design.source, cell=cell, description=description, generator="dawn_gyrator.netlist", ports=ports,
+        groups=groups)
+
+
+def render_core(design, offsets=None):
+    return _render(design, "dai_core", "gyrator-C differential active inductor core", PORTS, instance_groups(design),
+                   offsets)
+
+
+def render_references(design, offsets=None):
+    """The testbench subcircuit dai_core_references, which stands in for the trim cell."""
+    return _render(design, "dai_core_references", "diode references that stand in for the trim cell",
+                   REFERENCE_PORTS, reference_groups(design), offsets)
 
 
 def write_core(design, folder):

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 
 from .bench import OPTRAN, SimulationError, simulate
-from .netlist import environment, render_core
+from .netlist import environment, render_core, render_references
 
 NODES = ("inp", "inn", "xdut.n2a", "xdut.n2b", "xdut.tail")
 RAMP_US = 10
@@ -31,7 +31,7 @@ class Start:
 def render_powerup(design, settings):
     return environment().get_template("powerup.sp.j2").render(
         source=design.source, settings=[setting.values() for setting in settings], nodes=NODES,
-        ramp_us=RAMP_US, stop_us=STOP_US, step_us=STEP_US, optran=OPTRAN)
+        ramp_us=RAMP_US, stop_us=STOP_US, step_us=STEP_US, optran=OPTRAN, references=render_references(design))
 
 
 def _section(output, name, part, folder):

@@ -6,7 +6,7 @@ from pathlib import Path
 from .bench import OPTRAN, SWEEP, SimulationError, simulate
 from .bias import render_bias, run_point
 from .design import Q_CODES
-from .netlist import environment, render_core
+from .netlist import environment, render_core, render_references
 from .zin import ZinError, analyse, read_sweep
 
 # The kit's stated first-order coefficient of res_xhigh_po, which its ngspice model leaves out
@@ -35,7 +35,8 @@ def stated_resistor(bias_netlist, ohms, tc1=STATED_TC1):
 def _point(design, bias_netlist, gain, ratio, process, temp, vdd, folder):
     deck = environment().get_template("temperature.sp.j2").render(
         source=design.source, gain=f"{gain:.6g}", ratio=f"{ratio:.6g}", optran=OPTRAN, **SWEEP)
-    output = simulate(deck, folder, render_core(design) + bias_netlist, process, temp, vdd=vdd, cell="cells")
+    cells = render_core(design) + render_references(design) + bias_netlist
+    output = simulate(deck, folder, cells, process, temp, vdd=vdd, cell="cells")
     found = re.search(r"(?m)^i\(viref\) = (\S+)$", output)
     if not found:
         raise SimulationError(f"ngspice printed no i(viref) in {folder}")

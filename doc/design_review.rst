@@ -26,7 +26,7 @@ The design review of the first plan found eight faults in the DAI design. This t
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high
      - ML and MP in strong inversion at the kit's longest channel, 20 µm, with equal-size references: each of MLa, MLb, MLr is 66.8 µm² and each of MPa, MPb, MPr is 216 µm². M2's body on ``tail`` holds the window still over temperature. The ``zin`` bench trims each sample by searching the codes upward.
-     - Row ``re_zin_min_mc`` is met on 30 extracted samples. Row ``q_peak_mc`` misses on 2 of 30 (least Q 9.20), whose node-2 imbalance from M1 and M3 mismatch lifts their window above the top code, and stays in ``signoff/pending``. The variance budget from VT offsets is compared with 30 schematic samples in *The Q window of dai_core under corners and mismatch*.
+     - Row ``re_zin_min_mc`` is met on 30 extracted samples. Row ``q_peak_mc`` misses on 3 of 30 in the present run (least Q 9.29 on sample 16), and on 2 of 30 (least Q 9.20) on the draws of the window study, whose node-2 imbalance from M1 and M3 mismatch lifts their window above the top code, and stays in ``signoff/pending``. The variance budget from VT offsets is compared with 30 schematic samples in *The Q window of dai_core under corners and mismatch*.
    * - 4. The capacitance budget leaves no margin on self-resonance
      - 10/1 µm devices: C1 of 175 to 195 fF plus 34 fF of well junction, f0 near 20 MHz at −40 °C.
      - medium
@@ -77,4 +77,4 @@ A second reading of the plan, with nothing simulated, raised three cases. Each i
    * - 3
      - The σ(r) ≤ 1% budget does not fit the window once M1 and M3 are short.
      - ``dawn-gyrator window`` at the final lengths on the extracted netlist, corners and 30 samples.
-     - Holds: at the final lengths the extracted corners share a window of 0.040, and the mirrors alone give r a sigma of about 0.0067, so 6σ fills it with no margin. The node-2 imbalance adds more on the extracted netlist, and 2 of 30 samples miss Q = 10 at the top code. Still open, under ``dai:spec:q_peak_mc``.
+     - Holds: at the final lengths the extracted corners share a window of 0.040, and the mirrors alone give r a sigma of about 0.0067, so 6σ fills it with no margin. The node-2 imbalance adds more on the extracted netlist, and 3 of 30 samples miss Q = 10 at the top code in the present run. Still open, under ``dai:spec:q_peak_mc``.

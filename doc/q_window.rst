@@ -377,11 +377,13 @@ S1 runs the ``zin`` bench, which searches every code upward and repeats the lowe
      - 9.197 on sample 13
      - 2 of 30 below 10 (samples 13 and 16, 9.640), listed in ``signoff/pending``
 
+The references of ML, MP and MT later left ``dai_core`` for the trim cell, and the benches of the core alone now feed equal diode references in the testbench. That reorders the devices and with them the mismatch draws of each seed, so the samples above are no longer the samples that signoff draws. On the new draws ``signoff run signoff/dai.toml`` gives ``q_peak_mc`` a least of 9.289 on sample 16 with 3 of 30 below 10, ``re_zin_min_mc`` a least of 486.9 Ω, and L a sigma over mean of 0.0996 against 0.0555 before. The corner rows moved by less than 2%. We have not re-run the window study on the new draws.
+
 Fault ``m2_double_width`` doubles the M2 width. The block then powers up latched at 13 of the 15 corners, the port is capacitive at 10 kHz, and the ``stab`` post script reports it as 0 Ω, so row ``re_zin_min`` fails as the fault asks.
 
 Open
 ----
 
-- Row ``q_peak_mc`` misses on two samples. Closing it needs less node-2 imbalance, from larger M1 and M3 at the same W/L, which adds to C1 and C2 and takes from the self-resonance and the MiM's share of C2, or more headroom for MT at fs −40 °C. Neither has been tried.
+- Row ``q_peak_mc`` misses on two samples of the draws above and on three of the present draws. Closing it needs less node-2 imbalance, from larger M1 and M3 at the same W/L, which adds to C1 and C2 and takes from the self-resonance and the MiM's share of C2, or more headroom for MT at fs −40 °C. Neither has been tried.
 - The window is searched with the testbench's ideal references. The IQ DAC and the replica of the whole block add their own ratio error, which this budget does not hold.
 - At fs −40 °C and lcode 3, 2 of 30 samples are unstable at the top code (W5). Widening the window at that corner needs more headroom for MT, which none of the attempts above gave. Mismatch at the other corners has not been run.

@@ -12,7 +12,7 @@ DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
 GRID = Grid(0.88, 1.00, 0.01)
 OFFSET_MV = 3.0
 
-MLR = "@m.xdut.xmlr_1_1.msky130_fd_pr__nfet_01v8"
+MLR = "@m.xreferences.xmlr_1_1.msky130_fd_pr__nfet_01v8"
 
 
 @pytest.fixture(scope="module")

@@ -20,15 +20,15 @@ The project needs the machine's `signoff` command, which judges what we build: D
 
 ## The cell dai_core
 
-The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. M2 has its body on `tail` in an isolated p-well of its own, so that its slope factor follows M1's and the Q window stays in place from −40 to 125 °C. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT near weak inversion, each fed from a diode-connected reference of equal size inside the cell.
+The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. M2 has its body on `tail` in an isolated p-well of its own, so that its slope factor follows M1's and the Q window stays in place from −40 to 125 °C. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT near weak inversion. Their diode references are not in the cell. In the block they sit in the trim cell `dai_trim`, and the benches of `dai_core` alone feed diode references of the same size as ML, MP and MT in the testbench subcircuit `dai_core_references`.
 
 | order | port | function |
 |---|---|---|
 | 1 | `inp` | inductor port, positive side |
 | 2 | `inn` | inductor port, negative side |
-| 3 | `il_ref` | IL reference current, into the diode MLr |
-| 4 | `iqp_ref` | MP reference current, drawn out of the diode MPr (r·IL) |
-| 5 | `iqn_ref` | MT reference current, into the diode MTr (IQ = 2·r·IL) |
+| 3 | `il_ref` | gate line of ML, from the ML reference |
+| 4 | `iqp_ref` | gate line of MP, from the MP reference (r·IL) |
+| 5 | `iqn_ref` | gate line of MT, from the MT reference (IQ = 2·r·IL) |
 | 6 | `vdd` | 1.8 V supply, and the deep n-well |
 | 7 | `vss` | ground, substrate and guard ring |
 
@@ -43,14 +43,14 @@ The sizes come from the design file `specs/dai_core.design.toml`, a starting poi
 The layout is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
 
 - The left column holds the core. M1 sits in four isolated p-well islands A B B A, each with a dummy finger tied to its body, and M3a and M3b take two more islands. The M2 row, A B B A with a dummy at each end, lies below them in a seventh isolated p-well on `tail`. All seven sit in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The MT rows sit below the deep n-well.
-- The right column holds the ML rows with MLr and the MP rows with MPr, each row A B B A about its centre with end dummies.
+- The right column holds the ML rows and the MP rows, each pair A B B A about its centre with end dummies, folded into three rows.
 - The seven ports are labelled on metal 3 in the top cell.
 
 `python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
 
 ## Benches and results
 
-Both benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents in the testbench until the bias cell is joined to the core. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
+Both benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents into the diode references of `dai_core_references`. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
 
 - `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.35 µA at 27 °C) and then qcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0.
 - `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
@@ -60,12 +60,12 @@ The table gives the least and greatest figure over the fifteen corners on the ex
 | figure | row | least | greatest |
 |---|---|---|---|
 | `l_max_uh` | l_target, at least 200 µH | 344 (sf_125) | 640 (fs_m40) |
-| `srf_mhz` | srf_lmax, at least 20 MHz | 34.1 (fs_m40) | 46.2 (sf_125) |
-| `q_peak` | q_peak, at least 10 | 12.6 (sf_m40) | 15.7 (fs_27) |
-| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 267 (fs_m40) | 620 (sf_m40) |
-| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.20 (sample 13), 2 below 10 | |
-| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 415 (sample 5) | |
-| `dai_core.area_um2` | | 4699.9 | |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 34.9 (fs_m40) | 47.3 (sf_125) |
+| `q_peak` | q_peak, at least 10 | 12.8 (sf_m40) | 15.8 (fs_27) |
+| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 265 (fs_m40) | 654 (sf_m40) |
+| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.29 (sample 16), 3 below 10 | |
+| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 487 (sample 4) | |
+| `dai_core.area_um2` | | 3438.7 | |
 
 The top code and step come from the window study, *The Q window of dai_core under corners and mismatch*, which gives the window per corner and per sample, the mismatch budget and the attempts at closing row q_peak_mc. Its runs use these commands.
 
