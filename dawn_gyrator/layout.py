@@ -1,9 +1,7 @@
-from pathlib import Path
-
 from .design import PORTS, instance_groups
-from .netlist import environment
 from .primitives import (GRID, RING_CLEARANCE, SLOT_GAP, SPINE_PITCH, SPINE_WIDTH, TAP_HEIGHT, Fet, LayoutError, Plan,
-                         Row, Slot, bands, draw_ring, draw_row, draw_spine, run_magic, snap, wire_slot)
+                         Row, Slot, bands, build_cell, draw_ring, draw_row, draw_spine, dummy_slot, render_cell,
+                         snap, unit_slots, wire_slot, write_script)
 
 
 # Isolated p-well islands in the deep n-well
@@ -35,26 +33,15 @@ LOCAL_NETS = ("n2a", "n2b")
 # DEVICE ROWS
 
 def _fet(design, key, fingers=None):
-    device = design.devices[key]
-    return Fet(device.model, device.w, device.l, device.fingers if fingers is None else fingers)
+    return Fet.of(design.devices[key], fingers)
 
 
 def _units(design, key, name, drain, gate, source, drain_left=False):
-    """One generator call per unit holding all its fingers, sources on the outer strips."""
-    device = design.devices[key]
-    fet = _fet(design, key)
-    slots = []
-    for unit in range(device.units):
-        strips = [source if index % 2 == 0 else drain for index in range(device.fingers + 1)]
-        if drain_left:
-            strips = strips[::-1]
-        names = [f"{name}_{unit + 1}_{finger + 1}" for finger in range(device.fingers)]
-        slots.append(Slot(fet, strips, [gate] * device.fingers, names))
-    return slots
+    return unit_slots(design.devices[key], name, drain, gate, source, drain_left)
 
 
 def _dummy(design, key, net):
-    return Slot(_fet(design, key, 1), [net, net], [net], [], bridges=((0, 0),))
+    return dummy_slot(design.devices[key], net)
 
 
 def _centroid(design, key, groups, net):
@@ -361,27 +348,12 @@ def plan_layout(design):
 # MAGIC
 
 def render_tcl(design):
-    plan = plan_layout(design)
-    template = environment().get_template("dai_core.tcl.j2")
-    cells = [dict(name=name, device=device, parameters=parameters) for (device, parameters), name in plan.cells.items()]
-    return template.render(source=design.source, cells=cells, placements=plan.placements, shapes=plan.shapes,
-                           labels=plan.labels)
+    return render_cell(plan_layout(design), "dai_core", "dawn_gyrator.layout", design.source)
 
 
 def write_tcl(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "dai_core.tcl"
-    path.write_text(render_tcl(design))
-    return path
+    return write_script(render_tcl(design), "dai_core", folder)
 
 
 def build_layout(design, folder):
-    folder = Path(folder)
-    script = write_tcl(design, folder)
-    gds = folder / "dai_core.gds"
-    gds.unlink(missing_ok=True)
-    log = run_magic(script, folder)
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise LayoutError(f"magic wrote no {gds}; see {log}")
-    return gds
+    return build_cell(render_tcl(design), "dai_core", folder)

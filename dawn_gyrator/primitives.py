@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import KitError, kit_file
+from .netlist import environment
 
 GRID = 0.005
 
@@ -74,6 +75,11 @@ class Fet:
         return (f"w {self.w:g} l {self.l:g} nf {self.nf} guard 0 topc 1 botc 0 full_metal 1 "
                 f"viasrc 100 viadrn 100 viagate 100")
 
+    @classmethod
+    def of(cls, device, fingers=None):
+        """The generator call for one unit of a design file's device, with all its fingers by default."""
+        return cls(device.model, device.w, device.l, device.fingers if fingers is None else fingers)
+
 
 @dataclass
 class Slot:
@@ -104,6 +110,7 @@ class Plan:
     shapes: list = field(default_factory=list)
     cells: dict = field(default_factory=dict)
     placements: list = field(default_factory=list)
+    fixed: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     points: dict = field(default_factory=dict)
     names: list = field(default_factory=list)
@@ -149,6 +156,11 @@ class Plan:
         self.placements.append((self.cells[key], snap(x), snap(y), names))
         self.names.extend(names)
 
+    def place_fixed(self, device, x, y, name):
+        """A kit device that comes as a fixed cell, its lower left corner at x, y."""
+        self.fixed.append((device, snap(x), snap(y), name))
+        self.names.append(name)
+
     def tap(self, kind, x0, y0, x1, y1):
         diffusion, contact = ("nsubdiff", "nsubdiffcont") if kind == "n" else ("psubdiff", "psubdiffcont")
         self.rect(diffusion, x0, y0, x1, y1)
@@ -159,6 +171,26 @@ class Plan:
             self.rect(contact, x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06)
         else:
             self.rect(contact, x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12)
+
+
+# DEVICE SLOTS
+
+def unit_slots(device, name, drain, gate, source, drain_left=False):
+    """One generator call per unit holding all its fingers, sources on the outer strips."""
+    fet = Fet.of(device)
+    slots = []
+    for unit in range(device.units):
+        strips = [source if index % 2 == 0 else drain for index in range(device.fingers + 1)]
+        if drain_left:
+            strips = strips[::-1]
+        names = [f"{name}_{unit + 1}_{finger + 1}" for finger in range(device.fingers)]
+        slots.append(Slot(fet, strips, [gate] * device.fingers, names))
+    return slots
+
+
+def dummy_slot(device, net):
+    """A one-finger dummy of the device with its gate and both strips on net."""
+    return Slot(Fet.of(device, 1), [net, net], [net], [], bridges=((0, 0),))
 
 
 # ROUTING
@@ -241,6 +273,7 @@ def draw_row(plan, row, left, top, tap_span):
     last = row.slots[-1].x + row.slots[-1].fet.half_width
 
     # Body tap
+    well = None
     if row.kind == "nwell":
         plan.tap("n", first - 0.1, tap_bottom, last + 0.1, tap_top)
         well = (first - 0.5, tap_bottom - 0.4, last + 0.5, y + max(slot.fet.pad_top for slot in row.slots) + 0.25)
@@ -254,7 +287,7 @@ def draw_row(plan, row, left, top, tap_span):
     for slot in row.slots:
         plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
         wire_slot(plan, slot, y, gate_tracks, strip_tracks, row.body, (tap_bottom + tap_top) / 2)
-    return dict(right=right, bottom=bottom, top=top)
+    return dict(right=right, bottom=bottom, top=top, well=well)
 
 
 def draw_ring(plan, left, bottom, right, top):
@@ -283,6 +316,34 @@ def draw_spine(plan, points, net, x, extra=()):
 
 
 # MAGIC
+
+def render_cell(plan, cell, generator, source):
+    """The Magic Tcl that draws plan as the top cell named cell and writes its GDS."""
+    cells = [dict(name=name, device=device, parameters=parameters) for (device, parameters), name in plan.cells.items()]
+    return environment().get_template("cell.tcl.j2").render(
+        cell=cell, generator=generator, source=source, cells=cells, placements=plan.placements, fixed=plan.fixed,
+        shapes=plan.shapes, labels=plan.labels)
+
+
+def write_script(text, cell, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.tcl"
+    path.write_text(text)
+    return path
+
+
+def build_cell(text, cell, folder):
+    """Writes the cell's Tcl into folder, runs Magic on it and returns the GDS that it wrote."""
+    folder = Path(folder)
+    script = write_script(text, cell, folder)
+    gds = folder / f"{cell}.gds"
+    gds.unlink(missing_ok=True)
+    log = run_magic(script, folder)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise LayoutError(f"magic wrote no {gds}; see {log}")
+    return gds
+
 
 def run_magic(script, folder):
     """Runs a Tcl script in Magic batch mode with the kit's rc file; any failure raises LayoutError."""

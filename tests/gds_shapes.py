@@ -10,3 +10,16 @@ def nm(microns):
 
 def box(left, bottom, right, top):
     return db.Region(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
+
+
+# Label layer of metal 3, where the generators put the ports
+MET3_LABEL = (70, 5)
+
+
+def top_cell_labels(path, layer=MET3_LABEL):
+    """The top cell's name and the texts on one label layer of a GDS file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    texts = [shape.text.string for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text()]
+    return top.name, texts

@@ -8,6 +8,8 @@ import pytest
 from dawn_gyrator import layout
 from dawn_gyrator.design import PORTS, DesignError, instance_groups, load_design
 from dawn_gyrator.layout import LayoutError, build_layout, write_tcl
+from dawn_gyrator.primitives import run_magic
+from gds_shapes import top_cell_labels
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "specs" / "dai_core.design.toml"
@@ -60,11 +62,9 @@ def test_design_with_a_missing_field(tmp_path):
 def test_magic_writes_the_gds(tmp_path):
     gds = build_layout(load_design(DESIGN), tmp_path)
     assert gds == tmp_path / "dai_core.gds"
-    cell = db.Layout()
-    cell.read(str(gds))
-    assert cell.top_cell().name == "dai_core"
-    texts = {shape.text.string for shape in cell.top_cell().shapes(cell.layer(70, 5)).each() if shape.is_text()}
-    assert texts == set(PORTS)
+    name, texts = top_cell_labels(gds)
+    assert name == "dai_core"
+    assert set(texts) == set(PORTS)
 
 
 def test_missing_pdk_root(tmp_path, monkeypatch):
@@ -102,7 +102,7 @@ def test_generator_geometry(tmp_path):
         lines += [f"set cell [magic::gencell_makecell sky130::sky130_fd_pr__{fet.model} {fet.parameters()}]",
                   f"box values {index * 40}um 0 {index * 40}um 0", "getcell $cell child 0 0"]
     (tmp_path / "probe.tcl").write_text("\n".join(lines + ["gds write probe.gds", "quit -noprompt", ""]))
-    layout.run_magic(tmp_path / "probe.tcl", tmp_path)
+    run_magic(tmp_path / "probe.tcl", tmp_path)
 
     probe = db.Layout()
     probe.read(str(tmp_path / "probe.gds"))
