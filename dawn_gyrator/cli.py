@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .bench import SimulationError, write_benches, zin_settings
 from .bias import corner_table, load_bias, run_corner, write_bias
+from .bias_layout import build_bias_layout
 from .design import PORTS, DesignError, load_design
 from .layout import LayoutError, build_layout
 from .netlist import write_core
@@ -34,7 +35,10 @@ def build(arguments):
         print(f"bench      {path}")
     print(f"layout     {build_layout(design, folder)}")
     if spec.bias is not None:
-        print(f"schematic  {write_bias(load_bias(spec.bias), Path(arguments.out) / 'dai_bias')}")
+        bias_design = load_bias(spec.bias)
+        folder = Path(arguments.out) / "dai_bias"
+        print(f"schematic  {write_bias(bias_design, folder)}")
+        print(f"layout     {build_bias_layout(bias_design, folder)}")
 
 
 def _corner(spec, name):
