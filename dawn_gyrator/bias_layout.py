@@ -11,6 +11,7 @@ PNP_SIZE = 6.7
 
 # The kit's own array pitch, at which the collector rings of neighbours abut
 PNP_PITCH = 6.44
+ARRAY_SIZE = 2 * PNP_PITCH + PNP_SIZE
 
 # Collector and base rings of the kit's cell, inner and outer edge from its side, in um
 COLLECTOR_RING = (0.13, 0.625)
@@ -153,14 +154,10 @@ def draw_array(plan, design, left, bottom):
     return low, high
 
 
-def array_size():
-    return 2 * PNP_PITCH + PNP_SIZE
-
-
 def draw_resistor(plan, design, x, bottom, strap):
     """R1 standing beside the array, its foot on bottom; the lower head joins the e8 ring's bottom strap."""
     length = design.resistor_l
-    room = array_size() - 2 * RESISTOR_HEAD
+    room = ARRAY_SIZE - 2 * RESISTOR_HEAD
     if length > room + 1e-9:
         raise LayoutError(f"resistor: field 'l' is {length:g} um, but R1 is drawn in one piece beside the 3 x 3 PNP "
                           f"array, which has room for {room:.2f} um")
@@ -220,9 +217,9 @@ def plan_layout(design):
     right = max(right, placed["right"])
 
     # PNP ARRAY AND RESISTOR
-    bottom = placed["bottom"] - ARRAY_GAP - array_size()
+    bottom = placed["bottom"] - ARRAY_GAP - ARRAY_SIZE
     low, high = draw_array(plan, design, 0.0, bottom)
-    resistor_x = snap(array_size() + RESISTOR_GAP + RESISTOR_HALF_WIDTH)
+    resistor_x = snap(ARRAY_SIZE + RESISTOR_GAP + RESISTOR_HALF_WIDTH)
     draw_resistor(plan, design, resistor_x, bottom, low)
     right = max(right, resistor_x + RESISTOR_HALF_WIDTH)
     draw_spine(plan, plan.points, "e1", high[0] - PNP_PITCH)
@@ -231,8 +228,8 @@ def plan_layout(design):
     # Base and collector frames to the guard ring on the left and below
     ring_bottom = bottom - RING_CLEARANCE
     plan.rect("metal1", ring_left - RING_WIDTH, bottom + COLLECTOR_RING[0], COLLECTOR_RING[1],
-              bottom + array_size() - COLLECTOR_RING[0])
-    plan.rect("metal1", COLLECTOR_RING[0], ring_bottom - RING_WIDTH, array_size() - COLLECTOR_RING[0],
+              bottom + ARRAY_SIZE - COLLECTOR_RING[0])
+    plan.rect("metal1", COLLECTOR_RING[0], ring_bottom - RING_WIDTH, ARRAY_SIZE - COLLECTOR_RING[0],
               bottom + COLLECTOR_RING[1])
 
     # BUS AND RING
