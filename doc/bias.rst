@@ -1,7 +1,7 @@
 The PTAT bias cell dai_bias
 ==========================
 
-``dai_bias`` makes the reference current of the whole block. Its schematic is written from ``specs/dai_bias.design.toml`` into ``build/dai_bias/dai_bias.spice`` by ``dawn-gyrator build``. Its layout and the DACs and replica that carry its current into ``dai_core`` are not built yet.
+``dai_bias`` makes the reference current of the whole block. Its schematic is written from ``specs/dai_bias.design.toml`` into ``build/dai_bias/dai_bias.spice`` by ``dawn-gyrator build``, and its layout into ``build/dai_bias/dai_bias.gds`` by the same command. The DACs and replica that carry its current into ``dai_core`` are not built yet.
 
 Circuit
 -------
@@ -272,10 +272,45 @@ Temperature study
 
 With the kit's resistor the PTAT bias does not hold L still: L falls by 40% from −40 to 125 °C. The cell's current rises faster than the absolute temperature, and we expect that M1 is not deep enough in weak inversion for gm to follow the current alone; the two causes have not been separated. With the stated coefficient the current at 125 °C is 1.33 times higher again, as the hand figure 1/(1 − 0.0025 × 98) gives, and L falls to 173 µH, under the 200 µH of row ``l_target``. At −40 °C the self-resonance drops from 77.4 to 68.6 MHz. These are schematic figures; the extracted self-resonance of ``dai_core`` is about half the schematic's. The bias must therefore be compensated before the block can meet ``l_target`` at 125 °C on silicon, for instance with part of the resistor in a material of the opposite coefficient. That is not designed yet.
 
+Layout
+------
+
+The cell is one column inside a p-tap guard ring on ``vss``, drawn with the kit's generators. From the top:
+
+- The PMOS row holds MP1, MP2 and MPout side by side with a dummy on ``vdd`` at each end. The four leaker units follow, one to a row, each turned against the one above, so that each inner node joins two neighbouring rows on one side. All these rows share one n-well, tied to ``vdd`` through the mirror's source taps.
+- The NMOS row holds MSsense, MN1, MN2 and MSkick, with its p-tap joined to the guard ring.
+- The nine PNPs form a 3 × 3 array at the kit's pitch of 6.44 µm, at which neighbouring collector rings abut. Q1 is in the centre, so the eight on ``e8`` share its centroid. A metal-2 ring through the eight outer emitters makes ``e8``, and ``e1`` rises from Q1 on metal 3. Metal 1 covers every base and collector ring and runs to the guard ring.
+- R1 stands beside the array in one piece, from the bottom strap of the ``e8`` ring up to ``rtop``.
+
+A bus of metal-3 spines on the right joins the rows, and the five ports are labelled on it in the top cell. The kit's pnp_05v5 is placed with ``magic::gencell``, which puts its fixed cell into the layout. ``magic::gencell_makecell`` would leave its wrapper cell empty. The generator refuses an R1 longer than the array is tall less its two heads, 15.02 µm, and a leaker unit of more than one finger.
+
+MN1 and MN2 are one unit each, side by side, so they are not in common centroid. Their offset adds directly to the voltage across R1.
+
+We ran ``signoff run signoff/dai.toml --only drc,lvs,pex``, which gave these results for dai_bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - DRC
+     - PASS, no violation in the kit's KLayout deck or in Magic's full rules
+   * - LVS
+     - PASS, 21 devices and 5 ports match, in the configured port order
+   * - PEX
+     - PASS, 168.5 fF of wiring capacitance
+   * - Size
+     - 36.25 × 60.495 µm, 2192.9 µm²
+
+The whole ``signoff run signoff/dai.toml`` gave the same for the cell and ended ``SIGNOFF OPEN``, with only the rows listed as open failing. No bench measures the cell yet, which the run notes.
+
+The cell is more than twice the 900 µm² that the area budget of *Differential active inductor on SKY130: architecture* sets aside for the PTAT cell. The four leaker rows take about a quarter of it, and the width of the bus is left empty beside the array and R1.
+
 Not built
 ---------
 
-- The layout, with the PNPs in a 3 × 3 common-centroid array inside guard rings, and its DRC and LVS through signoff.
+- Corner and start-up runs on the extracted netlist of the cell.
 - The replica, the DACs and the whole block ``dai`` that carry ``pbias`` into ``dai_core``, and the rows ``total_current``, ``startup`` and ``startup_current`` on it.
 - Mismatch runs of the cell.
 - A bias that holds L at 125 °C with the resistor's stated coefficient.

@@ -1,6 +1,6 @@
 # dawn-gyrator
 
-dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The first cells are the gyrator core `dai_core`, laid out and signed off, and the PTAT bias `dai_bias`, so far as a schematic. The IL replica and the trim DACs that make the whole block `dai` come next.
+dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The first cells are the gyrator core `dai_core`, laid out and signed off, and the PTAT bias `dai_bias`, laid out and through DRC, LVS and extraction. The IL replica and the trim DACs that make the whole block `dai` come next.
 
 ## Set-up
 
@@ -36,17 +36,27 @@ The sizes come from the design file `specs/dai_core.design.toml`, a starting poi
 
 ## The cell dai_bias
 
-`dai_bias` is the PTAT reference, from one pnp_05v5 against eight across a res_xhigh_po resistor, about 0.5 µA per branch at 27 °C, with a start-up branch. `dawn-gyrator build` writes its schematic from `specs/dai_bias.design.toml`, which the spec file names in its field `bias`. `dawn-gyrator bias SPEC` runs it at the corners, its current and ΔVBE against k·T·ln 8/q and its start-up from 10 µs and 1 ms supply ramps. The note *The PTAT bias cell dai_bias* gives the circuit and the results. Its layout and the DACs and replica that join it to `dai_core` are not built yet.
+`dai_bias` is the PTAT reference, from one pnp_05v5 against eight across a res_xhigh_po resistor, about 0.5 µA per branch at 27 °C, with a start-up branch. `dawn-gyrator build` writes its schematic from `specs/dai_bias.design.toml`, which the spec file names in its field `bias`. `dawn-gyrator bias SPEC` runs it at the corners, its current and ΔVBE against k·T·ln 8/q and its start-up from 10 µs and 1 ms supply ramps. The note *The PTAT bias cell dai_bias* gives the circuit and the results.
+
+The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `signoff/dai.toml` lists it as a cell of its own with the ports `pbias nbias iref vdd vss`. We ran `signoff run signoff/dai.toml --only drc,lvs,pex`, and dai_bias passes DRC, LVS and extraction. The note's section *Layout* gives its size. The corner and start-up runs have not been repeated on its extracted netlist, and the DACs and replica that join it to `dai_core` are not built yet.
 
 ## Layout
 
-The layout is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
+Both cells are written as Magic Tcl from one template and drawn with the kit's generators. One function in `dawn_gyrator/primitives.py` writes a cell's Tcl, runs Magic and checks that the GDS was written, and the rows, track bands, spines and guard ring come from the same module. Each generator checks that it has drawn every kit instance of its netlist once.
+
+`dai_core` is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
 
 - The left column holds the core. M1 sits in four isolated p-well islands A B B A, each with a dummy finger tied to its body, and M3a and M3b take two more islands. The M2 row, A B B A with a dummy at each end, lies below them in a seventh isolated p-well on `tail`. All seven sit in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The MT rows sit below the deep n-well.
 - The right column holds the ML rows with MLr and the MP rows with MPr, each row A B B A about its centre with end dummies.
 - The seven ports are labelled on metal 3 in the top cell.
 
-`python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
+`dai_bias` is one column inside its own p-tap guard ring on `vss`, with a bus of metal-3 spines on its right that carries the five port labels.
+
+- At the top, MP1, MP2 and MPout stand side by side with a dummy at each end, and the four leaker units follow one to a row. All the PMOS rows share one n-well on `vdd`.
+- Below them, the NMOS row holds MSsense, MN1, MN2 and MSkick.
+- At the bottom, the nine PNPs form a 3 × 3 array at the kit's own pitch with Q1 in the centre, and R1 stands beside them. A metal-2 ring through the eight outer emitters makes `e8`, and `e1` leaves Q1 on metal 3.
+
+`python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. With `--cell dai_bias` on `build/dai_bias/dai_bias.gds` it passes for the bias cell too. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
 
 ## Benches and results
 
@@ -89,7 +99,7 @@ One extracted `zin` run at one corner, seventeen settings with their power-up tr
 | folder | holds |
 |---|---|
 | `dawn_gyrator/` | the package, with spec and design loading, netlist, bench and Tcl rendering, the zin and stab post scripts, the window search and the command line |
-| `templates/` | Jinja2 netlist and bench templates |
+| `templates/` | Jinja2 netlist and bench templates, and the Magic Tcl template of the cells |
 | `specs/` | the first chip's spec file and the design files of dai_core and dai_bias |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
 | `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
