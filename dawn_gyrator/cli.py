@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .bench import SimulationError, write_benches, zin_settings
 from .bias import corner_table, load_bias, run_corner, write_bias
+from .block import write_block_benches
 from .bias_layout import build_bias_layout
 from .design import PORTS, DesignError, load_design
 from .layout import LayoutError, build_layout
@@ -15,6 +16,7 @@ from .powerup import powerup_table, run_powerup
 from .ratio import misses, ratio_table, run_ratio
 from .spec import SpecError, load_spec
 from .temperature import run_temperatures, temperature_table
+from .trim import load_trim, write_block
 from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
 
@@ -39,6 +41,14 @@ def build(arguments):
         folder = Path(arguments.out) / "dai_bias"
         print(f"schematic  {write_bias(bias_design, folder)}")
         print(f"layout     {build_bias_layout(bias_design, folder)}")
+    if spec.trim is not None:
+        if spec.bias is None:
+            raise SpecError(f"{arguments.spec}: field 'trim' needs field 'bias', as the trim cell's DAC runs from it")
+        trim_design = load_trim(spec.trim)
+        folder = Path(arguments.out) / "dai"
+        print(f"schematic  {write_block(trim_design, design, folder)}")
+        for path in write_block_benches(trim_design, folder):
+            print(f"bench      {path}")
 
 
 def _corner(spec, name):

@@ -1,7 +1,9 @@
 from dataclasses import dataclass
 
 from .bench import Setting, SimulationError, run_settings
+from .block import Codes, run_codes
 from .design import Q_CODES
+from .trim import code_ratio
 
 # Output devices of the two mirrors whose ratio trims Q, by half
 HALVES = {"a": ("MPa", "MLa"), "b": ("MPb", "MLb")}
@@ -20,9 +22,9 @@ class CodeRatio:
         return max((self.half_a - self.wanted, self.half_b - self.wanted), key=abs)
 
 
-def _probes(design, group):
+def _probes(design, group, path="xdut"):
     device = design.devices["mp" if group.startswith("MP") else "ml"]
-    return [f"@m.xdut.x{group.lower()}_{unit}_{finger}.msky130_fd_pr__{device.model}[id]"
+    return [f"@m.{path}.x{group.lower()}_{unit}_{finger}.msky130_fd_pr__{device.model}[id]"
             for unit in range(1, device.units + 1) for finger in range(1, device.fingers + 1)]
 
 
@@ -33,17 +35,28 @@ def run_ratio(design, corner, folder, lcode=0, offsets=None):
     probes = [probe for pair in HALVES.values() for group in pair for probe in _probes(design, group)]
     _, values = run_settings(design, settings, corner.process, corner.temp, folder, vdd=corner.vdd, probes=probes,
                              offsets=offsets)
-    ratios = []
-    for code, setting in enumerate(settings):
-        found = values[setting.name]
-        halves = {}
-        for half, (source, sink) in HALVES.items():
-            sinking = sum(abs(found[probe]) for probe in _probes(design, sink))
-            if sinking <= 0:
-                raise SimulationError(f"{corner.name}: {sink} carries no current at qcode {code}")
-            halves[half] = sum(abs(found[probe]) for probe in _probes(design, source)) / sinking
-        ratios.append(CodeRatio(code, setting.ratio, halves["a"], halves["b"]))
-    return ratios
+    return [_halves(design, values[setting.name], code, setting.ratio, corner.name)
+            for code, setting in enumerate(settings)]
+
+
+def _halves(design, found, code, wanted, where, path="xdut"):
+    halves = {}
+    for half, (source, sink) in HALVES.items():
+        sinking = sum(abs(found[probe]) for probe in _probes(design, sink, path))
+        if sinking <= 0:
+            raise SimulationError(f"{where}: {sink} carries no current at qcode {code}")
+        halves[half] = sum(abs(found[probe]) for probe in _probes(design, source, path)) / sinking
+    return CodeRatio(code, wanted, halves["a"], halves["b"])
+
+
+def run_block_ratio(core, bias, trim, corner, folder, lcode=0):
+    """I_MP/I_ML of each half at every qcode of the block dai, its references set by the bias and trim cells,
+    against the ratio that the drawn sizes give the code."""
+    codes = [Codes(lcode, code) for code in range(Q_CODES)]
+    probes = [probe for pair in HALVES.values() for group in pair for probe in _probes(core, group, "xdut.xcore")]
+    values = run_codes(core, bias, trim, codes, corner.process, corner.temp, folder, vdd=corner.vdd, probes=probes)
+    return [_halves(core, values[item.name], item.qcode, code_ratio(trim, core, item.qcode), corner.name,
+                    "xdut.xcore") for item in codes]
 
 
 def worst(ratios):

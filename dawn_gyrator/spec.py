@@ -14,7 +14,7 @@ FIELDS = {
     "budget": {"current_ua": (0.1, 1000.0), "area_um2": (100.0, 1.0e6)},
 }
 CORNER_FIELDS = {"name": None, "process": None, "vdd": (1.6, 1.95), "temp": (-55.0, 150.0)}
-TOP_FIELDS = ("name", "kit", "design", "bias", *FIELDS, "corner")
+TOP_FIELDS = ("name", "kit", "design", "bias", "trim", *FIELDS, "corner")
 
 
 class SpecError(ValueError):
@@ -43,6 +43,7 @@ class Spec:
     area_um2: float
     corners: tuple
     bias: Path | None = None
+    trim: Path | None = None
 
 
 def _number(value, field, bounds):
@@ -98,6 +99,7 @@ def parse_spec(table, folder=Path(".")):
         raise SpecError(f"field 'kit' names {kit!r}, which dawn-gyrator cannot size for; the only kit is {', '.join(KITS)}")
     design = folder / _text(table, "design", "design")
     bias = folder / _text(table, "bias", "bias") if "bias" in table else None
+    trim = folder / _text(table, "trim", "trim") if "trim" in table else None
 
     values = {}
     for section, fields in FIELDS.items():
@@ -124,7 +126,7 @@ def parse_spec(table, folder=Path(".")):
         raise SpecError("field 'corner' has no tt corner at 27 C, where the L target is set")
     return Spec(name=name, kit=kit, design=design, vdd=values["vdd"], l_target_uh=values["l_target_uh"],
                 l_ratio=values["l_ratio"], q_peak=values["q_peak"], srf_mhz=values["srf_mhz"],
-                current_ua=values["current_ua"], area_um2=values["area_um2"], corners=corners, bias=bias)
+                current_ua=values["current_ua"], area_um2=values["area_um2"], corners=corners, bias=bias, trim=trim)
 
 
 def _garbled_line(text, error):
