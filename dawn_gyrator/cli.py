@@ -13,10 +13,10 @@ from .design import PORTS, DesignError, load_design
 from .layout import LayoutError, build_layout
 from .netlist import write_core
 from .powerup import powerup_table, run_powerup
-from .ratio import misses, ratio_table, run_ratio
+from .ratio import misses, ratio_table, run_block_ratio, run_ratio
 from .spec import SpecError, load_spec
 from .temperature import run_temperatures, temperature_table
-from .trim import load_trim, write_block
+from .trim import load_trim, nominal_step, write_block
 from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
 
@@ -156,16 +156,34 @@ def ratio(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
-    folder = Path(arguments.out) / design.cell / "ratio"
     workers = arguments.workers or os.cpu_count() or 1
+    if arguments.block:
+        trim_design = load_trim(_trim_path(spec, arguments.spec))
+        bias_design = _bias_design(spec, arguments.spec)
+        step = nominal_step(trim_design, design)
+        folder = Path(arguments.out) / "dai" / "ratio" / f"lcode{arguments.lcode}"
+
+        def run(corner):
+            return run_block_ratio(design, bias_design, trim_design, corner, folder / corner.name, arguments.lcode)
+    else:
+        step = design.trim.step
+        folder = Path(arguments.out) / design.cell / "ratio"
+
+        def run(corner):
+            return run_ratio(design, corner, folder / corner.name, arguments.lcode)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(lambda corner: run_ratio(design, corner, folder / corner.name, arguments.lcode),
-                              corners))
+        found = list(pool.map(run, corners))
     results = list(zip([corner.name for corner in corners], found))
-    _report(ratio_table(results, design.trim.step), folder / f"{arguments.corner or 'corners'}.txt")
-    off = [name for name, ratios in results if misses(ratios, design.trim.step)]
+    _report(ratio_table(results, step), folder / f"{arguments.corner or 'corners'}.txt")
+    off = [name for name, ratios in results if misses(ratios, step)]
     if off:
         raise SimulationError(f"I_MP/I_ML is more than one step from the code at {', '.join(off)}")
+
+
+def _trim_path(spec, path):
+    if spec.trim is None:
+        raise SpecError(f"{path}: field 'trim' is missing, so there is no trim design to run")
+    return spec.trim
 
 
 def temperature(arguments):
@@ -227,6 +245,8 @@ def main(argv=None):
     rating.add_argument("spec")
     rating.add_argument("--corner", help="one corner of the spec (default: all)")
     rating.add_argument("--lcode", type=int, default=0, help="IL code (default 0)")
+    rating.add_argument("--block", action="store_true",
+                        help="through the bias and trim cells of the block dai, with the codes on its pins")
     rating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     rating.add_argument("--out", default="build", help="folder for generated files (default build)")
     rating.set_defaults(run=ratio)

@@ -69,10 +69,12 @@ def misses(ratios, step):
 
 
 def ratio_table(results, step):
-    lines = ["corner   worst qcode  wanted   half a   half b   error     codes more than one step off"]
+    """The worst code of each corner, and the top code's r from the half further from its code."""
+    lines = ["corner   worst qcode  wanted   half a   half b   error     top r    codes more than one step off"]
     for name, ratios in results:
         ratio = worst(ratios)
+        top = max(ratios, key=lambda item: item.code)
         off = ", ".join(str(item.code) for item in misses(ratios, step)) or "none"
         lines.append(f"{name:7s}  {ratio.code:11d}  {ratio.wanted:6.4f}  {ratio.half_a:7.4f}  {ratio.half_b:7.4f}  "
-                     f"{ratio.error:+8.4f}  {off}")
+                     f"{ratio.error:+8.4f}  {top.wanted + top.error:7.4f}  {off}")
     return "\n".join(lines) + "\n"

@@ -66,3 +66,10 @@ def test_reference_offset_against_mirror_hand_figure(design, nominal, tmp_path):
     change = shifted[15].half_a / nominal[15].half_a - 1
 
     assert change == pytest.approx(-gm_over_id * offset, rel=0.25)
+
+
+def test_table_gives_the_top_code_in_either_order():
+    top, below = CodeRatio(15, 1.0, 0.985, 0.99), CodeRatio(14, 0.99, 0.99, 0.99)
+    for ratios in ([top, below], [below, top]):
+        row = ratio_table([("tt_27", ratios)], STEP).splitlines()[1]
+        assert row.split()[6] == "0.9850"

@@ -1,0 +1,153 @@
+from collections import Counter
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from dawn_gyrator import PROJECT_ROOT
+from dawn_gyrator.bias import load_bias
+from dawn_gyrator.block import Codes
+from dawn_gyrator.design import DesignError, load_design
+from dawn_gyrator.ratio import run_block_ratio
+from dawn_gyrator.startup import main as startup_main
+from dawn_gyrator.trim import code_ratio, load_trim, nominal_step, top_ratio, trim_groups
+
+SPECS = PROJECT_ROOT / "specs"
+CASES = PROJECT_ROOT / "tests" / "cases"
+
+TT_27 = SimpleNamespace(name="tt_27", process="tt", temp=27, vdd=1.8)
+
+
+@pytest.fixture(scope="module")
+def core():
+    return load_design(SPECS / "dai_core.design.toml")
+
+
+@pytest.fixture(scope="module")
+def trim():
+    return load_trim(SPECS / "dai_trim.design.toml")
+
+
+def devices(trim, core):
+    return [device for group in trim_groups(trim, core) for device in group["devices"]]
+
+
+# DESIGN FILE
+
+@pytest.mark.parametrize("case, words", [
+    ("dai_trim_no_reference.design.toml", "table 'reference' is missing"),
+    ("dai_trim_two_leg_units.design.toml", "device.leg is one unit"),
+    ("garbled.toml", "not valid TOML"),
+    ("nothing_here.design.toml", "no such design file"),
+])
+def test_design_file_refused(case, words):
+    with pytest.raises(DesignError, match=words):
+        load_trim(CASES / case)
+
+
+def test_core_design_file_is_not_a_trim_design():
+    with pytest.raises(DesignError, match="must be \"dai_trim\""):
+        load_trim(SPECS / "dai_core.design.toml")
+
+
+# NETLIST
+
+def test_every_instance_named_once(trim, core):
+    names = Counter(device["name"] for device in devices(trim, core))
+    assert max(names.values()) == 1
+
+
+def test_references_are_series_stacks_of_the_core_units(trim, core):
+    found = devices(trim, core)
+    for prefix, key in (("MLr_", "ml"), ("MPr_", "mp"), ("MTr_", "mt"), ("MPf_", "mp")):
+        stack = [device for device in found if device["name"].startswith(prefix)]
+        unit = core.devices[key]
+        assert len(stack) == trim.series
+        assert {(device["w"], device["l"]) for device in stack} == {(f"{unit.w:g}", f"{unit.l:g}")}
+
+
+def test_dac_legs_are_binary(trim, core):
+    found = devices(trim, core)
+    count = Counter(device["name"].split("_")[0] for device in found)
+    assert count["MDbase"] == trim.base_legs
+    assert [count[f"MD{bit}"] for bit in range(2)] == [1, 2]
+    assert [count[f"MQS{bit}"] for bit in range(4)] == [1, 2, 4, 8]
+
+
+def test_switch_sense(trim, core):
+    # An IL leg is on while its bit is 1, and an IQ step while its bit is 0
+    found = {device["name"]: device for device in devices(trim, core)}
+    assert found["MSL1on_1_1"]["gate"] == "lcode1_b"
+    assert found["MSL1off_1_1"]["gate"] == "lcode1"
+    assert found["MSQ2on_1_1"]["gate"] == "qcode2"
+    assert found["MSQ2off_1_1"]["gate"] == "qcode2_b"
+
+
+# CODES
+
+def test_code_ratio_steps_down_from_the_top(trim, core):
+    step = nominal_step(trim, core)
+    assert code_ratio(trim, core, 15) == pytest.approx(top_ratio(trim, core))
+    assert code_ratio(trim, core, 14) == pytest.approx(top_ratio(trim, core) - step)
+    assert 0.009 < step < 0.012
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_code_ratio_outside_the_codes(trim, core, code):
+    with pytest.raises(DesignError, match="outside 0 to 15"):
+        code_ratio(trim, core, code)
+
+
+def test_pin_levels():
+    assert Codes(2, 5).levels == dict(lcode0=0, lcode1=1, qcode0=1, qcode1=0, qcode2=1, qcode3=0)
+    assert Codes(1, 10).levels == dict(lcode0=1, lcode1=0, qcode0=0, qcode1=1, qcode2=0, qcode3=1)
+
+
+@pytest.mark.parametrize("lcode, qcode", [(4, 0), (0, 16), (-1, 3)])
+def test_codes_outside_the_pins(lcode, qcode):
+    with pytest.raises(ValueError, match="must lie in"):
+        Codes(lcode, qcode)
+
+
+# START-UP POST SCRIPT
+
+def write_startup(folder, running=10e-6, final=10e-6, settle_us=40.0, ramps=(10.0,)):
+    (folder / "running.dat").write_text(f"running\n{running:.6e}\n")
+    for ramp in ramps:
+        time = np.linspace(0, (ramp + 300) * 1e-6, 3001)
+        current = np.where(time < (ramp + settle_us) * 1e-6, 0.5 * final, final)
+        np.savetxt(folder / f"ramp_{ramp:g}us.dat", np.column_stack([time, current]), header="time supply",
+                   comments="")
+
+
+def test_startup_figures(tmp_path, capsys):
+    write_startup(tmp_path, final=9.9e-6, ramps=(10.0, 1000.0))
+    assert startup_main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith("t_settle_us = 40")
+    assert printed[1] == "i_final_ratio = 0.99"
+    assert len(printed) == 4
+
+
+@pytest.mark.parametrize("damage", ["no running", "no ramp", "garbled ramp", "zero running"])
+def test_startup_bad_input_fails(tmp_path, damage):
+    write_startup(tmp_path, running=0.0 if damage == "zero running" else 10e-6)
+    if damage == "no running":
+        (tmp_path / "running.dat").unlink()
+    if damage == "no ramp":
+        (tmp_path / "ramp_10us.dat").unlink()
+    if damage == "garbled ramp":
+        (tmp_path / "ramp_10us.dat").write_text("time supply\n1e-6 nonsense\n")
+    assert startup_main([str(tmp_path)]) == 1
+
+
+# THROUGH THE BLOCK
+
+def test_block_ratio_against_the_drawn_sizes(trim, core, tmp_path):
+    # The top code's r and one step from the drawn sizes, as a hand figure: the series stacks carry a few
+    # per cent less than their share in the kit's models, so the tolerance is 4% on r and 15% on the step
+    ratios = run_block_ratio(core, load_bias(SPECS / "dai_bias.design.toml"), trim, TT_27, tmp_path)
+    top, below = ratios[15], ratios[14]
+    assert top.half_a == pytest.approx(top_ratio(trim, core), rel=0.04)
+    assert top.half_a - below.half_a == pytest.approx(nominal_step(trim, core), rel=0.15)
+    assert top.half_a == pytest.approx(top.half_b, rel=1e-3)

@@ -38,7 +38,25 @@ The sizes come from the design file `specs/dai_core.design.toml`, a starting poi
 
 `dai_bias` is the PTAT reference, from one pnp_05v5 against eight across a res_xhigh_po resistor, about 0.5 µA per branch at 27 °C, with a start-up branch. `dawn-gyrator build` writes its schematic from `specs/dai_bias.design.toml`, which the spec file names in its field `bias`. `dawn-gyrator bias SPEC` runs it at the corners, its current and ΔVBE against k·T·ln 8/q and its start-up from 10 µs and 1 ms supply ramps. The note *The PTAT bias cell dai_bias* gives the circuit and the results.
 
-The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `signoff/dai.toml` lists it as a cell of its own with the ports `pbias nbias iref vdd vss`. We ran `signoff run signoff/dai.toml --only drc,lvs,pex`, and dai_bias passes DRC, LVS and extraction. The note's section *Layout* gives its size. The corner and start-up runs have not been repeated on its extracted netlist, and the DACs and replica that join it to `dai_core` are not built yet.
+The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `signoff/dai.toml` lists it as a cell of its own with the ports `pbias nbias iref vdd vss`. We ran `signoff run signoff/dai.toml --only drc,lvs,pex`, and dai_bias passes DRC, LVS and extraction. The note's section *Layout* gives its size. The corner and start-up runs have not been repeated on its extracted netlist.
+
+## The trim cell dai_trim and the block dai
+
+`dai_trim` holds the diode references of ML, MP and MT and the two code DACs. The block `dai` joins it to `dai_core` and `dai_bias` with the pins of the trim table. `dawn-gyrator build` writes both schematics into `build/dai/dai.spice` from `specs/dai_trim.design.toml`, which the spec file names in its field `trim`, and the benches `supply` and `startup` beside them. Neither cell is laid out yet, so signoff lists `dai` with no layout and judges its rows on the schematic.
+
+| order | port of dai | function |
+|---|---|---|
+| 1, 2 | `inp`, `inn` | inductor port |
+| 3, 4 | `lcode0`, `lcode1` | IL code, ILmin at 0 to 2·ILmin at 3 |
+| 5 to 8 | `qcode0` to `qcode3` | IQ code, the top r at 15 and one step lower for each code below |
+| 9 | `vdd` | 1.8 V supply |
+| 10 | `vss` | ground |
+
+- `supply` ramps the supply from zero with lcode 3 and qcode 15 on the pins and prints the mean supply current over the last 50 µs of 300 µs as `i_total_ua`.
+- `startup` takes the running block's supply current from a plain operating point, then ramps the supply from zero over 10 µs and over 1 ms with no nodeset or initial condition. Its post script, `python3 -m dawn_gyrator.startup`, prints `t_settle_us` and `i_final_ratio` for each ramp.
+- `dawn-gyrator ratio SPEC --block` reads I_MP/I_ML from the device currents of the block at every qcode, with the codes on the pins, and compares it with the r that the drawn sizes give the code.
+
+The note *The trim cell dai_trim and the block dai* gives the circuit and the results. Fault `startup_open` applies `tests/faults/startup_open.patch`, which leaves the start-up branch out of the schematic of `dai_bias`, and signoff checks that row startup_current then fails.
 
 ## Layout
 
@@ -84,7 +102,7 @@ The top code and step come from the window study, *The Q window of dai_core unde
 | `dawn-gyrator window SPEC` | the r where Q first reaches 10 and the last stable r, per corner, or per sample with `--corner C --samples N`, on the schematic or on a netlist given by `--core` |
 | `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch |
 | `dawn-gyrator powerup SPEC --corner C` | each qcode's operating point against the end of a supply ramp |
-| `dawn-gyrator ratio SPEC` | I_MP/I_ML from the device currents at every qcode and corner, against the code's ratio |
+| `dawn-gyrator ratio SPEC` | I_MP/I_ML from the device currents at every qcode and corner, against the code's ratio, through the trim cell with `--block` |
 | `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners |
 | `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistor and with its stated coefficient |
 
