@@ -92,7 +92,7 @@ S1 meets the three rows at every corner on the schematic. They stay in ``signoff
      - 1.0007 (fs_27)
      - 0.98 to 1.02
 
-Fault ``startup_open`` leaves the start-up branch out of the schematic of ``dai_bias``. In S1 the block then stays off and ``i_final_ratio`` falls to about 1.3e-5, so row startup_current fails as the fault asks.
+Fault ``startup_open`` takes the drain of the start-up device MSkick off ``pbias`` and puts it on ``vss``, in the schematic and the layout of ``dai_bias`` alike. In S1 the block then stays off and ``i_final_ratio`` falls to about 1.3e-5, so row startup_current fails as the fault asks.
 
 R1 and R2 give r at the top code as follows. In the window of the extracted core, from *The Q window of dai_core under corners and mismatch*, section Window at the corners, q_start lies between 0.962 and 0.986 and stable_to between 1.026 and 1.077 over the corners and the two IL codes. Its lowest stable_to is 1.0256 at fs −40 °C and lcode 3.
 

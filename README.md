@@ -56,7 +56,7 @@ The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `
 - `startup` takes the running block's supply current from a plain operating point, then ramps the supply from zero over 10 µs and over 1 ms with no nodeset or initial condition. Its post script, `python3 -m dawn_gyrator.startup`, prints `t_settle_us` and `i_final_ratio` for each ramp.
 - `dawn-gyrator ratio SPEC --block` reads I_MP/I_ML from the device currents of the block at every qcode, with the codes on the pins, and compares it with the r that the drawn sizes give the code.
 
-The note *The trim cell dai_trim and the block dai* gives the circuit and the results. Fault `startup_open` applies `tests/faults/startup_open.patch`, which leaves the start-up branch out of the schematic of `dai_bias`, and signoff checks that row startup_current then fails.
+The note *The trim cell dai_trim and the block dai* gives the circuit and the results. Fault `startup_open` applies `tests/faults/startup_open.patch`, which takes the drain of the start-up device MSkick off `pbias` in the schematic and the layout of `dai_bias`, and signoff checks that row startup_current then fails.
 
 ## Layout
 
