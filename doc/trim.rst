@@ -128,6 +128,7 @@ Attempts
 - MQ of the same units as ML gave a top r of 0.990, 0.968 and 0.949 at tt −40, 27 and 125 °C at lcode 0, in a probe of the block's device currents like R1. Units 2% wider give the table above.
 - References of one core unit each, not in series, would make r exact by construction. They carry IL/2 each, and by the branch currents of R1 and S1 they would add about 2 µA at 125 °C, which takes the total over the 20 µA of row total_current.
 - A source follower from MQ's drain to ``iqp_ref`` would give MQ its headroom and MPr the drain voltage of MP. By hand its loop crosses over near 3 MHz while the follower's pole on the MP gate line, about 5 pF, lies near 60 kHz at the current we could spend, so it needs about 10 pF of compensation on MQ's drain. We have not drawn it.
+- Considered and not tried: ML and MP in ``dai_core`` drawn as four units of half the width, so that one unit as reference carries IL/4. r would then be exact by construction at about the present current, but each reference would be a quarter of its mirror, which raises σ(r) by about a factor of 1.3, and MQ would still lack headroom at lcode 3. It needs the core drawn and signed off again.
 
 Open
 ----
