@@ -4,7 +4,7 @@ import re
 import pytest
 
 from dawn_gyrator import PROJECT_ROOT
-from dawn_gyrator.bench import Setting, run_settings, zin_settings
+from dawn_gyrator.bench import Setting, run_settings, simulate, zin_settings
 from dawn_gyrator.design import load_design
 from dawn_gyrator.models import (SENSITIVITY_STEP, central_step, inductance_sensitivity, lossy_inductance,
                                  lossy_parallel_resistance, lossy_series_resistance, quality_factor, self_resonance,
@@ -251,7 +251,7 @@ def test_refuses_a_string():
 M1A = [f"@m.xdut.xm1a_{unit}_1.msky130_fd_pr__nfet_01v8_lvt" for unit in (1, 2)]
 M3A = [f"@m.xdut.xm3a_1_{finger}.msky130_fd_pr__nfet_01v8_lvt" for finger in (1, 2)]
 MIM = ["@c.xdut.xc2a.c1[capacitance]", "@c.xdut.xc2b.c1[capacitance]"]
-PROBES = ([f"{device}[{quantity}]" for device in M1A for quantity in ("gm", "gds", "gmbs", "id")]
+PROBES = ([f"{device}[{quantity}]" for device in M1A for quantity in ("gm", "gds", "id")]
           + [f"{device}[{quantity}]" for device in M3A for quantity in ("gm", "gds")] + MIM)
 
 TT_27C_KELVIN = 300.15
@@ -322,13 +322,57 @@ def test_quality_factor_and_self_resonance_of_fitted_port_against_simulation(sim
     assert resonance == pytest.approx(analysis.resonance, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="M1 (two 2/0.5 um units at 1.32 uA) is in moderate inversion at tt 27 C: "
-                   "gm1/ID is 22.2 /V against 1/(n UT) = 32.8 /V, so equation 23 gives 1.48 times the simulated gm1")
-def test_weak_inversion_gm_against_simulation(simulated):
+# One M1 unit, diode-connected with its body on its source, at 1 nA and 10 nA
+UNIT_DECK = """* gm and ID of one M1 unit in weak inversion
+I1 0 d1 dc 1n
+X1 d1 d1 0 0 sky130_fd_pr__{model} w={w:g} l={l:g}
+I2 0 d2 dc 10n
+X2 d2 d2 0 0 sky130_fd_pr__{model} w={w:g} l={l:g}
+.control
+op
+print {probes}
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def m1_unit(tmp_path_factory):
+    """gm and ID of one M1 unit at 1 nA and at 10 nA, tt 27 C."""
+    design = load_design(DESIGN)
+    m1 = design.devices["m1"]
+    probes = [f"@m.x{unit}.msky130_fd_pr__{m1.model}[{quantity}]" for unit in (1, 2) for quantity in ("gm", "id")]
+    deck = UNIT_DECK.format(model=m1.model, w=m1.w, l=m1.l, probes=" ".join(probes))
+    output = simulate(deck, tmp_path_factory.mktemp("m1_unit"), render_core(design), "tt", 27)
+
+    values = []
+    for probe in probes:
+        match = re.search(rf"(?m)^{re.escape(probe)} = (\S+)$", output)
+        assert match, f"ngspice printed no {probe}"
+        values.append(float(match[1]))
+    return (values[0], values[1]), (values[2], values[3])
+
+
+def slope_at(gm, current):
+    """The slope factor that makes equation 23 give gm at current, at 27 C."""
+    return current / (gm * thermal_voltage(TT_27C_KELVIN))
+
+
+def test_weak_inversion_gm_of_an_m1_unit_follows_its_current(m1_unit):
+    (gm_low, id_low), (gm_high, id_high) = m1_unit
+
+    # 5% covers the slope factor's drift over the decade as the gate voltage rises
+    model = weak_inversion_gm(id_high, slope_at(gm_low, id_low), TT_27C_KELVIN)
+    assert model == pytest.approx(gm_high, rel=0.05)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="M1 (two 2/0.5 um units at 1.32 uA) is in moderate inversion at tt 27 C: gm1/ID is 22.2 /V "
+                   "against 27.4 /V for a unit at 1 nA, so equation 23 gives 1.24 times the simulated gm1")
+def test_weak_inversion_gm_against_simulation(simulated, m1_unit):
     values = simulated["inside_values"]
     gm1 = total(values, M1A, "gm")
+    gm_low, id_low = m1_unit[0]
 
-    # In weak inversion gmb/gm = n - 1 (the nano-power paper, equation 31), read at VSB = 0 as M1 is tied
-    slope = 1 + total(values, M1A, "gmbs") / gm1
-
-    assert weak_inversion_gm(total(values, M1A, "id"), slope, TT_27C_KELVIN) == pytest.approx(gm1, rel=0.10)
+    model = weak_inversion_gm(total(values, M1A, "id"), slope_at(gm_low, id_low), TT_27C_KELVIN)
+    assert model == pytest.approx(gm1, rel=0.10)
