@@ -1,0 +1,187 @@
+Small-signal models of dai_core
+===============================
+
+``dawn_gyrator/models.py`` holds the first-order expressions for the port of ``dai_core``. They are the weak-inversion expressions for gm, Rs, Gp, L and Cp, the Q and the self-resonance of the Rs-L-Gp-Cp port, the lossy gyrator-C model and the L sensitivity to gm. Each is a plain function of numbers in SI units, with temperatures in kelvin and angular frequencies in rad/s. Each refuses a negative current, conductance or capacitance, a zero where it divides, a slope factor below 1 and a value that is not finite, with a ``ValueError`` that names the argument. The operating-point model, which will take every capacitance including the transcapacitances from ngspice, and the sizing step come later and build on these.
+
+Conventions
+-----------
+
+- The port is differential, Zin = Z11 + Z22 − Z12 − Z21 = 2/Y1, with Y1 the admittance of one half at ``inp``. The two halves are in series, so the port's series quantities (L, Rs) are twice a half's and its shunt quantities (Gp, Cp) are half.
+- C1 and C2 are the whole single-ended capacitances of nodes 1 and 2 in differential mode, devices, wells and MiM together. A capacitor floating between ``n2a`` and ``n2b`` counts twice in C2.
+- M1 is the gyrator pair, M2 the negative-impedance pair and M3 the stabiliser, as in the text of the nano-power paper. Its equations index the gyrator as 2, and the table below rewrites them in our names.
+- Each M2 carries IQ/2. gsink is the output conductance of one half's ML and MP together.
+
+Body tie
+--------
+
+M1 and M3 have their bodies on their sources in isolated p-wells. Equation 23, gm = ID/(n·UT), holds for them as it stands, with n the slope factor at VSB = 0. What the tie changes is the conductance of a device whose source moves. With the body grounded it would be gm + gmb = ID/UT, and with the body on the source it is gm alone. For our port this means the following.
+
+- The gyrator's loop gain is gm1² − gds1², so L = 2·C2/(gm1² − gds1²) with no slope factor beside gm1².
+- M1 and M3 carry IL at VSB = 0 and have the same gm, so G2 = gm3 + gds3 + gds1 − gm1 reduces to gds1 + gds3.
+
+The paper's expressions leave gmb out. That is right for our body tie and not for the bulk-grounded devices the paper draws. We therefore use equation 23 unchanged and set gm3 − gm1 to zero in Rs. M2 has its source on ``tail``, a common-mode node, so its body does not enter the differential port.
+
+Expressions
+-----------
+
+The paper's forms are from *Nano-Power and High-Q CMOS Differential Active Inductor in Weak Inversion except the high-Q in strong inversion*, sections 2.2.1 and 3.1, and *Synthesis of a microwave CMOS active inductor using simple current mirror-based operational Transconductance Amplifier (OTA)*, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 36 30 24
+
+   * - Quantity
+     - Ours
+     - Paper's form, in our names
+     - Function
+   * - gm
+     - ID/(n·UT)
+     - nano-power eq. 23, the same
+     - ``weak_inversion_gm``
+   * - Rs
+     - 2·(gds1 + gds3)/(gm1² − gds1²), gm1 = IL/(n·UT)
+     - nano-power eq. 27 gives (gds1 + gm3 − gm1)/(2·gm1²)
+     - ``weak_inversion_series_resistance``
+   * - Gp
+     - (gm1 + gds1 + gds2 + gsink − gm2)/2, gm2 = (IQ/2)/(n2·UT)
+     - nano-power eq. 28 gives 2·(gds1 + gm1 − gm2)
+     - ``weak_inversion_parallel_conductance``
+   * - L
+     - 2·C2/(gm1² − gds1²)
+     - nano-power eq. 29 gives (Cox·W·L/3)/(2·gm1²) of M1
+     - ``weak_inversion_inductance``
+   * - Cp
+     - C1/2
+     - nano-power eq. 30 gives 2·Cox·W·L/3 of M2
+     - ``weak_inversion_parallel_capacitance``
+   * - Q
+     - (ωL − ωCp·(Rs² + ω²L²))/(Gp·(Rs² + ω²L²) + Rs)
+     - nano-power eq. 16, the same with Cp = 0
+     - ``quality_factor``
+   * - ω0
+     - √(1/(L·Cp) − Rs²/L²)
+     -
+     - ``self_resonance``
+   * - L, Rs, Rp
+     - C/Gm², Gds/Gm², 1/Gm
+     - OTA eqs. 5 to 7, the same
+     - ``lossy_inductance``, ``lossy_series_resistance``, ``lossy_parallel_resistance``
+   * - S
+     - ln(L2/L1)/ln(gm2/gm1) over IL·(1 ± 0.05)
+     - OTA eq. 13 gives −2 for the lossy model
+     - ``inductance_sensitivity``, ``central_step``
+
+We depart from the nano-power paper in three ways.
+
+- Its equation 12 writes the port's admittance as twice a half's, as if the halves were in parallel. For a Z11 + Z22 − Z12 − Z21 port they are in series, so our Rs and L are four times its equations 27 and 29, and our Gp and Cp a quarter of its equations 28 and 30, for the same half circuit.
+- Output conductances are arguments. The paper's g0 (equation 26) is the diffusion term alone, which is negligible in saturation, where channel-length modulation and DIBL set gds. We add gds3, gds2 and gsink, which its forms leave out, and keep gds1² from the loop gain.
+- C1 and C2 are the nodes' whole capacitances rather than one gate's Cox·W·L/3, because the MiM, the isolated wells and the sinks' drains are most of them.
+
+The OTA paper's model is single-ended. On our differential port it holds with the differential-mode values across ``n2a`` and ``n2b``, Gm = gm1/2, C = C2/2 and Gds = G2/2. That gives L = 2·C2/gm1², Rs = 2·G2/gm1² and Rp = 2/gm1, the half circuit's results with gds1² and M2 left out. M2 cancels most of the Rp term, so the lossy Rp describes the port only with M2 off.
+
+The sensitivity takes two (gm, L) pairs, with gm read from the operating point at IL·(1 − 0.05) and IL·(1 + 0.05). A one-sided step reads the slope beside the operating point rather than at it, and a relative change read against the nominal current step mixes in how gm follows IL.
+
+Comparisons
+-----------
+
+All comparisons are in ``tests/test_models.py``. ``PYTHONPATH=. python3 -m pytest -q tests/test_models.py`` gave 67 passed and 1 expected failure in 20 s.
+
+Hand figures
+~~~~~~~~~~~~
+
+Every expression is checked at one point against a hand figure worked to five digits, with the working in the test's comment, to a relative 1e-4. The points are chosen so that a factor of 2 or a swapped sign moves the result by 1% or more. Among them, gds1 is 7% of gm1 in the Rs and L points, so a wrong sign on gds1² shows. Q is checked at a point where the series loss is the larger and at one where the shunt loss is, and against the paper's own form of equation 16 at Cp = 0. ``lossy_series_resistance`` is checked with its two conductances in both orders. Forty refusals cover negative, zero and NaN input and a string.
+
+The sensitivity tests give these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Case
+     - Slope at the operating point
+     - Read
+   * - L ∝ gm⁻², central step, pairs in either order
+     - −2
+     - −2
+   * - L = C/(gm² − g0²), g0 = gm0/2, central ±5% step
+     - −2.6667
+     - −2.6714
+   * - the same, one-sided +10% step
+     - −2.6667
+     - −2.5901
+   * - exploratory core, +10% IL giving gm1 +9.2% and L −15.8%, against the nominal 10%
+     - about −2
+     - −1.58
+   * - the same in logs against gm1's own step
+     - about −2
+     - −1.954
+
+Against simulation
+~~~~~~~~~~~~~~~~~~
+
+The runs are the ``zin`` bench's settings on the schematic of ``specs/dai_core.design.toml`` at tt 27 °C, at the Lmax setting (IL = 1.35 µA), each with its operating point from power-up and the post script's Rs-L-Rp-Cp fit below 0.7 times the self-resonance.
+
+- qcode 10 (r = 0.97), well inside the window, with probes of M1a's gm, gds and ID, M3a's gm and gds, and the two MiM halves.
+- qcode 10 with both MiM halves removed.
+- r = 0, which turns M2 and MP off and leaves the port uncompensated.
+- One M1 unit, diode-connected with its body on its source, at 1 nA and at 10 nA.
+
+At qcode 10 the two M1a units give gm1 = 29.17 µS, gds1 = 0.405 µS and ID = 1.316 µA, and the MiM halves are 31.2 fF each. The fit gives L = 349.24 µH with the MiM and 55.96 µH with it open, with an rms error of 4e-6 and 2.8%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 20 10 12
+
+   * - Test
+     - Model
+     - Simulation
+     - Model/sim
+     - Tolerance
+   * - ``test_lossy_inductance_against_simulated_mim_part``, C = 62.41 fF, Gm = gm1/2
+     - 293.39 µH
+     - 293.28 µH, L with the MiM less L open
+     - 1.0004
+     - 2%
+   * - ``test_lossy_series_resistance_against_simulation``, Gds = G2/2 from M1 and M3
+     - 1902.5 Ω
+     - 1902.3 Ω
+     - 1.0001
+     - 2%
+   * - ``test_lossy_parallel_resistance_against_uncompensated_port``, r = 0, gm1 = 29.86 µS
+     - 66.98 kΩ
+     - 68.22 kΩ
+     - 0.982
+     - 5%
+   * - ``test_quality_factor_and_self_resonance_of_fitted_port_against_simulation``, Q at 19.05 MHz
+     - 11.419
+     - 11.420
+     - 0.9999
+     - 1%
+   * - the same, self-resonance
+     - 90.235 MHz
+     - 90.230 MHz
+     - 1.0001
+     - 1%
+   * - ``test_weak_inversion_gm_of_an_m1_unit_follows_its_current``, n = 1.412 from the unit at 1 nA, gm at 10 nA
+     - 273.8 nS
+     - 264.6 nS
+     - 1.035
+     - 5%
+   * - ``test_weak_inversion_gm_against_simulation``, strict xfail, gm1 at qcode 10 with the same n
+     - 36.05 µS
+     - 29.17 µS
+     - 1.236
+     - 10%
+
+The tolerances cover what each model leaves out. For L and Rs that is the gds1² term, the fit of the MiM-open port and any part of L that does not scale with C2. For Rp it is gds1 and the sinks' output conductance, and M1's transcapacitance, which lowers Re(Y1). For Q and the self-resonance it is the fit's extrapolation above 0.7 times the self-resonance. For the weak-inversion gm it is the slope factor's drift with gate voltage.
+
+What these comparisons show, and what they do not
+--------------------------------------------------
+
+- The corrected factors hold. L and Rs of the differential port agree with 2·C2/gm1² and 2·G2/gm1² to 0.04% when gm1 and gds come from the operating point. The paper's own factors would be off by four.
+- The whole fitted L is not compared with a prediction. Its device part, 16% of it here, needs C2 from the operating point's capacitances, which is the operating-point model's work. The comparison is on the MiM part.
+- Q and the self-resonance are checked with the fitted elements, so the test shows that the expressions match the simulated Zin. It is not a prediction of the elements.
+- Gp and Cp are not compared with a simulation. Gp needs M1's transcapacitance (finding 1 of the design review) and Cp needs C1 from the operating point. In a scratch run at r = 0, not kept as a test, the fitted shunt conductance 2/Rp was 29.32 µS against G1 = 30.30 µS from the probed gm1, gds1 and sinks, 3% of gm1 below it.
+- Equation 23 holds for an M1 unit in weak inversion, but not for M1 at the starting design. Its gm1/ID is 22.2 /V against 27.4 /V for a unit at 1 nA, so M1 runs in moderate inversion and equation 23 overstates gm1 by 24%, which would understate L by 35%. The sizing step should take gm from the device tables, and the weak-inversion layer holds only well below M1's present current density.
+- In the kit's model, 1 + gmbs/gm of M1 at VSB = 0 is 1.18 at its operating point, in a scratch run not kept as a test, against the 1.41 that the unit's gm/ID at 1 nA gives. The slope factor should therefore come from gm/ID in weak inversion rather than from gmbs.
+- Only tt 27 °C on the schematic was run. Corners, temperatures, the extracted netlist and mismatch were not, and the sensitivity method has not been run on the block.
