@@ -51,7 +51,7 @@ The design review of the first plan found eight faults in the DAI design. This t
      - Serial runs with 9 s of model loading each took about 90 minutes. A one-sided +10% IL step read −1.58 against −2.
      - medium
      - Each bench runs its search in one ngspice process and signoff spreads the processes over the cores. The sensitivity is ln(L2/L1)/ln(gm2/gm1) over a central ±5% step.
-     - The extracted ``zin`` run and the whole ``.ci/run`` are timed in the README, and ``.ci/run`` prints its run time. *Not written:* the test of the sensitivity method against the analytic −2.
+     - The extracted ``zin`` run and the whole ``.ci/run`` are timed in the README, and ``.ci/run`` prints its run time. ``tests/test_models.py`` checks the method against the analytic −2 of L ∝ gm⁻² and shows the one-sided step's error on a law with curvature (*Small-signal models of dai_core*). The sensitivity of the block itself is not measured yet (``unbuilt:study:sensitivity``).
 
 Second review
 -------------

@@ -116,11 +116,11 @@ One extracted `zin` run at one corner, seventeen settings with their power-up tr
 
 | folder | holds |
 |---|---|
-| `dawn_gyrator/` | the package, with spec and design loading, netlist, bench and Tcl rendering, the zin and stab post scripts, the window search and the command line |
+| `dawn_gyrator/` | the package, with spec and design loading, the small-signal models, netlist, bench and Tcl rendering, the zin and stab post scripts, the window search and the command line |
 | `templates/` | Jinja2 netlist and bench templates, and the Magic Tcl template of the cells |
 | `specs/` | the first chip's spec file and the design files of dai_core and dai_bias |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
 | `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
-| `doc/` | the design review table, the isolated-well junction note, the Q-window study and the bias cell note |
+| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note and the small-signal model note |
 | `build/` | everything generated, ignored by git |
