@@ -84,7 +84,7 @@ The sensitivity takes two (gm, L) pairs, with gm read from the operating point a
 Comparisons
 -----------
 
-All comparisons are in ``tests/test_models.py``. ``PYTHONPATH=. python3 -m pytest -q tests/test_models.py`` gave 67 passed and 1 expected failure in 20 s.
+All comparisons are in ``tests/test_models.py``. ``PYTHONPATH=. python3 -m pytest -q tests/test_models.py`` gave 67 passed and 1 expected failure in about 20 s.
 
 Hand figures
 ~~~~~~~~~~~~

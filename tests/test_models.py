@@ -37,15 +37,17 @@ def test_weak_inversion_gm():
 
 
 def test_weak_inversion_series_resistance():
-    # gm3 cancels gm1, so G2 = 2 + 1 = 3 uS; gm1^2 - gds1^2 = 763.42e-12 - 4e-12 = 759.42e-12 S^2;
-    # Rs = 2 * 3e-6 / 759.42e-12 = 7900.8 ohm. The paper's 2e-6 / (2 * 763.42e-12) would give 1309.9 ohm.
+    # gm3 cancels gm1, so G2 = 2 + 1 = 3 uS
+    # gm1^2 - gds1^2 = 763.42e-12 - 4e-12 = 759.42e-12 S^2
+    # Rs = 2 * 3e-6 / 759.42e-12 = 7900.8 ohm, where the paper's 2e-6 / (2 * 763.42e-12) gives 1309.9 ohm
     rs = weak_inversion_series_resistance(1e-6, 1.4, 300.0, gds1=2e-6, gds3=1e-6)
     assert rs == pytest.approx(7900.8, rel=HAND)
 
 
 def test_weak_inversion_parallel_conductance():
-    # Each M2 carries IQ/2 = 0.9 uA at n = 1.5: gm2 = 0.9e-6 / (1.5 * 0.025852) = 23.209 uS;
-    # G1 = 27.630 + 2 + 1 + 0.5 - 23.209 = 7.921 uS; Gp = G1 / 2 = 3.9605 uS
+    # Each M2 carries IQ/2 = 0.9 uA at n = 1.5, so gm2 = 0.9e-6 / (1.5 * 0.025852) = 23.209 uS
+    # G1 = 27.630 + 2 + 1 + 0.5 - 23.209 = 7.921 uS
+    # Gp = G1 / 2 = 3.9605 uS
     gp = weak_inversion_parallel_conductance(1e-6, 1.8e-6, 1.4, 1.5, 300.0, gds1=2e-6, gds2=1e-6, gsink=0.5e-6)
     assert gp == pytest.approx(3.9605e-6, rel=HAND)
 
@@ -81,14 +83,14 @@ CP_PORT = 75e-15
 
 
 def test_quality_factor_series_loss_larger():
-    # Rs = 2 kohm, Gp = 1 uS: Rs^2 + (wL)^2 = 4e6 + 631.65e6 = 635.65e6 ohm^2;
+    # Rs = 2 kohm and Gp = 1 uS, so Rs^2 + (wL)^2 = 4e6 + 631.65e6 = 635.65e6 ohm^2
     # Q = (25133 - 6.2832e7 * 75e-15 * 635.65e6) / (1e-6 * 635.65e6 + 2000) = (25133 - 2995.5) / 2635.65 = 8.3992
     q = quality_factor(OMEGA, L_PORT, 2e3, 1e-6, CP_PORT)
     assert q == pytest.approx(8.3992, rel=HAND)
 
 
 def test_quality_factor_shunt_loss_larger():
-    # Rs = 200 ohm, Gp = 5 uS: Rs^2 + (wL)^2 = 0.04e6 + 631.65e6 = 631.69e6 ohm^2;
+    # Rs = 200 ohm and Gp = 5 uS, so Rs^2 + (wL)^2 = 0.04e6 + 631.65e6 = 631.69e6 ohm^2
     # Q = (25133 - 2976.8) / (3158.5 + 200) = 6.5970
     q = quality_factor(OMEGA, L_PORT, 200.0, 5e-6, CP_PORT)
     assert q == pytest.approx(6.5970, rel=HAND)
@@ -163,7 +165,7 @@ def test_sensitivity_of_inverse_square_law_is_minus_two_in_either_order():
 
 def test_one_sided_step_reads_the_slope_beside_the_operating_point():
     # L = C/(gm^2 - g0^2) with g0 = gm0/2 has the slope -2 / (1 - 1/4) = -2.6667 at gm0. The central step reads
-    # -2.6714; a one-sided +10% step reads the slope near 1.05 gm0, -2.5901.
+    # -2.6714, and a one-sided +10% step reads the slope near 1.05 gm0, -2.5901.
     gm0, g0 = 30e-6, 15e-6
 
     def curved(gm):
@@ -179,7 +181,7 @@ def test_one_sided_step_reads_the_slope_beside_the_operating_point():
 
 def test_step_in_il_read_against_its_nominal_size_fails_the_row():
     # On the exploratory core +10% IL gave gm1 +9.2% and L -15.8%. Against the nominal 10% that reads -1.58,
-    # outside -2 +- 0.3; against gm1's own step in logs it reads -1.954.
+    # outside -2 +- 0.3. Against gm1's own step in logs it reads -1.954.
     assert -0.158 / 0.10 > -2 + 0.3
     assert inductance_sensitivity((1.0, 1.0), (1.092, 0.842)) == pytest.approx(-1.954, rel=1e-3)
 
