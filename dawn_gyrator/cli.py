@@ -9,11 +9,12 @@ from .bench import SimulationError, write_benches, zin_settings
 from .bias import corner_table, load_bias, run_corner, write_bias
 from .block import write_block_benches
 from .bias_layout import build_bias_layout
-from .design import PORTS, DesignError, load_design
+from .design import PORTS, Q_CODES, DesignError, load_design
 from .layout import LayoutError, build_layout
 from .netlist import write_core
 from .powerup import powerup_table, run_powerup
 from .ratio import misses, ratio_table, run_block_ratio, run_ratio
+from .sensitivity import run_sensitivity, sensitivity_table
 from .spec import SpecError, load_spec
 from .temperature import run_temperatures, temperature_table
 from .trim import load_trim, nominal_step, write_block
@@ -186,6 +187,21 @@ def _trim_path(spec, path):
     return spec.trim
 
 
+def sensitivity(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(spec.design)
+    corners = [_corner(spec, name) for name in arguments.corners]
+    folder = Path(arguments.out) / design.cell / "sensitivity"
+    workers = arguments.workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda corner: run_sensitivity(design, corner, folder / corner.name, arguments.qcode),
+                                corners))
+    _report(sensitivity_table(results), folder / "sensitivity.txt")
+    outside = [result.corner for result in results if not result.inside]
+    if outside:
+        raise SimulationError(f"the L sensitivity to gm1 lies outside its band at {', '.join(outside)}")
+
+
 def temperature(arguments):
     spec = load_spec(arguments.spec)
     design, bias_design = load_design(spec.design), _bias_design(spec, arguments.spec)
@@ -250,6 +266,15 @@ def main(argv=None):
     rating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     rating.add_argument("--out", default="build", help="folder for generated files (default build)")
     rating.set_defaults(run=ratio)
+
+    sensing = commands.add_parser("sensitivity", help="L against gm1 over a central +-5%% IL step at the Lmax setting")
+    sensing.add_argument("spec")
+    sensing.add_argument("--corners", type=lambda text: text.split(","), default=["tt_27"],
+                         help="comma-separated corners of the spec (default tt_27)")
+    sensing.add_argument("--qcode", type=int, default=Q_CODES - 1, help="IQ code (default the top code)")
+    sensing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    sensing.add_argument("--out", default="build", help="folder for generated files (default build)")
+    sensing.set_defaults(run=sensitivity)
     heating = commands.add_parser("temperature", help="L over temperature with the PTAT bias, with the kit's resistor "
                                   "and with one carrying its stated coefficient")
     heating.add_argument("spec")

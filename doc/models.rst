@@ -184,4 +184,36 @@ What these comparisons show, and what they do not
 - Gp and Cp are not compared with a simulation. Gp needs M1's transcapacitance (finding 1 of the design review) and Cp needs C1 from the operating point. In a scratch run at r = 0, not kept as a test, the fitted shunt conductance 2/Rp was 29.32 µS against G1 = 30.30 µS from the probed gm1, gds1 and sinks, 3% of gm1 below it.
 - Equation 23 holds for an M1 unit in weak inversion, but not for M1 at the starting design. Its gm1/ID is 22.2 /V against 27.4 /V for a unit at 1 nA, so M1 runs in moderate inversion and equation 23 overstates gm1 by 24%, which would understate L by 35%. The sizing step should take gm from the device tables, and the weak-inversion layer holds only well below M1's present current density.
 - In the kit's model, 1 + gmbs/gm of M1 at VSB = 0 is 1.18 at its operating point, in a scratch run not kept as a test, against the 1.41 that the unit's gm/ID at 1 nA gives. The slope factor should therefore come from gm/ID in weak inversion rather than from gmbs.
-- Only tt 27 °C on the schematic was run. Corners, temperatures, the extracted netlist and mismatch were not, and the sensitivity method has not been run on the block.
+- Only tt 27 °C on the schematic was run for these comparisons. Corners, temperatures, the extracted netlist and mismatch were not.
+
+Sensitivity study
+-----------------
+
+``dawn-gyrator sensitivity specs/dai.toml --corners tt_m40,tt_27,tt_125`` runs the ``zin`` bench's setting on the schematic at the Lmax setting and the top qcode, with IL 5% below and 5% above its design value. It reads gm1 of M1a from each operating point, fits L as the ``zin`` post script does, and gives ln(L2/L1)/ln(gm2/gm1). The lossy model gives −2, and we hold the figure to −2 ± 0.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - gm1, IL −5% (µS)
+     - gm1, IL +5% (µS)
+     - L, IL −5% to +5% (µH)
+     - Sensitivity
+   * - tt_m40
+     - 24.879
+     - 27.182
+     - 480.65 to 402.99
+     - −1.9907
+   * - tt_27
+     - 27.813
+     - 30.424
+     - 383.98 to 321.16
+     - −1.9910
+   * - tt_125
+     - 29.718
+     - 32.522
+     - 336.19 to 280.93
+     - −1.9913
+
+The fitted L follows gm1⁻² to within 0.5% of the exponent at all three temperatures. ``tests/test_sensitivity.py`` repeats the tt 27 °C run and checks the band edges of the figure. The other process corners and the extracted netlist were not run.

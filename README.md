@@ -103,6 +103,7 @@ The top code and step come from the window study, *The Q window of dai_core unde
 | `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch |
 | `dawn-gyrator powerup SPEC --corner C` | each qcode's operating point against the end of a supply ramp |
 | `dawn-gyrator ratio SPEC` | I_MP/I_ML from the device currents at every qcode and corner, against the code's ratio, through the trim cell with `--block` |
+| `dawn-gyrator sensitivity SPEC` | L against gm1 over a central ±5% IL step at the Lmax setting, against the lossy model's −2 |
 | `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners |
 | `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistor and with its stated coefficient |
 
