@@ -16,7 +16,7 @@ SWEEP = dict(points_per_decade=100, start_hz="10k", stop_hz="1G")
 OPTRAN = dict(step_ns=20, stop_us=50)
 SIMULATION_SECONDS = 600
 
-BENCHES = ("zin", "stab")
+BENCHES = ("zin", "stab", "tran")
 
 
 class SimulationError(RuntimeError):
@@ -31,6 +31,28 @@ class Setting:
 
     def values(self):
         return dict(name=self.name, il=f"{self.il_ua:.6g}u", ratio=f"{self.ratio:.6g}")
+
+
+@dataclass(frozen=True)
+class Sine:
+    frequency_hz: float
+    amplitude_na: float
+    cycles: int
+    points_per_cycle: int
+
+    @property
+    def period(self):
+        return 1 / self.frequency_hz
+
+    def values(self):
+        step = self.period / self.points_per_cycle
+        return dict(frequency=f"{self.frequency_hz:.6g}", amplitude=f"{self.amplitude_na:.6g}n", step=f"{step:.6g}",
+                    stop=f"{self.cycles * self.period:.6g}")
+
+
+# Sine test current of the tran bench, far below the self-resonance of 35 to 47 MHz. At 10 nA the port
+# stays linear: halving it moved L by under 0.005% on the extracted netlist, while 200 nA moved it 1.1%.
+SINE = Sine(frequency_hz=1e6, amplitude_na=10, cycles=30, points_per_cycle=200)
 
 
 def setting_name(lcode, qcode, repeat=False):
@@ -49,14 +71,23 @@ def stab_settings(design):
     return [Setting(setting_name(code, top), design.il(code), design.trim.ratio(top)) for code in range(L_CODES)]
 
 
-def render_bench(bench, design, settings=None, probes=(), offsets=None):
+def tran_settings(design):
+    """The Lmax setting at the top qcode, the code that the zin bench's search chooses at every corner."""
+    top = Q_CODES - 1
+    return [Setting(setting_name(0, top), design.il(0), design.trim.ratio(top))]
+
+
+BENCH_SETTINGS = dict(zin=zin_settings, stab=stab_settings, tran=tran_settings)
+
+
+def render_bench(bench, design, settings=None, probes=(), offsets=None, sine=SINE):
     if bench not in BENCHES:
         raise ValueError(f"no bench named {bench}")
     if settings is None:
-        settings = zin_settings(design) if bench == "zin" else stab_settings(design)
+        settings = BENCH_SETTINGS[bench](design)
     return environment().get_template(f"{bench}.sp.j2").render(
         source=design.source, settings=[setting.values() for setting in settings], probes=list(probes),
-        references=render_references(design, offsets), optran=OPTRAN, **SWEEP)
+        references=render_references(design, offsets), optran=OPTRAN, tran=sine.values(), **SWEEP)
 
 
 def write_benches(design, folder):
