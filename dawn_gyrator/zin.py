@@ -60,7 +60,8 @@ def model_zin(omega, rs, l, rp, cp):
 
 # READING
 
-def read_sweep(path):
+def read_columns(path, columns):
+    """The named columns of a wrdata file with a header line, and the line number of each row."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -74,12 +75,12 @@ def read_sweep(path):
         raise ZinError(f"{path}: empty file")
 
     header_number, header = numbered[0]
-    for name in COLUMNS:
+    for name in columns:
         if name not in header:
             raise ZinError(f"{path}:{header_number}: column '{name}' missing from header {' '.join(header)!r}")
     if len(set(header)) != len(header):
         raise ZinError(f"{path}:{header_number}: repeated column in header {' '.join(header)!r}")
-    where = [header.index(name) for name in COLUMNS]
+    where = [header.index(name) for name in columns]
 
     rows = []
     for number, fields in numbered[1:]:
@@ -93,11 +94,16 @@ def read_sweep(path):
             raise ZinError(f"{path}:{number}: non-finite value in {' '.join(fields)!r}")
         rows.append((number, [values[index] for index in where]))
 
-    if len(rows) < MINIMUM_POINTS:
-        raise ZinError(f"{path}: {len(rows)} points, at least {MINIMUM_POINTS} needed")
-
     numbers = [number for number, _ in rows]
-    data = np.array([values for _, values in rows])
+    data = np.array([values for _, values in rows]).reshape(len(rows), len(columns))
+    return numbers, data
+
+
+def read_sweep(path):
+    numbers, data = read_columns(path, COLUMNS)
+    if len(numbers) < MINIMUM_POINTS:
+        raise ZinError(f"{path}: {len(numbers)} points, at least {MINIMUM_POINTS} needed")
+
     frequency = data[:, 0]
     if frequency[0] <= 0:
         raise ZinError(f"{path}:{numbers[0]}: frequency {frequency[0]:g} is not positive")
