@@ -51,7 +51,7 @@ class Sine:
 
 
 # Sine test current of the tran bench, far below the self-resonance of 35 to 47 MHz. At 10 nA the port
-# stays linear: halving it moved L by under 0.005% on the extracted netlist, while 200 nA moved it 1.1%.
+# stays linear, as 5 nA gave an L within 0.005% of it. At 200 nA L was already 1.1% above the .ac value.
 SINE = Sine(frequency_hz=1e6, amplitude_na=10, cycles=30, points_per_cycle=200)
 
 
