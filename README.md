@@ -82,6 +82,7 @@ Both benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1
 
 - `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.35 µA at 27 °C) and then qcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0.
 - `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
+- `tran` runs the Lmax setting at the top qcode, the code that the zin search chooses at every corner. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`. Halving the sine moved L by less than 0.005 % on the extracted netlist at tt_27 and fs_m40.
 
 The table gives the least and greatest figure over the fifteen corners on the extracted netlist, and the least over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml`.
 
@@ -91,6 +92,7 @@ The table gives the least and greatest figure over the fifteen corners on the ex
 | `srf_mhz` | srf_lmax, at least 20 MHz | 34.9 (fs_m40) | 47.3 (sf_125) |
 | `q_peak` | q_peak, at least 10 | 12.8 (sf_m40) | 15.8 (fs_27) |
 | `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 265 (fs_m40) | 654 (sf_m40) |
+| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0016 (tt_125) | 0.017 (sf_m40) |
 | `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.29 (sample 16), 3 below 10 | |
 | `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 487 (sample 4) | |
 | `dai_core.area_um2` | | 3438.7 | |
