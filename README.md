@@ -78,7 +78,7 @@ Both cells are written as Magic Tcl from one template and drawn with the kit's g
 
 ## Benches and results
 
-Both benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents into the diode references of `dai_core_references`. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
+The zin and stab benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents into the diode references of `dai_core_references`. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
 
 - `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.35 µA at 27 °C) and then qcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0.
 - `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
