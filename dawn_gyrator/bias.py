@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .bench import SimulationError, simulate
-from .design import DesignError, _number, read_devices, read_table
+from .design import DesignError, _number, read_cell, read_devices
 from .netlist import environment
 
 PORTS = ("pbias", "nbias", "iref", "vdd", "vss")
@@ -34,11 +34,7 @@ class BiasDesign:
 
 def load_bias(path):
     path = Path(path)
-    table = read_table(path)
-
-    where = str(path)
-    if table.get("cell") != "dai_bias":
-        raise DesignError(f"{where}: field 'cell' must be \"dai_bias\", not {table.get('cell')!r}")
+    table, where = read_cell(path, "dai_bias")
     devices = read_devices(table, where, DEVICE_KEYS)
     if "resistor" not in table:
         raise DesignError(f"{where}: table 'resistor' is missing")

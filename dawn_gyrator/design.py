@@ -94,6 +94,16 @@ def read_table(path):
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
 
+def read_cell(path, cell):
+    """A design file's TOML table and its name for messages, or DesignError if it is not the given cell's."""
+    path = Path(path)
+    table = read_table(path)
+    where = str(path)
+    if table.get("cell") != cell:
+        raise DesignError(f"{where}: field 'cell' must be \"{cell}\", not {table.get('cell')!r}")
+    return table, where
+
+
 def read_devices(table, where, keys):
     """The design file's [device.KEY] tables for each of keys."""
     devices = {}
@@ -115,11 +125,7 @@ def read_devices(table, where, keys):
 
 def load_design(path):
     path = Path(path)
-    table = read_table(path)
-
-    where = str(path)
-    if table.get("cell") != "dai_core":
-        raise DesignError(f"{where}: field 'cell' must be \"dai_core\", not {table.get('cell')!r}")
+    table, where = read_cell(path, "dai_core")
     il_ua = _number(table, "il_ua", where, minimum=0.01)
 
     if "trim" not in table:

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import DesignError, _number, read_devices, read_table
+from .design import DesignError, _number, read_cell, read_devices
 from .netlist import environment
 
 PORTS = ("pbias", "lcode0", "lcode1", "qcode0", "qcode1", "qcode2", "qcode3", "il_ref", "iqp_ref", "iqn_ref", "vdd",
@@ -42,11 +42,7 @@ def nominal_step(design, core):
 
 def load_trim(path):
     path = Path(path)
-    table = read_table(path)
-
-    where = str(path)
-    if table.get("cell") != "dai_trim":
-        raise DesignError(f"{where}: field 'cell' must be \"dai_trim\", not {table.get('cell')!r}")
+    table, where = read_cell(path, "dai_trim")
     for name in ("reference", "dac"):
         if name not in table:
             raise DesignError(f"{where}: table '{name}' is missing")
