@@ -14,6 +14,8 @@ from .layout import LayoutError, build_layout
 from .netlist import write_core
 from .powerup import powerup_table, run_powerup
 from .ratio import misses, ratio_table, run_block_ratio, run_ratio
+from .report import run_corner as run_report_corner
+from .report import write_report
 from .sensitivity import run_sensitivity, sensitivity_table
 from .spec import SpecError, load_spec
 from .temperature import run_temperatures, temperature_table
@@ -202,6 +204,20 @@ def sensitivity(arguments):
         raise SimulationError(f"the L sensitivity to gm1 lies outside its band at {', '.join(outside)}")
 
 
+def report(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(spec.design)
+    core = _core(arguments.core)
+    folder = Path(arguments.out) / design.cell / ("report_extracted" if core else "report")
+    workers = arguments.workers or os.cpu_count() or 1
+    netlist = f"netlist {arguments.core}" if core else "schematic"
+    run = f"dawn-gyrator report {arguments.spec}, {netlist}, lcode 0, qcode {Q_CODES - 1}"
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda corner: run_report_corner(design, corner, folder / corner.name, core=core),
+                                spec.corners))
+    print(f"datasheet  {write_report(design, results, folder, run)}")
+
+
 def temperature(arguments):
     spec = load_spec(arguments.spec)
     design, bias_design = load_design(spec.design), _bias_design(spec, arguments.spec)
@@ -275,6 +291,13 @@ def main(argv=None):
     sensing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     sensing.add_argument("--out", default="build", help="folder for generated files (default build)")
     sensing.set_defaults(run=sensitivity)
+
+    reporting = commands.add_parser("report", help="a Markdown datasheet with plots of Zin, L, Q and Re(Zin) at the corners")
+    reporting.add_argument("spec")
+    reporting.add_argument("--core", help="a dai_core netlist, such as the extracted one, in place of the schematic")
+    reporting.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    reporting.add_argument("--out", default="build", help="folder for generated files (default build)")
+    reporting.set_defaults(run=report)
     heating = commands.add_parser("temperature", help="L over temperature with the PTAT bias, with the kit's resistor "
                                   "and with one carrying its stated coefficient")
     heating.add_argument("spec")
