@@ -2,6 +2,7 @@ import argparse
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,6 +17,7 @@ from .powerup import powerup_table, run_powerup
 from .ratio import misses, ratio_table, run_block_ratio, run_ratio
 from .sensitivity import run_sensitivity, sensitivity_table
 from .spec import SpecError, load_spec
+from .tables import WORKERS, TableError, build_tables, tables_summary
 from .temperature import run_temperatures, temperature_table
 from .trim import load_trim, nominal_step, write_block
 from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
@@ -211,6 +213,17 @@ def temperature(arguments):
     _report(temperature_table(*runs), folder / f"{arguments.process}.txt")
 
 
+def tables(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(spec.design)
+    corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
+    folder = Path(arguments.out) / "tables"
+    start = time.monotonic()
+    found = build_tables(design, corners, folder, workers=arguments.workers)
+    print(tables_summary(found), end="")
+    print(f"{len(found)} tables in {folder}, {time.monotonic() - start:.0f} s")
+
+
 def _temperatures(text):
     try:
         return [float(temp) for temp in text.split(",")]
@@ -284,6 +297,14 @@ def main(argv=None):
     heating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     heating.add_argument("--out", default="build", help="folder for generated files (default build)")
     heating.set_defaults(run=temperature)
+    tabling = commands.add_parser("tables", help="gm/ID, ID/W and capacitance tables of the core's devices at the "
+                                  "spec's corners, from the cache when it is current")
+    tabling.add_argument("spec")
+    tabling.add_argument("--corner", help="one corner of the spec (default: all)")
+    tabling.add_argument("--workers", type=int, default=WORKERS,
+                         help=f"ngspice processes at once (default {WORKERS})")
+    tabling.add_argument("--out", default="build", help="folder for generated files (default build)")
+    tabling.set_defaults(run=tables)
     biasing = commands.add_parser("bias", help="the PTAT bias cell's current and start-up at the corners")
     biasing.add_argument("spec")
     biasing.add_argument("--corner", help="one corner of the spec (default: all)")
@@ -293,7 +314,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (SpecError, DesignError, LayoutError, SimulationError, WindowError) as error:
+    except (SpecError, DesignError, LayoutError, SimulationError, WindowError, TableError) as error:
         print(f"dawn-gyrator: {error}", file=sys.stderr)
         return 2
     return 0
