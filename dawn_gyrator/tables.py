@@ -117,8 +117,8 @@ class Table:
 # DEVICES OF THE DESIGN
 
 def table_devices(design, sweep=Sweep(), keys=DEVICE_KEYS):
-    """One table device per model, finger width, length and drain bias among the design's devices keys, in
-    DEVICE_KEYS order.
+    """One table device per model, finger width, length and drain bias among the design's devices named in keys,
+    in DEVICE_KEYS order.
 
     The width is part of it because the kit bins its models by W as well as L."""
     unknown = set(keys) - set(DEVICE_KEYS)
@@ -178,15 +178,14 @@ def _stored_key(path):
 
 
 def prepare_cache(folder, key):
-    """Clears the table files of another key. Returns True when the stored key matches."""
+    """Deletes the table files of another key and stores this one."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / KEY_FILE
     if _stored_key(path) == key:
-        return True
+        return
     for stale in folder.glob("*.csv"):
         stale.unlink()
     path.write_text(key + "\n")
-    return False
 
 
 # TABLE FILES
@@ -248,7 +247,7 @@ def render_deck(device, sweep):
     points = [dict(vgs=f"{vgs:.9g}", vds=f"{vds:.9g}") for vgs, vds in device.points(sweep)]
     drain_text = "VDS = VGS" if device.drain == "diode" else f"|VDS| = {device.drain:g} V"
     return environment().get_template("device_table.sp.j2").render(
-        source="the design file", model=device.model, w=f"{device.w:g}", l=f"{device.l:g}", drain_text=drain_text,
+        model=device.model, w=f"{device.w:g}", l=f"{device.l:g}", drain_text=drain_text,
         points=points, probes=[probe(device, parameter) for parameter in PARAMETERS])
 
 
@@ -288,9 +287,6 @@ def simulate_table(device, corner, sweep, folder, path):
     output = simulate(render_deck(device, sweep), folder, render_device(device), corner.process, corner.temp,
                       vdd=corner.vdd, cell="device")
     raw = dict(zip(PARAMETERS, parse_points(output, device, len(points), folder).T))
-    if np.any(raw["id"] <= 0):
-        raise SimulationError(f"{device.describe()} at {corner.name}: the drain current is not positive at "
-                              f"every point; see bench.log in {folder}")
     derived = dict(vgs=points[:, 0], vds=points[:, 1], id_per_w=raw["id"] / device.w, gm_over_id=raw["gm"] / raw["id"])
     values = np.column_stack([derived[column] if column in derived else raw[column] for column in COLUMNS])
     try:
