@@ -217,3 +217,90 @@ Sensitivity study
      - −1.9913
 
 The fitted L follows gm1⁻² to within 0.5% of the exponent at all three temperatures. ``tests/test_sensitivity.py`` repeats the tt 27 °C run and checks the band edges of the figure. The other process corners and the extracted netlist were not run.
+
+Device tables
+-------------
+
+The operating-point model and the sizing step take gm, gds and the capacitances of each device from tables that ngspice makes. ``dawn_gyrator/tables.py`` sweeps one kit instance of each device that the design file of ``dai_core`` names, with the finger width and length given there, at each corner of the spec. Devices that share model, width, length and drain bias share a table, so M1 and M3 have one. The width belongs to the table because the kit bins its models by W as well as L.
+
+- The gate-source voltage runs from 0.1 to 1.8 V in 10 mV steps, 171 points, negative for the PMOS.
+- Body and source are at ground, as for M1 and M3 in their isolated p-wells. For M2, ML, MT and MP this leaves out the body effect they see in the core.
+- Each table holds one drain bias, from the device's place in the core. At tt 27 °C and the top code, ``inp`` sits at 0.81 V and ``tail`` at 0.27 V.
+- Each point is an ``op`` of its own after ``alter`` of the two sources, inside one ngspice process per device and corner. A ``dc`` sweep leaves the BSIM4 capacitances unset, and printing one after a ``dc`` gives only its last point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 14 36
+
+   * - Devices
+     - Model
+     - w (µm)
+     - l (µm)
+     - Drain bias
+   * - m1, m3
+     - nfet_01v8_lvt
+     - 2
+     - 0.5
+     - VDS = VGS, as M3 is a diode and M1's gate and drain sit at the same DC voltage
+   * - m2
+     - nfet_01v8_lvt
+     - 1
+     - 0.35
+     - VDS = VGS, for the same reason as M1
+   * - mt
+     - nfet_01v8_lvt
+     - 6
+     - 3
+     - VDS = 0.25 V, near ``tail``
+   * - ml
+     - nfet_01v8
+     - 1.67
+     - 20
+     - VDS = 0.8 V, near ``inp``
+   * - mp
+     - pfet_01v8
+     - 5.4
+     - 20
+     - VDS = −1.0 V, from VDD to ``inp``
+
+Each point records vgs, vds, id, id_per_w, gm, gm_over_id, gds, gmbs, cgg, cgs, cgd, cdg, csg, capbd and capbs, in SI units with widths in µm. Voltages keep ngspice's signs. The off-diagonal capacitances are ∂Qi/∂Vj as ngspice reports them, so cgs, cgd, cdg and csg are negative in the usual case. The junction terms are ngspice's ``capbd`` and ``capbs``, because its ``cbd`` and ``cbs`` are derivatives of the body charge.
+
+``dawn-gyrator tables SPEC`` writes the tables to ``build/tables/``, one CSV file with a header row per device and corner, named like ``nfet_01v8_lvt_w2_l0.5_diode_tt_27.csv``. Each run keeps its deck and log in ``build/tables/runs/``. The file ``build/tables/key`` holds a SHA-256 hash of the path, size and modification time of every file under the kit's ``libs.tech/combined`` and ``libs.ref/sky130_fd_pr/spice``, of the sweep settings and drain biases, of the column list and of ngspice's version line.
+
+- When the key matches, a table whose file reads back whole is reused.
+- When the kit, the sweep or ngspice changes, every table file is deleted and the tables are simulated again.
+- A file that is missing, cut short, has a wrong header or row, a value that is not finite, bias points that are not the sweep's, or an ID/W that does not rise at every step is simulated again and never read.
+
+Files are written through a temporary name, so a stopped run leaves no half file. The command runs four ngspice processes at once by default (``--workers``), each with one thread in its own folder, prints a line on standard error as each run finishes, and returns the tables in device order, then corner order. ``--corner`` limits it to one corner.
+
+``lookup(table, density)`` gives vgs, gm/ID, ID/W, gds and gmbs per width and each capacitance per width at a current density ID/W in A/µm, by linear interpolation in log(ID/W). It takes a number or an array. A density outside the table, or one that is not positive, raises ``TableError`` with the table's range. ``find(tables, "m1", "tt_27")`` picks a device's table at a corner.
+
+Runs and checks
+~~~~~~~~~~~~~~~
+
+We ran ``dawn-gyrator tables specs/dai.toml`` once with an empty cache on this 8-core machine, shared with other runs at a load average near 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run
+     - Tables
+     - Wall time
+   * - empty cache, four workers
+     - 75 (5 devices, 15 corners)
+     - 104 s
+   * - the same again, cache current
+     - 75 from the cache
+     - 1.4 s
+
+Each ngspice run took 3.9 to 8.0 s, most of it loading the kit. At |VGS| = 0.1 V the tables start between 1e-24 A/µm (MP, sf_m40) and 1e-9 A/µm (M2, sf_125), and at 1.8 V they end between 0.80 µA/µm (MP, sf_m40) and 0.43 mA/µm (M2, ff_m40). The cold PMOS tables reach densities far below any leakage a real device shows, so lookups down there mean nothing.
+
+``tests/test_tables.py`` sweeps M1 at tt 27 °C over three points and checks the cache, the refusals and the lookup. ``PYTHONPATH=. python3 -m pytest -q tests/test_tables.py`` gave 26 passed in 27 s.
+
+- The point at VGS = 0.5 V agrees with a separate single ``op`` in every recorded parameter within 0.1%.
+- The cache is reused when nothing changed and rebuilt when the sweep changes, when its file is cut short and when the key file is garbled. A key computed from a kit file changes when the file does. Six kinds of garbled file are refused on reading.
+- A lookup at a table point gives its row, one between two points lies between them, densities in either order give the same values, and densities just outside either end are refused.
+- A spec whose corner names the unknown process ``xx`` and a PATH without ngspice both fail with a message.
+
+In a scratch run, not kept as a test, the M1 table at tt_27 gave gm/ID = 22.15 /V at M1a's density in the core at qcode 10 (1.316 µA over 4 µm). That makes gm1 29.16 µS, against the 29.17 µS probed in the core in *Against simulation* above. The tables have not been compared with the core at other corners. Only the devices of ``dai_core`` are tabled, not those of ``dai_bias`` or ``dai_trim``. In the MP table, capbs steps from 0.76 to 1.30 fF between |VGS| = 0.49 and 0.50 V at tt 27 °C with VBS at zero. We have not traced the step in the kit's model, and with the body on the source that capacitance is shorted.

@@ -108,6 +108,7 @@ The top code and step come from the window study, *The Q window of dai_core unde
 | `dawn-gyrator sensitivity SPEC` | L against gm1 over a central ±5% IL step at the Lmax setting, against the lossy model's −2 |
 | `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners |
 | `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistor and with its stated coefficient |
+| `dawn-gyrator tables SPEC` | ngspice operating-point tables of gm/ID, ID/W, gds and the capacitances of each core device at the spec's corners, cached in `build/tables/` (note *Small-signal models of dai_core*, section *Device tables*) |
 
 The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which doubles the M2 width, and signoff checks that row re_zin_min then fails.
 
@@ -119,7 +120,7 @@ One extracted `zin` run at one corner, seventeen settings with their power-up tr
 
 | folder | holds |
 |---|---|
-| `dawn_gyrator/` | the package, with spec and design loading, the small-signal models, netlist, bench and Tcl rendering, the zin and stab post scripts, the window search and the command line |
+| `dawn_gyrator/` | the package, with spec and design loading, the small-signal models, the device tables, netlist, bench and Tcl rendering, the zin and stab post scripts, the window search and the command line |
 | `templates/` | Jinja2 netlist and bench templates, and the Magic Tcl template of the cells |
 | `specs/` | the first chip's spec file and the design files of dai_core and dai_bias |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
