@@ -226,7 +226,7 @@ The operating-point model and the sizing step take gm, gds and the capacitances 
 - The gate-source voltage runs from 0.1 to 1.8 V in 10 mV steps, 171 points, negative for the PMOS.
 - Body and source are at ground, as for M1 and M3 in their isolated p-wells. For M2, ML, MT and MP this leaves out the body effect they see in the core.
 - Each table holds one drain bias, from the device's place in the core. At tt 27 °C and the top code, ``inp`` sits at 0.81 V and ``tail`` at 0.27 V.
-- Each point is an ``op`` of its own after ``alter`` of the two sources, inside one ngspice process per device and corner. A ``dc`` sweep leaves the BSIM4 capacitances unset, and printing one after a ``dc`` gives only its last point.
+- Each point is an ``op`` of its own after ``alter`` of the two sources, inside one ngspice process per device and corner. A ``dc`` sweep leaves the BSIM4 capacitances unset, and printing one after a ``dc`` sweep gives a single value, not one per point.
 
 .. list-table::
    :header-rows: 1
