@@ -12,6 +12,9 @@ GRID = 0.005
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.32
 STUB_WIDTH = 0.32
+
+# Stubs of short devices, whose strips are too close for the full width
+NARROW_STUB_WIDTH = 0.26
 SPINE_PITCH = 0.8
 SPINE_WIDTH = 0.4
 SLOT_GAP = 0.4
@@ -19,6 +22,9 @@ TAP_HEIGHT = 0.29
 TAP_CLEARANCE = 0.35
 RING_WIDTH = 0.29
 RING_CLEARANCE = 1.0
+
+# Least room between two nets that share a track
+LANE_SEPARATION = 1.0
 
 
 class LayoutError(RuntimeError):
@@ -89,6 +95,7 @@ class Slot:
     names: list
     bridges: tuple = ()
     x: float = 0.0
+    at: float = None
 
 
 @dataclass
@@ -146,8 +153,8 @@ class Plan:
     def point(self, net, y, x):
         self.points.setdefault((net, snap(y)), []).append(snap(x))
 
-    def stub(self, x, y0, y1):
-        self.rect("metal1", x - STUB_WIDTH / 2, y0, x + STUB_WIDTH / 2, y1)
+    def stub(self, x, y0, y1, width=STUB_WIDTH):
+        self.rect("metal1", x - width / 2, y0, x + width / 2, y1)
 
     def place(self, device, parameters, x, y, names):
         key = (device, parameters)
@@ -215,9 +222,13 @@ def _bridge(plan, slot, y, gate, strip):
 
 
 def wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, tap_middle):
+    """Strips on None are the inner nodes of a series stack and stay unwired."""
     fet = slot.fet
+    width = STUB_WIDTH if fet.pitch >= 0.6 else NARROW_STUB_WIDTH
     for offset, net in zip(fet.strips(), slot.drains):
         x = slot.x + offset
+        if net is None:
+            continue
         if net in strip_tracks:
             end = strip_tracks[net] - 0.16
             plan.via1(x, strip_tracks[net])
@@ -226,7 +237,7 @@ def wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, tap_middle):
             end = tap_middle - 0.16
         else:
             raise LayoutError(f"layout: strip on {net} has no track and is not on the body {body}")
-        plan.stub(x, end, y + fet.channel_bottom + 0.1)
+        plan.stub(x, end, y + fet.channel_bottom + 0.1, width)
         if net == body:
             plan.mcon(x, tap_middle)
     bridged = {gate for gate, _ in slot.bridges}
@@ -238,7 +249,7 @@ def wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, tap_middle):
         if index in bridged:
             continue
         x = slot.x + offset
-        plan.stub(x, y + fet.pad_middle, gate_tracks[net] + 0.16)
+        plan.stub(x, y + fet.pad_middle, gate_tracks[net] + 0.16, width)
         plan.via1(x, gate_tracks[net])
         plan.point(net, gate_tracks[net], x)
 
@@ -248,29 +259,83 @@ def bands(slots, top, gate_order=(), strip_order=(), pitch=TRACK_PITCH):
     active = [slot for slot in slots if slot.names]
     gate_nets = _unique(list(gate_order) + [net for slot in slots for index, net in enumerate(slot.gates)
                                             if index not in {gate for gate, _ in slot.bridges}])
-    strip_nets = list(strip_order) or _unique(net for slot in active for net in slot.drains)
-    missing = {net for slot in active for net in slot.drains} - set(strip_nets)
+    strip_nets = list(strip_order) or _unique(net for slot in active for net in slot.drains if net is not None)
+    missing = {net for slot in active for net in slot.drains if net is not None} - set(strip_nets)
     if missing:
         raise LayoutError(f"layout: no strip track for nets {sorted(missing)}")
+    y, tap_bottom, tap_top, bottom = _levels(slots, top, len(gate_nets), len(strip_nets), pitch)
     gate_tracks = {net: snap(top - 0.35 - index * pitch) for index, net in enumerate(gate_nets)}
-    lowest = top - 0.35 - (len(gate_nets) - 1) * pitch
-    y = snap(lowest - 0.45 - max(slot.fet.pad_top for slot in slots))
-    tap_top = y + min(slot.fet.channel_bottom for slot in slots) - TAP_CLEARANCE
-    tap_bottom = tap_top - TAP_HEIGHT
     strip_tracks = {net: snap(tap_bottom - 0.45 - index * pitch) for index, net in enumerate(strip_nets)}
-    bottom = tap_bottom - 0.45 - (len(strip_nets) - 1) * pitch - 0.35
     return gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom
 
 
-def draw_row(plan, row, left, top, tap_span):
-    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = bands(row.slots, top)
+def _levels(slots, top, gate_count, strip_count, pitch):
+    """Device origin, tap edges and bottom of a row under gate_count tracks and over strip_count tracks."""
+    lowest = top - 0.35 - (gate_count - 1) * pitch
+    y = snap(lowest - 0.45 - max(slot.fet.pad_top for slot in slots))
+    tap_top = y + min(slot.fet.channel_bottom for slot in slots) - TAP_CLEARANCE
+    tap_bottom = tap_top - TAP_HEIGHT
+    bottom = tap_bottom - 0.45 - (strip_count - 1) * pitch - 0.35
+    return y, tap_bottom, tap_top, bottom
+
+
+def _lanes(points, spines, first, step):
+    """Tracks from first, step apart, on which nets whose spans do not come within LANE_SEPARATION share a track.
+
+    A net's span runs over its points and its spine."""
+    missing = sorted(set(points) - set(spines))
+    if missing:
+        raise LayoutError(f"layout: no spine for nets {missing}")
+    spans = sorted((min(xs + [spines[net]]), max(xs + [spines[net]]), net) for net, xs in points.items())
+    ends, tracks = [], {}
+    for start, end, net in spans:
+        lane = next((index for index, last in enumerate(ends) if start - last >= LANE_SEPARATION), len(ends))
+        if lane == len(ends):
+            ends.append(end)
+        ends[lane] = end
+        tracks[net] = lane
+    return {net: snap(first + step * lane) for net, lane in tracks.items()}, len(ends)
+
+
+def lane_bands(slots, top, body, spines, pitch=TRACK_PITCH):
+    """Like bands, for placed slots: nets share a track where their spans leave room, and strips on the body net
+    take the tap only."""
+    gates, strips = {}, {}
+    for slot in slots:
+        bridged = {gate for gate, _ in slot.bridges}
+        for index, (offset, net) in enumerate(zip(slot.fet.gates(), slot.gates)):
+            if index not in bridged:
+                gates.setdefault(net, []).append(slot.x + offset)
+        for offset, net in zip(slot.fet.strips(), slot.drains):
+            if net is not None and net != body:
+                strips.setdefault(net, []).append(slot.x + offset)
+    gate_tracks, gate_count = _lanes(gates, spines, top - 0.35, -pitch)
+    y, tap_bottom, tap_top, bottom = _levels(slots, top, max(gate_count, 1), 1, pitch)
+    strip_tracks, strip_count = _lanes(strips, spines, tap_bottom - 0.45, -pitch)
+    bottom -= (max(strip_count, 1) - 1) * pitch
+    return gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom
+
+
+def draw_row(plan, row, left, top, tap_span, spines=None, tie=None):
+    """A row of slots over its body tap. With spines, a dict of each net's spine x, the nets share tracks where
+    they can (lane_bands); tie is then the x where the tap meets the body net's metal."""
     margin = 0.5 if row.kind == "nwell" else 0.3
     cursor = left + margin
     for slot in row.slots:
+        if slot.at is not None:
+            cursor = slot.at
         slot.x = snap(cursor + slot.fet.half_width)
         cursor += 2 * slot.fet.half_width + SLOT_GAP
+    if spines is None:
+        gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = bands(row.slots, top)
+    else:
+        gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = lane_bands(row.slots, top, row.body, spines)
     first = row.slots[0].x - row.slots[0].fet.half_width
     last = row.slots[-1].x + row.slots[-1].fet.half_width
+    if tie is not None:
+        if tie < last + 0.5:
+            raise LayoutError(f"layout: body tie at {tie:.3f} um is inside the row, which ends at {last:.3f} um")
+        last = tie + 0.3
 
     # Body tap
     well = None
@@ -283,11 +348,16 @@ def draw_row(plan, row, left, top, tap_span):
     else:
         plan.tap("p", min(tap_span[0], first - 0.1), tap_bottom, max(tap_span[1], last + 0.1), tap_top)
         right = last + 0.1
+    if tie is not None:
+        middle = (tap_bottom + tap_top) / 2
+        plan.mcon(tie, middle)
+        plan.via1(tie, middle)
+        plan.point(row.body, middle, tie)
 
     for slot in row.slots:
         plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
         wire_slot(plan, slot, y, gate_tracks, strip_tracks, row.body, (tap_bottom + tap_top) / 2)
-    return dict(right=right, bottom=bottom, top=top, well=well)
+    return dict(right=right, bottom=bottom, top=top, well=well, y=y)
 
 
 def draw_ring(plan, left, bottom, right, top):
