@@ -16,7 +16,8 @@ from .powerup import powerup_table, run_powerup
 from .ratio import misses, ratio_table, run_ratio
 from .spec import SpecError, load_spec
 from .temperature import run_temperatures, temperature_table
-from .trim import load_trim, write_block
+from .trim import load_trim, write_block, write_trim
+from .trim_layout import build_trim_layout
 from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
 
@@ -45,8 +46,11 @@ def build(arguments):
         if spec.bias is None:
             raise SpecError(f"{arguments.spec}: field 'trim' needs field 'bias', as the trim cell's DAC runs from it")
         trim_design = load_trim(spec.trim)
+        folder = Path(arguments.out) / "dai_trim"
+        print(f"schematic  {write_trim(trim_design, design, folder)}")
+        print(f"layout     {build_trim_layout(trim_design, design, folder)}")
         folder = Path(arguments.out) / "dai"
-        print(f"schematic  {write_block(trim_design, design, folder)}")
+        print(f"schematic  {write_block(trim_design, folder)}")
         for path in write_block_benches(trim_design, folder):
             print(f"bench      {path}")
 

@@ -141,10 +141,18 @@ def render_block(design):
                                                              trim_ports=PORTS)
 
 
-def write_block(design, core, folder):
-    """dai.spice holds the block and its trim cell; dai_core and dai_bias come from their own cells."""
+def _write(text, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "dai.spice"
-    path.write_text(render_trim(design, core) + render_block(design))
+    path = folder / name
+    path.write_text(text)
     return path
+
+
+def write_trim(design, core, folder):
+    return _write(render_trim(design, core), folder, "dai_trim.spice")
+
+
+def write_block(design, folder):
+    """dai.spice holds the block alone; dai_core, dai_bias and dai_trim come from their own cells."""
+    return _write(render_block(design), folder, "dai.spice")

@@ -1,0 +1,246 @@
+from .primitives import (RING_CLEARANCE, SPINE_PITCH, SPINE_WIDTH, Fet, LayoutError, Plan, Row, Slot, build_cell,
+                         draw_ring, draw_row, draw_spine, dummy_slot, render_cell, snap, write_script)
+from .trim import L_BITS, PORTS, Q_BITS, trim_groups
+
+CELL = "dai_trim"
+
+# Rows of trim diode and step fingers, in one n-well under the legs
+STEP_ROWS = 4
+
+# Each code bit has a group of this width beside the legs: its switches and inverter, then the spines of its code,
+# inverted code, gate line and, in the first L and first Q group, of pbias and trim
+BIT_PITCH = 6.4
+BIT_SPINES = (3.6, 4.4, 5.2, 6.0)
+BIT_GAP = 0.9
+
+# Spines of the nets that run the height of the cell, over the legs
+BUS = ("il_ref", "iqp_ref", "iqn_ref", "vdd", "vss")
+BUS_LEFT = 64.0
+
+# A spine on one track only runs this far above it, for met3's least area
+SHORT_SPINE = 0.6
+
+
+def _netlist(design, core):
+    return {device["name"]: device for group in trim_groups(design, core) for device in group["devices"]}
+
+
+def _named(netlist, prefix):
+    """Devices whose names start with prefix and an underscore, in netlist order."""
+    return [device for name, device in netlist.items() if name.startswith(prefix + "_")]
+
+
+def _bits():
+    return [f"L{bit}" for bit in range(L_BITS)] + [f"Q{bit}" for bit in range(Q_BITS)]
+
+
+# REFERENCE STACKS
+
+def stack_slot(netlist, name, device, body):
+    """A series stack as one generator call, its inner nodes on the shared strips, the end on body at the left."""
+    fingers = _named(netlist, name)
+    if not fingers:
+        raise LayoutError(f"dai_trim layout: the netlist has no stack {name}")
+    counts = {}
+    for finger in fingers:
+        for net in (finger["drain"], finger["source"]):
+            counts[net] = counts.get(net, 0) + 1
+    ends = [net for net, count in counts.items() if count == 1]
+    if len(ends) != 2:
+        raise LayoutError(f"dai_trim layout: stack {name} is not a chain of fingers in series")
+    bottom, top = sorted(ends, key=lambda net: net != body)
+
+    # Fingers from the bottom end up; the one at the top end is unit 1
+    strips = [bottom] + [None] * (len(fingers) - 1) + [top]
+    order = sorted(fingers, key=lambda finger: -int(finger["name"].split("_")[1]))
+    if top in (order[0]["drain"], order[0]["source"]):
+        order.reverse()
+    gates = [finger["gate"] for finger in order]
+    return Slot(Fet(device.model, device.w, device.l, len(fingers)), strips, gates,
+                [finger["name"] for finger in order])
+
+
+def reference_row(netlist, name, device, kind):
+    """One stack with a dummy of its device at each end."""
+    body = "vdd" if kind == "nwell" else "vss"
+    return Row(kind, [dummy_slot(device, body), stack_slot(netlist, name, device, body), dummy_slot(device, body)],
+               body=body)
+
+
+# LEGS AND LOGIC
+
+def leg_slot(netlist, design):
+    """The IL DAC legs as one call with il_ref on the shared drains, each bit's legs mirrored about the middle."""
+    legs = [device for name, device in netlist.items() if name.startswith("MD")]
+    groups = {}
+    for leg in legs:
+        groups.setdefault(leg["gate"], []).append(leg)
+    order = [None] * len(legs)
+    left, right, middle = 0, len(legs) - 1, []
+    for gate in sorted(groups, key=lambda gate: (gate == "pbias", -len(groups[gate]), gate)):
+        members = list(groups[gate])
+        while len(members) >= 2:
+            order[left], order[right] = members.pop(0), members.pop(0)
+            left, right = left + 1, right - 1
+        middle += members
+    for index in range(left, right + 1):
+        order[index] = middle.pop(0)
+    device = design.devices["leg"]
+    strips = ["vdd" if index % 2 == 0 else "il_ref" for index in range(len(legs) + 1)]
+    return Slot(Fet(device.model, device.w, device.l, len(legs)), strips, [leg["gate"] for leg in order],
+                [leg["name"] for leg in order])
+
+
+def _single(device, finger):
+    return Slot(Fet(device.model, device.w, device.l, 1), [finger["source"], finger["drain"]], [finger["gate"]],
+                [finger["name"]])
+
+
+def logic_rows(netlist, design, left):
+    """Each bit's inverter PMOS and two switches in the row of the legs, its inverter NMOS in the row above."""
+    switch, inverter_n, inverter_p = (design.devices[key] for key in ("switch", "inverter_n", "inverter_p"))
+    pmos, nmos = [], []
+    for index, bit in enumerate(_bits()):
+        start = left + index * BIT_PITCH
+        inverter, on, off = (netlist[f"{prefix}_1_1"] for prefix in (f"MI{bit}p", f"MS{bit}on", f"MS{bit}off"))
+        slots = [_single(inverter_p, inverter), _single(switch, off), _single(switch, on)]
+        slots[0].at = start
+        pmos += slots
+        slot = _single(inverter_n, netlist[f"MI{bit}n_1_1"])
+        slot.at = start
+        nmos.append(slot)
+    return nmos, pmos
+
+
+def bit_spines(netlist, left):
+    """Spine x of each bit's nets, and of pbias and trim in the first group of their bits."""
+    spines = {}
+    for index, bit in enumerate(_bits()):
+        start = left + index * BIT_PITCH
+        inverter, switch = netlist[f"MI{bit}p_1_1"], netlist[f"MS{bit}on_1_1"]
+        for net, offset in zip((inverter["gate"], inverter["drain"], switch["drain"]), BIT_SPINES):
+            spines[net] = snap(start + offset)
+        if bit in ("L0", "Q0"):
+            spines[switch["source"]] = snap(start + BIT_SPINES[3])
+    return spines
+
+
+# TRIM DIODE AND STEPS
+
+def step_rows(netlist, design):
+    """MTD and MQS fingers dealt over STEP_ROWS rows, steps spread evenly, in pairs that share a drain strip."""
+    trim, step = design.devices["trim"], design.devices["step"]
+    if (trim.model, trim.w, trim.l) != (step.model, step.w, step.l) or trim.fingers != 1:
+        raise LayoutError("device.trim and device.step must be one finger of the same model, w and l, "
+                          "as they share rows")
+    diodes = _named(netlist, "MTD")
+    steps = sorted((device for name, device in netlist.items() if name.startswith("MQS")),
+                   key=lambda device: (-int(device["name"][3]), device["name"]))
+    total = len(diodes) + len(steps)
+    sizes = [total // STEP_ROWS + (1 if row < total % STEP_ROWS else 0) for row in range(STEP_ROWS)]
+    dealt = [steps[row::STEP_ROWS] for row in range(STEP_ROWS)]
+    rows, taken = [], 0
+    fet = Fet.of(trim, 1)
+    for size, row_steps in zip(sizes, dealt):
+        count = size - len(row_steps)
+        if count < 0:
+            raise LayoutError(f"dai_trim layout: {len(steps)} steps do not fit {STEP_ROWS} rows of {size}")
+        row_diodes, taken = diodes[taken:taken + count], taken + count
+        pairs = ([row_diodes[index:index + 2] for index in range(0, len(row_diodes), 2)],
+                 [row_steps[index:index + 2] for index in range(0, len(row_steps), 2)])
+
+        # Diode and step pairs by turns, a lone finger last
+        full = [[pair for pair in group if len(pair) == 2] for group in pairs]
+        lone = [pair for group in pairs for pair in group if len(pair) == 1]
+        if len(lone) > 1:
+            raise LayoutError(f"dai_trim layout: a row of {len(row_diodes)} diode and {len(row_steps)} step fingers "
+                              f"leaves two fingers without a partner")
+        sequence = [pair for couple in zip(*full) for pair in couple]
+        sequence += full[0][len(full[1]):] + full[1][len(full[0]):] + lone
+        fingers = [finger for pair in sequence for finger in pair]
+        strips = ["vdd" if index % 2 == 0 else fingers[index - 1]["drain"] for index in range(len(fingers) + 1)]
+        bridges = tuple((index, index + 1 - index % 2) for index, finger in enumerate(fingers)
+                        if finger["gate"] == finger["drain"])
+        slot = Slot(Fet(fet.model, fet.w, fet.l, len(fingers)), strips, [finger["gate"] for finger in fingers],
+                    [finger["name"] for finger in fingers], bridges=bridges)
+        rows.append(Row("nwell", [slot], body="vdd"))
+    if taken != len(diodes):
+        raise LayoutError(f"dai_trim layout: {len(diodes) - taken} diode fingers left over")
+    return rows
+
+
+# FLOORPLAN
+
+def plan_layout(design, core):
+    netlist = _netlist(design, core)
+    plan = Plan()
+    ring_left = -RING_CLEARANCE
+    tap_span = (ring_left, ring_left)
+
+    legs = leg_slot(netlist, design)
+    bits_left = snap(0.5 + 2 * legs.fet.half_width + BIT_GAP)
+    nmos_logic, pmos_logic = logic_rows(netlist, design, bits_left)
+    steps = step_rows(netlist, design)
+    devices = core.devices
+    references = [reference_row(netlist, "MPr", devices["mp"], "nwell"),
+                  reference_row(netlist, "MPf", devices["mp"], "nwell"),
+                  reference_row(netlist, "MLr", devices["ml"], "substrate"),
+                  reference_row(netlist, "MQ", design.devices["sink"], "substrate"),
+                  reference_row(netlist, "MF", design.devices["feed"], "substrate")]
+    mt = reference_row(netlist, "MTr", devices["mt"], "substrate")
+    rows = [Row("substrate", mt.slots + nmos_logic), Row("nwell", [legs] + pmos_logic, body="vdd")] + steps
+    rows += references
+
+    spines = bit_spines(netlist, bits_left)
+    spines.update({net: snap(BUS_LEFT + index * SPINE_PITCH) for index, net in enumerate(BUS)})
+    widest = max(0.5 + sum(2 * slot.fet.half_width for slot in row.slots) + 0.4 * (len(row.slots) - 1)
+                 for row in steps)
+    tie = snap(max(widest, bits_left + len(_bits()) * BIT_PITCH) + 0.6)
+
+    # ROWS
+    top = 0.0
+    wells = []
+    for row in rows:
+        placed = draw_row(plan, row, 0.0, top, tap_span, spines=spines, tie=tie)
+        if placed["well"]:
+            wells.append(placed["well"])
+        top = placed["bottom"]
+    bottom = top
+
+    # One n-well under all the PMOS rows
+    plan.rect("nwell", min(well[0] for well in wells), min(well[1] for well in wells),
+              max(well[2] for well in wells), max(well[3] for well in wells))
+
+    # SPINES AND PORTS
+    tops = {}
+    for net, x in spines.items():
+        tracks = {y for name, y in plan.points if name == net}
+        if not tracks:
+            raise LayoutError(f"dai_trim layout: net {net} has a spine but nothing to join")
+        ys = draw_spine(plan, plan.points, net, x, [max(tracks) + SHORT_SPINE] if len(tracks) == 1 else [])
+        tops[net] = (x, ys[-1])
+    for net in PORTS:
+        x, y = tops[net]
+        plan.labels.append((net, x - SPINE_WIDTH / 2, y - 0.2, x + SPINE_WIDTH / 2, y + 0.2))
+    right = max(tie + 0.8, max(spines.values()) + SPINE_WIDTH / 2)
+    draw_ring(plan, ring_left, bottom - RING_CLEARANCE + 0.35, right + RING_CLEARANCE, RING_CLEARANCE)
+
+    # Every kit instance of the netlist drawn once
+    wanted = sorted(netlist)
+    if sorted(plan.names) != wanted:
+        raise LayoutError(f"dai_trim layout: drawn instances {sorted(plan.names)} differ from the netlist's {wanted}")
+    return plan
+
+
+# MAGIC
+
+def render_tcl(design, core):
+    return render_cell(plan_layout(design, core), CELL, "dawn_gyrator.trim_layout", design.source)
+
+
+def write_tcl(design, core, folder):
+    return write_script(render_tcl(design, core), CELL, folder)
+
+
+def build_trim_layout(design, core, folder):
+    return build_cell(render_tcl(design, core), CELL, folder)
