@@ -121,6 +121,8 @@ class Plan:
     labels: list = field(default_factory=list)
     points: dict = field(default_factory=dict)
     names: list = field(default_factory=list)
+    spines: dict = field(default_factory=dict)
+    subcells: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -377,6 +379,7 @@ def draw_spine(plan, points, net, x, extra=()):
     if not ys:
         raise LayoutError(f"layout: net {net} has nothing to join")
     plan.rect("metal3", x - SPINE_WIDTH / 2, ys[0] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2)
+    plan.spines.setdefault(net, []).append((snap(x), snap(ys[0] - 0.2), snap(ys[-1] + 0.2)))
     for y in ys:
         xs = points.get((net, y))
         if xs:
@@ -387,12 +390,19 @@ def draw_spine(plan, points, net, x, extra=()):
 
 # MAGIC
 
-def render_cell(plan, cell, generator, source):
-    """The Magic Tcl that draws plan as the top cell named cell and writes its GDS."""
+def _part(plan, cell):
     cells = [dict(name=name, device=device, parameters=parameters) for (device, parameters), name in plan.cells.items()]
+    return dict(cell=cell, cells=cells, placements=plan.placements, fixed=plan.fixed, shapes=plan.shapes,
+                labels=plan.labels, subcells=plan.subcells)
+
+
+def render_cell(plan, cell, generator, source, parts=()):
+    """The Magic Tcl that draws plan as the top cell named cell and writes its GDS.
+
+    parts are (plan, cell) pairs of the subcells that plan places, drawn first in the same Magic run."""
     return environment().get_template("cell.tcl.j2").render(
-        cell=cell, generator=generator, source=source, cells=cells, placements=plan.placements, fixed=plan.fixed,
-        shapes=plan.shapes, labels=plan.labels)
+        cell=cell, generator=generator, source=source,
+        parts=[_part(*part) for part in parts] + [_part(plan, cell)])
 
 
 def write_script(text, cell, folder):
