@@ -9,6 +9,7 @@ from .bench import SimulationError, write_benches, zin_settings
 from .bias import corner_table, load_bias, run_corner, write_bias
 from .block import write_block_benches
 from .bias_layout import build_bias_layout
+from .block_layout import build_block_layout
 from .design import PORTS, DesignError, load_design
 from .layout import LayoutError, build_layout
 from .netlist import write_core
@@ -51,6 +52,7 @@ def build(arguments):
         print(f"layout     {build_trim_layout(trim_design, design, folder)}")
         folder = Path(arguments.out) / "dai"
         print(f"schematic  {write_block(trim_design, folder)}")
+        print(f"layout     {build_block_layout(design, bias_design, trim_design, folder)}")
         for path in write_block_benches(trim_design, folder):
             print(f"bench      {path}")
 
