@@ -153,8 +153,9 @@ def step_rows(netlist, design):
         full = [[pair for pair in group if len(pair) == 2] for group in pairs]
         lone = [pair for group in pairs for pair in group if len(pair) == 1]
         if len(lone) > 1:
-            raise LayoutError(f"dai_trim layout: a row of {len(row_diodes)} diode and {len(row_steps)} step fingers "
-                              f"leaves two fingers without a partner")
+            raise LayoutError(f"device.trim: {len(diodes)} units leave a row of {len(row_diodes)} diode and "
+                              f"{len(row_steps)} step fingers, with one of each that has no partner of its kind "
+                              f"to share a drain strip")
         sequence = [pair for couple in zip(*full) for pair in couple]
         sequence += full[0][len(full[1]):] + full[1][len(full[0]):] + lone
         fingers = [finger for pair in sequence for finger in pair]

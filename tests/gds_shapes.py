@@ -1,3 +1,6 @@
+import re
+from collections import Counter
+
 import klayout.db as db
 
 DBU = 0.001
@@ -23,3 +26,12 @@ def top_cell_labels(path, layer=MET3_LABEL):
     top = layout.top_cell()
     texts = [shape.text.string for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text()]
     return top.name, texts
+
+
+# A placement comment names the instances that the next getcell draws
+PLACEMENT = re.compile(r"^\s*# (.+)\n\s*box values .+\n\s*getcell \$cell\d+ child 0 0$", re.MULTILINE)
+
+
+def placed_instances(tcl):
+    """The kit instances that a generator's Magic Tcl places, dummies left out."""
+    return Counter(name for names in PLACEMENT.findall(tcl) for name in names.split() if name != "dummy")
