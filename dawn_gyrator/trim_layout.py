@@ -1,5 +1,5 @@
-from .primitives import (RING_CLEARANCE, SPINE_PITCH, SPINE_WIDTH, Fet, LayoutError, Plan, Row, Slot, build_cell,
-                         draw_ring, draw_row, draw_spine, dummy_slot, render_cell, snap, write_script)
+from .primitives import (RING_CLEARANCE, SLOT_GAP, SPINE_PITCH, SPINE_WIDTH, Fet, LayoutError, Plan, Row, Slot,
+                         build_cell, draw_ring, draw_row, draw_spine, dummy_slot, render_cell, snap, write_script)
 from .trim import L_BITS, PORTS, Q_BITS, trim_groups
 
 CELL = "dai_trim"
@@ -7,11 +7,12 @@ CELL = "dai_trim"
 # Rows of trim diode and step fingers, in one n-well under the legs
 STEP_ROWS = 4
 
-# Each code bit has a group of this width beside the legs: its switches and inverter, then the spines of its code,
-# inverted code, gate line and, in the first L and first Q group, of pbias and trim
+# The logic rows stand right of the bus, beside MTr. Each code bit has a group of this width there: its switches and
+# inverter, then the spines of its code, inverted code, gate line and, in the first L and first Q group, of pbias
+# and trim
 BIT_PITCH = 6.4
 BIT_SPINES = (3.6, 4.4, 5.2, 6.0)
-BIT_GAP = 0.9
+BITS_LEFT = 75.4
 
 # Spines of the nets that run the height of the cell, over the legs
 BUS = ("il_ref", "iqp_ref", "iqn_ref", "vdd", "vss")
@@ -97,7 +98,7 @@ def _single(device, finger):
 
 
 def logic_rows(netlist, design, left):
-    """Each bit's inverter PMOS and two switches in the row of the legs, its inverter NMOS in the row above."""
+    """The inverter NMOS of each bit in one row, and its inverter PMOS and two switches in the row below."""
     switch, inverter_n, inverter_p = (design.devices[key] for key in ("switch", "inverter_n", "inverter_p"))
     pmos, nmos = [], []
     for index, bit in enumerate(_bits()):
@@ -165,8 +166,6 @@ def step_rows(netlist, design):
         slot = Slot(Fet(fet.model, fet.w, fet.l, len(fingers)), strips, [finger["gate"] for finger in fingers],
                     [finger["name"] for finger in fingers], bridges=bridges)
         rows.append(Row("nwell", [slot], body="vdd"))
-    if taken != len(diodes):
-        raise LayoutError(f"dai_trim layout: {len(diodes) - taken} diode fingers left over")
     return rows
 
 
@@ -178,28 +177,38 @@ def plan_layout(design, core):
     ring_left = -RING_CLEARANCE
     tap_span = (ring_left, ring_left)
 
-    legs = leg_slot(netlist, design)
-    bits_left = snap(0.5 + 2 * legs.fet.half_width + BIT_GAP)
-    nmos_logic, pmos_logic = logic_rows(netlist, design, bits_left)
+    nmos_logic, pmos_logic = logic_rows(netlist, design, BITS_LEFT)
     steps = step_rows(netlist, design)
     devices = core.devices
-    references = [reference_row(netlist, "MPr", devices["mp"], "nwell"),
-                  reference_row(netlist, "MPf", devices["mp"], "nwell"),
-                  reference_row(netlist, "MLr", devices["ml"], "substrate"),
-                  reference_row(netlist, "MQ", design.devices["sink"], "substrate"),
-                  reference_row(netlist, "MF", design.devices["feed"], "substrate")]
     mt = reference_row(netlist, "MTr", devices["mt"], "substrate")
-    rows = [Row("substrate", mt.slots + nmos_logic), Row("nwell", [legs] + pmos_logic, body="vdd")] + steps
-    rows += references
+    rows = [Row("nwell", [leg_slot(netlist, design)], body="vdd")] + steps
+    rows += [reference_row(netlist, "MPr", devices["mp"], "nwell"),
+             reference_row(netlist, "MPf", devices["mp"], "nwell"),
+             reference_row(netlist, "MLr", devices["ml"], "substrate"),
+             reference_row(netlist, "MQ", design.devices["sink"], "substrate"),
+             reference_row(netlist, "MF", design.devices["feed"], "substrate")]
+    if mt.width > BITS_LEFT:
+        raise LayoutError(f"device.mt: the MTr row is {mt.width:.2f} um wide and runs into the code logic at "
+                          f"{BITS_LEFT} um")
 
-    spines = bit_spines(netlist, bits_left)
+    spines = bit_spines(netlist, BITS_LEFT)
     spines.update({net: snap(BUS_LEFT + index * SPINE_PITCH) for index, net in enumerate(BUS)})
-    widest = max(0.5 + sum(2 * slot.fet.half_width for slot in row.slots) + 0.4 * (len(row.slots) - 1)
-                 for row in steps)
-    tie = snap(max(widest, bits_left + len(_bits()) * BIT_PITCH) + 0.6)
 
-    # ROWS
-    top = 0.0
+    # Body ties beyond the widest row
+    widest = max(0.5 + sum(2 * slot.fet.half_width for slot in row.slots) + SLOT_GAP * (len(row.slots) - 1)
+                 for row in rows)
+    tie = snap(max(widest, BITS_LEFT + len(_bits()) * BIT_PITCH) + 0.6)
+
+    # TOP BAND
+    # MTr's tap joins the ring, and the logic rows' taps start at their first devices
+    band = [draw_row(plan, mt, 0.0, 0.0, tap_span, spines=spines)]
+    logic = (BITS_LEFT, BITS_LEFT)
+    band.append(draw_row(plan, Row("substrate", nmos_logic), 0.0, 0.0, logic, spines=spines, tie=tie))
+    band.append(draw_row(plan, Row("nwell", pmos_logic, body="vdd"), 0.0, band[-1]["bottom"], logic, spines=spines,
+                         tie=tie))
+    top = min(placed["bottom"] for placed in band)
+
+    # LEGS, STEPS AND REFERENCES
     wells = []
     for row in rows:
         placed = draw_row(plan, row, 0.0, top, tap_span, spines=spines, tie=tie)
@@ -208,7 +217,7 @@ def plan_layout(design, core):
         top = placed["bottom"]
     bottom = top
 
-    # One n-well under all the PMOS rows
+    # One n-well under the legs, steps and MP rows
     plan.rect("nwell", min(well[0] for well in wells), min(well[1] for well in wells),
               max(well[2] for well in wells), max(well[3] for well in wells))
 
@@ -224,7 +233,9 @@ def plan_layout(design, core):
         x, y = tops[net]
         plan.labels.append((net, x - SPINE_WIDTH / 2, y - 0.2, x + SPINE_WIDTH / 2, y + 0.2))
     right = max(tie + 0.8, max(spines.values()) + SPINE_WIDTH / 2)
-    draw_ring(plan, ring_left, bottom - RING_CLEARANCE + 0.35, right + RING_CLEARANCE, RING_CLEARANCE)
+
+    # The last row's bottom already keeps 0.35 um below its lowest track
+    draw_ring(plan, ring_left, bottom + 0.35 - RING_CLEARANCE, right + RING_CLEARANCE, RING_CLEARANCE)
 
     # Every kit instance of the netlist drawn once
     wanted = sorted(netlist)
