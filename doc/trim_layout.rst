@@ -8,13 +8,13 @@ The cell dai_trim
 
 The cell is one column of rows inside a p-tap guard ring on ``vss``. From the top:
 
-- The first row holds MTr, three MT fingers in series, with a dummy MT finger on ``vss`` at each end, and the six inverter NMOS of the code logic.
-- The second row holds the six IL DAC legs as one six-finger device with ``il_ref`` on the shared drains. The two legs of lcode1 stand at the ends and the lcode0 leg next to the middle. Beside the legs, each code bit has a group of its own with its inverter PMOS and its two gate switches, the L bits first.
+- The top band holds MTr on the left, three MT fingers in series with a dummy MT finger on ``vss`` at each end. On the right stand the two rows of the code logic, the six inverter NMOS in the upper one and the inverter PMOS and two gate switches of each bit in the lower one. Each bit has a group of its own in both rows, the L bits first.
+- The next row holds the six IL DAC legs as one six-finger device with ``il_ref`` on the shared drains. The two legs of lcode1 stand at the ends and the lcode0 leg next to the middle.
 - Four rows hold the 29 trim diode units MTD and the 15 IQ step units MQS0 to MQS3, eleven fingers to a row. Fingers come in pairs that share a drain strip, diode pairs and step pairs by turns, and the steps of each bit are dealt over the four rows. Each diode finger has its gate tied to its drain strip on local interconnect.
 - MPr and MPf follow, each three MP units in series drawn as one device whose inner nodes are the shared strips, with a dummy MP unit on ``vdd`` at each end.
 - MLr, MQ and MF close the column, three units in series each in the same way, with a dummy unit on ``vss`` at each end.
 
-All the PMOS rows, from the legs down to MPf, share one n-well on ``vdd``. Each row's tap meets ``vdd`` or ``vss`` through a tie at its right end, so no source is fed through the well alone. Metal-2 tracks run above and below each row, and two nets share a track where their spans leave room. Metal-3 spines over the legs carry ``il_ref``, ``iqp_ref``, ``iqn_ref``, ``vdd`` and ``vss`` down the column. Each bit's group carries the spines of its code, its inverted code and its gate line, and ``pbias`` and ``trim`` run in the first L and the first Q group. The twelve ports are labelled on metal 3 at the tops of their spines, in the cell's port order.
+The legs, the diode and step rows and MPr and MPf share one n-well on ``vdd``, and the row of gate switches has an n-well of its own. Each row's tap meets ``vdd`` or ``vss`` through a tie at its right end, so no source is fed through a well alone. MTr's tap runs into the guard ring instead. Metal-2 tracks run above and below each row, and two nets share a track where their spans leave room. Metal-3 spines over the legs carry ``il_ref``, ``iqp_ref``, ``iqn_ref``, ``vdd`` and ``vss`` down the column. Each bit's group carries the spines of its code, its inverted code and its gate line, and ``pbias`` and ``trim`` run in the first L and the first Q group. The twelve ports are labelled on metal 3 at the tops of their spines, in the cell's port order.
 
 The generator refuses a design whose trim diode and step units differ, since they share rows, and one whose diode count leaves a diode and a step finger in one row without a partner of their own kind.
 
@@ -49,11 +49,11 @@ We ran ``signoff run signoff/dai.toml --only drc,lvs,pex -D block_layout=build/d
      - PASS, 92 devices and 12 ports match, in the configured port order
      - PASS, 139 devices and 10 ports match, in the configured port order
    * - PEX
-     - PASS, 1074.7 fF of wiring capacitance
-     - PASS, 1629.6 fF of wiring capacitance
+     - PASS, 1062.4 fF of wiring capacitance
+     - PASS, 1614.4 fF of wiring capacitance
    * - Size
-     - 118.21 × 66.275 µm, 7834.4 µm²
-     - 118.21 × 127.02 µm, 15015 µm²
+     - 118.21 × 63.975 µm, 7562.5 µm²
+     - 118.21 × 124.72 µm, 14743 µm²
 
 ``python3 layout/guard_ring.py build/dai_trim/dai_trim.gds --cell dai_trim`` passes as well.
 

@@ -56,9 +56,9 @@ The cells and the block are written as Magic Tcl from one template and drawn wit
 - Below them, the NMOS row holds MSsense, MN1, MN2 and MSkick.
 - At the bottom, the nine PNPs form a 3 × 3 array at the kit's own pitch with Q1 in the centre, and R1 stands beside them. A metal-2 ring through the eight outer emitters makes `e8`, and `e1` leaves Q1 on metal 3.
 
-`dai_trim` is one column of rows inside its own p-tap guard ring on `vss`. MTr and the code inverters' NMOS lie at the top, then the six IL DAC legs beside the inverter PMOS and gate switches of the six code bits. Four rows under them hold the trim diode MTD and the IQ steps MQS0 to MQS3, in one n-well with the legs, MPr and MPf. The reference stacks follow, each as one device of three fingers in series with a dummy at each end. Nets share metal-2 tracks where their spans allow, and the twelve ports are labelled on metal 3 in the cell's port order. It passes DRC, LVS and extraction through signoff as a cell of its own.
+`dai_trim` is one column of rows inside its own p-tap guard ring on `vss`. MTr stands at the top left, beside two rows of code logic, one for the inverters' NMOS and one for the inverters' PMOS and the gate switches. The six IL DAC legs follow in a row of their own, then four rows of the trim diode MTD and the IQ steps MQS0 to MQS3, all in one n-well with MPr and MPf. The reference stacks follow, each as one device of three fingers in series with a dummy at each end. Nets share metal-2 tracks where their spans allow, and the twelve ports are labelled on metal 3 in the cell's port order. It passes DRC, LVS and extraction through signoff as a cell of its own.
 
-The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring, and routes `il_ref`, `iqp_ref`, `iqn_ref`, `pbias`, `vdd` and `vss` between them on metal 3 and 4. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell. `signoff run signoff/dai.toml --only drc,lvs,pex -D block_layout=build/dai/dai.gds` passes, at 15015 µm² against the 10000 µm² of row `area`. Without `-D` the block is judged on its schematic, as the pending list still expects. The section *Layout* of the trim cell's note gives the floorplans, the results and why the block is too large.
+The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring, and routes `il_ref`, `iqp_ref`, `iqn_ref`, `pbias`, `vdd` and `vss` between them on metal 3 and 4. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell. `signoff run signoff/dai.toml --only drc,lvs,pex -D block_layout=build/dai/dai.gds` passes, at 14743 µm² against the 10000 µm² of row `area`. Without `-D` the block is judged on its schematic, as the pending list still expects. The section *Layout* of the trim cell's note gives the floorplans, the results and why the block is too large.
 
 `python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. With `--cell dai_bias` on `build/dai_bias/dai_bias.gds` it passes for the bias cell too, and with `--cell dai_trim` for the trim cell. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
 
