@@ -55,7 +55,7 @@ def _metal4(plan, x0, y0, x1, y1):
     plan.rect("metal4", min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
 
-def _channel_route(plan, net, source, target, y):
+def _channel_route(plan, source, target, y):
     """Down from source on metal 4, along the channel at y on metal 3, and down onto target's spine on metal 4."""
     plan.via3(*source)
     _metal4(plan, source[0], source[1], source[0], y)
@@ -102,7 +102,7 @@ def plan_block(core, bias, trim):
         x, bottom, _ = placed_core.spine(net)
         target_x, _, target_top = placed_trim.spine(net, lowest=False)
         y = snap(placed_core.bounds[1] - CHANNEL_CLEARANCE - index * SPINE_PITCH)
-        _channel_route(plan, net, (x, snap(bottom + 0.2)), (target_x, snap(target_top - 0.2)), y)
+        _channel_route(plan, (x, snap(bottom + 0.2)), (target_x, snap(target_top - 0.2)), y)
 
     # BIAS TO TRIM
     # pbias down the bias and across the top of dai_trim on metal 4
@@ -146,7 +146,8 @@ def plan_block(core, bias, trim):
 
 def render_tcl(core, bias, trim):
     plan, parts = plan_block(core, bias, trim)
-    return render_cell(plan, CELL, "dawn_gyrator.block_layout", trim.source, parts)
+    source = f"{core.source}, {bias.source} and {trim.source}"
+    return render_cell(plan, CELL, "dawn_gyrator.block_layout", source, parts)
 
 
 def write_tcl(core, bias, trim, folder):
