@@ -10,6 +10,7 @@ from .bench import SimulationError, write_benches, zin_settings
 from .bias import corner_table, load_bias, run_corner, write_bias
 from .block import write_block_benches
 from .bias_layout import build_bias_layout
+from .block_layout import build_block_layout
 from .design import PORTS, Q_CODES, DesignError, load_design
 from .layout import LayoutError, build_layout
 from .netlist import write_core
@@ -21,7 +22,8 @@ from .sensitivity import run_sensitivity, sensitivity_table
 from .spec import SpecError, load_spec
 from .tables import WORKERS, TableError, build_tables, tables_summary
 from .temperature import run_temperatures, temperature_table
-from .trim import load_trim, nominal_step, write_block
+from .trim import load_trim, nominal_step, write_block, write_trim
+from .trim_layout import build_trim_layout
 from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
 
@@ -50,8 +52,12 @@ def build(arguments):
         if spec.bias is None:
             raise SpecError(f"{arguments.spec}: field 'trim' needs field 'bias', as the trim cell's DAC runs from it")
         trim_design = load_trim(spec.trim)
+        folder = Path(arguments.out) / "dai_trim"
+        print(f"schematic  {write_trim(trim_design, design, folder)}")
+        print(f"layout     {build_trim_layout(trim_design, design, folder)}")
         folder = Path(arguments.out) / "dai"
-        print(f"schematic  {write_block(trim_design, design, folder)}")
+        print(f"schematic  {write_block(trim_design, folder)}")
+        print(f"layout     {build_block_layout(design, bias_design, trim_design, folder)}")
         for path in write_block_benches(trim_design, folder):
             print(f"bench      {path}")
 
