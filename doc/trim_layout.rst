@@ -62,7 +62,26 @@ The block misses the row ``area``, which allows 10000 µm². ``dai_core`` and ``
 Sign-off of the block
 ~~~~~~~~~~~~~~~~~~~~~
 
-We also ran the whole ``signoff run signoff/dai.toml`` with ``dai`` laid out. DRC, LVS and extraction passed for all four cells. With a layout of the block, the supply and start-up benches run on its extracted netlist, and the rows ``total_current``, ``startup`` and ``startup_current`` passed there. Their rows on the pending list then fail, since nothing fails under them, and the run ended ``SIGNOFF FAIL``. The fault ``startup_open`` was not caught either, because it leaves the start-up branch out of the schematic of ``dai_bias`` only and the extracted block keeps it. ``signoff/dai.toml`` therefore lists the block's layout only when the variable ``block_layout`` is set, as above, until the pending list drops those three rows and the fault removes the branch from the layout too.
+We also ran the whole ``signoff run signoff/dai.toml -D block_layout=build/dai/dai.gds``. DRC, LVS and extraction passed for all four cells. With a layout of the block, the supply and start-up benches run on its extracted netlist, and three rows passed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - Extracted block
+     - Limit
+   * - ``total_current``
+     - 19.03 µA
+     - at most 20 µA
+   * - ``startup``
+     - 24.7 µs
+     - at most 100 µs
+   * - ``startup_current``
+     - 0.999
+     - 0.98 to 1.02
+
+Their rows on the pending list then fail, since nothing fails under them, and the run ended ``SIGNOFF FAIL``. The fault ``startup_open`` was not caught either, because it leaves the start-up branch out of the schematic of ``dai_bias`` only and the extracted block keeps it. ``signoff/dai.toml`` therefore lists the block's layout only when the variable ``block_layout`` is set, as above, until the pending list drops those three rows and the fault removes the branch from the layout too.
 
 Not done
 ~~~~~~~~
