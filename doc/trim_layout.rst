@@ -21,7 +21,7 @@ The generator refuses a design whose trim diode and step units differ, since the
 The block dai
 ~~~~~~~~~~~~~
 
-``dai_core`` and ``dai_bias`` stand side by side with their tops level, and ``dai_trim`` lies under both. Each cell keeps its own guard ring, with 0.5 µm between rings. The routing between the cells uses metal 3 and 4 only.
+``dai_core`` and ``dai_bias`` stand side by side with their tops level, and ``dai_trim`` lies under both. Each cell keeps its own guard ring, with 0.5 µm between rings. The routing between the cells runs on metal 3 and 4, and drops to metal 2 only where the supplies of ``dai_bias`` meet the tie tracks of ``dai_trim``.
 
 - ``il_ref``, ``iqp_ref``, ``iqn_ref``, ``vdd`` and ``vss`` leave the bottoms of the spines of ``dai_core`` on metal 4, run along a channel under ``dai_core`` on metal 3 and come down onto the spines of ``dai_trim`` on metal 4.
 - ``pbias`` comes down over ``dai_bias`` on metal 4 and crosses the top of ``dai_trim`` to its spine.
