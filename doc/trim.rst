@@ -1,7 +1,7 @@
 The trim cell dai_trim and the block dai
 ========================================
 
-``dai_trim`` holds the diode references of the ML, MP and MT mirrors of ``dai_core`` and the two code DACs that set them. The block ``dai`` joins it to ``dai_core`` and ``dai_bias``, so that IL and r = I_MP/I_ML follow the codes on the block's pins. Both are written from ``specs/dai_trim.design.toml`` into ``build/dai/dai.spice`` by ``dawn-gyrator build``. Neither is laid out yet.
+``dai_trim`` holds the diode references of the ML, MP and MT mirrors of ``dai_core`` and the two code DACs that set them. The block ``dai`` joins it to ``dai_core`` and ``dai_bias``, so that IL and r = I_MP/I_ML follow the codes on the block's pins. ``dawn-gyrator build`` writes their schematics from ``specs/dai_trim.design.toml`` into ``build/dai_trim/dai_trim.spice`` and ``build/dai/dai.spice`` and draws both. The section Layout gives the floorplans.
 
 Circuit
 -------
@@ -35,7 +35,7 @@ The nfet_01v8 feed was first drawn 0.42 µm wide. At the ss corner that size sto
 Benches
 -------
 
-Signoff lists ``dai`` as a cell with no layout yet and runs its benches on the schematic, with the cells of ``dai_core`` and ``dai_bias`` also from their schematics.
+Signoff runs the benches of ``dai`` on its extracted netlist, which holds all three cells.
 
 - ``supply`` ramps the supply from zero over 10 µs with lcode 3 and qcode 15 on the pins, and prints the mean supply current over the last 50 µs of 300 µs.
 - ``startup`` takes the running block's supply current from a plain operating point. It then ramps the supply from zero over 10 µs and over 1 ms with no nodeset or initial condition, runs 300 µs past the ramp and prints ``t_settle_us`` and ``i_final_ratio`` for each ramp.
@@ -57,7 +57,7 @@ The runs are these.
      - Gives
    * - S1
      - ``signoff run signoff/dai.toml``
-     - rows total_current, startup and startup_current on the schematic, and fault startup_open
+     - DRC, LVS and extraction of all four cells, rows total_current, startup, startup_current and area on the extracted block, and fault startup_open
    * - R1
      - ``dawn-gyrator ratio specs/dai.toml --block --lcode 0``
      - r through the DACs at the Lmax setting
@@ -65,7 +65,7 @@ The runs are these.
      - ``dawn-gyrator ratio specs/dai.toml --block --lcode 3``
      - r through the DACs at the highest IL code
 
-S1 meets the three rows at every corner on the schematic. They stay in ``signoff/pending`` until ``dai`` is laid out and extracted.
+S1 meets the three rows at every corner on the extracted block.
 
 .. list-table::
    :header-rows: 1
@@ -80,19 +80,19 @@ S1 meets the three rows at every corner on the schematic. They stay in ``signoff
      - 19.03 (ff_125)
      - at most 20
    * - ``t_settle_us``, 10 µs ramp
-     - 10.9 (ff_125)
-     - 23.8 (sf_m40)
+     - 11.8 (ff_125)
+     - 24.7 (sf_m40)
      - at most 100
    * - ``t_settle_us``, 1 ms ramp
      - 0
      - 0
      - at most 100
    * - ``i_final_ratio``
-     - 0.9992 (sf_m40)
-     - 1.0007 (fs_27)
+     - 0.9990 (fs_m40)
+     - 1.0003 (ff_125)
      - 0.98 to 1.02
 
-Fault ``startup_open`` takes the drain of the start-up device MSkick off ``pbias`` and puts it on ``vss``, in the schematic and the layout of ``dai_bias`` alike. In S1 the block then stays off and ``i_final_ratio`` falls to about 1.3e-5, so row startup_current fails as the fault asks.
+Fault ``startup_open`` takes the drain of the start-up device MSkick off ``pbias`` and puts it on ``vss``, in the schematic and the layout of ``dai_bias`` alike. S1 finds row startup_current failing under the patch, as the fault asks. A run of the startup bench under the patch at tt 27 °C on the schematic, ``signoff sim signoff/dai.toml startup --corner tt_27``, showed the block staying off, with ``i_final_ratio`` at 1.3e-5.
 
 R1 and R2 give r at the top code as follows. In the window of the extracted core, from *The Q window of dai_core under corners and mismatch*, section Window at the corners, q_start lies between 0.962 and 0.986 and stable_to between 1.026 and 1.077 over the corners and the two IL codes. Its lowest stable_to is 1.0256 at fs −40 °C and lcode 3.
 
@@ -122,6 +122,73 @@ At lcode 0 and 125 °C the top r lies below q_start at tt, ff and sf, equals it 
 
 In R2 at ff 27 °C and qcode 5 the power-up transient of ``optran`` left the whole block off, with ``il_ref`` at 0.42 V and every mirror at a few nanoamperes. The startup bench at the same corner, with lcode 3 and qcode 15, starts from both ramps. We have not found what makes that one setting stay off.
 
+Layout
+------
+
+``dawn-gyrator build`` writes the layout of ``dai_trim`` into ``build/dai_trim/dai_trim.gds`` and that of the whole block into ``build/dai/dai.gds``. Both are drawn with the kit's generators through the same Magic Tcl template as ``dai_core`` and ``dai_bias``, and each generator checks that it has drawn every kit instance of its netlist once.
+
+The cell dai_trim
+~~~~~~~~~~~~~~~~~
+
+The cell is one column of rows inside a p-tap guard ring on ``vss``. From the top:
+
+- The top band holds MTr on the left, three MT fingers in series with a dummy MT finger on ``vss`` at each end. On the right stand the two rows of the code logic, the six inverter NMOS in the upper one and the inverter PMOS and two gate switches of each bit in the lower one. Each bit has a group of its own in both rows, the L bits first.
+- The next row holds the six IL DAC legs as one six-finger device with ``il_ref`` on the shared drains. The two legs of lcode1 stand at the ends and the lcode0 leg next to the middle.
+- Four rows hold the 29 trim diode units MTD and the 15 IQ step units MQS0 to MQS3, eleven fingers to a row. Fingers come in pairs that share a drain strip, diode pairs and step pairs by turns, and the steps of each bit are dealt over the four rows. Each diode finger has its gate tied to its drain strip on local interconnect.
+- MPr and MPf follow, each three MP units in series drawn as one device whose inner nodes are the shared strips, with a dummy MP unit on ``vdd`` at each end.
+- MLr, MQ and MF close the column, three units in series each in the same way, with a dummy unit on ``vss`` at each end.
+
+The legs, the diode and step rows and MPr and MPf share one n-well on ``vdd``, and the row of gate switches has an n-well of its own. Each row's tap meets ``vdd`` or ``vss`` through a tie at its right end, so no source is fed through a well alone. MTr's tap runs into the guard ring instead. Metal-2 tracks run above and below each row, and two nets share a track where their spans leave room. Metal-3 spines over the legs carry ``il_ref``, ``iqp_ref``, ``iqn_ref``, ``vdd`` and ``vss`` down the column. Each bit's group carries the spines of its code, its inverted code and its gate line, and ``pbias`` and ``trim`` run in the first L and the first Q group. The twelve ports are labelled on metal 3 at the tops of their spines, in the cell's port order.
+
+The generator refuses a design whose trim diode and step units differ, since they share rows, and one whose diode count leaves a diode and a step finger in one row without a partner of their own kind.
+
+The block dai
+~~~~~~~~~~~~~
+
+``dai_core`` and ``dai_bias`` stand side by side with their tops level, and ``dai_trim`` lies under both. Each cell keeps its own guard ring, with 0.5 µm between rings. The routing between the cells runs on metal 3 and 4, and drops to metal 2 only where the supplies of ``dai_bias`` meet the tie tracks of ``dai_trim``.
+
+- ``il_ref``, ``iqp_ref``, ``iqn_ref``, ``vdd`` and ``vss`` leave the bottoms of the spines of ``dai_core`` on metal 4, run along a channel under ``dai_core`` on metal 3 and come down onto the spines of ``dai_trim`` on metal 4.
+- ``pbias`` comes down over ``dai_bias`` on metal 4 and crosses the top of ``dai_trim`` to its spine.
+- ``vdd`` and ``vss`` of ``dai_bias`` come down on metal 4 beside the spines of ``dai_trim`` onto the tie tracks of its top rows.
+- The output leg ``iref`` of ``dai_bias`` is tied to ``vdd`` on metal 4 beside its spines.
+
+The ten ports of the block are labelled on metal 3 in the top cell, over the spines of ``dai_core`` for ``inp``, ``inn``, ``vdd`` and ``vss`` and over those of ``dai_trim`` for the code inputs. One Magic run draws the three cells and then the block, so that each cell that the kit's generators make has one name in ``dai.gds``.
+
+Results
+~~~~~~~
+
+S1, ``signoff run signoff/dai.toml``, gave these results for the two layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Check
+     - dai_trim
+     - dai
+   * - DRC
+     - PASS, no violation in the kit's KLayout deck or in Magic's full rules
+     - PASS, no violation in either
+   * - LVS
+     - PASS, 92 devices and 12 ports match, in the configured port order
+     - PASS, 139 devices and 10 ports match, in the configured port order
+   * - PEX
+     - PASS, 1062.4 fF of wiring capacitance
+     - PASS, 1614.4 fF of wiring capacitance
+   * - Size
+     - 118.21 × 63.975 µm, 7562.5 µm²
+     - 118.21 × 124.72 µm, 14743 µm²
+
+``python3 layout/guard_ring.py build/dai_trim/dai_trim.gds --cell dai_trim`` passes as well.
+
+The block misses the row ``area``, which allows 10000 µm². ``dai_core`` and ``dai_bias`` side by side already take a band of 116.5 × 60.5 µm, and ``dai_core`` is 17 µm shorter than ``dai_bias``, which leaves a channel of about 79 × 17 µm empty under it. The trim cell is wide because each reference stack with its two end dummies is 103 µm long at L = 20 µm. Its track bands cost more than the devices themselves in the rows of 0.42 µm wide diode and step units. Turning the long devices so that their channels run across the rows would shorten these rows, but by our estimate of such a floorplan the block would still stand near 11000 µm².
+
+Layout not done
+~~~~~~~~~~~~~~~
+
+- No bench has been run on the extracted ``dai_trim`` alone.
+- The reference stacks and the diode and step rows cannot share a centroid with the devices of ``dai_core`` that they mirror, which sit in another cell.
+
 Attempts
 --------
 
@@ -135,5 +202,6 @@ Open
 
 - The DAC's top r over temperature, above. Closing it needs references whose error does not follow temperature, or headroom for MQ, within the current budget. The replica of the architecture, which holds the reference drains at V(inp), is not built.
 - The step falls from 0.0103 to about 0.008 at lcode 3 and −40 °C, where the low codes then lie up to 0.03 above their r.
-- The block draws 17.7 to 19.0 µA at 125 °C in S1, above the 15 µA that the second review's case 2 sets for the simulated current at 125 °C, since the kit's resistor model holds res_xhigh_po flat against its stated coefficient. The bias is not compensated yet (``unbuilt:dai:ptat_bias``).
-- The layout of ``dai_trim`` and ``dai``, and the zin and stab benches on the code pins.
+- The extracted block draws 17.7 to 19.0 µA at 125 °C in S1, above the 15 µA that the second review's case 2 sets for the simulated current at 125 °C, since the kit's resistor model holds res_xhigh_po flat against its stated coefficient. The bias is not compensated yet (``unbuilt:dai:ptat_bias``).
+- Row ``area``: the block is 14743 µm² against 10000 µm², as the section Layout explains.
+- The zin and stab benches still run on ``dai_core`` with ideal references, not on the code pins of ``dai``.

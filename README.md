@@ -1,6 +1,6 @@
 # dawn-gyrator
 
-dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The first cells are the gyrator core `dai_core`, laid out and signed off, and the PTAT bias `dai_bias`, laid out and through DRC, LVS and extraction. The IL replica and the trim DACs that make the whole block `dai` come next.
+dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The block `dai` joins the gyrator core `dai_core`, the PTAT bias `dai_bias` and the trim cell `dai_trim`, each laid out and through DRC, LVS and extraction, and the block is laid out whole. It is not signed off: its area, the trim DACs' accuracy over temperature and the rows in `signoff/pending` are open, and the IL replica is not built.
 
 ## Set-up
 
@@ -42,7 +42,7 @@ The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `
 
 ## The trim cell dai_trim and the block dai
 
-`dai_trim` holds the diode references of ML, MP and MT and the two code DACs. The block `dai` joins it to `dai_core` and `dai_bias` with the pins of the trim table. `dawn-gyrator build` writes both schematics into `build/dai/dai.spice` from `specs/dai_trim.design.toml`, which the spec file names in its field `trim`, and the benches `supply` and `startup` beside them. Neither cell is laid out yet, so signoff lists `dai` with no layout and judges its rows on the schematic.
+`dai_trim` holds the diode references of ML, MP and MT and the two code DACs. The block `dai` joins it to `dai_core` and `dai_bias` with the pins of the trim table. `dawn-gyrator build` writes both schematics into `build/dai/dai.spice` from `specs/dai_trim.design.toml`, which the spec file names in its field `trim`, and the benches `supply` and `startup` beside them. Both are laid out, and signoff runs the block's benches on its extracted netlist.
 
 | order | port of dai | function |
 |---|---|---|
@@ -76,7 +76,7 @@ The cells and the block are written as Magic Tcl from one template and drawn wit
 
 `dai_trim` is one column of rows inside its own p-tap guard ring on `vss`. MTr stands at the top left, beside two rows of code logic, one for the inverters' NMOS and one for the inverters' PMOS and the gate switches. The six IL DAC legs follow in a row of their own, then four rows of the trim diode MTD and the IQ steps MQS0 to MQS3, all in one n-well with MPr and MPf. The reference stacks follow, each as one device of three fingers in series with a dummy at each end. Nets share metal-2 tracks where their spans allow, and the twelve ports are labelled on metal 3 in the cell's port order. It passes DRC, LVS and extraction through signoff as a cell of its own.
 
-The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring, and routes `il_ref`, `iqp_ref`, `iqn_ref`, `pbias`, `vdd` and `vss` between them on metal 3 and 4. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell. `signoff run signoff/dai.toml --only drc,lvs,pex -D block_layout=build/dai/dai.gds` passes, at 14743 µm² against the 10000 µm² of row `area`. Without `-D` the block is judged on its schematic, as the pending list still expects. The section *Layout* of the trim cell's note gives the floorplans, the results and why the block is too large.
+The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring, and routes `il_ref`, `iqp_ref`, `iqn_ref`, `pbias`, `vdd` and `vss` between them on metal 3 and 4. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell. `signoff run signoff/dai.toml` passes it in DRC, LVS and extraction, at 14743 µm² against the 10000 µm² of row `area`. The section *Layout* of the trim cell's note gives the floorplans, the results and why the block is too large.
 
 `python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. With `--cell dai_bias` on `build/dai_bias/dai_bias.gds` it passes for the bias cell too, and with `--cell dai_trim` for the trim cell. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
 
