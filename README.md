@@ -123,17 +123,17 @@ The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, 
 
 ## CI time
 
-One extracted `zin` run at one corner, seventeen settings with their power-up transients, took 9.8 s of wall time, measured with `time signoff sim signoff/dai.toml zin --corner tt_27 --samples 0`. The whole `.ci/run` on a fresh clone with an empty HOME took 316 s on this 8-core machine, measured with `time env HOME=$(mktemp -d) bash .ci/run`. `.ci/run` prints its own run time too. Both are far inside the budget of 45 minutes.
+One extracted `zin` run at one corner, seventeen settings with their power-up transients, took 9.8 s of wall time, measured with `time signoff sim signoff/dai.toml zin --corner tt_27 --samples 0`. The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 662 s on this 8-core machine, with the block `dai` laid out and its supply, start-up and tran benches added. It had been 316 s with `dai_core` alone. Both are far inside the budget of 45 minutes.
 
 ## Repository
 
 | folder | holds |
 |---|---|
-| `dawn_gyrator/` | the package, with spec and design loading, the small-signal models, the device tables, netlist, bench and Tcl rendering, the zin and stab post scripts, the window search and the command line |
+| `dawn_gyrator/` | the package, with spec and design loading, the small-signal models, the device tables, netlist, bench and Tcl rendering, a layout generator for each cell over one module of primitives, the post scripts of the benches, the window search, the datasheet and the command line |
 | `templates/` | Jinja2 netlist and bench templates, and the Magic Tcl template of the cells |
-| `specs/` | the first chip's spec file and the design files of dai_core and dai_bias |
+| `specs/` | the first chip's spec file and the design files of dai_core, dai_bias and dai_trim |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
 | `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
-| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note and the small-signal model note |
+| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note, the trim cell and block note, the small-signal model note and the generated datasheet |
 | `build/` | everything generated, ignored by git |
