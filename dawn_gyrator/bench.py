@@ -55,6 +55,13 @@ class Sine:
 SINE = Sine(frequency_hz=1e6, amplitude_na=10, cycles=30, points_per_cycle=200)
 
 
+def device_probes(design, key, name, quantity, path="xdut"):
+    """ngspice vectors of one quantity of every finger of a device group, such as MLa's [id]."""
+    device = design.devices[key]
+    return [f"@m.{path}.x{name.lower()}_{unit}_{finger}.msky130_fd_pr__{device.model}[{quantity}]"
+            for unit in range(1, device.units + 1) for finger in range(1, device.fingers + 1)]
+
+
 def setting_name(lcode, qcode, repeat=False):
     return f"lcode{lcode}_qcode{qcode:02d}" + ("_repeat" if repeat else "")
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .bench import OPTRAN, probe_values, simulate
+from .bench import OPTRAN, probe_values, setting_name, simulate
 from .bias import render_bias
 from .design import L_CODES, Q_CODES
 from .netlist import environment, render_core
@@ -22,7 +22,7 @@ class Codes:
 
     @property
     def name(self):
-        return f"lcode{self.lcode}_qcode{self.qcode:02d}"
+        return setting_name(self.lcode, self.qcode)
 
     @property
     def levels(self):

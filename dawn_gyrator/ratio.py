@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .bench import Setting, SimulationError, run_settings
+from .bench import Setting, SimulationError, device_probes, run_settings, setting_name
 from .block import Codes, run_codes
 from .design import Q_CODES
 from .trim import code_ratio
@@ -23,14 +23,12 @@ class CodeRatio:
 
 
 def _probes(design, group, path="xdut"):
-    device = design.devices["mp" if group.startswith("MP") else "ml"]
-    return [f"@m.{path}.x{group.lower()}_{unit}_{finger}.msky130_fd_pr__{device.model}[id]"
-            for unit in range(1, device.units + 1) for finger in range(1, device.fingers + 1)]
+    return device_probes(design, "mp" if group.startswith("MP") else "ml", group, "id", path)
 
 
 def run_ratio(design, corner, folder, lcode=0, offsets=None):
     """I_MP/I_ML of each half at every qcode, read from the device currents of the schematic."""
-    settings = [Setting(f"lcode{lcode}_qcode{code:02d}", design.il(lcode), design.trim.ratio(code))
+    settings = [Setting(setting_name(lcode, code), design.il(lcode), design.trim.ratio(code))
                 for code in range(Q_CODES)]
     probes = [probe for pair in HALVES.values() for group in pair for probe in _probes(design, group)]
     _, values = run_settings(design, settings, corner.process, corner.temp, folder, vdd=corner.vdd, probes=probes,

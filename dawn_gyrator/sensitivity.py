@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .bench import Setting, SimulationError, run_settings
+from .bench import Setting, SimulationError, device_probes, run_settings
 from .design import Q_CODES
 from .models import central_step, inductance_sensitivity
 from .zin import ZinError, analyse
@@ -8,12 +8,6 @@ from .zin import ZinError, analyse
 # The lossy model's figure (the current-mirror OTA paper, equation 13) and the band the study holds it to
 EXPECTED = -2.0
 BAND = 0.3
-
-
-def _gm_probes(design):
-    device = design.devices["m1"]
-    return [f"@m.xdut.xm1a_{unit}_{finger}.msky130_fd_pr__{device.model}[gm]"
-            for unit in range(1, device.units + 1) for finger in range(1, device.fingers + 1)]
 
 
 @dataclass(frozen=True)
@@ -43,7 +37,7 @@ def run_sensitivity(design, corner, folder, code=Q_CODES - 1):
     """L and gm1 of M1a at IL 5% below and above the Lmax setting, at one qcode."""
     low, high = central_step(design.il(0))
     settings = [Setting(f"il_{tag}", il, design.trim.ratio(code)) for tag, il in (("low", low), ("high", high))]
-    probes = _gm_probes(design)
+    probes = device_probes(design, "m1", "M1a", "gm")
     sweeps, values = run_settings(design, settings, corner.process, corner.temp, folder, vdd=corner.vdd,
                                   probes=probes)
     points = []

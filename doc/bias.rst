@@ -1,7 +1,7 @@
 The PTAT bias cell dai_bias
 ==========================
 
-``dai_bias`` makes the reference current of the whole block. Its schematic is written from ``specs/dai_bias.design.toml`` into ``build/dai_bias/dai_bias.spice`` by ``dawn-gyrator build``, and its layout into ``build/dai_bias/dai_bias.gds`` by the same command. The DACs and replica that carry its current into ``dai_core`` are not built yet.
+``dai_bias`` makes the reference current of the whole block. Its schematic is written from ``specs/dai_bias.design.toml`` into ``build/dai_bias/dai_bias.spice`` by ``dawn-gyrator build``, and its layout into ``build/dai_bias/dai_bias.gds`` by the same command. The trim cell ``dai_trim`` carries its current into ``dai_core`` in the block ``dai``, as the note *The trim cell dai_trim and the block dai* describes. The replica is not built.
 
 Circuit
 -------
