@@ -19,9 +19,11 @@ from .ratio import misses, ratio_table, run_block_ratio, run_ratio
 from .report import run_corner as run_report_corner
 from .report import write_report
 from .sensitivity import run_sensitivity, sensitivity_table
+from .sizing import DESIGN_FILE, SizingError, write_sizing
 from .spec import SpecError, load_spec
 from .tables import WORKERS, TableError, build_tables, tables_summary
 from .temperature import run_temperatures, temperature_table
+from .opmodel import ModelError
 from .trim import load_trim, nominal_step, write_block, write_trim
 from .trim_layout import build_trim_layout
 from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
@@ -35,9 +37,25 @@ def check(arguments):
           f"{spec.current_ua:g} uA budget, {len(spec.corners)} corners")
 
 
+def size(arguments):
+    spec = load_spec(arguments.spec)
+    folder = Path(arguments.out) / spec.name
+    _, path, report = write_sizing(spec, folder, workers=arguments.workers)
+    print(report, end="")
+    print(f"design     {path}")
+
+
+def sized_design(spec, out, given=None):
+    """The design file that dawn-gyrator size wrote for the spec, or the one given."""
+    path = Path(given) if given else Path(out) / spec.name / DESIGN_FILE
+    if not given and not path.is_file():
+        raise SizingError(f"{path}: no sized design file; run dawn-gyrator size first")
+    return load_design(path)
+
+
 def build(arguments):
     spec = load_spec(arguments.spec)
-    design = load_design(spec.design)
+    design = sized_design(spec, arguments.out, arguments.design)
     folder = Path(arguments.out) / design.cell
     print(f"schematic  {write_core(design, folder)}")
     for path in write_benches(design, folder):
@@ -51,7 +69,7 @@ def build(arguments):
     if spec.trim is not None:
         if spec.bias is None:
             raise SpecError(f"{arguments.spec}: field 'trim' needs field 'bias', as the trim cell's DAC runs from it")
-        trim_design = load_trim(spec.trim)
+        trim_design = load_trim(spec.trim, design)
         folder = Path(arguments.out) / "dai_trim"
         print(f"schematic  {write_trim(trim_design, design, folder)}")
         print(f"layout     {build_trim_layout(trim_design, design, folder)}")
@@ -169,7 +187,7 @@ def ratio(arguments):
     corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
     workers = arguments.workers or os.cpu_count() or 1
     if arguments.block:
-        trim_design = load_trim(_trim_path(spec, arguments.spec))
+        trim_design = load_trim(_trim_path(spec, arguments.spec), design)
         bias_design = _bias_design(spec, arguments.spec)
         step = nominal_step(trim_design, design)
         folder = Path(arguments.out) / "dai" / "ratio" / f"lcode{arguments.lcode}"
@@ -270,8 +288,15 @@ def main(argv=None):
     checking = commands.add_parser("check", help="read a spec file and its design file, and report what they ask")
     checking.add_argument("spec")
     checking.set_defaults(run=check)
+    sizing = commands.add_parser("size", help="size dai_core from the spec file and write its design file and "
+                                 "the prediction of its port")
+    sizing.add_argument("spec")
+    sizing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    sizing.add_argument("--out", default="build", help="folder for generated files (default build)")
+    sizing.set_defaults(run=size)
     building = commands.add_parser("build", help="render the netlist and benches and write the layout")
     building.add_argument("spec")
+    building.add_argument("--design", help="a dai_core design file in place of the sized one")
     building.add_argument("--out", default="build", help="folder for generated files (default build)")
     building.set_defaults(run=build)
     windowing = commands.add_parser("window", help="find the Q window in r at corners or on mismatch samples")
@@ -343,7 +368,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (SpecError, DesignError, LayoutError, SimulationError, WindowError, TableError) as error:
+    except (SpecError, DesignError, LayoutError, SimulationError, WindowError, TableError, SizingError,
+            ModelError) as error:
         print(f"dawn-gyrator: {error}", file=sys.stderr)
         return 2
     return 0

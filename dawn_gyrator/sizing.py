@@ -207,30 +207,47 @@ def _search_key(design, corner, lcode, ratios):
     return digest.hexdigest()[:24]
 
 
+def edge_from_states(ratios, states, where):
+    """The r where Re(Zin) reaches zero, between the last passing and the first failing state of a rising grid."""
+    failed = next((index for index, state in enumerate(states) if not state.passes), None)
+    if failed is None or failed == 0:
+        side = "above" if failed is None else "below"
+        raise SizingError(f"{where}: Re(Zin) does not reach zero inside r = {ratios[0]:g} to {ratios[-1]:g}; "
+                          f"the stable edge lies {side} the grid")
+    before, after = states[failed - 1], states[failed]
+    edge = ratios[failed - 1]
+    if after.re_zin_min is not None:
+        edge += (ratios[failed] - ratios[failed - 1]) * before.re_zin_min / (before.re_zin_min - after.re_zin_min)
+    return edge
+
+
+def top_code(edges, sigma):
+    """The top ratio: the least simulated edge less MARGIN_SIGMAS sigma(r), down to the code step, and that edge."""
+    if not edges:
+        raise SizingError("no stable edge to set the top code from")
+    least = min(edges, key=lambda edge: edge.simulated)
+    top = math.floor((least.simulated - MARGIN_SIGMAS * sigma) / CODE_STEP + 1e-9) * CODE_STEP
+    return round(top, 6), least
+
+
 def simulated_edge(design, corner, lcode, centre, folder):
     """The r where Re(Zin) of the schematic first reaches zero, from an .ac grid about the model's edge."""
     start = math.floor(centre / SEARCH_STEP) * SEARCH_STEP - SEARCH_POINTS * SEARCH_STEP
     ratios = [round(start + index * SEARCH_STEP, 6) for index in range(2 * SEARCH_POINTS + 1)]
     cache = Path(folder) / "cache" / f"{_search_key(design, corner, lcode, ratios)}.json"
     try:
-        return json.loads(cache.read_text())["edge"]
-    except (OSError, ValueError, KeyError):
+        edge = float(json.loads(cache.read_text())["edge"])
+        if math.isfinite(edge):
+            return edge
+    except (OSError, ValueError, KeyError, TypeError):
         pass
 
     settings = [Setting(f"lcode{lcode}_point{index:02d}", design.il(lcode), ratio) for index, ratio in
                 enumerate(ratios)]
     sweeps, _ = run_settings(design, settings, corner.process, corner.temp,
                              Path(folder) / f"{corner.name}_lcode{lcode}", vdd=corner.vdd)
-    states = [judge(sweeps[setting.name]) for setting in settings]
-    failed = next((index for index, state in enumerate(states) if not state.passes), None)
-    if failed is None or failed == 0:
-        where = "above" if failed is None else "below"
-        raise SizingError(f"{corner.name}, lcode {lcode}: Re(Zin) does not reach zero inside r = {ratios[0]:g} to "
-                          f"{ratios[-1]:g}; the stable edge lies {where} the model's {centre:.4f}")
-    before, after = states[failed - 1], states[failed]
-    edge = ratios[failed - 1]
-    if after.re_zin_min is not None:
-        edge += (ratios[failed] - ratios[failed - 1]) * before.re_zin_min / (before.re_zin_min - after.re_zin_min)
+    edge = edge_from_states(ratios, [judge(sweeps[setting.name]) for setting in settings],
+                            f"{corner.name}, lcode {lcode}")
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(dict(corner=corner.name, lcode=lcode, edge=edge)) + "\n")
     return edge
@@ -291,6 +308,11 @@ def check_budgets(spec, design, tables, mims, sigma):
                    for corner in spec.corners]
     c1 = max((2 * prediction.cp, prediction.corner) for prediction in predictions)
     resonance = min((prediction.resonance, prediction.corner) for prediction in predictions)
+    quality = min((prediction.q, prediction.corner) for prediction in predictions)
+    lines.append(f"peak Q at the top code: least {quality[0]:.2f} at {quality[1]}, against {spec.q_peak:g}")
+    if quality[0] < spec.q_peak:
+        raise SizingError(f"Q budget: the top code reaches a peak Q of only {quality[0]:.2f} at {quality[1]}, below "
+                          f"{spec.q_peak:g}, so the stable window is too narrow for the mismatch margin")
     lines.append(f"C1: greatest {c1[0] * 1e15:.1f} fF at {c1[1]}, against {C1_BUDGET_F * 1e15:g} fF")
     lines.append(f"self-resonance: least {resonance[0] / 1e6:.1f} MHz at {resonance[1]}, against {spec.srf_mhz:g} MHz")
     if c1[0] > C1_BUDGET_F:
@@ -350,9 +372,8 @@ def size(spec, folder, workers=None, progress=sys.stderr):
 
     sigma = worst_sigma_r(design, tables, spec.corners)
     edges = search_edges(design, tables, mims, spec.corners, folder / "search", workers, progress)
-    least = min(edges, key=lambda edge: edge.simulated)
-    top = math.floor((least.simulated - MARGIN_SIGMAS * sigma) / CODE_STEP + 1e-9) * CODE_STEP
-    design = replace(design, trim=Trim(round(top, 6), CODE_STEP))
+    top, least = top_code(edges, sigma)
+    design = replace(design, trim=Trim(top, CODE_STEP))
     lines.append(f"top code r = {top:.2f}: least stable edge {least.simulated:.4f} at {least.corner} lcode "
                  f"{least.lcode}, less {MARGIN_SIGMAS} sigma(r) = {MARGIN_SIGMAS * sigma:.4f}, down to the "
                  f"{CODE_STEP:g} step")
@@ -370,10 +391,10 @@ def design_text(sizing):
              f"top_ratio = {design.trim.top_ratio:g}", f"step = {design.trim.step:g}", "", "# DEVICES",
              "# w is the width of one finger in um; each unit is one kit instance per finger."]
     for key, device in design.devices.items():
-        lines += ["", f"[device.{key}]", f'model = "{device.model}"', f"w = {device.w:.2f}", f"l = {device.l:.2f}",
+        lines += ["", f"[device.{key}]", f'model = "{device.model}"', f"w = {device.w:g}", f"l = {device.l:g}",
                   f"fingers = {device.fingers}", f"units = {device.units}"]
-    lines += ["", "# MiM halves, each cap_mim_m3_1 of w by l um", "[mim]", f"w = {design.mim.w:.1f}",
-              f"l = {design.mim.l:.1f}"]
+    lines += ["", "# MiM halves, each cap_mim_m3_1 of w by l um", "[mim]", f"w = {round(design.mim.w, 2):g}",
+              f"l = {round(design.mim.l, 2):g}"]
     return "\n".join(lines) + "\n"
 
 

@@ -40,9 +40,21 @@ def nominal_step(design, core):
     return (feed.w / feed.l) / (ml.w / ml.l) * (step.w / step.l) / (trim.w / trim.l * trim.units)
 
 
-def load_trim(path):
+def sink_width(core):
+    """The MQ sink unit's width: ML's times the top ratio of dai_core, on the 10 nm grid."""
+    return round(core.devices["ml"].w * core.trim.top_ratio, 2)
+
+
+def load_trim(path, core=None):
+    """The trim design file; core is the dai_core design, which sets the MQ sink's width where the file
+    leaves it out."""
     path = Path(path)
     table, where = read_cell(path, "dai_trim")
+    sink = table.get("device", {}).get("sink")
+    if isinstance(sink, dict) and "w" not in sink:
+        if core is None:
+            raise DesignError(f"{where}: device.sink takes its width from the dai_core design, and none was given")
+        sink["w"] = sink_width(core)
     for name in ("reference", "dac"):
         if name not in table:
             raise DesignError(f"{where}: table '{name}' is missing")

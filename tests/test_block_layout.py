@@ -17,8 +17,8 @@ CASES = PROJECT_ROOT / "tests" / "cases"
 
 @pytest.fixture(scope="module")
 def designs():
-    return (load_design(SPECS / "dai_core.design.toml"), load_bias(SPECS / "dai_bias.design.toml"),
-            load_trim(SPECS / "dai_trim.design.toml"))
+    core = load_design(SPECS / "dai_core.design.toml")
+    return core, load_bias(SPECS / "dai_bias.design.toml"), load_trim(SPECS / "dai_trim.design.toml", core)
 
 
 def test_every_instance_is_placed_once(designs, tmp_path):

@@ -24,8 +24,8 @@ def core():
 
 
 @pytest.fixture(scope="module")
-def trim():
-    return load_trim(SPECS / "dai_trim.design.toml")
+def trim(core):
+    return load_trim(SPECS / "dai_trim.design.toml", core)
 
 
 def devices(trim, core):

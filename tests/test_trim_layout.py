@@ -17,7 +17,8 @@ CASES = PROJECT_ROOT / "tests" / "cases"
 
 @pytest.fixture(scope="module")
 def designs():
-    return load_trim(DESIGN), load_design(CORE)
+    core = load_design(CORE)
+    return load_trim(DESIGN, core), core
 
 
 def test_every_instance_is_placed_once(designs, tmp_path):
