@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,6 +21,9 @@ BAND_FACTOR = 3
 
 # The repeated lowest code must give the same Zin to this relative tolerance
 REPEAT_TOLERANCE = 1e-6
+
+# Written by the sizing step, relative to the project root where signoff runs the post script
+PREDICTION_FILE = Path("build/dai/prediction.toml")
 
 
 class ZinError(ValueError):
@@ -334,6 +338,66 @@ def analyse_codes(folder):
         return trim, None
 
 
+# PREDICTION
+
+def read_prediction(path, corner):
+    """The sizing step's L at lcode 0 for one corner, one value per qcode, in H."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ZinError(f"{path}: no such prediction file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ZinError(f"{path}: cannot be read ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ZinError(f"{path}: not valid TOML ({error})") from None
+
+    rows = table.get(corner)
+    if not isinstance(rows, dict):
+        raise ZinError(f"{path}: no table for corner {corner}")
+    values = rows.get("l_uh")
+    if not isinstance(values, list):
+        raise ZinError(f"{path}: [{corner}] has no array l_uh")
+    if len(values) != Q_CODES:
+        raise ZinError(f"{path}: [{corner}] l_uh has {len(values)} values, one per qcode makes {Q_CODES}")
+    for code, value in enumerate(values):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise ZinError(f"{path}: [{corner}] l_uh at qcode {code} is {value!r}, not a positive number")
+    return [value * 1e-6 for value in values]
+
+
+def fit_error_pct(fitted, predicted):
+    return 100 * abs(fitted - predicted) / predicted
+
+
+def signoff_corner(prediction):
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise ZinError(f"SIGNOFF_CORNER is not set, so no corner of {prediction} can be compared with the fitted L")
+    return corner
+
+
+# ARGUMENTS
+
+def prediction_option(argv):
+    """The path of --prediction PATH, and the arguments left over."""
+    path = PREDICTION_FILE
+    rest = []
+    words = iter(argv)
+    for word in words:
+        if word == "--prediction":
+            path = next(words, None)
+            if path is None:
+                raise ZinError("--prediction needs the path of the prediction file")
+        elif word.startswith("--prediction="):
+            path = word.removeprefix("--prediction=")
+        elif word.startswith("--"):
+            raise ZinError(f"unknown option {word}, only --prediction PATH is taken")
+        else:
+            rest.append(word)
+    return Path(path), rest
+
+
 def sweep_folder(argv, bench):
     """The folder of a bench's sweeps: the one argument, or else signoff's run folder."""
     if len(argv) > 1:
@@ -348,11 +412,16 @@ def sweep_folder(argv, bench):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        folder = sweep_folder(argv, "zin")
+        prediction, rest = prediction_option(argv)
+        folder = sweep_folder(rest, "zin")
 
         trim, analysis = analyse_codes(folder)
 
-        report = trim_report(trim) + ("" if analysis is None else fit_report(analysis.fit))
+        report = trim_report(trim)
+        if analysis is not None:
+            code = 0 if trim.code is None else trim.code
+            predicted = read_prediction(prediction, signoff_corner(prediction))[code]
+            report += fit_report(analysis.fit) + f"l_predicted_uh = {predicted * 1e6:.6g}\n"
         try:
             (folder / "zin_fit.txt").write_text(report)
         except OSError as error:
@@ -367,10 +436,13 @@ def main(argv=None):
     if trim.code is None:
         print("zin: no qcode passes, so q_peak is reported as 0", file=sys.stderr)
     if analysis is None:
-        print("zin: qcode 0 cannot be fitted either, so L and the self-resonance are not reported", file=sys.stderr)
+        print("zin: qcode 0 cannot be fitted either, so L, the self-resonance and the L fit error are not reported",
+              file=sys.stderr)
     else:
         print(f"l_max_uh = {analysis.fit.l * 1e6:.6g}")
         print(f"srf_mhz = {analysis.resonance / 1e6:.6g}")
+        print(f"l_predicted_uh = {predicted * 1e6:.6g}")
+        print(f"l_fit_error_pct = {fit_error_pct(analysis.fit.l, predicted):.6g}")
     print(f"q_peak = {trim.q:.6g}")
     if trim.code is not None:
         print(f"q_code = {trim.code}")

@@ -13,12 +13,15 @@ from dawn_gyrator import PROJECT_ROOT
 from dawn_gyrator.bench import render_bench, stab_settings, zin_settings
 from dawn_gyrator.design import L_CODES, Q_CODES, load_design
 from dawn_gyrator.stab import read_codes as read_stab_codes
-from dawn_gyrator.zin import (BAND_FACTOR, FIT_RMS_LIMIT, MINIMUM_POINTS, Fit, PeakQ, State, Sweep, ZinError,
-                              check_fit, fit_model, judge, model_zin, peak_q, read_codes, read_sweep, same_sweep,
-                              self_resonance, trim_search)
+from dawn_gyrator.zin import (BAND_FACTOR, FIT_RMS_LIMIT, MINIMUM_POINTS, PREDICTION_FILE, Fit, PeakQ, State, Sweep,
+                              ZinError, check_fit, fit_error_pct, fit_model, judge, main, model_zin, peak_q,
+                              read_codes, read_prediction, read_sweep, same_sweep, self_resonance, trim_search)
 
 CASES = PROJECT_ROOT / "tests" / "cases"
 DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
+
+# L of 400 + code uH at tt_27 and 600 + 2 code uH at fs_m40, against the 420 uH of the sweeps
+PREDICTION = CASES / "prediction.toml"
 
 # The bench's sweep, 10 kHz to 1 GHz at 100 points a decade
 FREQUENCY = 10 ** (4 + np.arange(501) / 100)
@@ -96,13 +99,14 @@ def write_codes(folder, sweeps, repeat=None):
     return folder
 
 
-def run_zin(*arguments, signoff_dir=None):
-    environment = dict(os.environ)
+def run_zin(*arguments, signoff_dir=None, prediction=PREDICTION):
+    environment = dict(os.environ, SIGNOFF_CORNER="tt_27")
     environment.pop("SIGNOFF_DIR", None)
     if signoff_dir is not None:
         environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "dawn_gyrator.zin", *map(str, arguments)], cwd=PROJECT_ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
+    command = [sys.executable, "-m", "dawn_gyrator.zin", "--prediction", prediction, *arguments]
+    return subprocess.run(list(map(str, command)), cwd=PROJECT_ROOT, env=environment, capture_output=True,
+                          text=True, timeout=120)
 
 
 def figures(text):
@@ -481,6 +485,7 @@ def test_ideal_deck_in_ngspice(tmp_path):
     assert fit["l_uh"] == pytest.approx(420, rel=0.02)
     assert fit["rp_ohm"] == pytest.approx(1e6, rel=0.02)
     assert fit["cp_ff"] == pytest.approx(4, rel=0.02)
+    assert reported["l_predicted_uh"] == fit["l_predicted_uh"] == 411
 
 
 # SCRIPT
@@ -493,8 +498,8 @@ def test_script_reports_best_code(tmp_path, rising, code):
 
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert [FIGURE.match(line)[1] for line in result.stdout.splitlines()] == ["l_max_uh", "srf_mhz", "q_peak",
-                                                                              "q_code"]
+    names = [FIGURE.match(line)[1] for line in result.stdout.splitlines()]
+    assert names == ["l_max_uh", "srf_mhz", "l_predicted_uh", "l_fit_error_pct", "q_peak", "q_code"]
     reported = figures(result.stdout)
     port = code_port(code, rising)
     assert reported["q_code"] == code
@@ -502,8 +507,10 @@ def test_script_reports_best_code(tmp_path, rising, code):
     assert reported["l_max_uh"] == pytest.approx(420, rel=5e-4)
     assert reported["srf_mhz"] == pytest.approx(analytic_resonance(**port) / 1e6, rel=5e-4)
     fit = figures((tmp_path / "zin_fit.txt").read_text())
-    assert set(fit) == {"rs_ohm", "l_uh", "rp_ohm", "cp_ff", "rms_error_pct", "points"}
+    assert set(fit) == {"rs_ohm", "l_uh", "rp_ohm", "cp_ff", "rms_error_pct", "points", "l_predicted_uh"}
     assert fit["rs_ohm"] == pytest.approx(port["rs"], rel=0.01)
+    assert reported["l_predicted_uh"] == fit["l_predicted_uh"] == 400 + code
+    assert reported["l_fit_error_pct"] == pytest.approx(100 * (20 - code) / (400 + code), rel=0.01)
 
 
 @pytest.mark.parametrize("factor, code", [(2.99, 8), (3.01, Q_CODES - 1)])
@@ -542,14 +549,27 @@ def test_script_reports_zero_q_for_unstable_port(tmp_path, code_zero):
     assert "no qcode passes" in result.stderr
 
 
-def test_script_reports_zero_q_for_port_that_is_not_inductive(tmp_path):
-    write_codes(tmp_path, [capacitive_sweep()] * Q_CODES)
+def test_script_compares_code_zero_when_no_code_passes(tmp_path):
+    write_codes(tmp_path, [with_resistance_at(2.99, -1e-6)] + code_sweeps()[1:])
 
     result = run_zin(signoff_dir=tmp_path)
 
     assert result.returncode == 0, result.stderr
+    reported = figures(result.stdout)
+    assert "q_code" not in reported
+    assert reported["l_predicted_uh"] == 400
+    assert reported["l_fit_error_pct"] == pytest.approx(5, rel=0.01)
+
+
+def test_script_reports_zero_q_for_port_that_is_not_inductive(tmp_path):
+    write_codes(tmp_path, [capacitive_sweep()] * Q_CODES)
+
+    result = run_zin(signoff_dir=tmp_path, prediction=tmp_path / "absent.toml")
+
+    assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["q_peak = 0"]
     assert "not inductive" in result.stderr
+    assert "L fit error are not reported" in result.stderr
 
 
 @pytest.mark.parametrize("change, same", [(0.5e-6, True), (2e-6, False)])
@@ -689,3 +709,93 @@ def test_script_fails_on_two_arguments(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "one argument at most" in result.stderr
+
+
+# L AGAINST THE PREDICTION
+
+@pytest.mark.parametrize("fitted", [420e-6, 380e-6])
+def test_fit_error_either_side_of_prediction(fitted):
+    assert fit_error_pct(fitted, 400e-6) == pytest.approx(5, rel=1e-12)
+
+
+@pytest.mark.parametrize("corner, first, step", [("tt_27", 400, 1), ("fs_m40", 600, 2)])
+def test_prediction_per_corner_in_henries(corner, first, step):
+    predicted = read_prediction(PREDICTION, corner)
+
+    assert predicted == pytest.approx([(first + step * code) * 1e-6 for code in range(Q_CODES)], rel=1e-12)
+
+
+@pytest.mark.parametrize("corner, seed, predicted", [("tt_27", None, 408), ("fs_m40", "16", 616)],
+                         ids=["tt_27", "fs_m40_sample"])
+def test_main_compares_chosen_code(tmp_path, monkeypatch, capsys, corner, seed, predicted):
+    # Code 9 fails, so the search stops there and takes code 8
+    sweeps = code_sweeps()
+    sweeps[9] = with_resistance_at(2.99, -1e-6, code_port(9))
+    write_codes(tmp_path, sweeps)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    if seed is not None:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+
+    assert main([str(tmp_path), "--prediction", str(PREDICTION)]) == 0
+
+    reported = figures(capsys.readouterr().out)
+    assert reported["q_code"] == 8
+    assert reported["l_predicted_uh"] == predicted
+    assert reported["l_fit_error_pct"] == pytest.approx(100 * abs(420 - predicted) / predicted, rel=1e-3)
+
+
+def test_main_reads_prediction_under_project_root(tmp_path, monkeypatch, capsys):
+    (tmp_path / PREDICTION_FILE).parent.mkdir(parents=True)
+    shutil.copy(PREDICTION, tmp_path / PREDICTION_FILE)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_codes(folder, code_sweeps())
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_27")
+
+    assert main([str(folder)]) == 0
+
+    assert figures(capsys.readouterr().out)["l_predicted_uh"] == 415
+
+
+def replaced(old, new):
+    return lambda text: text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (None, "no such prediction file"),
+    (lambda text: text[:text.index("402")], "not valid TOML"),
+    (replaced("[tt_27]", "[ss_27]"), "no table for corner tt_27"),
+    (replaced("l_uh", "l_nh"), "has no array l_uh"),
+    (replaced(", 415]", "]"), "l_uh has 15 values"),
+    (replaced("407, 408, 409", '407, "408", 409'), "qcode 8 is '408', not a positive number"),
+    (replaced("407, 408, 409", "407, 0, 409"), "qcode 8 is 0, not a positive number"),
+    (replaced("407, 408, 409", "407, -408, 409"), "qcode 8 is -408, not a positive number"),
+    (replaced("407, 408, 409", "407, nan, 409"), "qcode 8 is nan, not a positive number"),
+], ids=["missing", "garbled", "no_corner", "no_l_uh", "short", "string", "zero", "negative", "nan"])
+def test_main_fails_on_bad_prediction(tmp_path, monkeypatch, capsys, damage, message):
+    write_codes(tmp_path, code_sweeps())
+    path = tmp_path / "prediction.toml"
+    if damage is not None:
+        path.write_text(damage(PREDICTION.read_text()))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_27")
+
+    assert main([str(tmp_path), "--prediction", str(path)]) == 1
+
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert str(path) in output.err
+    assert message in output.err
+
+
+def test_main_fails_without_corner(tmp_path, monkeypatch, capsys):
+    write_codes(tmp_path, code_sweeps())
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+
+    assert main([str(tmp_path), "--prediction", str(PREDICTION)]) == 1
+
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "SIGNOFF_CORNER is not set" in output.err
+    assert str(PREDICTION) in output.err
