@@ -7,6 +7,7 @@ install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 
 build: install
+	$(PYTHON) -m dawn_gyrator size $(SPEC)
 	$(PYTHON) -m dawn_gyrator build $(SPEC)
 
 signoff: build

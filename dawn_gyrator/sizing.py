@@ -9,7 +9,6 @@ from pathlib import Path
 
 from .bench import Setting, render_bench, run_settings, setting_name
 from .design import L_CODES, Q_CODES, Design, Device, Mim, Trim, load_design
-from .models import thermal_voltage
 from .netlist import render_core
 from .opmodel import Layout, ModelError, corner_il, operating_point, predict, stable_to
 from .tables import cache_key, build_tables, find, lookup, mim_tables
@@ -273,65 +272,75 @@ def search_edges(design, tables, mims, corners, folder, workers, progress):
 
 # BUDGETS
 
-def check_budgets(spec, design, tables, mims, sigma):
-    """The modelled port against the current, headroom, C1, self-resonance and open-MiM budgets; each line
-    says what was checked, and a missed budget raises SizingError naming it."""
-    lines = []
-    top = design.trim.top_ratio
+@dataclass(frozen=True)
+class Budget:
+    """One budget: the modelled figure at its worst corner against its limit, the greatest or the least allowed."""
+    name: str
+    figure: float
+    limit: float
+    greatest: bool
+    where: str
+    unit: str
 
-    worst = max(((2 * (1 + top) * corner_il(design, L_CODES - 1, corner.temp) * 1e6
-                  + OVERHEAD_UA * (corner.temp + 273.15) / 300.15), corner.name) for corner in spec.corners)
-    lines.append(f"current budget: {worst[0]:.2f} uA at {worst[1]} with the bias and trim allowance, "
-                 f"against {spec.current_ua:g} uA")
-    if worst[0] > spec.current_ua:
-        raise SizingError(f"current budget: the block would draw {worst[0]:.2f} uA at {worst[1]}, above "
-                          f"{spec.current_ua:g} uA")
+    @property
+    def met(self):
+        return self.figure <= self.limit if self.greatest else self.figure >= self.limit
+
+    def line(self):
+        word = "at most" if self.greatest else "at least"
+        unit = f" {self.unit}" if self.unit else ""
+        return f"{self.name}: {self.figure:.4g}{unit} at {self.where}, {word} {self.limit:g}{unit}"
+
+
+def _worst(values, greatest):
+    """The (value, corner) pair that is worst: the greatest for a greatest-allowed budget, else the least."""
+    return max(values) if greatest else min(values)
+
+
+def budgets(spec, design, tables, mims, sigma):
+    """The modelled block against the current, headroom, MiM, open-MiM, Q, C1, self-resonance, area and
+    mismatch budgets, each at its worst corner."""
+    top = design.trim.top_ratio
+    found = []
+
+    current = _worst([(2 * (1 + top) * corner_il(design, L_CODES - 1, corner.temp) * 1e6
+                       + OVERHEAD_UA * (corner.temp + 273.15) / 300.15, corner.name) for corner in spec.corners], True)
+    found.append(Budget("current budget", *current[:1], spec.current_ua, True, current[1], "uA"))
 
     share, corner, lcode, tail = mt_share(design, tables, spec.corners, top)
-    units = tail / thermal_voltage(corner.temp + 273.15)
-    lines.append(f"headroom: MT keeps {share:.3f} of its reference current at {corner.name} lcode {lcode}, "
-                 f"tail at {tail * 1e3:.0f} mV ({units:.1f} UT), against {MT_HEADROOM_SHARE:g}")
-    if share < MT_HEADROOM_SHARE:
-        raise SizingError(f"headroom budget: MT keeps only {share:.3f} of its reference current at {corner.name}, "
-                          f"lcode {lcode}, below {MT_HEADROOM_SHARE:g}")
+    found.append(Budget("headroom budget, MT's share of its reference current", share, MT_HEADROOM_SHARE, False,
+                        f"{corner.name} lcode {lcode}, tail {tail * 1e3:.0f} mV", ""))
 
     shares = mim_shares(design, tables, mims, spec.corners)
-    share = min((value[0], name) for name, value in shares.items())
-    open_l = max((value[1], name) for name, value in shares.items())
-    lines.append(f"MiM share of C2: least {share[0]:.3f} at {share[1]}, against {MIM_SHARE:g}")
-    lines.append(f"open-MiM L: greatest {open_l[0] * 1e6:.1f} uH at {open_l[1]}, against {OPEN_MIM_UH:g} uH")
-    if open_l[0] * 1e6 > OPEN_MIM_UH:
-        raise SizingError(f"open-MiM budget: L with the MiM open is {open_l[0] * 1e6:.1f} uH at {open_l[1]}, "
-                          f"above {OPEN_MIM_UH:g} uH, so fault mim_open_l would not be caught")
+    share = _worst([(value[0], name) for name, value in shares.items()], False)
+    found.append(Budget("MiM share of C2", share[0], MIM_SHARE, False, share[1], ""))
+    open_l = _worst([(value[1] * 1e6, name) for name, value in shares.items()], True)
+    found.append(Budget("open-MiM budget, L with the MiM open", open_l[0], OPEN_MIM_UH, True, open_l[1], "uH"))
 
     predictions = [inductance(design, tables, corner, mims[corner.name].capacitance(design.mim.w, design.mim.l), top)
                    for corner in spec.corners]
-    c1 = max((2 * prediction.cp, prediction.corner) for prediction in predictions)
-    resonance = min((prediction.resonance, prediction.corner) for prediction in predictions)
-    quality = min((prediction.q, prediction.corner) for prediction in predictions)
-    lines.append(f"peak Q at the top code: least {quality[0]:.2f} at {quality[1]}, against {spec.q_peak:g}")
-    if quality[0] < spec.q_peak:
-        raise SizingError(f"Q budget: the top code reaches a peak Q of only {quality[0]:.2f} at {quality[1]}, below "
-                          f"{spec.q_peak:g}, so the stable window is too narrow for the mismatch margin")
-    lines.append(f"C1: greatest {c1[0] * 1e15:.1f} fF at {c1[1]}, against {C1_BUDGET_F * 1e15:g} fF")
-    lines.append(f"self-resonance: least {resonance[0] / 1e6:.1f} MHz at {resonance[1]}, against {spec.srf_mhz:g} MHz")
-    if c1[0] > C1_BUDGET_F:
-        raise SizingError(f"C1 budget: node 1 holds {c1[0] * 1e15:.1f} fF at {c1[1]}, above {C1_BUDGET_F * 1e15:g} fF")
-    if resonance[0] < spec.srf_mhz * 1e6:
-        raise SizingError(f"self-resonance budget: {resonance[0] / 1e6:.1f} MHz at {resonance[1]}, below "
-                          f"{spec.srf_mhz:g} MHz")
+    quality = _worst([(prediction.q, prediction.corner) for prediction in predictions], False)
+    found.append(Budget("Q budget, peak Q at the top code", quality[0], spec.q_peak, False, quality[1], ""))
+    c1 = _worst([(2 * prediction.cp * 1e15, prediction.corner) for prediction in predictions], True)
+    found.append(Budget("C1 budget", c1[0], C1_BUDGET_F * 1e15, True, c1[1], "fF"))
+    resonance = _worst([(prediction.resonance / 1e6, prediction.corner) for prediction in predictions], False)
+    found.append(Budget("self-resonance budget", resonance[0], spec.srf_mhz, False, resonance[1], "MHz"))
 
     gates = sum(2 * device.width * device.l for key, device in design.devices.items() if key != "mt")
     gates += design.devices["mt"].width * design.devices["mt"].l
-    drawn = gates + 2 * design.mim.w * design.mim.l
-    lines.append(f"area: {drawn:.0f} um2 of gates and MiM in the core, against {spec.area_um2:g} um2 for the block")
-    if drawn > spec.area_um2:
-        raise SizingError(f"area budget: the core's gates and MiM alone take {drawn:.0f} um2, above "
-                          f"{spec.area_um2:g} um2")
-    lines.append(f"sigma(r): {sigma:.4f} at the worst corner, against {SIGMA_R:g}")
-    if sigma > SIGMA_R:
-        raise SizingError(f"mismatch budget: sigma(r) is {sigma:.4f}, above {SIGMA_R:g}")
-    return lines
+    found.append(Budget("area budget, the core's gates and MiM", gates + 2 * design.mim.w * design.mim.l,
+                        spec.area_um2, True, "dai_core", "um2"))
+    found.append(Budget("mismatch budget, sigma(r)", sigma, SIGMA_R, True, "the worst corner", ""))
+    return found
+
+
+def check_budgets(spec, design, tables, mims, sigma):
+    """A line for each budget; the first missed budget raises SizingError naming it."""
+    found = budgets(spec, design, tables, mims, sigma)
+    for budget in found:
+        if not budget.met:
+            raise SizingError(f"{budget.line()}, missed")
+    return [budget.line() for budget in found]
 
 
 # SIZING

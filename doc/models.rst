@@ -1,7 +1,7 @@
 Small-signal models of dai_core
 ===============================
 
-``dawn_gyrator/models.py`` holds the first-order expressions for the port of ``dai_core``. They are the weak-inversion expressions for gm, Rs, Gp, L and Cp, the Q and the self-resonance of the Rs-L-Gp-Cp port, the lossy gyrator-C model and the L sensitivity to gm. Each is a plain function of numbers in SI units, with temperatures in kelvin and angular frequencies in rad/s. Each refuses a negative current, conductance or capacitance, a zero where it divides, a slope factor below 1 and a value that is not finite, with a ``ValueError`` that names the argument. The operating-point model, which will take every capacitance including the transcapacitances from ngspice, and the sizing step come later and build on these.
+``dawn_gyrator/models.py`` holds the first-order expressions for the port of ``dai_core``. They are the weak-inversion expressions for gm, Rs, Gp, L and Cp, the Q and the self-resonance of the Rs-L-Gp-Cp port, the lossy gyrator-C model and the L sensitivity to gm. Each is a plain function of numbers in SI units, with temperatures in kelvin and angular frequencies in rad/s. Each refuses a negative current, conductance or capacitance, a zero where it divides, a slope factor below 1 and a value that is not finite, with a ``ValueError`` that names the argument. The operating-point model in ``dawn_gyrator/opmodel.py`` takes every capacitance, the transcapacitances included, from the device tables, and the section Operating-point model describes it. The sizing step of the note *Sizing dai_core from the spec file* builds on it.
 
 Conventions
 -----------
@@ -119,7 +119,7 @@ The sensitivity tests give these figures.
 Against simulation
 ~~~~~~~~~~~~~~~~~~
 
-The runs are the ``zin`` bench's settings on the schematic of ``specs/dai_core.design.toml`` at tt 27 °C, at the Lmax setting (IL = 1.35 µA), each with its operating point from power-up and the post script's Rs-L-Rp-Cp fit below 0.7 times the self-resonance.
+The runs are the ``zin`` bench's settings on the schematic of ``specs/dai_core.design.toml`` at tt 27 °C, at the Lmax setting (IL = 1.35 µA), each with its operating point from power-up and the post script's Rs-L-Rp-Cp fit below 0.7 times the self-resonance. We took the figures below on the starting design before the sizing step wrote the design file, with IL = 1.35 µA, MiM halves of 3.8 µm and the top code at 1.02. ``tests/test_models.py`` now runs on the sized design and passes with the same tolerances, and we have not taken its figures again.
 
 - qcode 10 (r = 0.97), well inside the window, with probes of M1a's gm, gds and ID, M3a's gm and gds, and the two MiM halves.
 - qcode 10 with both MiM halves removed.
@@ -179,12 +179,56 @@ What these comparisons show, and what they do not
 --------------------------------------------------
 
 - The corrected factors hold. L and Rs of the differential port agree with 2·C2/gm1² and 2·G2/gm1² to 0.04% when gm1 and gds come from the operating point. The paper's own factors would be off by four.
-- The whole fitted L is not compared with a prediction. Its device part, 16% of it here, needs C2 from the operating point's capacitances, which is the operating-point model's work. The comparison is on the MiM part.
+- The whole fitted L is compared with a prediction in the section Operating-point model, not here. Its device part, 16% of it here, needs C2 from the operating point's capacitances.
 - Q and the self-resonance are checked with the fitted elements, so the test shows that the expressions match the simulated Zin. It is not a prediction of the elements.
-- Gp and Cp are not compared with a simulation. Gp needs M1's transcapacitance (finding 1 of the design review) and Cp needs C1 from the operating point. In a scratch run at r = 0, not kept as a test, the fitted shunt conductance 2/Rp was 29.32 µS against G1 = 30.30 µS from the probed gm1, gds1 and sinks, 3% of gm1 below it.
+- Gp and Cp of the weak-inversion layer are not compared with a simulation. Gp needs M1's transcapacitance (finding 1 of the design review) and Cp needs C1 from the operating point. In a scratch run at r = 0, not kept as a test, the fitted shunt conductance 2/Rp was 29.32 µS against G1 = 30.30 µS from the probed gm1, gds1 and sinks, 3% of gm1 below it.
 - Equation 23 holds for an M1 unit in weak inversion, but not for M1 at the starting design. Its gm1/ID is 22.2 /V against 27.4 /V for a unit at 1 nA, so M1 runs in moderate inversion and equation 23 overstates gm1 by 24%, which would understate L by 35%. The sizing step should take gm from the device tables, and the weak-inversion layer holds only well below M1's present current density.
 - In the kit's model, 1 + gmbs/gm of M1 at VSB = 0 is 1.18 at its operating point, in a scratch run not kept as a test, against the 1.41 that the unit's gm/ID at 1 nA gives. The slope factor should therefore come from gm/ID in weak inversion rather than from gmbs.
 - Only tt 27 °C on the schematic was run for these comparisons. Corners, temperatures, the extracted netlist and mismatch were not.
+
+Operating-point model
+---------------------
+
+``dawn_gyrator/opmodel.py`` predicts the port from the device tables. It solves the DC stack, then the small-signal network of both halves with every capacitance, and fits the modelled Zin as the ``zin`` post script fits the simulated one.
+
+- **DC.** ML and MP carry IL and r·IL from their references. MT carries 2·r·IL from its reference, scaled by its output conductance for the distance of ``tail`` from the reference's drain voltage and by 1 − exp(−V(tail)/UT) as ``tail`` falls towards a few UT. KCL at ``inp`` then gives I_M1 = IL − r·IL + I_M2. The node voltages follow from the diode tables of M3, M1 and M2, whose drain and gate sit at the same DC voltage.
+- **Small signal.** Each device is a three-terminal element with its body on its source. Its gate and drain rows come from the tables' small-signal totals, gm and gds, and the source row follows from the rows and columns of a device summing to zero. The MiM halves float between ``n2a`` and ``n2b``. The nodes ``inp``, ``inn``, ``n2a``, ``n2b`` and ``tail`` are solved at the ``zin`` bench's 501 frequencies.
+- **Outputs.** L, Rs, Gp = 1/Rp, Cp, the peak Q and the self-resonance from the fit, and the ratio r at which Re(Zin) first reaches zero below three times the self-resonance (``stable_to``).
+
+Without the tail term of MT the model put L 13 to 17% below the extracted port at the cold ss and fs corners, and without MT's output conductance 6% below at tt 27 °C. With both and the layout's wiring allowance it came within 3.4% of the extracted L of the datasheet at all fifteen corners, before the design was sized.
+
+``tests/test_opmodel.py`` holds the model against the schematic of the sized design at lcode 0, with no wiring allowance. ``PYTHONPATH=. python3 -m pytest -q tests/test_opmodel.py`` gave 14 passed. The figures below come from the same fixtures, run once from a script on the sized design file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Comparison
+     - Model
+     - Simulation
+     - Tolerance
+   * - stable edge r, tt_27
+     - 1.0346
+     - 1.0368
+     - 0.05
+   * - stable edge r, fs_m40
+     - 1.0356
+     - 1.0324
+     - 0.05
+   * - stable edge r, sf_125
+     - 1.0357
+     - 1.0417
+     - 0.05
+   * - L at tt_27, qcode 10
+     - 345.7 µH
+     - 342.0 µH
+     - 5%
+   * - L with the MiM open, tt_27, qcode 10
+     - 60.2 µH
+     - 59.5 µH
+     - 5%
+
+Two hand-built operating points check the solver without ngspice, L = 2·C2/(gm1² − gds1²) and Rs = 2·(gds1 + gds3)/(gm1² − gds1²) to 1e-3, and refusals cover a current or ratio that is not positive and an edge outside the bisection's bounds.
 
 Sensitivity study
 -----------------
@@ -263,7 +307,7 @@ The operating-point model and the sizing step take gm, gds and the capacitances 
      - 20
      - VDS = −1.0 V, from VDD to ``inp``
 
-Each point records vgs, vds, id, id_per_w, gm, gm_over_id, gds, gmbs, cgg, cgs, cgd, cdg, csg, capbd and capbs, in SI units with widths in µm. Voltages keep ngspice's signs. The off-diagonal capacitances are ∂Qi/∂Vj as ngspice reports them, so cgs, cgd, cdg and csg are negative in the usual case. The junction terms are ngspice's ``capbd`` and ``capbs``, because its ``cbd`` and ``cbs`` are derivatives of the body charge.
+Each point records vgs, vds, id, id_per_w, gm, gm_over_id, gds, gmbs, cgg, cgs, cgd, cdg, csg, capbd and capbs, in SI units with widths in µm. ngspice's operating-point capacitances leave out the overlap capacitances, so each point also runs an ``ac`` analysis at 1 MHz with the source and body at AC ground, once with the gate driven and once with the drain. It records the gate and drain rows of the capacitance matrix with overlaps and the drain junction as cgg_total, cgd_total, cdg_total and cdd_total. At VGS = 0.5 V an M1 unit has cgg of 4.18 fF and cgg_total of 5.20 fF. Voltages keep ngspice's signs. The off-diagonal capacitances are ∂Qi/∂Vj as ngspice reports them, so cgs, cgd, cdg and csg are negative in the usual case. The junction terms are ngspice's ``capbd`` and ``capbs``, because its ``cbd`` and ``cbs`` are derivatives of the body charge.
 
 ``dawn-gyrator tables SPEC`` writes the tables to ``build/tables/``, one CSV file with a header row per device and corner, named like ``nfet_01v8_lvt_w2_l0.5_diode_tt_27.csv``. Each run keeps its deck and log in ``build/tables/runs/``. The file ``build/tables/key`` holds a SHA-256 hash of the path, size and modification time of every file under the kit's ``libs.tech/combined`` and ``libs.ref/sky130_fd_pr/spice``, of the sweep settings and drain biases, of the column list and of ngspice's version line.
 
@@ -272,6 +316,8 @@ Each point records vgs, vds, id, id_per_w, gm, gm_over_id, gds, gmbs, cgg, cgs, 
 - A file that is missing, cut short, has a wrong header or row, a value that is not finite, bias points that are not the sweep's, or an ID/W that does not rise at every step is simulated again and never read.
 
 Files are written through a temporary name, so a stopped run leaves no half file. The command runs four ngspice processes at once by default (``--workers``), each with one thread in its own folder, prints a line on standard error as each run finishes, and returns the tables in device order, then corner order. ``--corner`` limits it to one corner.
+
+The same folder holds one small file per corner, such as ``cap_mim_m3_1_tt_27.csv``, with the capacitance of square cap_mim_m3_1 of 4 and 16 µm from an ``ac`` run. ``mim_tables`` fits C = a·(w + d)·(l + d) to them, which gives 2.00 fF/µm² and d = 0.15 µm at every corner of the spec, as their process corners leave the MiM typical.
 
 ``lookup(table, density)`` gives vgs, gm/ID, ID/W, gds and gmbs per width and each capacitance per width at a current density ID/W in A/µm, by linear interpolation in log(ID/W). It takes a number or an array. A density outside the table, or one that is not positive, raises ``TableError`` with the table's range. ``find(tables, "m1", "tt_27")`` picks a device's table at a corner.
 

@@ -296,6 +296,8 @@ The M2 body tie is the change that holds. Its slope factor then follows M1's, an
 Top code and step
 -----------------
 
+The sizing step of the note *Sizing dai_core from the spec file* now sets the top code, at 0.99 for the sized design, as the least stable edge of the corners on the schematic less 3σ(r). The rest of this note was written with the top code at 1.02 on the starting design, and its figures are for that design. At 0.99 row q_peak_mc has 10 of 30 samples below Q = 10, and no sample is unstable at tt −40 °C.
+
 We set the top IQ code, qcode 15, to r = 1.02, and the step to 0.01, so that qcode 0 is r = 0.87. The IQ DAC of the whole block takes that range and step.
 
 .. list-table::

@@ -25,9 +25,9 @@ The supply budget does not allow references that carry the core's current. Each 
 
 - **IL DAC.** Legs of pfet_01v8_lvt 1.8/12 µm on ``pbias`` each carry 0.15 of a bias branch's current. Three are always on, ``lcode0`` adds one and ``lcode1`` two, so the ML reference current runs from IL/6 to 2·IL/6.
 - **ML reference.** MLr, three ML units in series, diode-connected on ``il_ref``.
-- **MP reference.** MQ, three NMOS units in series on ``il_ref``, draws the MP reference current out of MPr, three MP units in series, diode-connected on ``iqp_ref``. MQ's units are 1.70 µm wide against ML's 1.67 µm, for the reason given under Results.
+- **MP reference.** MQ, three NMOS units in series on ``il_ref``, draws the MP reference current out of MPr, three MP units in series, diode-connected on ``iqp_ref``. MQ's units are ML's width times the top ratio of ``dai_core`` on the 10 nm grid, so the trim cell takes that width from the sized design file. At the sized top ratio of 0.99 they are 1.65 µm against ML's 1.67 µm.
 - **MT reference.** MPf, three MP units in series on ``iqp_ref``, copies the MP reference current into MTr, three MT fingers in series, diode-connected on ``iqn_ref``. MT's four fingers then carry IQ = 2·r·IL.
-- **IQ DAC.** The feed MF, three nfet_01v8 0.5/20 µm in series on ``il_ref``, draws 0.30 of the ML reference current out of a trim diode of 29 pfet_01v8 0.42/10 µm. Steps of the same unit, 1, 2, 4 and 8 for ``qcode0`` to ``qcode3``, mirror it into ``iqp_ref``. A step is on while its bit is 0, so it takes current from MPr and lowers r. At qcode 15 no step is on and r is MQ's width over ML's, 1.018 from the drawn sizes. Each code below lowers r by one step, 0.0103 from the drawn sizes.
+- **IQ DAC.** The feed MF, three nfet_01v8 0.5/20 µm in series on ``il_ref``, draws 0.30 of the ML reference current out of a trim diode of 29 pfet_01v8 0.42/10 µm. Steps of the same unit, 1, 2, 4 and 8 for ``qcode0`` to ``qcode3``, mirror it into ``iqp_ref``. A step is on while its bit is 0, so it takes current from MPr and lowers r. At qcode 15 no step is on and r is MQ's width over ML's, 0.988 from the drawn sizes. Each code below lowers r by one step, 0.0103 from the drawn sizes.
 - **Switches.** Every DAC leg is switched at its gate. One inverter and two PMOS switches serve each bit. The pass switch ties the legs' gates to the mirror line, and the other lifts them to ``vdd``.
 
 The nfet_01v8 feed was first drawn 0.42 µm wide. At the ss corner that size stopped every supply ramp from zero at its first time step in ngspice, with the error pointing at the bias cell's Q1. At 0.5 µm the ramps run.
@@ -45,6 +45,8 @@ The supply bench reads its current from a transient rather than an operating poi
 
 Results
 -------
+
+The runs S1, R1 and R2 below were made on the starting design of ``dai_core`` before the sizing step wrote it, with IL = 1.35 µA, MiM halves of 3.8 µm, the top code at 1.02 and MQ 1.70 µm wide. The section Results with the sized core gives the runs since.
 
 The runs are these.
 
@@ -121,6 +123,51 @@ The DAC misses its code by more than one step at 13 of the 15 corners in R1, and
 At lcode 0 and 125 °C the top r lies below q_start at tt, ff and sf, equals it at ss and clears it only at fs. At lcode 3 and 125 °C it lies below q_start at every process corner. At fs −40 °C and lcode 3 it is 1.0229, 0.0027 under stable_to. The zin and stab benches still run on ``dai_core`` with ideal references, so signoff does not see this yet.
 
 In R2 at ff 27 °C and qcode 5 the power-up transient of ``optran`` left the whole block off, with ``il_ref`` at 0.42 V and every mirror at a few nanoamperes. The startup bench at the same corner, with lcode 3 and qcode 15, starts from both ramps. We have not found what makes that one setting stay off.
+
+Results with the sized core
+---------------------------
+
+The sizing step of the note *Sizing dai_core from the spec file* set the top code to 0.99 and MQ's units to 1.65 µm. These runs followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - Gives
+   * - S2
+     - ``signoff run signoff/dai.toml``
+     - the block's rows on its extracted netlist, with the sized core
+   * - R3
+     - ``dawn-gyrator ratio specs/dai.toml --block --lcode 0``
+     - r through the DACs at the Lmax setting
+   * - R4
+     - ``dawn-gyrator ratio specs/dai.toml --block --lcode 3``
+     - r through the DACs at the highest IL code
+
+S2 meets rows total_current, startup and startup_current at every corner. The supply current runs from 7.98 µA (ss_m40) to 18.80 µA (ff_125), and start-up takes at most 25.4 µs after the 10 µs ramp (sf_m40).
+
+R3 and R4 give the top code's r through the DACs against 0.988 from the drawn sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - IL code
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - lcode 0
+     - 0.969 to 0.981
+     - 0.951 to 0.959
+     - 0.932 to 0.940
+   * - lcode 3
+     - 0.981 to 0.988
+     - 0.965 to 0.977
+     - 0.898 to 0.940
+
+The drift with temperature is the same as in R1 and R2, since its causes are in the series stacks and MQ's headroom, not in the code. The DAC misses its code by more than one step at 15 of the 15 corners in R3 and at 14 in R4. In R4 at ff 27 °C the power-up transient left the block off at qcode 11, as it did at qcode 5 in R2.
 
 Layout
 ------
@@ -202,6 +249,6 @@ Open
 
 - The DAC's top r over temperature, above. Closing it needs references whose error does not follow temperature, or headroom for MQ, within the current budget. The replica of the architecture, which holds the reference drains at V(inp), is not built.
 - The step falls from 0.0103 to about 0.008 at lcode 3 and −40 °C, where the low codes then lie up to 0.03 above their r.
-- The extracted block draws 17.7 to 19.0 µA at 125 °C in S1, above the 15 µA that the second review's case 2 sets for the simulated current at 125 °C, since the kit's resistor model holds res_xhigh_po flat against its stated coefficient. The bias is not compensated yet (``unbuilt:dai:ptat_bias``).
-- Row ``area``: the block is 14743 µm² against 10000 µm², as the section Layout explains.
+- The extracted block draws 17.5 to 18.8 µA at 125 °C in S2, above the 15 µA that the second review's case 2 sets for the simulated current at 125 °C, since the kit's resistor model holds res_xhigh_po flat against its stated coefficient. The bias is not compensated yet (``unbuilt:dai:ptat_bias``).
+- Row ``area``: the block is 14737 µm² against 10000 µm² in S2, as the section Layout explains.
 - The zin and stab benches still run on ``dai_core`` with ideal references, not on the code pins of ``dai``.

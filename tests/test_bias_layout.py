@@ -64,7 +64,8 @@ def test_magic_writes_the_gds(design, tmp_path):
 
 
 def test_build_writes_both_layouts(tmp_path):
-    assert main(["build", str(PROJECT_ROOT / "specs" / "dai.toml"), "--out", str(tmp_path)]) == 0
+    assert main(["build", str(PROJECT_ROOT / "specs" / "dai.toml"), "--out", str(tmp_path),
+                 "--design", str(PROJECT_ROOT / "specs" / "dai_core.design.toml")]) == 0
     assert (tmp_path / "dai_core" / "dai_core.gds").is_file()
     assert (tmp_path / "dai_bias" / "dai_bias.gds").is_file()
 

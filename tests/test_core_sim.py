@@ -62,17 +62,10 @@ def inside_window(design, tmp_path_factory):
     return analyse(sweeps[setting.name]), analyse(open_mim_sweep(design, setting, folder / "without"))
 
 
-OPEN_MIM_AT_TOP = ("at the top code at tt 27 C the port with the MiM open is not an Rs-L-Rp-Cp inductor (fit rms "
-                   "91.7%), so its L cannot be read there; the same run gave 72.7 uH while the references were "
-                   "inside dai_core, and the power-up state there is marginal")
-
-
-@pytest.mark.xfail(strict=True, reason=OPEN_MIM_AT_TOP)
 def test_open_mim_takes_l_below_the_target_row(without_mim):
     assert analyse(without_mim).fit.l * 1e6 < L_TARGET_ROW_UH
 
 
-@pytest.mark.xfail(strict=True, reason=OPEN_MIM_AT_TOP)
 def test_mim_is_most_of_the_gyrator_capacitance(with_mim, without_mim):
     # L is proportional to C2, so the L lost with the MiM open is the MiM's share of C2
     share = 1 - analyse(without_mim).fit.l / with_mim[1].fit.l
@@ -97,8 +90,6 @@ def l_against_hand_figure(analysis, values, without):
     return 2 * c2_mim / (gm1 ** 2 - gds1 ** 2), analysis.fit.l - without.fit.l
 
 
-@pytest.mark.xfail(strict=True, reason="at the top code 1.02 at tt 27 C the MiM part of the fitted L was 277.6 uH "
-                   "against the hand figure of 294.4 uH, 6% apart, outside the 5% allowed; now " + OPEN_MIM_AT_TOP)
 def test_fitted_l_against_hand_figure(with_mim, without_mim):
     _, analysis, values = with_mim
 

@@ -10,7 +10,7 @@ from dawn_gyrator.block import Codes
 from dawn_gyrator.design import DesignError, load_design
 from dawn_gyrator.ratio import run_block_ratio
 from dawn_gyrator.startup import main as startup_main
-from dawn_gyrator.trim import code_ratio, load_trim, nominal_step, top_ratio, trim_groups
+from dawn_gyrator.trim import code_ratio, load_trim, nominal_step, sink_width, top_ratio, trim_groups
 
 SPECS = PROJECT_ROOT / "specs"
 CASES = PROJECT_ROOT / "tests" / "cases"
@@ -81,6 +81,25 @@ def test_switch_sense(trim, core):
     assert found["MSL1off_1_1"]["gate"] == "lcode1"
     assert found["MSQ2on_1_1"]["gate"] == "qcode2"
     assert found["MSQ2off_1_1"]["gate"] == "qcode2_b"
+
+
+# MQ SINK
+
+def test_sink_width_follows_the_top_ratio(core):
+    # ML's 1.67 um at r = 0.99 gives 1.6533 um, 1.65 on the 10 nm grid; at r = 1.02, 1.7034 gives 1.70
+    assert sink_width(core) == pytest.approx(round(core.devices["ml"].w * core.trim.top_ratio, 2))
+    for ratio, width in ((0.99, 1.65), (1.02, 1.70)):
+        design = SimpleNamespace(devices=dict(ml=SimpleNamespace(w=1.67)), trim=SimpleNamespace(top_ratio=ratio))
+        assert sink_width(design) == pytest.approx(width)
+
+
+def test_trim_sink_width_needs_the_core():
+    with pytest.raises(DesignError, match="device.sink takes its width from the dai_core design"):
+        load_trim(SPECS / "dai_trim.design.toml")
+
+
+def test_trim_sink_width_comes_from_the_core(trim, core):
+    assert trim.devices["sink"].w == pytest.approx(sink_width(core))
 
 
 # CODES

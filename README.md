@@ -4,7 +4,7 @@ dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) o
 
 ## Set-up
 
-On a fresh machine two commands do all the set-up. The first installs the package, builds the default spec `specs/dai.toml` (netlists, benches and the Magic layout into `build/`) and runs `signoff run signoff/dai.toml`:
+On a fresh machine two commands do all the set-up. The first installs the package, sizes and builds the default spec `specs/dai.toml` (the sized design file, netlists, benches and the Magic layout into `build/`) and runs `signoff run signoff/dai.toml`:
 
 ```
 make signoff
@@ -32,7 +32,7 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 | 6 | `vdd` | 1.8 V supply, and the deep n-well |
 | 7 | `vss` | ground, substrate and guard ring |
 
-The sizes come from the design file `specs/dai_core.design.toml`, a starting point that follows the design review until the sizing step writes its own. `dawn-gyrator build SPEC` renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
+`dawn-gyrator size SPEC` sizes the cell from the spec file and writes its design file and the model's prediction of the port into `build/dai/`. The note *Sizing dai_core from the spec file* gives the rules, the budgets it checks and its results. `specs/dai_core.design.toml` is the committed copy of the sized file, which signoff's `rebuilt` check holds equal to it. `dawn-gyrator build SPEC` takes the sized file and renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
 
 ## The cell dai_bias
 
@@ -76,7 +76,7 @@ The cells and the block are written as Magic Tcl from one template and drawn wit
 
 `dai_trim` is one column of rows inside its own p-tap guard ring on `vss`. MTr stands at the top left, beside two rows of code logic, one for the inverters' NMOS and one for the inverters' PMOS and the gate switches. The six IL DAC legs follow in a row of their own, then four rows of the trim diode MTD and the IQ steps MQS0 to MQS3, all in one n-well with MPr and MPf. The reference stacks follow, each as one device of three fingers in series with a dummy at each end. Nets share metal-2 tracks where their spans allow, and the twelve ports are labelled on metal 3 in the cell's port order. It passes DRC, LVS and extraction through signoff as a cell of its own.
 
-The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring, and routes `il_ref`, `iqp_ref`, `iqn_ref`, `pbias`, `vdd` and `vss` between them on metal 3 and 4. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell. `signoff run signoff/dai.toml` passes it in DRC, LVS and extraction, at 14743 µm² against the 10000 µm² of row `area`. The section *Layout* of the trim cell's note gives the floorplans, the results and why the block is too large.
+The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring, and routes `il_ref`, `iqp_ref`, `iqn_ref`, `pbias`, `vdd` and `vss` between them on metal 3 and 4. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell. `signoff run signoff/dai.toml` passes it in DRC, LVS and extraction, at 14737 µm² against the 10000 µm² of row `area`. The section *Layout* of the trim cell's note gives the floorplans, the results and why the block is too large.
 
 `python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. With `--cell dai_bias` on `build/dai_bias/dai_bias.gds` it passes for the bias cell too, and with `--cell dai_trim` for the trim cell. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
 
@@ -84,7 +84,7 @@ The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, e
 
 The zin and stab benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents into the diode references of `dai_core_references`. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
 
-- `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.35 µA at 27 °C) and then qcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0. For row l_fit_error it reads the sizing step's L for the run's corner, named by `SIGNOFF_CORNER`, from `build/dai/prediction.toml` or the file given with `--prediction PATH`. It reports the prediction at the chosen code, or at qcode 0 when no code passes, as `l_predicted_uh`, and the fitted L's distance from it in percent of the prediction as `l_fit_error_pct`. A missing or malformed prediction, or an unset corner, fails the run.
+- `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.30 µA at 27 °C) and then qcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0. For row l_fit_error it reads the sizing step's L for the run's corner, named by `SIGNOFF_CORNER`, from `build/dai/prediction.toml` or the file given with `--prediction PATH`. It reports the prediction at the chosen code, or at qcode 0 when no code passes, as `l_predicted_uh`, and the fitted L's distance from it in percent of the prediction as `l_fit_error_pct`. A missing or malformed prediction, or an unset corner, fails the run.
 - `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
 - `tran` runs the Lmax setting at the top qcode, the code that the zin search chooses at every corner. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`. Halving the sine moved L by less than 0.005 % on the extracted netlist at tt_27 and fs_m40.
 
@@ -92,19 +92,21 @@ The table gives the least and greatest figure over the fifteen corners on the ex
 
 | figure | row | least | greatest |
 |---|---|---|---|
-| `l_max_uh` | l_target, at least 200 µH | 344 (sf_125) | 640 (fs_m40) |
-| `srf_mhz` | srf_lmax, at least 20 MHz | 34.9 (fs_m40) | 47.3 (sf_125) |
-| `q_peak` | q_peak, at least 10 | 12.8 (sf_m40) | 15.8 (fs_27) |
-| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 265 (fs_m40) | 654 (sf_m40) |
-| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0016 (tt_125) | 0.017 (sf_m40) |
-| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.29 (sample 16), 3 below 10 | |
-| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 487 (sample 4) | |
+| `l_max_uh` | l_target, at least 200 µH | 340 (sf_125) | 611 (fs_m40) |
+| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.05 (tt_125) | 3.52 (sf_125) |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 35.7 (fs_m40) | 47.7 (sf_125) |
+| `q_peak` | q_peak, at least 10 | 10.49 (sf_m40) | 11.98 (fs_27) |
+| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 671 (fs_125) | 1272 (fs_m40) |
+| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0007 (ff_125) | 0.0145 (ss_m40) |
+| `q_peak`, 30 samples | q_peak_mc, at least 10 | 8.55 (sample 7), 10 below 10 | |
+| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 828 (sample 23) | |
 | `dai_core.area_um2` | | 3438.7 | |
 
-The top code and step come from the window study, *The Q window of dai_core under corners and mismatch*, which gives the window per corner and per sample, the mismatch budget and the attempts at closing row q_peak_mc. Its runs use these commands.
+The sizing step sets the top code by simulating the stable edge at every corner and IL code, less 3σ(r). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample, the mismatch budget and the attempts at closing row q_peak_mc at the earlier top code of 1.02. Its runs use these commands.
 
 | command | does |
 |---|---|
+| `dawn-gyrator size SPEC` | sizes dai_core from the spec file, sets the top code and writes the design file and the prediction into `build/NAME/` |
 | `dawn-gyrator window SPEC` | the r where Q first reaches 10 and the last stable r, per corner, or per sample with `--corner C --samples N`, on the schematic or on a netlist given by `--core` |
 | `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch |
 | `dawn-gyrator powerup SPEC --corner C` | each qcode's operating point against the end of a supply ramp |
@@ -115,11 +117,11 @@ The top code and step come from the window study, *The Q window of dai_core unde
 | `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistor and with its stated coefficient |
 | `dawn-gyrator tables SPEC` | ngspice operating-point tables of gm/ID, ID/W, gds and the capacitances of each core device at the spec's corners, cached in `build/tables/` (note *Small-signal models of dai_core*, section *Device tables*) |
 
-The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which doubles the M2 width, and signoff checks that row re_zin_min then fails.
+The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which makes the sizing step write M2 twice as wide as it chose, after the top code is set, and signoff checks that row re_zin_min then fails.
 
 ## Datasheet
 
-`doc/datasheet/datasheet.md` and its four plots are generated by `dawn-gyrator report specs/dai.toml --core build/extracted/dai_core.spice`, after `signoff extract signoff/dai.toml dai_core` has written the extracted netlist. They hold L, the self-resonance and the peak Q at the Lmax setting and the top qcode at the fifteen corners, and Zin, L, Q and Re(Zin) against frequency. Its 45 figures agree with the `zin` rows of the signoff run within 0.04%, the rounding of the table.
+`doc/datasheet/datasheet.md` and its four plots are generated by `dawn-gyrator report specs/dai.toml --core build/extracted/dai_core.spice`, after `signoff extract signoff/dai.toml dai_core` has written the extracted netlist. They hold L, the self-resonance and the peak Q at the Lmax setting and the top qcode at the fifteen corners, and Zin, L, Q and Re(Zin) against frequency. Its 45 figures agree with the `zin` rows of the signoff run within 0.05%, the rounding of the table.
 
 ## CI time
 
@@ -129,11 +131,11 @@ One extracted `zin` run at one corner, seventeen settings with their power-up tr
 
 | folder | holds |
 |---|---|
-| `dawn_gyrator/` | the package, with spec and design loading, the small-signal models, the device tables, netlist, bench and Tcl rendering, a layout generator for each cell over one module of primitives, the post scripts of the benches, the window search, the datasheet and the command line |
+| `dawn_gyrator/` | the package, with spec and design loading, the small-signal and operating-point models, the device tables, the sizing step, netlist, bench and Tcl rendering, a layout generator for each cell over one module of primitives, the post scripts of the benches, the window search, the datasheet and the command line |
 | `templates/` | Jinja2 netlist and bench templates, and the Magic Tcl template of the cells |
 | `specs/` | the first chip's spec file and the design files of dai_core, dai_bias and dai_trim |
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
 | `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
-| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note, the trim cell and block note, the small-signal model note and the generated datasheet |
+| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note, the trim cell and block note, the small-signal model note, the sizing note and the generated datasheet |
 | `build/` | everything generated, ignored by git |
