@@ -67,8 +67,10 @@ def setting_name(lcode, qcode, repeat=False):
 
 
 def zin_settings(design):
-    """Every qcode upward at the Lmax setting, then the lowest code again to show that the run kept its mismatch."""
-    settings = [Setting(setting_name(0, code), design.il(0), design.trim.ratio(code)) for code in range(Q_CODES)]
+    """Every qcode upward at the Lmax setting and at the Lmin setting, then the lowest code of the Lmax setting
+    again to show that the run kept its mismatch."""
+    settings = [Setting(setting_name(lcode, code), design.il(lcode), design.trim.ratio(code))
+                for lcode in (0, L_CODES - 1) for code in range(Q_CODES)]
     settings.append(Setting(setting_name(0, 0, repeat=True), design.il(0), design.trim.ratio(0)))
     return settings
 

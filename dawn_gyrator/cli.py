@@ -21,6 +21,7 @@ from .report import write_report
 from .sensitivity import run_sensitivity, sensitivity_table
 from .sizing import DESIGN_FILE, SizingError, write_sizing
 from .spec import SpecError, load_spec
+from .spread import SpreadError, run_offsets, shares, spread_table
 from .tables import WORKERS, TableError, build_tables, tables_summary
 from .temperature import run_temperatures, temperature_table
 from .opmodel import ModelError
@@ -253,6 +254,16 @@ def temperature(arguments):
     _report(temperature_table(*runs), folder / f"{arguments.process}.txt")
 
 
+def spread(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(spec.design)
+    corner = _corner(spec, arguments.corner)
+    folder = Path(arguments.out) / design.cell / "spread" / corner.name
+    runs = run_offsets(design, corner, arguments.offset_mv, folder, arguments.qcode, arguments.workers)
+    nominal, found = shares(design, runs, corner, arguments.offset_mv)
+    _report(spread_table(nominal, found), folder / "spread.txt")
+
+
 def tables(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
@@ -351,6 +362,15 @@ def main(argv=None):
     heating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     heating.add_argument("--out", default="build", help="folder for generated files (default build)")
     heating.set_defaults(run=temperature)
+    spreading = commands.add_parser("spread", help="L and gm1 against a VT offset on each device group, and the "
+                                    "spread of L from the kit's mismatch")
+    spreading.add_argument("spec")
+    spreading.add_argument("--corner", required=True, help="corner of the spec")
+    spreading.add_argument("--offset-mv", type=float, default=2.0, help="VT offset either way (default 2 mV)")
+    spreading.add_argument("--qcode", type=int, default=Q_CODES - 1, help="IQ code (default the top code)")
+    spreading.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    spreading.add_argument("--out", default="build", help="folder for generated files (default build)")
+    spreading.set_defaults(run=spread)
     tabling = commands.add_parser("tables", help="gm/ID, ID/W and capacitance tables of the core's devices at the "
                                   "spec's corners, from the cache when it is current")
     tabling.add_argument("spec")
@@ -369,7 +389,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (SpecError, DesignError, LayoutError, SimulationError, WindowError, TableError, SizingError,
-            ModelError) as error:
+            ModelError, SpreadError) as error:
         print(f"dawn-gyrator: {error}", file=sys.stderr)
         return 2
     return 0

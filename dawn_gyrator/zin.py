@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from .design import Q_CODES
+from .design import L_CODES, Q_CODES
 
 COLUMNS = ("frequency", "zin_re", "zin_im")
 MINIMUM_POINTS = 5
@@ -314,19 +314,21 @@ def trim_report(trim):
     return "\n".join(lines) + "\n"
 
 
-def read_codes(folder):
-    """The zin bench's sweeps, one per qcode upward, and the repeat of the lowest code."""
+def read_codes(folder, lcode=0):
+    """The zin bench's sweeps at one IL code, one per qcode upward, and the repeat of the lowest code of lcode 0."""
     folder = Path(folder)
-    sweeps = [read_sweep(folder / f"lcode0_qcode{code:02d}.dat") for code in range(Q_CODES)]
+    sweeps = [read_sweep(folder / f"lcode{lcode}_qcode{code:02d}.dat") for code in range(Q_CODES)]
     return sweeps, read_sweep(folder / "lcode0_qcode00_repeat.dat")
 
 
-def analyse_codes(folder):
-    """Trim search over the zin bench's codes, and the port analysed at the chosen code.
+def analyse_codes(folder, lcode=0):
+    """Trim search over the zin bench's codes at one IL code, and the port analysed at the chosen code.
 
     With no passing code the analysis is of code 0, and None where code 0 cannot be fitted either."""
-    sweeps, repeat = read_codes(folder)
-    if not same_sweep(sweeps[0], repeat):
+    folder = Path(folder)
+    sweeps, repeat = read_codes(folder, lcode)
+    first = sweeps[0] if lcode == 0 else read_sweep(folder / "lcode0_qcode00.dat")
+    if not same_sweep(first, repeat):
         raise ZinError("qcode 0 repeated after the search gave another Zin, so the run did not keep its "
                        "operating point or its mismatch")
     trim = trim_search([judge(sweep) for sweep in sweeps])
@@ -336,6 +338,22 @@ def analyse_codes(folder):
         return trim, analyse(sweeps[0])
     except ZinError:
         return trim, None
+
+
+def iq_shift_pct(folder, trim, lcode=0):
+    """The largest change of the fitted L over the codes that the search tried, in percent of the chosen code's L.
+    Raises ZinError when a tried code cannot be fitted."""
+    if trim.code is None:
+        raise ZinError(f"no qcode passes at lcode {lcode}, so L has no sweep over the codes")
+    sweeps, _ = read_codes(folder, lcode)
+    tried = range(len(trim.states) if trim.failed_at is None else trim.failed_at)
+    inductances = []
+    for code in tried:
+        try:
+            inductances.append(analyse(sweeps[code]).fit.l)
+        except ZinError as error:
+            raise ZinError(f"lcode {lcode}, qcode {code}: {error}") from None
+    return 100 * (max(inductances) - min(inductances)) / inductances[trim.code]
 
 
 # PREDICTION
@@ -416,8 +434,9 @@ def main(argv=None):
         folder = sweep_folder(rest, "zin")
 
         trim, analysis = analyse_codes(folder)
+        lmin_trim, lmin_analysis = analyse_codes(folder, L_CODES - 1)
 
-        report = trim_report(trim)
+        report = trim_report(trim) + f"\nlcode {L_CODES - 1}\n" + trim_report(lmin_trim)
         if analysis is not None:
             code = 0 if trim.code is None else trim.code
             predicted = read_prediction(prediction, signoff_corner(prediction))[code]
@@ -443,9 +462,26 @@ def main(argv=None):
         print(f"srf_mhz = {analysis.resonance / 1e6:.6g}")
         print(f"l_predicted_uh = {predicted * 1e6:.6g}")
         print(f"l_fit_error_pct = {fit_error_pct(analysis.fit.l, predicted):.6g}")
-    print(f"q_peak = {trim.q:.6g}")
+    if lmin_trim.code is None:
+        print(f"zin: no qcode passes at lcode {L_CODES - 1}, so q_peak is reported as 0", file=sys.stderr)
+    if analysis is None or lmin_analysis is None:
+        print("zin: the port cannot be fitted at one IL code, so l_ratio is not reported", file=sys.stderr)
+    else:
+        print(f"l_min_uh = {lmin_analysis.fit.l * 1e6:.6g}")
+        print(f"l_ratio = {analysis.fit.l / lmin_analysis.fit.l:.6g}")
+    shifts = []
+    for lcode, searched in ((0, trim), (L_CODES - 1, lmin_trim)):
+        try:
+            shifts.append(iq_shift_pct(folder, searched, lcode))
+        except ZinError as error:
+            print(f"zin: {error}, so l_iq_shift_pct is not reported", file=sys.stderr)
+    if len(shifts) == 2:
+        print(f"l_iq_shift_pct = {max(shifts):.6g}")
+    print(f"q_peak = {min(trim.q, lmin_trim.q):.6g}")
     if trim.code is not None:
         print(f"q_code = {trim.code}")
+    if lmin_trim.code is not None:
+        print(f"q_code_lmin = {lmin_trim.code}")
     return 0
 
 

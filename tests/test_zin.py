@@ -91,9 +91,12 @@ def code_sweeps(rising=True):
     return [port_sweep(code_port(code, rising)) for code in range(Q_CODES)]
 
 
-def write_codes(folder, sweeps, repeat=None):
+def write_codes(folder, sweeps, repeat=None, lmin=None):
+    """The zin bench's files: sweeps at lcode 0, lmin at lcode 3 (the same sweeps unless given), and the repeat."""
     for code, sweep in enumerate(sweeps):
         write_zin(folder / code_file(code), sweep.frequency, sweep.zin)
+    for code, sweep in enumerate(sweeps if lmin is None else lmin):
+        write_zin(folder / f"lcode3_qcode{code:02d}.dat", sweep.frequency, sweep.zin)
     repeat = sweeps[0] if repeat is None else repeat
     write_zin(folder / REPEAT_FILE, repeat.frequency, repeat.zin)
     return folder
@@ -398,12 +401,15 @@ def test_zin_settings_search_upward_then_repeat():
 
     settings = zin_settings(design)
 
-    names = [f"lcode0_qcode{code:02d}" for code in range(Q_CODES)] + ["lcode0_qcode00_repeat"]
-    assert [setting.name for setting in settings] == names
-    assert {setting.il_ua for setting in settings} == {design.il_ua}
+    names = [f"lcode{lcode}_qcode{code:02d}" for lcode in (0, 3) for code in range(Q_CODES)]
+    assert [setting.name for setting in settings] == names + ["lcode0_qcode00_repeat"]
+    assert [setting.il_ua for setting in settings[:Q_CODES]] == [design.il_ua] * Q_CODES
+    assert [setting.il_ua for setting in settings[Q_CODES:-1]] == pytest.approx([2 * design.il_ua] * Q_CODES)
     ratios = [setting.ratio for setting in settings]
-    np.testing.assert_allclose(np.diff(ratios[:Q_CODES]), design.trim.step, rtol=1e-9)
-    assert ratios[Q_CODES - 1] == design.trim.top_ratio
+    for lcode in range(2):
+        band = ratios[lcode * Q_CODES:(lcode + 1) * Q_CODES]
+        np.testing.assert_allclose(np.diff(band), design.trim.step, rtol=1e-9)
+        assert band[-1] == design.trim.top_ratio
     assert ratios[-1] == ratios[0]
 
 
@@ -426,8 +432,7 @@ def test_post_scripts_read_what_the_bench_writes(tmp_path, bench):
         write_zin(tmp_path / name, FREQUENCY, model_zin(2 * np.pi * FREQUENCY, **BENCH_PORT))
 
     if bench == "zin":
-        sweeps, _ = read_codes(tmp_path)
-        read = len(sweeps) + 1
+        read = sum(len(read_codes(tmp_path, lcode)[0]) for lcode in (0, 3)) + 1
     else:
         read = len(read_stab_codes(tmp_path))
 
@@ -486,6 +491,9 @@ def test_ideal_deck_in_ngspice(tmp_path):
     assert fit["rp_ohm"] == pytest.approx(1e6, rel=0.02)
     assert fit["cp_ff"] == pytest.approx(4, rel=0.02)
     assert reported["l_predicted_uh"] == fit["l_predicted_uh"] == 411
+    assert reported["l_min_uh"] == pytest.approx(210, rel=0.02)
+    assert reported["l_ratio"] == pytest.approx(2, rel=0.02)
+    assert reported["l_iq_shift_pct"] == pytest.approx(0, abs=0.5)
 
 
 # SCRIPT
@@ -499,7 +507,8 @@ def test_script_reports_best_code(tmp_path, rising, code):
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     names = [FIGURE.match(line)[1] for line in result.stdout.splitlines()]
-    assert names == ["l_max_uh", "srf_mhz", "l_predicted_uh", "l_fit_error_pct", "q_peak", "q_code"]
+    assert names == ["l_max_uh", "srf_mhz", "l_predicted_uh", "l_fit_error_pct", "l_min_uh", "l_ratio",
+                     "l_iq_shift_pct", "q_peak", "q_code", "q_code_lmin"]
     reported = figures(result.stdout)
     port = code_port(code, rising)
     assert reported["q_code"] == code
@@ -507,7 +516,7 @@ def test_script_reports_best_code(tmp_path, rising, code):
     assert reported["l_max_uh"] == pytest.approx(420, rel=5e-4)
     assert reported["srf_mhz"] == pytest.approx(analytic_resonance(**port) / 1e6, rel=5e-4)
     fit = figures((tmp_path / "zin_fit.txt").read_text())
-    assert set(fit) == {"rs_ohm", "l_uh", "rp_ohm", "cp_ff", "rms_error_pct", "points", "l_predicted_uh"}
+    assert {"rs_ohm", "l_uh", "rp_ohm", "cp_ff", "rms_error_pct", "points", "l_predicted_uh"} <= set(fit)
     assert fit["rs_ohm"] == pytest.approx(port["rs"], rel=0.01)
     assert reported["l_predicted_uh"] == fit["l_predicted_uh"] == 400 + code
     assert reported["l_fit_error_pct"] == pytest.approx(100 * (20 - code) / (400 + code), rel=0.01)
@@ -799,3 +808,86 @@ def test_main_fails_without_corner(tmp_path, monkeypatch, capsys):
     assert output.out == ""
     assert "SIGNOFF_CORNER is not set" in output.err
     assert str(PREDICTION) in output.err
+
+
+# IL RANGE AND IQ SWEEP
+
+def lmin_sweeps(l, rising=True):
+    return [port_sweep(dict(code_port(code, rising), l=l)) for code in range(Q_CODES)]
+
+
+def test_l_ratio_is_lmax_over_lmin(tmp_path):
+    # 420 uH at lcode 0 over 120 uH at lcode 3 gives 3.5
+    write_codes(tmp_path, code_sweeps(), lmin=lmin_sweeps(120e-6))
+
+    reported = figures(run_zin(signoff_dir=tmp_path).stdout)
+
+    assert reported["l_max_uh"] == pytest.approx(420, rel=5e-4)
+    assert reported["l_min_uh"] == pytest.approx(120, rel=5e-4)
+    assert reported["l_ratio"] == pytest.approx(3.5, rel=1e-3)
+
+
+def test_q_peak_is_the_lesser_of_both_il_codes(tmp_path):
+    # Q rises with the code at lcode 0 and falls at lcode 3, so each end's best code differs; in either
+    # order of the two IL codes the lesser peak is reported
+    rising, falling = code_sweeps(True), lmin_sweeps(420e-6, rising=False)
+    for first, second, lmin_code in ((rising, falling, 0), (falling, rising, Q_CODES - 1)):
+        folder = tmp_path / f"lmin_code{lmin_code}"
+        folder.mkdir()
+        write_codes(folder, first, lmin=second)
+
+        reported = figures(run_zin(signoff_dir=folder).stdout)
+
+        peaks = [dense_peak_q(code_port(Q_CODES - 1, True)), dense_peak_q(code_port(0, False))]
+        assert reported["q_peak"] == pytest.approx(min(peaks), rel=5e-4)
+        assert reported["q_code_lmin"] == lmin_code
+
+
+def iq_sweeps(lowest, highest):
+    """Q rises with the code, and L runs from lowest at qcode 0 to highest at qcode 15."""
+    inductances = np.linspace(lowest, highest, Q_CODES)
+    return [port_sweep(dict(code_port(code), l=inductance)) for code, inductance in enumerate(inductances)]
+
+
+def test_iq_shift_against_hand_figure(tmp_path):
+    # L from 400 to 440 uH over the codes, chosen at the top code: 40/440 = 9.09 %
+    write_codes(tmp_path, iq_sweeps(400e-6, 440e-6), lmin=lmin_sweeps(120e-6))
+
+    reported = figures(run_zin(signoff_dir=tmp_path).stdout)
+
+    assert reported["l_iq_shift_pct"] == pytest.approx(100 * 40 / 440, rel=1e-3)
+
+
+def test_iq_shift_takes_the_greater_il_code_in_either_order(tmp_path):
+    # 4.76 % at one IL code and 9.09 % at the other, whichever holds which
+    small, large = iq_sweeps(400e-6, 420e-6), iq_sweeps(400e-6, 440e-6)
+    for index, (first, second) in enumerate(((small, large), (large, small))):
+        folder = tmp_path / f"order{index}"
+        folder.mkdir()
+        write_codes(folder, first, lmin=second)
+
+        reported = figures(run_zin(signoff_dir=folder).stdout)
+
+        assert reported["l_iq_shift_pct"] == pytest.approx(100 * 40 / 440, rel=1e-3)
+
+
+def test_missing_lmin_sweep_fails(tmp_path):
+    write_codes(tmp_path, code_sweeps())
+    (tmp_path / "lcode3_qcode07.dat").unlink()
+
+    result = run_zin(signoff_dir=tmp_path)
+
+    assert result.returncode == 1
+    assert "lcode3_qcode07.dat: no such file" in result.stderr
+
+
+def test_unfitted_lmin_port_reports_no_l_ratio(tmp_path):
+    write_codes(tmp_path, code_sweeps(), lmin=[capacitive_sweep()] * Q_CODES)
+
+    result = run_zin(signoff_dir=tmp_path)
+
+    assert result.returncode == 0
+    reported = figures(result.stdout)
+    assert "l_ratio" not in reported and "l_iq_shift_pct" not in reported
+    assert reported["q_peak"] == 0
+    assert "l_ratio is not reported" in result.stderr

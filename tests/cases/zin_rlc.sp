@@ -1,11 +1,11 @@
 * zin_rlc: ideal Rs-L-Rp-Cp port behind the zin bench's settings and output lines
 * Rs falls as the trim ratio rises and turns negative between qcode 11 (ratio 0.96) and qcode 12 (0.97).
-* The port does not use il; it is declared so that the bench's alterparam lines apply.
+* L falls as 1/il, so that the Lmin setting at twice il gives half the L of the Lmax setting.
 
 .param il=1u ratio=0.85
 
 Rs inp mid {20k*(0.965-ratio)}
-L mid inn 420u
+L mid inn {420u*1u/il}
 Rp inp inn 1meg
 Cp inp inn 4f
 Vref inn 0 dc 0
@@ -196,6 +196,182 @@ let zin = v(inp) - v(inn)
 let zin_re = real(zin)
 let zin_im = imag(zin)
 wrdata lcode0_qcode15.dat zin_re zin_im
+
+* lcode3_qcode00
+alterparam il=2u
+alterparam ratio=0.85
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode00.dat zin_re zin_im
+
+* lcode3_qcode01
+alterparam il=2u
+alterparam ratio=0.86
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode01.dat zin_re zin_im
+
+* lcode3_qcode02
+alterparam il=2u
+alterparam ratio=0.87
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode02.dat zin_re zin_im
+
+* lcode3_qcode03
+alterparam il=2u
+alterparam ratio=0.88
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode03.dat zin_re zin_im
+
+* lcode3_qcode04
+alterparam il=2u
+alterparam ratio=0.89
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode04.dat zin_re zin_im
+
+* lcode3_qcode05
+alterparam il=2u
+alterparam ratio=0.9
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode05.dat zin_re zin_im
+
+* lcode3_qcode06
+alterparam il=2u
+alterparam ratio=0.91
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode06.dat zin_re zin_im
+
+* lcode3_qcode07
+alterparam il=2u
+alterparam ratio=0.92
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode07.dat zin_re zin_im
+
+* lcode3_qcode08
+alterparam il=2u
+alterparam ratio=0.93
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode08.dat zin_re zin_im
+
+* lcode3_qcode09
+alterparam il=2u
+alterparam ratio=0.94
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode09.dat zin_re zin_im
+
+* lcode3_qcode10
+alterparam il=2u
+alterparam ratio=0.95
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode10.dat zin_re zin_im
+
+* lcode3_qcode11
+alterparam il=2u
+alterparam ratio=0.96
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode11.dat zin_re zin_im
+
+* lcode3_qcode12
+alterparam il=2u
+alterparam ratio=0.97
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode12.dat zin_re zin_im
+
+* lcode3_qcode13
+alterparam il=2u
+alterparam ratio=0.98
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode13.dat zin_re zin_im
+
+* lcode3_qcode14
+alterparam il=2u
+alterparam ratio=0.99
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode14.dat zin_re zin_im
+
+* lcode3_qcode15
+alterparam il=2u
+alterparam ratio=1
+reset
+optran 0 0 0 20n 50u 0
+ac dec 100 10k 1G
+let zin = v(inp) - v(inn)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata lcode3_qcode15.dat zin_re zin_im
 
 * lcode0_qcode00_repeat
 alterparam il=1u
