@@ -119,7 +119,7 @@ def kit_library():
         raise SimulationError(str(error)) from None
 
 
-def simulate(deck, folder, core, process, temp, vdd=1.8, seed=None, cell="dai_core"):
+def simulate(deck, folder, core, process, temp, vdd=1.8, seed=None, cell="dai_core", cap=None):
     """Runs a bench deck on a cell's netlist in its own folder with one ngspice thread.
 
     The kit's corner, temperature and supply go in under the title line, as signoff adds them. A seed
@@ -135,6 +135,11 @@ def simulate(deck, folder, core, process, temp, vdd=1.8, seed=None, cell="dai_co
 
     section = process if seed is None else f"{process}_mm"
     header = [f'.lib "{library}" {section}', f".include {cell}.spice", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    if cap is not None:
+        # The kit's capacitor corner parameters, read after the corner's own so that they take their place
+        if cap not in ("low", "high"):
+            raise SimulationError(f"capacitor corner {cap!r} is neither low nor high")
+        header.insert(1, f".include {library.parent / 'continuous' / f'parameters_cap_{cap}.spice'}")
     if seed is not None:
         header.append(f".option seed={seed}")
     title, body = deck.split("\n", 1)

@@ -19,7 +19,7 @@ from .ratio import misses, ratio_table, run_block_ratio, run_ratio
 from .report import run_corner as run_report_corner
 from .report import write_report
 from .sensitivity import run_sensitivity, sensitivity_table
-from .sizing import DESIGN_FILE, SizingError, write_sizing
+from .sizing import DESIGN_FILE, SizingError, read_corners, write_prediction, write_sizing
 from .spec import SpecError, load_spec
 from .spread import SpreadError, run_offsets, shares, spread_table
 from .tables import WORKERS, TableError, build_tables, tables_summary
@@ -44,6 +44,14 @@ def size(arguments):
     _, path, report = write_sizing(spec, folder, workers=arguments.workers)
     print(report, end="")
     print(f"design     {path}")
+
+
+def predict(arguments):
+    spec = load_spec(arguments.spec)
+    design = sized_design(spec, arguments.out)
+    corners = read_corners(arguments.corners)
+    path = Path(arguments.out) / spec.name / f"prediction_{Path(arguments.corners).stem}.toml"
+    print(f"prediction {write_prediction(spec, design, corners, path, arguments.workers)}")
 
 
 def sized_design(spec, out, given=None):
@@ -305,6 +313,13 @@ def main(argv=None):
     sizing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     sizing.add_argument("--out", default="build", help="folder for generated files (default build)")
     sizing.set_defaults(run=size)
+    predicting = commands.add_parser("predict", help="the model's prediction of the sized design at the corners "
+                                     "of another file, such as signoff/crossings.toml")
+    predicting.add_argument("spec")
+    predicting.add_argument("--corners", required=True, help="a TOML file of [[corner]] tables")
+    predicting.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    predicting.add_argument("--out", default="build", help="folder for generated files (default build)")
+    predicting.set_defaults(run=predict)
     building = commands.add_parser("build", help="render the netlist and benches and write the layout")
     building.add_argument("spec")
     building.add_argument("--design", help="a dai_core design file in place of the sized one")

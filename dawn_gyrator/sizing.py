@@ -3,6 +3,7 @@ import json
 import math
 import os
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -10,6 +11,7 @@ from pathlib import Path
 from .bench import Setting, render_bench, run_settings, setting_name
 from .design import L_CODES, Q_CODES, Design, Device, Mim, Trim, load_design
 from .netlist import render_core
+from .spec import PROCESSES, Corner
 from .opmodel import Layout, ModelError, corner_il, operating_point, predict, stable_to
 from .tables import cache_key, build_tables, find, lookup, mim_tables
 from .window import vt_sigma_mv
@@ -422,6 +424,44 @@ def prediction_text(spec, design, tables, mims):
         lines += ["", f"[{corner.name}]"]
         lines += [f"{name} = [{', '.join(f'{value:.6g}' for value in values)}]" for name, values in columns.items()]
     return "\n".join(lines) + "\n"
+
+
+def read_corners(path):
+    """The [[corner]] tables of a TOML file such as signoff/crossings.toml, with their capacitor corner."""
+    path = Path(path)
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: cannot be read ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    if not entries or not isinstance(entries, list):
+        raise SizingError(f"{path}: no [[corner]] tables")
+    corners = []
+    for index, entry in enumerate(entries):
+        where = f"{path}: corner[{index}]"
+        try:
+            name, process = str(entry["name"]), entry["process"]
+            vdd, temp = float(entry["vdd"]), float(entry["temp"])
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{where} needs a name, a process and numbers vdd and temp") from None
+        if process not in PROCESSES:
+            raise SizingError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
+        cap, res = entry.get("cap"), entry.get("res")
+        if cap not in (None, "low", "high") or cap != res:
+            raise SizingError(f"{where}: cap and res must both be low or both high, or both left out")
+        corners.append(Corner(name, process, vdd, temp, cap))
+    return tuple(corners)
+
+
+def write_prediction(spec, design, corners, path, workers=None, progress=sys.stderr):
+    """The model's prediction of the sized design at other corners than the spec's, such as the crossings."""
+    folder = Path(path).parent
+    tables = build_tables(rule_design(), corners, folder.parent / "tables", workers=workers or os.cpu_count() or 1,
+                          progress=progress)
+    mims = mim_tables(corners, folder.parent / "tables", workers=workers or os.cpu_count() or 1)
+    Path(path).write_text(prediction_text(replace(spec, corners=corners), design, tables, mims))
+    return path
 
 
 def write_sizing(spec, folder, workers=None, progress=sys.stderr):

@@ -27,6 +27,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    cap: str | None = None
 
 
 @dataclass(frozen=True)

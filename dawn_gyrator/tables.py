@@ -454,7 +454,8 @@ def mim_tables(corners, folder, workers=WORKERS):
         except (OSError, IndexError, ValueError, TableError):
             pass
         run = folder / "runs" / f"cap_mim_m3_1_{corner.name}"
-        output = simulate(render_mim_deck(), run, "", corner.process, corner.temp, vdd=corner.vdd, cell="empty")
+        output = simulate(render_mim_deck(), run, "", corner.process, corner.temp, vdd=corner.vdd, cell="empty",
+                          cap=getattr(corner, "cap", None))
         capacitances = parse_mim(output, run)
         table = _mim_table(corner.name, capacitances)
         partial = path.with_suffix(".partial")

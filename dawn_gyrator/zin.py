@@ -398,8 +398,9 @@ def signoff_corner(prediction):
 # ARGUMENTS
 
 def prediction_option(argv):
-    """The path of --prediction PATH, and the arguments left over."""
-    path = PREDICTION_FILE
+    """The path of --prediction PATH, else of the environment's DAI_PREDICTION, else the sizing step's file, and
+    the arguments left over."""
+    path = os.environ.get("DAI_PREDICTION") or PREDICTION_FILE
     rest = []
     words = iter(argv)
     for word in words:

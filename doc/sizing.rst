@@ -234,7 +234,7 @@ The run ``signoff run signoff/dai.toml`` on the sized design compared the ``zin`
      - 0.07
      - 11.78
 
-Row ``l_fit_error`` is met at every corner, at most 3.52% against 25%. Rows total_current, q_peak, srf_lmax, re_zin_min, re_zin_min_mc, l_target, l_tran_error, startup and startup_current are met in the same run, and the four faults are caught. Fault ``m2_double_width`` now doubles M2's width in the design file that the sizing writes, after the top code has been found at the width chosen.
+The peak Q here is that of the Lmax setting alone. The bench has since judged both ends of the IL range (note *The L range, the IQ sweep and the crossings*). Row ``l_fit_error`` is met at every corner, at most 3.52% against 25%. Rows total_current, q_peak, srf_lmax, re_zin_min, re_zin_min_mc, l_target, l_tran_error, startup and startup_current are met in the same run, and the four faults are caught. Fault ``m2_double_width`` now doubles M2's width in the design file that the sizing writes, after the top code has been found at the width chosen.
 
 The lower top code costs Q under mismatch. Row ``q_peak_mc`` at tt −40 °C has 10 of 30 extracted samples below Q = 10, least 8.554 on sample 7, where the top code of 1.02 left 3. The top code now keeps 3σ(r) from the stable edge at every corner, where 1.02 left 0.0056 at fs −40 °C and two samples unstable there. The window between the samples' Q edge and the corners' stable edge is narrower than 3σ(r) on both sides, so no top code meets both. L's sigma over mean in the same samples fell to 0.0684 from 0.0996.
 

@@ -10,7 +10,7 @@ from dawn_gyrator.cli import main
 from dawn_gyrator.design import load_design
 from dawn_gyrator.opmodel import operating_point
 from dawn_gyrator.sizing import Edge, SizingError, Sizing, edge_from_states, top_code
-from dawn_gyrator.spec import load_spec
+from dawn_gyrator.spec import Corner, load_spec
 from dawn_gyrator.tables import build_tables, find, lookup, mim_tables
 from dawn_gyrator.zin import State
 
@@ -160,3 +160,49 @@ def test_prediction_file_holds_each_qcode(typical):
         assert len(table["tt_27"][key]) == 16
         assert all(math.isfinite(value) for value in table["tt_27"][key])
     assert all(value > 0 for value in table["tt_27"]["l_uh"])
+
+
+# OTHER CORNERS
+
+def test_crossings_file_reads_its_own_corners():
+    corners = sizing.read_corners(PROJECT_ROOT / "signoff" / "crossings.toml")
+    names = [corner.name for corner in corners]
+    assert len(names) == len(set(names)) == 18
+    assert {corner.cap for corner in corners} == {None, "low", "high"}
+    assert next(corner for corner in corners if corner.name == "ss_m40_1v62").vdd == pytest.approx(1.62)
+
+
+@pytest.mark.parametrize("entry, words", [
+    ('name = "a"\nprocess = "tt"\nvdd = 1.8', "numbers vdd and temp"),
+    ('name = "a"\nprocess = "xx"\nvdd = 1.8\ntemp = 27', "process 'xx'"),
+    ('name = "a"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\ncap = "high"\nres = "low"', "must both be low or both high"),
+    ('name = "a"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\ncap = "middle"\nres = "middle"', "must both be low or both high"),
+])
+def test_corners_file_refuses(tmp_path, entry, words):
+    path = tmp_path / "corners.toml"
+    path.write_text(f"[[corner]]\n{entry}\n")
+    with pytest.raises(SizingError, match=words):
+        sizing.read_corners(path)
+
+
+def test_corners_file_without_corners_or_garbled_fails(tmp_path):
+    empty, garbled = tmp_path / "empty.toml", tmp_path / "garbled.toml"
+    empty.write_text('include = "signoff/dai.toml"\n')
+    garbled.write_text("[[corner]\nname =\n")
+    with pytest.raises(SizingError, match="no \\[\\[corner\\]\\] tables"):
+        sizing.read_corners(empty)
+    with pytest.raises(SizingError, match="not valid TOML"):
+        sizing.read_corners(garbled)
+    with pytest.raises(SizingError, match="cannot be read"):
+        sizing.read_corners(tmp_path / "missing.toml")
+
+
+def test_capacitor_corner_moves_the_mim(tmp_path):
+    # The kit's high corner raises the area term by 11.5% and the grown edge to 0.245 um, the low one lowers
+    # them to 88.9% and 0.055 um
+    corners = [Corner(f"tt_27_{level or 'nominal'}", "tt", 1.8, 27, level) for level in (None, "low", "high")]
+    found = mim_tables(corners, tmp_path, workers=3)
+    nominal, low, high = (found[corner.name] for corner in corners)
+    assert high.area_f_per_um2 == pytest.approx(1.115 * nominal.area_f_per_um2, rel=1e-3)
+    assert low.area_f_per_um2 == pytest.approx(0.889 * nominal.area_f_per_um2, rel=1e-3)
+    assert (low.grow_um, nominal.grow_um, high.grow_um) == pytest.approx((0.055, 0.15, 0.245), abs=1e-3)

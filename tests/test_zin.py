@@ -768,6 +768,26 @@ def test_main_reads_prediction_under_project_root(tmp_path, monkeypatch, capsys)
     assert figures(capsys.readouterr().out)["l_predicted_uh"] == 415
 
 
+def test_main_takes_the_prediction_named_in_the_environment(tmp_path, monkeypatch, capsys):
+    # The environment's file holds fs_m40, 600 + 2 code uH, while the project's default file is absent;
+    # a --prediction given on the command line still takes precedence
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_codes(folder, code_sweeps())
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "fs_m40")
+    monkeypatch.setenv("DAI_PREDICTION", str(PREDICTION))
+
+    assert main([str(folder)]) == 0
+    assert figures(capsys.readouterr().out)["l_predicted_uh"] == 630
+
+    monkeypatch.setenv("DAI_PREDICTION", str(tmp_path / "missing.toml"))
+    assert main(["--prediction", str(PREDICTION), str(folder)]) == 0
+    assert figures(capsys.readouterr().out)["l_predicted_uh"] == 630
+    assert main([str(folder)]) == 1
+    assert "missing.toml: no such prediction file" in capsys.readouterr().err
+
+
 def replaced(old, new):
     return lambda text: text.replace(old, new, 1)
 

@@ -84,7 +84,7 @@ The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, e
 
 The zin and stab benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents into the diode references of `dai_core_references`. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
 
-- `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.30 µA at 27 °C) and then qcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0. For row l_fit_error it reads the sizing step's L for the run's corner, named by `SIGNOFF_CORNER`, from `build/dai/prediction.toml` or the file given with `--prediction PATH`. It reports the prediction at the chosen code, or at qcode 0 when no code passes, as `l_predicted_uh`, and the fitted L's distance from it in percent of the prediction as `l_fit_error_pct`. A missing or malformed prediction, or an unset corner, fails the run.
+- `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.30 µA at 27 °C) and at the Lmin setting (lcode 3, twice that), and then qcode 0 of lcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive at each end, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0. For row l_fit_error it reads the sizing step's L for the run's corner, named by `SIGNOFF_CORNER`, from `build/dai/prediction.toml`, or the file named by the environment's `DAI_PREDICTION`, or the one given with `--prediction PATH`. It also reports `l_ratio`, L at the Lmax setting over L at the Lmin setting, `l_iq_shift_pct`, the largest change of L over the codes tried, and `q_peak` as the lesser of the two ends (note *The L range, the IQ sweep and the crossings*). It reports the prediction at the chosen code, or at qcode 0 when no code passes, as `l_predicted_uh`, and the fitted L's distance from it in percent of the prediction as `l_fit_error_pct`. A missing or malformed prediction, or an unset corner, fails the run.
 - `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
 - `tran` runs the Lmax setting at the top qcode, the code that the zin search chooses at every corner. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`. Halving the sine moved L by less than 0.005 % on the extracted netlist at tt_27 and fs_m40.
 
@@ -95,7 +95,9 @@ The table gives the least and greatest figure over the fifteen corners on the ex
 | `l_max_uh` | l_target, at least 200 µH | 340 (sf_125) | 611 (fs_m40) |
 | `l_fit_error_pct` | l_fit_error, at most 25 % | 0.05 (tt_125) | 3.52 (sf_125) |
 | `srf_mhz` | srf_lmax, at least 20 MHz | 35.7 (fs_m40) | 47.7 (sf_125) |
-| `q_peak` | q_peak, at least 10 | 10.49 (sf_m40) | 11.98 (fs_27) |
+| `q_peak` | q_peak, at least 10 | 10.32 (sf_125) | 11.64 (fs_27) |
+| `l_ratio` | l_ratio, at least 3 | 1.694 (fs_m40) | 3.393 (ff_125) |
+| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.26 (sf_125) | 17.19 (fs_m40) |
 | `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 671 (fs_125) | 1272 (fs_m40) |
 | `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0007 (ff_125) | 0.0145 (ss_m40) |
 | `q_peak`, 30 samples | q_peak_mc, at least 10 | 8.55 (sample 7), 10 below 10 | |
@@ -115,6 +117,8 @@ The sizing step sets the top code by simulating the stable edge at every corner 
 | `dawn-gyrator report SPEC` | a Markdown datasheet with plots of Zin, L, Q and Re(Zin) at the corners, on the schematic or on a netlist given by `--core` |
 | `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners |
 | `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistor and with its stated coefficient |
+| `dawn-gyrator predict SPEC --corners FILE` | the model's prediction of the sized design at the `[[corner]]` tables of another file, such as `signoff/crossings.toml` |
+| `dawn-gyrator spread SPEC --corner C` | L and gm1 against a VT offset on each device group, and each group's part in the spread of L |
 | `dawn-gyrator tables SPEC` | ngspice operating-point tables of gm/ID, ID/W, gds and the capacitances of each core device at the spec's corners, cached in `build/tables/` (note *Small-signal models of dai_core*, section *Device tables*) |
 
 The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which makes the sizing step write M2 twice as wide as it chose, after the top code is set, and signoff checks that row re_zin_min then fails.
@@ -134,8 +138,8 @@ One extracted `zin` run at one corner, seventeen settings with their power-up tr
 | `dawn_gyrator/` | the package, with spec and design loading, the small-signal and operating-point models, the device tables, the sizing step, netlist, bench and Tcl rendering, a layout generator for each cell over one module of primitives, the post scripts of the benches, the window search, the datasheet and the command line |
 | `templates/` | Jinja2 netlist and bench templates, and the Magic Tcl template of the cells |
 | `specs/` | the first chip's spec file and the design files of dai_core, dai_bias and dai_trim |
-| `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending` |
+| `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending`, and `crossings.toml` for the crossing runs outside CI |
 | `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
-| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note, the trim cell and block note, the small-signal model note, the sizing note and the generated datasheet |
+| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note, the trim cell and block note, the small-signal model note, the sizing note, the L-range and crossings note and the generated datasheet |
 | `build/` | everything generated, ignored by git |
