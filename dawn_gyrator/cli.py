@@ -41,7 +41,7 @@ def check(arguments):
 def size(arguments):
     spec = load_spec(arguments.spec)
     folder = Path(arguments.out) / spec.name
-    _, path, report = write_sizing(spec, folder, workers=arguments.workers)
+    _, path, report = write_sizing(spec, folder, workers=arguments.workers, source=Path(arguments.spec).name)
     print(report, end="")
     print(f"design     {path}")
 

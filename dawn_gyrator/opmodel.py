@@ -1,11 +1,10 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
 
 from .bench import SWEEP
-from .design import Q_CODES, Mim
 from .models import thermal_voltage
 from .tables import TableError, find, lookup
 from .zin import Sweep, ZinError, check_fit, fit_model, judge, peak_q, self_resonance
@@ -247,15 +246,3 @@ def stable_to(design, tables, corner, il, mim_capacitance, layout=Layout(), low=
         middle = (low + high) / 2
         low, high = (middle, high) if passes(middle) else (low, middle)
     return (low + high) / 2
-
-
-def without_mim(design):
-    """The design with both MiM halves open, as the mim_open faults leave them."""
-    return replace(design, mim=Mim(w=0.0, l=0.0))
-
-
-def code_predictions(design, tables, corner, mim_capacitance, layout=Layout(), lcode=0):
-    """The prediction at every qcode of one IL code at one corner."""
-    il = corner_il(design, lcode, corner.temp)
-    return [predict(operating_point(design, tables, corner, il, design.trim.ratio(code)),
-                    mim_capacitance, layout) for code in range(Q_CODES)]

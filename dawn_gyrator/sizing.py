@@ -8,11 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .bench import Setting, render_bench, run_settings, setting_name
+from .bench import Setting, render_bench, run_settings
 from .design import L_CODES, Q_CODES, Design, Device, Mim, Trim, load_design
 from .netlist import render_core
-from .spec import PROCESSES, Corner
 from .opmodel import Layout, ModelError, corner_il, operating_point, predict, stable_to
+from .spec import PROCESSES, Corner
 from .tables import cache_key, build_tables, find, lookup, mim_tables
 from .window import vt_sigma_mv
 from .zin import judge
@@ -464,10 +464,12 @@ def write_prediction(spec, design, corners, path, workers=None, progress=sys.std
     return path
 
 
-def write_sizing(spec, folder, workers=None, progress=sys.stderr):
+def write_sizing(spec, folder, workers=None, progress=sys.stderr, source="dai.toml"):
+    """Sizes the spec, whose file is named source, and writes the design file, the prediction and a report."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sizing, tables, mims = size(spec, folder, workers, progress)
+    sizing = replace(sizing, design=replace(sizing.design, source=source))
     path = folder / DESIGN_FILE
     path.write_text(design_text(sizing))
     load_design(path)

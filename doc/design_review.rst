@@ -15,7 +15,7 @@ The design review of the first plan found eight faults in the DAI design. This t
    * - 1. The top IQ code from the node-1 balance is unstable
      - IL = 2 µA, 0.1 pF MiM, IQ = 1.85·IL: Re(Zin) below zero at all fifteen corners, while the grounded-capacitance model put G1 = 0 far higher.
      - high
-     - The top code comes from simulation, not from the model: ``dawn-gyrator window`` finds the last stable r at each corner and on mismatch samples, on the extracted netlist, and qcode 15 is set at r = 1.02, 0.0056 below the lowest corner edge. Each setting's operating point is the one the block powers up in. The ``zin`` analysis reports a port with Re(Zin) ≤ 0 below self-resonance as unstable with q_peak = 0.
+     - The top code comes from simulation, not from the model: ``dawn-gyrator size`` simulates the schematic's last stable r at every corner and IL code and sets qcode 15 at the least of them less 3σ(r), down to the 0.01 step, now r = 0.99 (note *Sizing dai_core from the spec file*). Each setting's operating point is the one the block powers up in. The ``zin`` analysis reports a port with Re(Zin) ≤ 0 below self-resonance as unstable with q_peak = 0. The operating-point model now takes M1's transcapacitance from the device tables and places the stable edge 0 to 0.0105 above the simulated one.
      - Rows ``re_zin_min`` and ``re_zin_min_mc`` on the ``stab`` bench at the top code at every IL code, met at the fifteen corners and on 30 samples in ``signoff run signoff/dai.toml``, and the window per corner in *The Q window of dai_core under corners and mismatch*. ``tests/test_zin.py`` and ``tests/test_stab.py`` for the analyses. *Not written:* the test of the model's Re(Zin) = 0 point against simulation (``unbuilt:tool:op_model``).
    * - 2. The Q-trim ratio follows the N/P skew
      - MP as a plain 20/1 µm pfet_01v8_lvt mirror at r = 0.875: effective r from 0.95 to 1.22 over the corners.
@@ -26,7 +26,7 @@ The design review of the first plan found eight faults in the DAI design. This t
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high
      - ML and MP in strong inversion at the kit's longest channel, 20 µm, with equal-size references: each of MLa, MLb, MLr is 66.8 µm² and each of MPa, MPb, MPr is 216 µm². M2's body on ``tail`` holds the window still over temperature. The ``zin`` bench trims each sample by searching the codes upward.
-     - Row ``re_zin_min_mc`` is met on 30 extracted samples. Row ``q_peak_mc`` misses on 3 of 30 in the present run (least Q 9.29 on sample 16), and on 2 of 30 (least Q 9.20) on the draws of the window study, whose node-2 imbalance from M1 and M3 mismatch lifts their window above the top code, and stays in ``signoff/pending``. The variance budget from VT offsets is compared with 30 schematic samples in *The Q window of dai_core under corners and mismatch*.
+     - Row ``re_zin_min_mc`` is met on 30 extracted samples. Row ``q_peak_mc`` misses on 10 of 30 at the sized top code of 0.99 (least Q 8.55 on sample 7), where the earlier top code of 1.02 missed on 3, and stays in ``signoff/pending``. The window between the samples' Q edge and the corners' stable edge is narrower than 3σ(r). The variance budget from VT offsets is compared with 30 schematic samples in *The Q window of dai_core under corners and mismatch*.
    * - 4. The capacitance budget leaves no margin on self-resonance
      - 10/1 µm devices: C1 of 175 to 195 fF plus 34 fF of well junction, f0 near 20 MHz at −40 °C.
      - medium
@@ -35,18 +35,18 @@ The design review of the first plan found eight faults in the DAI design. This t
    * - 5. An open MiM does not fail the L target
      - 400 µH needing C2 ≈ 137 fF of which 84 fF came from devices: with the MiM open L stayed at 271 to 361 µH.
      - high
-     - Device and wiring capacitance on node 2 are counted, and the MiM is at least 70% of C2. The starting design runs the Lmax setting at IL = 1.35 µA with 3.8 × 3.8 µm MiM halves, so that the MiM keeps that share after extraction and L is near 400 µH at tt 27 °C.
-     - Faults ``mim_open_lvs`` and ``mim_open_l`` (``tests/faults/mim_open.patch``), run by ``signoff run signoff/dai.toml``; with both top plates floating the extracted L fell to 84 to 162 µH at the fifteen corners in ``signoff run signoff/dai.toml --only lvs,pex,spec`` on a patched copy. ``tests/test_core_sim.py`` holds the schematic open-MiM L below 200 µH and the MiM share at 70% or more at tt 27 °C, and checks the MiM part of the fitted L against the hand figure 2·C2/gm1² from the operating point. *Not written:* the tool's prediction of the open-MiM L (``unbuilt:tool:op_model``).
+     - Device and wiring capacitance on node 2 are counted, and the MiM is at least 70% of C2 at every corner. The sizing step takes the least IL that keeps that share with the MiM sized for 400 µH at tt 27 °C, now IL = 1.30 µA with 3.6 × 3.6 µm MiM halves, and refuses a design whose open-MiM L is above 200 µH.
+     - Faults ``mim_open_lvs`` and ``mim_open_l`` (``tests/faults/mim_open.patch``), run by ``signoff run signoff/dai.toml``. ``tests/test_core_sim.py`` holds the schematic open-MiM L below 200 µH and the MiM share at 70% or more at tt 27 °C, and checks the MiM part of the fitted L against the hand figure 2·C2/gm1² from the operating point. ``tests/test_opmodel.py`` holds the model's open-MiM L within 5% of the schematic's at tt 27 °C (60.2 against 59.5 µH), and the sizing step's budget puts the greatest open-MiM L at 176 µH (fs −40 °C).
    * - 6. The doubled M2 may not fail Re(Zin) at a lowered top code
      - ILmin, 0.1 pF MiM, r = 0.85: with M2 doubled Re(Zin) stays positive at all fifteen corners.
      - medium
      - None to the design. The fault runs at the final top code, and a miss stays listed.
-     - Fault ``m2_double_width`` (``tests/faults/m2_double_width.patch``) at the top code 1.02: with M2 doubled the block powers up latched at 13 of 15 corners, the port is capacitive at 10 kHz and row ``re_zin_min`` fails, in ``signoff run signoff/dai.toml``.
+     - Fault ``m2_double_width`` (``tests/faults/m2_double_width.patch``) makes the sizing step write M2 twice as wide after it has set the top code, now 0.99, and row ``re_zin_min`` fails under it in ``signoff run signoff/dai.toml``.
    * - 7. The start-up row passes a block that never starts
      - Start-up branch removed: the supply current sits at leakage and settles at once.
      - medium
      - Row ``startup_current`` compares the final current with the running block's operating point, and the bench adds a 1 ms ramp.
-     - *Not written:* the ``startup`` bench and fault ``startup_open``, which come with the PTAT cell.
+     - The ``startup`` bench on the extracted block ``dai`` meets rows startup and startup_current, and fault ``startup_open`` (``tests/faults/startup_open.patch``) fails row startup_current, in ``signoff run signoff/dai.toml`` (note *The trim cell dai_trim and the block dai*).
    * - 8. CI time and the sensitivity method
      - Serial runs with 9 s of model loading each took about 90 minutes. A one-sided +10% IL step read −1.58 against −2.
      - medium
@@ -77,4 +77,4 @@ A second reading of the plan, with nothing simulated, raised three cases. Each i
    * - 3
      - The σ(r) ≤ 1% budget does not fit the window once M1 and M3 are short.
      - ``dawn-gyrator window`` at the final lengths on the extracted netlist, corners and 30 samples.
-     - Holds: at the final lengths the extracted corners share a window of 0.040, and the mirrors alone give r a sigma of about 0.0067, so 6σ fills it with no margin. The node-2 imbalance adds more on the extracted netlist, and 3 of 30 samples miss Q = 10 at the top code in the present run. Still open, under ``dai:spec:q_peak_mc``.
+     - Holds: at the final lengths the extracted corners share a window of 0.040, and the mirrors alone give r a sigma of about 0.0067, so 6σ fills it with no margin. The node-2 imbalance adds more on the extracted netlist. With the top code 3σ(r) under the corners' stable edge, 10 of 30 samples miss Q = 10. Still open, under ``dai:spec:q_peak_mc``.

@@ -206,3 +206,35 @@ def test_capacitor_corner_moves_the_mim(tmp_path):
     assert high.area_f_per_um2 == pytest.approx(1.115 * nominal.area_f_per_um2, rel=1e-3)
     assert low.area_f_per_um2 == pytest.approx(0.889 * nominal.area_f_per_um2, rel=1e-3)
     assert (low.grow_um, nominal.grow_um, high.grow_um) == pytest.approx((0.055, 0.15, 0.245), abs=1e-3)
+
+
+# SEARCH CACHE
+
+class Simulated(Exception):
+    pass
+
+
+def refuse_simulation(*arguments, **keywords):
+    raise Simulated
+
+
+def cached_edge(tmp_path, text, monkeypatch):
+    design = load_design(DESIGN)
+    corner = Corner("tt_27", "tt", 1.8, 27)
+    start = math.floor(1.04 / sizing.SEARCH_STEP) * sizing.SEARCH_STEP - sizing.SEARCH_POINTS * sizing.SEARCH_STEP
+    ratios = [round(start + index * sizing.SEARCH_STEP, 6) for index in range(2 * sizing.SEARCH_POINTS + 1)]
+    path = tmp_path / "cache" / f"{sizing._search_key(design, corner, 0, ratios)}.json"
+    path.parent.mkdir()
+    path.write_text(text)
+    monkeypatch.setattr(sizing, "run_settings", refuse_simulation)
+    return sizing.simulated_edge(design, corner, 0, 1.04, tmp_path)
+
+
+def test_search_reads_its_cache(tmp_path, monkeypatch):
+    assert cached_edge(tmp_path, '{"edge": 1.0368}', monkeypatch) == pytest.approx(1.0368)
+
+
+@pytest.mark.parametrize("text", ['{"edge": "nan"}', '{"edge": null}', "{", '{"other": 1}'])
+def test_garbled_search_cache_is_simulated_again(tmp_path, monkeypatch, text):
+    with pytest.raises(Simulated):
+        cached_edge(tmp_path, text, monkeypatch)

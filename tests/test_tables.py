@@ -159,6 +159,23 @@ def test_table_point_matches_a_single_op(built, tmp_path):
     assert table.data["gm_over_id"][point] == pytest.approx(single["gm"] / single["id"], rel=1e-3)
 
 
+# The kit's nfet_01v8_lvt card gives each edge an overlap of cgdo = cgso = 2.5378e-10 F/m
+OVERLAP_F_PER_UM = 2.5378e-16
+
+
+def test_small_signal_totals_add_the_overlaps(built):
+    # At VGS = 0.5 V an M1 unit of 2 um has 0.508 fF of overlap on each edge: cgg_total takes both, and the
+    # gate-drain and drain-gate totals take one each, in the sign of a charge that falls as the other node rises
+    table = built[1][0]
+    point = list(table.data["vgs"]).index(0.5)
+    data = {column: table.data[column][point] for column in table.data}
+    overlap = OVERLAP_F_PER_UM * table.device.w
+    assert data["cgg_total"] - data["cgg"] == pytest.approx(2 * overlap, rel=0.02)
+    assert data["cgd_total"] - data["cgd"] == pytest.approx(-overlap, rel=0.02)
+    assert data["cdg_total"] - data["cdg"] == pytest.approx(-overlap, rel=0.02)
+    assert data["cdd_total"] > data["capbd"] + 0.9 * overlap
+
+
 # LOOKUP
 
 def test_lookup_at_a_table_point_gives_its_row(built):
