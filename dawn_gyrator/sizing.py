@@ -12,9 +12,9 @@ from .bench import Setting, render_bench, run_settings
 from .design import L_CODES, Q_CODES, Design, Device, Mim, Trim, load_design
 from .netlist import render_core
 from .opmodel import Layout, ModelError, corner_il, operating_point, predict, stable_to
-from .spec import PROCESSES, Corner
+from .spec import SpecError, parse_corner
 from .tables import cache_key, build_tables, find, lookup, mim_tables
-from .window import vt_sigma_mv
+from .window import stable_edge, vt_sigma_mv
 from .zin import judge
 
 # SIZING RULES
@@ -93,7 +93,6 @@ class Edge:
 @dataclass(frozen=True)
 class Sizing:
     design: Design
-    reference: str
     sigma_r: float
     edges: tuple
     lines: tuple
@@ -128,7 +127,7 @@ def mt_share(design, tables, corners, ratio):
     return least
 
 
-def m1_units(tables, corners, reference, il_ua):
+def m1_units(tables, corners, reference, il_ua, sinks=1):
     """The fewest M1 units per side that keep gm/ID at M1_EFFICIENCY of its weak-inversion value at the
     reference corner and leave MT its headroom at every corner. M3 follows M1, so both lower the stack."""
     table = find(tables, "m1", reference.name)
@@ -137,7 +136,7 @@ def m1_units(tables, corners, reference, il_ua):
     for units in range(1, MOST_UNITS + 1):
         if lookup(table, il_ua * 1e-6 / (units * finger))["gm_over_id"] < M1_EFFICIENCY * weak:
             continue
-        if mt_share(rule_design(il_ua, units, 1), tables, corners, 1.0)[0] >= MT_HEADROOM_SHARE:
+        if mt_share(rule_design(il_ua, units, sinks), tables, corners, 1.0)[0] >= MT_HEADROOM_SHARE:
             return units
     raise SizingError(f"headroom budget: no M1 of up to {MOST_UNITS} units at IL = {il_ua:g} uA both keeps "
                       f"{M1_EFFICIENCY:g} of its weak-inversion gm/ID and leaves MT {MT_HEADROOM_SHARE:g} of its "
@@ -215,11 +214,7 @@ def edge_from_states(ratios, states, where):
         side = "above" if failed is None else "below"
         raise SizingError(f"{where}: Re(Zin) does not reach zero inside r = {ratios[0]:g} to {ratios[-1]:g}; "
                           f"the stable edge lies {side} the grid")
-    before, after = states[failed - 1], states[failed]
-    edge = ratios[failed - 1]
-    if after.re_zin_min is not None:
-        edge += (ratios[failed] - ratios[failed - 1]) * before.re_zin_min / (before.re_zin_min - after.re_zin_min)
-    return edge
+    return stable_edge(ratios, states, failed)
 
 
 def top_code(edges, sigma):
@@ -359,8 +354,9 @@ def size(spec, folder, workers=None, progress=sys.stderr):
 
     for il_ua in IL_GRID_UA:
         try:
-            units = m1_units(tables, spec.corners, reference, il_ua)
-            design = rule_design(il_ua, units, sink_units(tables, reference, il_ua))
+            sinks = sink_units(tables, reference, il_ua)
+            units = m1_units(tables, spec.corners, reference, il_ua, sinks)
+            design = rule_design(il_ua, units, sinks)
             side = mim_for_target(design, tables, mims, reference, target)
         except ModelError:
             continue
@@ -389,7 +385,7 @@ def size(spec, folder, workers=None, progress=sys.stderr):
                  f"{least.lcode}, less {MARGIN_SIGMAS} sigma(r) = {MARGIN_SIGMAS * sigma:.4f}, down to the "
                  f"{CODE_STEP:g} step")
     lines += check_budgets(spec, design, tables, mims, sigma)
-    return Sizing(design, reference.name, sigma, edges, tuple(lines)), tables, mims
+    return Sizing(design, sigma, edges, tuple(lines)), tables, mims
 
 
 # FILES
@@ -439,18 +435,16 @@ def read_corners(path):
         raise SizingError(f"{path}: no [[corner]] tables")
     corners = []
     for index, entry in enumerate(entries):
-        where = f"{path}: corner[{index}]"
-        try:
-            name, process = str(entry["name"]), entry["process"]
-            vdd, temp = float(entry["vdd"]), float(entry["temp"])
-        except (KeyError, TypeError, ValueError):
-            raise SizingError(f"{where} needs a name, a process and numbers vdd and temp") from None
-        if process not in PROCESSES:
-            raise SizingError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
-        cap, res = entry.get("cap"), entry.get("res")
+        if not isinstance(entry, dict):
+            raise SizingError(f"{path}: corner[{index}] must be a table")
+        entry = dict(entry)
+        cap, res = entry.pop("cap", None), entry.pop("res", None)
         if cap not in (None, "low", "high") or cap != res:
-            raise SizingError(f"{where}: cap and res must both be low or both high, or both left out")
-        corners.append(Corner(name, process, vdd, temp, cap))
+            raise SizingError(f"{path}: corner[{index}]: cap and res must both be low or both high, or both left out")
+        try:
+            corners.append(replace(parse_corner(entry, index), cap=cap))
+        except SpecError as error:
+            raise SizingError(f"{path}: {error}") from None
     return tuple(corners)
 
 

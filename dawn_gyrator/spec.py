@@ -71,7 +71,7 @@ def _unknown(table, known, prefix):
             raise SpecError(f"field '{prefix}{key}' is not a field of the spec file")
 
 
-def _corner(entry, index):
+def parse_corner(entry, index):
     where = f"corner[{index}]"
     if not isinstance(entry, dict):
         raise SpecError(f"field '{where}' must be a table")
@@ -119,7 +119,7 @@ def parse_spec(table, folder=Path(".")):
         raise SpecError("field 'corner' is missing: the spec file names no corner")
     if not isinstance(entries, list):
         raise SpecError("field 'corner' must be an array of tables ([[corner]])")
-    corners = tuple(_corner(entry, index) for index, entry in enumerate(entries))
+    corners = tuple(parse_corner(entry, index) for index, entry in enumerate(entries))
     names = [corner.name for corner in corners]
     if repeated := sorted({name for name in names if names.count(name) > 1}):
         raise SpecError(f"field 'corner.name' repeats {', '.join(repeated)}")

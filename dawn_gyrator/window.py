@@ -76,6 +76,15 @@ def _crossing(x0, y0, x1, y1, level):
     return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
 
 
+def stable_edge(ratios, states, failed):
+    """The r where Re(Zin) reaches zero between the last passing state and the first failing one, at index
+    failed of a rising grid; the last passing r when the failing port has no Re(Zin) to interpolate."""
+    before, after = states[failed - 1], states[failed]
+    if after.re_zin_min is None:
+        return ratios[failed - 1]
+    return _crossing(ratios[failed - 1], before.re_zin_min, ratios[failed], after.re_zin_min, 0.0)
+
+
 def edges(ratios, states, q_target=Q_TARGET):
     """q_start and stable_to from the states of a rising ratio grid, interpolated between grid points."""
     failed = next((index for index, state in enumerate(states) if not state.passes), None)
@@ -95,12 +104,7 @@ def edges(ratios, states, q_target=Q_TARGET):
 
     if failed is None:
         return q_start, None, None
-    before, after = states[failed - 1], states[failed]
-    if after.re_zin_min is None:
-        stable_to = ratios[failed - 1]
-    else:
-        stable_to = _crossing(ratios[failed - 1], before.re_zin_min, ratios[failed], after.re_zin_min, 0.0)
-    return q_start, stable_to, after.reason
+    return q_start, stable_edge(ratios, states, failed), states[failed].reason
 
 
 # RUNS

@@ -68,13 +68,13 @@ def test_edge_outside_the_grid_fails(values, side):
 
 def test_committed_design_file_is_the_generators_text():
     design = dataclasses.replace(load_design(DESIGN), source="dai.toml")
-    assert sizing.design_text(Sizing(design, "tt_27", 0.0, (), ())) == DESIGN.read_text()
+    assert sizing.design_text(Sizing(design, 0.0, (), ())) == DESIGN.read_text()
 
 
 def test_design_text_reads_back(tmp_path):
     design = load_design(DESIGN)
     path = tmp_path / "dai_core.design.toml"
-    path.write_text(sizing.design_text(Sizing(design, "tt_27", 0.0, (), ())))
+    path.write_text(sizing.design_text(Sizing(design, 0.0, (), ())))
     again = load_design(path)
     assert (again.il_ua, again.trim, again.devices, again.mim) == (design.il_ua, design.trim, design.devices,
                                                                    design.mim)
@@ -173,8 +173,9 @@ def test_crossings_file_reads_its_own_corners():
 
 
 @pytest.mark.parametrize("entry, words", [
-    ('name = "a"\nprocess = "tt"\nvdd = 1.8', "numbers vdd and temp"),
-    ('name = "a"\nprocess = "xx"\nvdd = 1.8\ntemp = 27', "process 'xx'"),
+    ('name = "a"\nprocess = "tt"\nvdd = 1.8', "field 'corner\\[0\\].temp' is missing"),
+    ('name = "a"\nprocess = "xx"\nvdd = 1.8\ntemp = 27', "must be one of tt, ss, ff, sf, fs, not 'xx'"),
+    ('name = "a"\nprocess = "tt"\nvdd = 2.5\ntemp = 27', "outside the possible range"),
     ('name = "a"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\ncap = "high"\nres = "low"', "must both be low or both high"),
     ('name = "a"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\ncap = "middle"\nres = "middle"', "must both be low or both high"),
 ])
@@ -238,3 +239,17 @@ def test_search_reads_its_cache(tmp_path, monkeypatch):
 def test_garbled_search_cache_is_simulated_again(tmp_path, monkeypatch, text):
     with pytest.raises(Simulated):
         cached_edge(tmp_path, text, monkeypatch)
+
+
+# WORST CORNER
+
+def test_worst_of_a_greatest_allowed_budget_in_either_order():
+    values = [(17.4, "tt_125"), (18.1, "ff_125")]
+    for order in (values, values[::-1]):
+        assert sizing._worst(order, True) == (18.1, "ff_125")
+
+
+def test_worst_of_a_least_allowed_budget_in_either_order():
+    values = [(10.86, "sf_m40"), (11.5, "tt_27")]
+    for order in (values, values[::-1]):
+        assert sizing._worst(order, False) == (10.86, "sf_m40")

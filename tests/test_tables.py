@@ -251,3 +251,35 @@ def test_workers_below_one_are_refused(setting, tmp_path):
     design, corner = setting
     with pytest.raises(TableError, match="--workers is 0"):
         build_tables(design, [corner], tmp_path, sweep=TINY, workers=0)
+
+
+# MIM TABLES
+
+def test_mim_table_against_hand_figure():
+    # 2 fF/um2 with 0.15 um grown on each side: 34.445 fF at 4 um and 524.88 fF at 16 um
+    table = tables._mim_table("tt_27", [2e-15 * 4.15 ** 2, 2e-15 * 16.15 ** 2])
+    assert table.area_f_per_um2 == pytest.approx(2e-15)
+    assert table.grow_um == pytest.approx(0.15)
+    assert table.capacitance(3.6, 3.6) == pytest.approx(2e-15 * 3.75 ** 2)
+    assert table.side(2e-15 * 3.75 ** 2) == pytest.approx(3.6)
+
+
+@pytest.mark.parametrize("values", [[3.4e-14, 3.4e-14], [5.2e-13, 3.4e-14], [0.0, 5.2e-13]])
+def test_mim_table_refuses_capacitance_that_does_not_grow(values):
+    with pytest.raises(TableError, match="do not grow with the side"):
+        tables._mim_table("tt_27", values)
+
+
+def test_mim_output_without_a_size_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no MiM capacitance for each size"):
+        tables.parse_mim("-imag(i(vtop0))/(2*pi*1e+06) = 3.4e-14\n", tmp_path)
+
+
+def test_garbled_mim_cache_is_simulated_again(tmp_path):
+    corner = load_spec(SPEC).corners[0]
+    first = tables.mim_tables([corner], tmp_path, workers=1)[corner.name]
+    path = tmp_path / tables.MIM_FILE.format(corner=corner.name)
+    path.write_text("side_4,side_16\nnot,numbers\n")
+    again = tables.mim_tables([corner], tmp_path, workers=1)[corner.name]
+    assert again == first
+    assert "not" not in path.read_text()
