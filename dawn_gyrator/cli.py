@@ -19,7 +19,8 @@ from .ratio import misses, ratio_table, run_block_ratio, run_ratio
 from .report import run_corner as run_report_corner
 from .report import write_report
 from .sensitivity import run_sensitivity, sensitivity_table
-from .sizing import DESIGN_FILE, SizingError, read_corners, write_prediction, write_sizing
+from .samples import SAMPLES_FILE, empty_samples, run_samples, samples_text
+from .sizing import DESIGN_FILE, WINDOW_FILE, SizingError, read_corners, write_prediction, write_sizing
 from .spec import SpecError, load_spec
 from .spread import SpreadError, run_offsets, shares, spread_table
 from .tables import WORKERS, TableError, build_tables, tables_summary
@@ -41,9 +42,31 @@ def check(arguments):
 def size(arguments):
     spec = load_spec(arguments.spec)
     folder = Path(arguments.out) / spec.name
-    _, path, report = write_sizing(spec, folder, workers=arguments.workers, source=Path(arguments.spec).name)
+    _, path, report = write_sizing(spec, folder, workers=arguments.workers, source=Path(arguments.spec).name,
+                                   provisional=arguments.provisional,
+                                   accept_window_miss=arguments.accept_window_miss)
     print(report, end="")
     print(f"design     {path}")
+
+
+def draw_samples(arguments):
+    spec = load_spec(arguments.spec)
+    design = sized_design(spec, arguments.out)
+    core = _core(arguments.core)
+    if core is None:
+        raise SimulationError("--core is needed: the samples are drawn on the extracted core")
+    if arguments.samples < 2:
+        raise SizingError(f"--samples is {arguments.samples}; the spread needs 2 or more")
+    folder = Path(arguments.out) / spec.name
+    corners, grid, windows = run_samples(spec, design, folder / WINDOW_FILE, core, arguments.samples,
+                                         folder / "samples", lcodes=arguments.lcodes, workers=arguments.workers)
+    path = folder / SAMPLES_FILE
+    path.write_text(samples_text(design, corners, grid, windows, arguments.samples, arguments.core))
+    print(window_table(windows) + "\n" + spread(windows), end="")
+    print(f"samples    {path}")
+    empty = empty_samples(windows)
+    if empty:
+        raise SizingError(f"no window on the grid for {', '.join(empty)}; the samples file records them as nan")
 
 
 def predict(arguments):
@@ -312,7 +335,21 @@ def main(argv=None):
     sizing.add_argument("spec")
     sizing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     sizing.add_argument("--out", default="build", help="folder for generated files (default build)")
+    sizing.add_argument("--provisional", action="store_true",
+                        help="place the top code with the model's sigma(r) when the spec names no samples file")
+    sizing.add_argument("--accept-window-miss", action="store_true",
+                        help="write a design whose window budget leaves nothing, marked as missed, in place of "
+                        "refusing it")
     sizing.set_defaults(run=size)
+    sampling = commands.add_parser("samples", help="the Q window of mismatch samples of the extracted core at the "
+                                   "sizing's binding corners, for the spread that size reads")
+    sampling.add_argument("spec")
+    sampling.add_argument("--core", required=True, help="the extracted dai_core netlist")
+    sampling.add_argument("--samples", type=int, default=30, help="samples at each corner, seeds 1 to N (default 30)")
+    sampling.add_argument("--lcodes", type=_codes, default=[0, 3], help="IL codes, comma-separated (default 0,3)")
+    sampling.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    sampling.add_argument("--out", default="build", help="folder for generated files (default build)")
+    sampling.set_defaults(run=draw_samples)
     predicting = commands.add_parser("predict", help="the model's prediction of the sized design at the corners "
                                      "of another file, such as signoff/crossings.toml")
     predicting.add_argument("spec")

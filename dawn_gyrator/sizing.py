@@ -10,57 +10,62 @@ from pathlib import Path
 
 from .bench import Setting, render_bench, run_settings
 from .design import L_CODES, Q_CODES, Design, Device, Mim, Trim, load_design
-from .netlist import render_core
-from .opmodel import Layout, ModelError, corner_il, operating_point, predict, stable_to
+from .models import thermal_voltage
+from .netlist import render_core, render_references
+from .opmodel import (Layout, ModelError, corner_il, operating_point, port_sweep, predict, stable_to)
 from .spec import SpecError, parse_corner
 from .tables import cache_key, build_tables, find, lookup, mim_tables
-from .window import stable_edge, vt_sigma_mv
+from .window import WindowError, edges as window_edges, vt_sigma_mv
 from .zin import judge
 
 # SIZING RULES
-# Each device role's model, finger width and length in um, and fingers per unit. The counts of M1, M3, ML
-# and MP are sized; M2 and MT keep the counts given here.
+# Each device role's model, finger width and length in um, fingers per unit and units per side. M1 is two
+# islands per side, and the sizing sets the fingers of each; M3 is one island per side with as many fingers as
+# M1 has in all, and M2 takes M1's unit and count.
 UNITS = {
-    "m1": Device("nfet_01v8_lvt", 2.0, 0.5, 1, 1),
-    "m3": Device("nfet_01v8_lvt", 2.0, 0.5, 1, 1),
-    # Short and narrow, because its gates load node 1; two units per side make the A B B A row
-    "m2": Device("nfet_01v8_lvt", 1.0, 0.35, 1, 2),
-    # Near weak inversion, as tail leaves it about 0.2 V
+    "m1": Device("nfet_01v8_lvt", 2.0, 0.5, 1, 2),
+    # Near weak inversion, as tail leaves it about 0.1 V at the cold corners
     "mt": Device("nfet_01v8_lvt", 6.0, 3.0, 2, 2),
-    # The kit's longest channel, for sigma(r)
-    "ml": Device("nfet_01v8", 1.67, 20.0, 1, 1),
-    "mp": Device("pfet_01v8", 5.4, 20.0, 1, 1),
+    # The kit's longest channel, for sigma(r). Two units per side, as the trim cell draws its references
+    # against two
+    "ml": Device("nfet_01v8", 1.67, 20.0, 1, 2),
+    "mp": Device("pfet_01v8", 5.4, 20.0, 1, 2),
 }
+MOST_FINGERS = 4
 
 # ILmin is the least current on this grid that meets the rules, in uA at 27 C
 IL_GRID_UA = [round(0.5 + 0.05 * index, 2) for index in range(91)]
-MOST_UNITS = 8
 
 # M1 keeps this share of its weak-inversion gm/ID, so that gm1 follows the PTAT bias and L holds over temperature
 M1_EFFICIENCY = 0.75
 
-# The MiM is at least this share of C2 at every corner, so that an open MiM takes L far down
-MIM_SHARE = 0.7
+# The MiM is sized for the L target alone, down to the least square half the design file allows
 MIM_GRID_UM = 0.1
 LEAST_MIM_UM = 2.0
-
-# An open MiM must leave L below row l_target's least L at every corner
-OPEN_MIM_UH = 200.0
 
 # C1 budget of the architecture, all of node 1 in differential mode
 C1_BUDGET_F = 150e-15
 
+# Until the bias compensates the resistor's stated coefficient, the simulated self-resonance at the coldest
+# corner keeps this factor over the spec's, 23.5 MHz against 20 MHz for the first chip
+COLD_RESONANCE_FACTOR = 23.5 / 20
+
 # ML and MP overdrive, taken as 2 ID/gm, at ILmin at the reference corner, so that ML saturates under node 1
 SINK_OVERDRIVE_V = 0.3
 
-# sigma of r = I_MP/I_ML, and the top code's margin below the least stable r, in sigmas
-SIGMA_R = 0.01
-MARGIN_SIGMAS = 3
-CODE_STEP = 0.01
+# MT saturates when tail stands at least this many UT above ground, at every corner and IL code
+MT_SATURATION_UT = 4.0
 
-# MT must keep at least this share of its reference current at every corner and IL code, at r = 1 while M1
-# is sized and at the top code in the budget check
-MT_HEADROOM_SHARE = 0.5
+# MT's current over its reference's, which also carries the mirror's output conductance between the diode's VGS
+# and tail; printed beside the budgets against the same share
+MT_SHARE = 0.95
+
+# Window budget: k sigma of each edge over the samples, and the DAC's tolerance in code steps, both taken off
+# the window shared by the corners; the top code sits in the middle of what is left
+WINDOW_SIGMAS = 2.5
+DAC_STEPS = 0.6
+CODE_STEP = 0.01
+TOP_GRID = 0.001
 
 # Bias, references and replica at 27 C, PTAT over temperature, on top of the core's current
 OVERHEAD_UA = 2.8
@@ -70,12 +75,18 @@ OVERHEAD_UA = 2.8
 LAYOUT = Layout(node1=27.7e-15, node2=6.53e-15, across1=4.82e-15, across2=6.20e-15, same=2.03e-15,
                 opposite=1.87e-15)
 
-# AC search for the stable edge: grid step in r, and points either side of the model's edge
+# AC search of the window: grid step in r, and the grid's reach below the modelled Q edge and above the
+# modelled stable edge
 SEARCH_STEP = 0.005
-SEARCH_POINTS = 8
+SEARCH_BELOW = 0.03
+SEARCH_ABOVE = 0.03
+
+# Modelled Q edge: the lowest ratio tried below the stable edge
+MODEL_REACH = 0.3
 
 DESIGN_FILE = "dai_core.design.toml"
 PREDICTION_FILE = "prediction.toml"
+WINDOW_FILE = "window.toml"
 
 
 class SizingError(ValueError):
@@ -84,10 +95,24 @@ class SizingError(ValueError):
 
 @dataclass(frozen=True)
 class Edge:
+    """The window of one corner and IL code: the modelled and simulated Q edge and stable edge."""
     corner: str
     lcode: int
+    modelled_q: float
     modelled: float
+    q_start: float
     simulated: float
+
+
+@dataclass(frozen=True)
+class Spread:
+    """The extracted samples' window at the binding corners: each edge's greatest sd, and its mean shift
+    against the schematic's nominal edge at the same corner and IL code, taken the way that narrows the window."""
+    q_sigma: float
+    stable_sigma: float
+    q_shift: float
+    stable_shift: float
+    source: str
 
 
 @dataclass(frozen=True)
@@ -100,10 +125,10 @@ class Sizing:
 
 # DESIGN
 
-def rule_design(il_ua=1.0, m1_units=1, sink_units=1, mim_side=LEAST_MIM_UM, top_ratio=1.0):
-    m1 = replace(UNITS["m1"], units=m1_units)
-    m3 = replace(UNITS["m3"], fingers=m1.units * m1.fingers, units=1)
-    devices = dict(m1=m1, m3=m3, m2=UNITS["m2"], mt=UNITS["mt"],
+def rule_design(il_ua=1.0, fingers=1, sink_units=2, mim_side=LEAST_MIM_UM, top_ratio=1.0):
+    m1 = replace(UNITS["m1"], fingers=fingers)
+    m3 = replace(m1, fingers=m1.units * m1.fingers, units=1)
+    devices = dict(m1=m1, m3=m3, m2=m1, mt=UNITS["mt"],
                    ml=replace(UNITS["ml"], units=sink_units), mp=replace(UNITS["mp"], units=sink_units))
     return Design(cell="dai_core", il_ua=il_ua, trim=Trim(top_ratio, CODE_STEP), devices=devices,
                   mim=Mim(mim_side, mim_side), source="dai.toml")
@@ -114,33 +139,52 @@ def reference_corner(spec):
     return next(corner for corner in spec.corners if corner.process == "tt" and corner.temp == 27)
 
 
+def _least(found):
+    """The entry of least first value; the earlier one when two are equal."""
+    least = None
+    for entry in found:
+        if least is None or entry[0] < least[0]:
+            least = entry
+    return least
+
+
+def mt_saturation(design, tables, corners, ratio):
+    """The least V(tail)/UT over the corners and IL codes, with its corner, IL code and tail."""
+    found = []
+    for corner in corners:
+        for lcode in range(L_CODES):
+            point = operating_point(design, tables, corner, corner_il(design, lcode, corner.temp), ratio)
+            tail = point.voltages["tail"]
+            found.append((tail / thermal_voltage(corner.temp + 273.15), corner, lcode, tail))
+    return _least(found)
+
+
 def mt_share(design, tables, corners, ratio):
     """The least share of its reference current that MT keeps over the corners and IL codes, with where."""
-    least = None
+    found = []
     for corner in corners:
         for lcode in range(L_CODES):
             il = corner_il(design, lcode, corner.temp)
             point = operating_point(design, tables, corner, il, ratio)
-            share = point.currents["MT"] / (2 * ratio * il)
-            if least is None or share < least[0]:
-                least = (share, corner, lcode, point.voltages["tail"])
-    return least
+            found.append((point.currents["MT"] / (2 * ratio * il), corner, lcode, point.voltages["tail"]))
+    return _least(found)
 
 
-def m1_units(tables, corners, reference, il_ua, sinks=1):
-    """The fewest M1 units per side that keep gm/ID at M1_EFFICIENCY of its weak-inversion value at the
-    reference corner and leave MT its headroom at every corner. M3 follows M1, so both lower the stack."""
+def m1_fingers(tables, corners, reference, il_ua):
+    """The fewest M1 fingers per island that keep gm/ID at M1_EFFICIENCY of its weak-inversion value at the
+    reference corner and saturate MT at every corner and IL code. M3 and M2 follow M1, so all three lower the
+    stack, and the fewest fingers leave the widest window."""
     table = find(tables, "m1", reference.name)
     weak = float(table.data["gm_over_id"][0])
-    finger = UNITS["m1"].w * UNITS["m1"].fingers
-    for units in range(1, MOST_UNITS + 1):
-        if lookup(table, il_ua * 1e-6 / (units * finger))["gm_over_id"] < M1_EFFICIENCY * weak:
+    for fingers in range(1, MOST_FINGERS + 1):
+        design = rule_design(il_ua, fingers)
+        if lookup(table, il_ua * 1e-6 / design.devices["m1"].width)["gm_over_id"] < M1_EFFICIENCY * weak:
             continue
-        if mt_share(rule_design(il_ua, units, sinks), tables, corners, 1.0)[0] >= MT_HEADROOM_SHARE:
-            return units
-    raise SizingError(f"headroom budget: no M1 of up to {MOST_UNITS} units at IL = {il_ua:g} uA both keeps "
-                      f"{M1_EFFICIENCY:g} of its weak-inversion gm/ID and leaves MT {MT_HEADROOM_SHARE:g} of its "
-                      f"reference current at every corner")
+        if mt_saturation(design, tables, corners, 1.0)[0] >= MT_SATURATION_UT:
+            return fingers
+    raise SizingError(f"headroom budget: no M1 of up to {2 * MOST_FINGERS} fingers per side at IL = {il_ua:g} uA "
+                      f"both keeps {M1_EFFICIENCY:g} of its weak-inversion gm/ID and holds tail "
+                      f"{MT_SATURATION_UT:g} UT above ground at every corner")
 
 
 def sigma_r(design, tables, corner, il, ratio=1.0):
@@ -159,14 +203,10 @@ def worst_sigma_r(design, tables, corners):
                for corner in corners for lcode in (0, L_CODES - 1))
 
 
-def sink_units(tables, reference, il_ua):
-    """The fewest ML and MP units per side whose overdrive 2 ID/gm is at most SINK_OVERDRIVE_V at ILmin."""
-    for units in range(1, MOST_UNITS + 1):
-        point = operating_point(rule_design(il_ua, 1, units), tables, reference, il_ua * 1e-6, 1.0)
-        if all(2 / point.biases[group][1]["gm_over_id"] <= SINK_OVERDRIVE_V for group in ("MLa", "MPa")):
-            return units
-    raise SizingError(f"headroom budget: ML and MP stay above {SINK_OVERDRIVE_V:g} V of overdrive with "
-                      f"{MOST_UNITS} units per side")
+def sink_overdrive(design, tables, reference):
+    """The greater overdrive 2 ID/gm of ML and MP at ILmin at the reference corner, and its group."""
+    point = operating_point(design, tables, reference, design.il_ua * 1e-6, 1.0)
+    return max((2 / point.biases[group][1]["gm_over_id"], group) for group in ("MLa", "MPa"))
 
 
 def inductance(design, tables, corner, mim_capacitance, ratio=1.0):
@@ -175,25 +215,98 @@ def inductance(design, tables, corner, mim_capacitance, ratio=1.0):
 
 
 def mim_for_target(design, tables, mims, reference, target):
-    """The MiM side that gives the L target at the reference corner, rounded up to the grid."""
+    """The MiM side that gives the L target at the reference corner, unrounded, or None when the devices alone
+    already give it."""
     probe = 30e-15
     open_l = inductance(design, tables, reference, 0.0).l
-    slope = (inductance(design, tables, reference, probe).l - open_l) / probe
     if open_l >= target:
         return None
-    side = mims[reference.name].side((target - open_l) / slope)
-    return max(LEAST_MIM_UM, math.ceil(side / MIM_GRID_UM - 1e-9) * MIM_GRID_UM)
+    slope = (inductance(design, tables, reference, probe).l - open_l) / probe
+    return mims[reference.name].side((target - open_l) / slope)
 
 
-def mim_shares(design, tables, mims, corners):
-    """Share of L that the MiM gives, and L with the MiM open, at each corner."""
-    shares = {}
-    for corner in corners:
+def choose_current(spec, tables, mims, progress=None, accept_window_miss=False):
+    """ILmin, the least current on the grid whose design meets the current budget, takes a MiM of at least
+    LEAST_MIM_UM for the L target and leaves the modelled window room for the window budget, with the unit
+    counts the rules give there. The window widens with IL, as the MiM takes a larger share of C2 against M1's
+    transcapacitance, and sigma(r) of the mirrors falls. Returns the design and its window budget."""
+    reference = reference_corner(spec)
+    target = spec.l_target_uh * 1e-6
+    best = None
+    for il_ua in IL_GRID_UA:
+        try:
+            fingers = m1_fingers(tables, spec.corners, reference, il_ua)
+            design = rule_design(il_ua, fingers)
+            side = mim_for_target(design, tables, mims, reference, target)
+        except ModelError:
+            continue
+        if side is None or side < LEAST_MIM_UM:
+            continue
+        side = math.ceil(side / MIM_GRID_UM - 1e-9) * MIM_GRID_UM
+        design = replace(design, mim=Mim(side, side))
+        missed = [budget for budget in model_budgets(spec, design, tables, mims, 1.0)[:2] if not budget.met]
+        if missed:
+            if best is None:
+                raise SizingError(f"{missed[0].line()}, missed at ILmin = {il_ua:g} uA, the least IL that "
+                                  f"reaches {spec.l_target_uh:g} uH with a MiM of at least {LEAST_MIM_UM:g} um")
+            break
+        budget = window_budget(spec, design, tables, mims, worst_sigma_r(design, tables, spec.corners),
+                               lcodes=(0, L_CODES - 1))[1]
+        if progress:
+            print(f"size: IL {il_ua:g} uA, M1 {fingers} fingers per island, MiM "
+                  f"{side:.1f} um, modelled window left {budget.figure:+.4f}", file=progress, flush=True)
+        if best is None or budget.figure > best[1].figure:
+            best = (design, budget)
+        if budget.met:
+            return design, budget
+    if best is None:
+        raise SizingError(f"L target: no IL from {IL_GRID_UA[0]:g} to {IL_GRID_UA[-1]:g} uA within the current "
+                          f"budget gives {spec.l_target_uh:g} uH at {reference.name} with a MiM of at least "
+                          f"{LEAST_MIM_UM:g} um")
+    design, budget = best
+    if accept_window_miss:
+        return design, budget
+    raise SizingError(f"{budget.line()}, missed at every IL within the current budget; the best is "
+                      f"IL = {design.il_ua:g} uA")
+
+
+# MODELLED WINDOW
+
+def modelled_q_edge(design, tables, corner, il, mim, stable, q_target):
+    """The r where the modelled peak Q first reaches q_target below the modelled stable edge, or None when it
+    never does."""
+    def q(ratio):
+        state = judge(port_sweep(operating_point(design, tables, corner, il, ratio), mim, LAYOUT))
+        return state.peak.q if state.passes and state.peak else 0.0
+
+    high = stable - 1e-3
+    if q(high) < q_target:
+        return None
+    low = stable - MODEL_REACH
+    if q(low) >= q_target:
+        return low
+    while high - low > 1e-4:
+        middle = (low + high) / 2
+        low, high = (middle, high) if q(middle) < q_target else (low, middle)
+    return (low + high) / 2
+
+
+def modelled_window(spec, design, tables, mims, lcodes=range(L_CODES)):
+    """(q_start, stable_to, corner, lcode) of the model at each corner and IL code."""
+    found = []
+    for corner in spec.corners:
         mim = mims[corner.name].capacitance(design.mim.w, design.mim.l)
-        whole = inductance(design, tables, corner, mim).l
-        open_l = inductance(design, tables, corner, 0.0).l
-        shares[corner.name] = (1 - open_l / whole, open_l)
-    return shares
+        for lcode in lcodes:
+            il = corner_il(design, lcode, corner.temp)
+            stable = stable_to(design, tables, corner, il, mim, LAYOUT)
+            found.append((modelled_q_edge(design, tables, corner, il, mim, stable, spec.q_peak), stable, corner.name,
+                          lcode))
+    return found
+
+
+def window_left(q_high, stable_low, q_sigma, stable_sigma):
+    """What the window budget leaves: the shared window less k sigma of each edge and the DAC's tolerance."""
+    return (stable_low - q_high) - WINDOW_SIGMAS * (q_sigma + stable_sigma) - DAC_STEPS * CODE_STEP
 
 
 # TOP CODE
@@ -207,34 +320,37 @@ def _search_key(design, corner, lcode, ratios):
     return digest.hexdigest()[:24]
 
 
-def edge_from_states(ratios, states, where):
-    """The r where Re(Zin) reaches zero, between the last passing and the first failing state of a rising grid."""
-    failed = next((index for index, state in enumerate(states) if not state.passes), None)
-    if failed is None or failed == 0:
-        side = "above" if failed is None else "below"
+def search_grid(modelled_q, modelled_stable):
+    start = math.floor((modelled_q - SEARCH_BELOW) / SEARCH_STEP) * SEARCH_STEP
+    stop = modelled_stable + SEARCH_ABOVE
+    count = int(math.floor((stop - start) / SEARCH_STEP)) + 1
+    return [round(start + index * SEARCH_STEP, 6) for index in range(count)]
+
+
+def edges_from_states(ratios, states, q_target, where):
+    """q_start and stable_to of a rising grid; SizingError when either lies off the grid."""
+    try:
+        q_start, stable, _ = window_edges(ratios, states, q_target)
+    except WindowError as error:
+        raise SizingError(f"{where}: {error}") from None
+    if stable is None:
         raise SizingError(f"{where}: Re(Zin) does not reach zero inside r = {ratios[0]:g} to {ratios[-1]:g}; "
-                          f"the stable edge lies {side} the grid")
-    return stable_edge(ratios, states, failed)
+                          f"the stable edge lies above the grid")
+    if q_start is None:
+        raise SizingError(f"{where}: peak Q stays below {q_target:g} up to the stable edge at r = {stable:.4f}, so "
+                          f"the window is empty")
+    return q_start, stable
 
 
-def top_code(edges, sigma):
-    """The top ratio: the least simulated edge less MARGIN_SIGMAS sigma(r), down to the code step, and that edge."""
-    if not edges:
-        raise SizingError("no stable edge to set the top code from")
-    least = min(edges, key=lambda edge: edge.simulated)
-    top = math.floor((least.simulated - MARGIN_SIGMAS * sigma) / CODE_STEP + 1e-9) * CODE_STEP
-    return round(top, 6), least
-
-
-def simulated_edge(design, corner, lcode, centre, folder):
-    """The r where Re(Zin) of the schematic first reaches zero, from an .ac grid about the model's edge."""
-    start = math.floor(centre / SEARCH_STEP) * SEARCH_STEP - SEARCH_POINTS * SEARCH_STEP
-    ratios = [round(start + index * SEARCH_STEP, 6) for index in range(2 * SEARCH_POINTS + 1)]
+def simulated_window(design, corner, lcode, modelled_q, modelled_stable, q_target, folder):
+    """q_start and stable_to of the schematic from an .ac grid about the modelled window."""
+    ratios = search_grid(modelled_q, modelled_stable)
     cache = Path(folder) / "cache" / f"{_search_key(design, corner, lcode, ratios)}.json"
     try:
-        edge = float(json.loads(cache.read_text())["edge"])
-        if math.isfinite(edge):
-            return edge
+        cached = json.loads(cache.read_text())
+        found = float(cached["q_start"]), float(cached["stable_to"])
+        if all(math.isfinite(value) for value in found) and cached.get("q_target") == q_target:
+            return found
     except (OSError, ValueError, KeyError, TypeError):
         pass
 
@@ -242,29 +358,129 @@ def simulated_edge(design, corner, lcode, centre, folder):
                 enumerate(ratios)]
     sweeps, _ = run_settings(design, settings, corner.process, corner.temp,
                              Path(folder) / f"{corner.name}_lcode{lcode}", vdd=corner.vdd)
-    edge = edge_from_states(ratios, [judge(sweeps[setting.name]) for setting in settings],
-                            f"{corner.name}, lcode {lcode}")
+    found = edges_from_states(ratios, [judge(sweeps[setting.name]) for setting in settings], q_target,
+                              f"{corner.name}, lcode {lcode}")
     cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps(dict(corner=corner.name, lcode=lcode, edge=edge)) + "\n")
-    return edge
+    cache.write_text(json.dumps(dict(corner=corner.name, lcode=lcode, q_target=q_target, q_start=found[0],
+                                     stable_to=found[1])) + "\n")
+    return found
 
 
-def search_edges(design, tables, mims, corners, folder, workers, progress):
-    jobs = [(corner, lcode) for corner in corners for lcode in range(L_CODES)]
+def search_windows(spec, design, modelled, folder, workers, progress):
+    """The simulated window at every corner and IL code, from the modelled one."""
+    corners = {corner.name: corner for corner in spec.corners}
     done = []
 
-    def one(job):
-        corner, lcode = job
-        mim = mims[corner.name].capacitance(design.mim.w, design.mim.l)
-        modelled = stable_to(design, tables, corner, corner_il(design, lcode, corner.temp), mim, LAYOUT)
-        edge = Edge(corner.name, lcode, modelled, simulated_edge(design, corner, lcode, modelled, folder))
-        done.append(job)
-        print(f"size: stable edge {len(done)} of {len(jobs)}, {corner.name} lcode {lcode}: r = {edge.simulated:.4f}",
-              file=progress, flush=True)
-        return edge
+    def one(entry):
+        modelled_q, modelled_stable, name, lcode = entry
+        q_start, stable = simulated_window(design, corners[name], lcode, modelled_q, modelled_stable, spec.q_peak,
+                                           folder)
+        done.append(entry)
+        print(f"size: window {len(done)} of {len(modelled)}, {name} lcode {lcode}: r = {q_start:.4f} to "
+              f"{stable:.4f}", file=progress, flush=True)
+        return Edge(name, lcode, modelled_q, modelled_stable, q_start, stable)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return tuple(pool.map(one, jobs))
+        return tuple(pool.map(one, modelled))
+
+
+def binding(edges):
+    """The edges of the greatest q_start and of the least simulated stable edge, the earlier one on a tie."""
+    highest = lowest = None
+    for edge in edges:
+        if highest is None or edge.q_start > highest.q_start:
+            highest = edge
+        if lowest is None or edge.simulated < lowest.simulated:
+            lowest = edge
+    return highest, lowest
+
+
+def top_code(edges, spread, accept_window_miss=False):
+    """The top ratio in the middle of what the window budget leaves, on the TOP_GRID, with the binding edges.
+    SizingError names the window budget when nothing is left, unless the miss is accepted; the ratio is then
+    the same middle, as far from each edge in its own budget."""
+    if not edges:
+        raise SizingError("no window to set the top code from")
+    highest, lowest = binding(edges)
+    low = highest.q_start + spread.q_shift + WINDOW_SIGMAS * spread.q_sigma + DAC_STEPS * CODE_STEP / 2
+    high = lowest.simulated + spread.stable_shift - WINDOW_SIGMAS * spread.stable_sigma - DAC_STEPS * CODE_STEP / 2
+    if high < low and not accept_window_miss:
+        raise SizingError(
+            f"window budget: the window shared by the corners, {highest.q_start:.4f} ({highest.corner} lcode "
+            f"{highest.lcode}) to {lowest.simulated:.4f} ({lowest.corner} lcode {lowest.lcode}), less the samples' "
+            f"shifts of {spread.q_shift:+.4f} and {spread.stable_shift:+.4f}, {WINDOW_SIGMAS:g} sigma of each edge "
+            f"({spread.q_sigma:.4f}, {spread.stable_sigma:.4f}) and {DAC_STEPS:g} of a code step leaves "
+            f"{high - low:.4f}; it needs at least 0")
+    return round(round((low + high) / 2 / TOP_GRID) * TOP_GRID, 6), highest, lowest, low, high
+
+
+# SAMPLES
+
+def sample_key(design):
+    """What the extracted samples' window depends on: the core, its references and IL, and not the top code or
+    the file the design was read from."""
+    design = replace(design, source="", trim=Trim(1.0, CODE_STEP))
+    digest = hashlib.sha256()
+    for text in (render_core(design), render_references(design), f"{design.il_ua:g}"):
+        digest.update(text.encode())
+    return digest.hexdigest()[:24]
+
+
+def read_spread(path, design, edges):
+    """The Spread of a samples file written by dawn-gyrator samples, checked against the design and the binding
+    corners; SizingError naming the file otherwise."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such samples file; run dawn-gyrator samples on the extracted core") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: cannot be read as a samples file ({error})") from None
+    if table.get("key") != sample_key(design):
+        raise SizingError(f"{path}: drawn for another core than this sizing's (key {table.get('key')!r}); run "
+                          f"dawn-gyrator samples on the extracted core of this design")
+    runs = table.get("run")
+    if not isinstance(runs, list) or not runs:
+        raise SizingError(f"{path}: no [[run]] tables")
+    nominal = {(edge.corner, edge.lcode): edge for edge in edges}
+    highest, lowest = binding(edges)
+    drawn = set()
+    q_sigmas, stable_sigmas, q_shifts, stable_shifts = [], [], [], []
+    for index, run in enumerate(runs):
+        where = f"{path}: run[{index}]"
+        try:
+            corner, lcode = str(run["corner"]), int(run["lcode"])
+            q_starts = [float(value) for value in run["q_start"]]
+            stables = [float(value) for value in run["stable_to"]]
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{where}: needs corner, lcode, and the lists q_start and stable_to") from None
+        if len(q_starts) < 2 or len(q_starts) != len(stables) or not all(map(math.isfinite, q_starts + stables)):
+            raise SizingError(f"{where}: q_start and stable_to must be two or more finite values each, one per "
+                              f"sample")
+        if (corner, lcode) not in nominal:
+            raise SizingError(f"{where}: {corner} lcode {lcode} is not a corner and IL code of this sizing")
+        drawn.add(corner)
+        schematic = nominal[(corner, lcode)]
+        q_sigmas.append(_sd(q_starts))
+        stable_sigmas.append(_sd(stables))
+        q_shifts.append(sum(q_starts) / len(q_starts) - schematic.q_start)
+        stable_shifts.append(sum(stables) / len(stables) - schematic.simulated)
+    missing = sorted({highest.corner, lowest.corner} - drawn)
+    if missing:
+        raise SizingError(f"{path}: no samples at {', '.join(missing)}, where the window binds; run dawn-gyrator "
+                          f"samples again")
+    return Spread(max(q_sigmas), max(stable_sigmas), max(q_shifts), min(stable_shifts), path.name)
+
+
+def _sd(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def provisional_spread(design, tables, corners):
+    """The model's sigma(r) for both edges and no shift, for a design whose extracted samples are not drawn yet."""
+    sigma = worst_sigma_r(design, tables, corners)
+    return Spread(sigma, sigma, 0.0, 0.0, "")
 
 
 # BUDGETS
@@ -294,97 +510,145 @@ def _worst(values, greatest):
     return max(values) if greatest else min(values)
 
 
-def budgets(spec, design, tables, mims, sigma):
-    """The modelled block against the current, headroom, MiM, open-MiM, Q, C1, self-resonance, area and
-    mismatch budgets, each at its worst corner."""
-    top = design.trim.top_ratio
+def model_budgets(spec, design, tables, mims, ratio):
+    """The modelled block against the current, headroom, C1, self-resonance and area budgets at the ratio r,
+    each at its worst corner. These need no simulation."""
     found = []
 
-    current = _worst([(2 * (1 + top) * corner_il(design, L_CODES - 1, corner.temp) * 1e6
+    current = _worst([(2 * (1 + ratio) * corner_il(design, L_CODES - 1, corner.temp) * 1e6
                        + OVERHEAD_UA * (corner.temp + 273.15) / 300.15, corner.name) for corner in spec.corners], True)
-    found.append(Budget("current budget", *current[:1], spec.current_ua, True, current[1], "uA"))
+    found.append(Budget("current budget", current[0], spec.current_ua, True, current[1], "uA"))
+    overdrive, group = sink_overdrive(design, tables, reference_corner(spec))
+    found.append(Budget(f"headroom budget, ML and MP overdrive 2 ID/gm", overdrive, SINK_OVERDRIVE_V, True,
+                        f"{group} at ILmin, {reference_corner(spec).name}", "V"))
 
-    share, corner, lcode, tail = mt_share(design, tables, spec.corners, top)
-    found.append(Budget("headroom budget, MT's share of its reference current", share, MT_HEADROOM_SHARE, False,
+    saturation, corner, lcode, tail = mt_saturation(design, tables, spec.corners, ratio)
+    found.append(Budget("headroom budget, V(tail)/UT", saturation, MT_SATURATION_UT, False,
                         f"{corner.name} lcode {lcode}, tail {tail * 1e3:.0f} mV", ""))
 
-    shares = mim_shares(design, tables, mims, spec.corners)
-    share = _worst([(value[0], name) for name, value in shares.items()], False)
-    found.append(Budget("MiM share of C2", share[0], MIM_SHARE, False, share[1], ""))
-    open_l = _worst([(value[1] * 1e6, name) for name, value in shares.items()], True)
-    found.append(Budget("open-MiM budget, L with the MiM open", open_l[0], OPEN_MIM_UH, True, open_l[1], "uH"))
-
-    predictions = [inductance(design, tables, corner, mims[corner.name].capacitance(design.mim.w, design.mim.l), top)
+    predictions = [inductance(design, tables, corner, mims[corner.name].capacitance(design.mim.w, design.mim.l), ratio)
                    for corner in spec.corners]
-    quality = _worst([(prediction.q, prediction.corner) for prediction in predictions], False)
-    found.append(Budget("Q budget, peak Q at the top code", quality[0], spec.q_peak, False, quality[1], ""))
     c1 = _worst([(2 * prediction.cp * 1e15, prediction.corner) for prediction in predictions], True)
     found.append(Budget("C1 budget", c1[0], C1_BUDGET_F * 1e15, True, c1[1], "fF"))
     resonance = _worst([(prediction.resonance / 1e6, prediction.corner) for prediction in predictions], False)
     found.append(Budget("self-resonance budget", resonance[0], spec.srf_mhz, False, resonance[1], "MHz"))
+    coldest = min(corner.temp for corner in spec.corners)
+    cold = _worst([(prediction.resonance / 1e6, corner.name) for prediction, corner in zip(predictions, spec.corners)
+                   if corner.temp == coldest], False)
+    found.append(Budget("self-resonance guard at the coldest corners", cold[0],
+                        COLD_RESONANCE_FACTOR * spec.srf_mhz, False, cold[1], "MHz"))
 
     gates = sum(2 * device.width * device.l for key, device in design.devices.items() if key != "mt")
     gates += design.devices["mt"].width * design.devices["mt"].l
     found.append(Budget("area budget, the core's gates and MiM", gates + 2 * design.mim.w * design.mim.l,
                         spec.area_um2, True, "dai_core", "um2"))
-    found.append(Budget("mismatch budget, sigma(r)", sigma, SIGMA_R, True, "the worst corner", ""))
     return found
 
 
-def check_budgets(spec, design, tables, mims, sigma):
+def window_budget(spec, design, tables, mims, sigma, lcodes=range(L_CODES)):
+    """The modelled window at every corner and IL code less the window budget, with the model's sigma(r)."""
+    modelled = modelled_window(spec, design, tables, mims, lcodes)
+    empty = [entry for entry in modelled if entry[0] is None]
+    if empty:
+        _, stable, corner, lcode = empty[0]
+        return modelled, Budget(f"window budget, modelled: peak Q never reaches {spec.q_peak:g} below the stable "
+                                f"edge", 0.0, spec.q_peak, False, f"{corner} lcode {lcode}, r = {stable:.4f}", "")
+    q_high = _worst([(entry[0], f"{entry[2]} lcode {entry[3]}") for entry in modelled], True)
+    stable_low = _worst([(entry[1], f"{entry[2]} lcode {entry[3]}") for entry in modelled], False)
+    left = window_left(q_high[0], stable_low[0], sigma, sigma)
+    return modelled, Budget("window budget, modelled window less the window budget", left, 0.0, False,
+                            f"q_start {q_high[0]:.4f} at {q_high[1]}, stable_to {stable_low[0]:.4f} at "
+                            f"{stable_low[1]}", "")
+
+
+def final_budgets(spec, design, tables, mims):
+    """The budgets at the top code, and the peak Q that the model gives there."""
+    top = design.trim.top_ratio
+    found = model_budgets(spec, design, tables, mims, top)
+    predictions = [inductance(design, tables, corner, mims[corner.name].capacitance(design.mim.w, design.mim.l), top)
+                   for corner in spec.corners]
+    quality = _worst([(prediction.q, prediction.corner) for prediction in predictions], False)
+    found.insert(2, Budget("Q budget, peak Q at the top code", quality[0], spec.q_peak, False, quality[1], ""))
+    return found
+
+
+def check(found):
     """A line for each budget; the first missed budget raises SizingError naming it."""
-    found = budgets(spec, design, tables, mims, sigma)
     for budget in found:
         if not budget.met:
             raise SizingError(f"{budget.line()}, missed")
     return [budget.line() for budget in found]
 
 
+def mt_share_line(design, tables, corners):
+    share, corner, lcode, tail = mt_share(design, tables, corners, design.trim.top_ratio)
+    state = "met" if share >= MT_SHARE else "not met, the mirror's output conductance between its reference's VGS and tail"
+    return (f"MT's current over its reference's at the top code: {share:.3f} at {corner.name} lcode {lcode}, tail "
+            f"{tail * 1e3:.0f} mV, against {MT_SHARE:g}; {state}")
+
+
 # SIZING
 
-def size(spec, folder, workers=None, progress=sys.stderr):
-    """Sizes dai_core from the spec file: ILmin and M1, the ML and MP units, the MiM and the top code."""
+def size(spec, folder, workers=None, progress=sys.stderr, samples=None, provisional=False,
+         accept_window_miss=False):
+    """Sizes dai_core from the spec file: ILmin, M1 and its followers, ML and MP, the MiM and the top code.
+
+    samples is the samples file of the extracted core; without it the top code is placed with the model's
+    sigma(r) only when provisional is set. accept_window_miss writes a design whose window budget leaves
+    nothing, and says so in its report, in place of refusing it."""
     folder = Path(folder)
     workers = workers or os.cpu_count() or 1
     reference = reference_corner(spec)
-    target = spec.l_target_uh * 1e-6
+    print("size: device tables", file=progress, flush=True)
     tables = build_tables(rule_design(), spec.corners, folder.parent / "tables", workers=workers, progress=progress)
     mims = mim_tables(spec.corners, folder.parent / "tables", workers=workers)
     lines = []
 
-    for il_ua in IL_GRID_UA:
-        try:
-            sinks = sink_units(tables, reference, il_ua)
-            units = m1_units(tables, spec.corners, reference, il_ua, sinks)
-            design = rule_design(il_ua, units, sinks)
-            side = mim_for_target(design, tables, mims, reference, target)
-        except ModelError:
-            continue
-        if side is None:
-            continue
-        design = replace(design, mim=Mim(side, side))
-        shares = mim_shares(design, tables, mims, spec.corners)
-        if min(share for share, _ in shares.values()) >= MIM_SHARE:
-            break
-    else:
-        raise SizingError(f"no IL from {IL_GRID_UA[0]:g} to {IL_GRID_UA[-1]:g} uA gives an L of "
-                          f"{spec.l_target_uh:g} uH at {reference.name} with the MiM at least {MIM_SHARE:.0%} of C2")
-    lines.append(f"ILmin {design.il_ua:g} uA, the least with the MiM at least {MIM_SHARE:.0%} of C2 at every corner")
-    lines.append(f"M1 {units} units of {UNITS['m1'].w:g}/{UNITS['m1'].l:g} um per side, the fewest at "
-                 f"{M1_EFFICIENCY:g} of its weak-inversion gm/ID at {reference.name} that leave MT "
-                 f"{MT_HEADROOM_SHARE:g} of its current; M3 the same width")
-    lines.append(f"ML and MP {design.devices['ml'].units} units per side, the fewest with 2 ID/gm at most "
-                 f"{SINK_OVERDRIVE_V:g} V at {reference.name}")
-    lines.append(f"MiM halves {side:g} x {side:g} um, for {spec.l_target_uh:g} uH at {reference.name}")
+    # UNITS AND MIM
+    print("size: ILmin, unit counts and MiM from the model", file=progress, flush=True)
+    design, chosen = choose_current(spec, tables, mims, progress, accept_window_miss)
+    m1 = design.devices["m1"]
+    _, corner, lcode, tail = mt_saturation(design, tables, spec.corners, 1.0)
+    lines.append(f"ILmin {design.il_ua:g} uA, the least with a MiM of at least {LEAST_MIM_UM:g} um for "
+                 f"{spec.l_target_uh:g} uH at {reference.name}")
+    lines.append(f"M1 {m1.units} islands of {m1.fingers} fingers of {m1.w:g}/{m1.l:g} um per side, the fewest at "
+                 f"{M1_EFFICIENCY:g} of its weak-inversion gm/ID that hold tail {MT_SATURATION_UT:g} UT up at r = 1; "
+                 f"tightest at {corner.name} lcode {lcode}, tail {tail * 1e3:.0f} mV; M3 and M2 the same unit and count")
+    lines.append(f"ML and MP {design.devices['ml'].units} units per side, as the trim cell's references are drawn")
+    lines.append(f"MiM halves {design.mim.w:g} x {design.mim.l:g} um, for {spec.l_target_uh:g} uH at {reference.name}")
 
+    # BUDGETS BEFORE SIMULATION
+    print("size: budgets from the model", file=progress, flush=True)
     sigma = worst_sigma_r(design, tables, spec.corners)
-    edges = search_edges(design, tables, mims, spec.corners, folder / "search", workers, progress)
-    top, least = top_code(edges, sigma)
+    modelled, budget = window_budget(spec, design, tables, mims, sigma)
+    lines += check(model_budgets(spec, design, tables, mims, 1.0))
+    if budget.met or not accept_window_miss:
+        lines += check([budget])
+    else:
+        lines.append(f"{budget.line()}, MISSED and accepted")
+
+    # WINDOW
+    print(f"size: window at {len(modelled)} corners and IL codes on the schematic", file=progress, flush=True)
+    edges = search_windows(spec, design, modelled, folder / "search", workers, progress)
+    if samples is not None:
+        spread = read_spread(samples, design, edges)
+    elif provisional:
+        spread = provisional_spread(design, tables, spec.corners)
+    else:
+        raise SizingError("window budget: no samples file of the extracted core; give the spec a 'samples' field, "
+                          "or size with --provisional and draw the samples")
+    top, highest, lowest, low, high = top_code(edges, spread, accept_window_miss)
     design = replace(design, trim=Trim(top, CODE_STEP))
-    lines.append(f"top code r = {top:.2f}: least stable edge {least.simulated:.4f} at {least.corner} lcode "
-                 f"{least.lcode}, less {MARGIN_SIGMAS} sigma(r) = {MARGIN_SIGMAS * sigma:.4f}, down to the "
-                 f"{CODE_STEP:g} step")
-    lines += check_budgets(spec, design, tables, mims, sigma)
+    source = f"the samples of {spread.source}" if spread.source else "the model's sigma(r), provisional"
+    lines.append(f"top code r = {top:.3f}, the middle of {low:.4f} to {high:.4f}: q_start {highest.q_start:.4f} at "
+                 f"{highest.corner} lcode {highest.lcode} and stable_to {lowest.simulated:.4f} at {lowest.corner} "
+                 f"lcode {lowest.lcode}, shifted by {spread.q_shift:+.4f} and {spread.stable_shift:+.4f}, less "
+                 f"{WINDOW_SIGMAS:g} x {spread.q_sigma:.4f} and {WINDOW_SIGMAS:g} x {spread.stable_sigma:.4f} from "
+                 f"{source}, and {DAC_STEPS:g} of the {CODE_STEP:g} step")
+    if high < low:
+        lines.append(f"window budget: {high - low:.4f} left, at least 0, MISSED and accepted")
+    lines += check(final_budgets(spec, design, tables, mims))
+    lines.append(mt_share_line(design, tables, spec.corners))
     return Sizing(design, sigma, edges, tuple(lines)), tables, mims
 
 
@@ -458,17 +722,38 @@ def write_prediction(spec, design, corners, path, workers=None, progress=sys.std
     return path
 
 
-def write_sizing(spec, folder, workers=None, progress=sys.stderr, source="dai.toml"):
-    """Sizes the spec, whose file is named source, and writes the design file, the prediction and a report."""
+def window_text(sizing, spec):
+    """The schematic's window at every corner and IL code, which dawn-gyrator samples reads for its corners."""
+    highest, lowest = binding(sizing.edges)
+    lines = [f"# Generated by dawn_gyrator.sizing from {sizing.design.source}; do not edit.",
+             f'key = "{sample_key(sizing.design)}"', f"q_target = {spec.q_peak:g}",
+             f'q_corner = "{highest.corner}"', f'stable_corner = "{lowest.corner}"']
+    for edge in sizing.edges:
+        lines += ["", "[[edge]]", f'corner = "{edge.corner}"', f"lcode = {edge.lcode}",
+                  f"q_start = {edge.q_start:.6f}", f"stable_to = {edge.simulated:.6f}"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_table(edges):
+    return "corner   lcode  modelled q_start  q_start  modelled stable_to  stable_to\n" + "".join(
+        f"{edge.corner:<8} {edge.lcode:5d}  {edge.modelled_q:16.4f}  {edge.q_start:7.4f}  {edge.modelled:18.4f}  "
+        f"{edge.simulated:9.4f}\n" for edge in edges)
+
+
+def write_sizing(spec, folder, workers=None, progress=sys.stderr, source="dai.toml", provisional=False,
+                 accept_window_miss=False):
+    """Sizes the spec, whose file is named source, and writes the design file, the prediction, the window and a
+    report."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sizing, tables, mims = size(spec, folder, workers, progress)
+    sizing, tables, mims = size(spec, folder, workers, progress, samples=spec.samples, provisional=provisional,
+                                accept_window_miss=accept_window_miss)
     sizing = replace(sizing, design=replace(sizing.design, source=source))
     path = folder / DESIGN_FILE
     path.write_text(design_text(sizing))
     load_design(path)
     (folder / PREDICTION_FILE).write_text(prediction_text(spec, sizing.design, tables, mims))
-    report = "\n".join(sizing.lines) + "\n\ncorner   lcode  modelled edge  simulated edge\n" + "".join(
-        f"{edge.corner:<8} {edge.lcode:5d}  {edge.modelled:13.4f}  {edge.simulated:14.4f}\n" for edge in sizing.edges)
+    (folder / WINDOW_FILE).write_text(window_text(sizing, spec))
+    report = "\n".join(sizing.lines) + "\n\n" + edge_table(sizing.edges)
     (folder / "sizing.txt").write_text(report)
     return sizing, path, report

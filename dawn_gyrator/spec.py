@@ -14,7 +14,7 @@ FIELDS = {
     "budget": {"current_ua": (0.1, 1000.0), "area_um2": (100.0, 1.0e6)},
 }
 CORNER_FIELDS = {"name": None, "process": None, "vdd": (1.6, 1.95), "temp": (-55.0, 150.0)}
-TOP_FIELDS = ("name", "kit", "design", "bias", "trim", *FIELDS, "corner")
+TOP_FIELDS = ("name", "kit", "design", "bias", "trim", "samples", *FIELDS, "corner")
 
 
 class SpecError(ValueError):
@@ -45,6 +45,7 @@ class Spec:
     corners: tuple
     bias: Path | None = None
     trim: Path | None = None
+    samples: Path | None = None
 
 
 def _number(value, field, bounds):
@@ -101,6 +102,7 @@ def parse_spec(table, folder=Path(".")):
     design = folder / _text(table, "design", "design")
     bias = folder / _text(table, "bias", "bias") if "bias" in table else None
     trim = folder / _text(table, "trim", "trim") if "trim" in table else None
+    samples = folder / _text(table, "samples", "samples") if "samples" in table else None
 
     values = {}
     for section, fields in FIELDS.items():
@@ -127,7 +129,8 @@ def parse_spec(table, folder=Path(".")):
         raise SpecError("field 'corner' has no tt corner at 27 C, where the L target is set")
     return Spec(name=name, kit=kit, design=design, vdd=values["vdd"], l_target_uh=values["l_target_uh"],
                 l_ratio=values["l_ratio"], q_peak=values["q_peak"], srf_mhz=values["srf_mhz"],
-                current_ua=values["current_ua"], area_um2=values["area_um2"], corners=corners, bias=bias, trim=trim)
+                current_ua=values["current_ua"], area_um2=values["area_um2"], corners=corners, bias=bias, trim=trim,
+                samples=samples)
 
 
 def _garbled_line(text, error):

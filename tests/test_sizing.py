@@ -9,59 +9,154 @@ from dawn_gyrator import PROJECT_ROOT, sizing
 from dawn_gyrator.cli import main
 from dawn_gyrator.design import load_design
 from dawn_gyrator.opmodel import operating_point
-from dawn_gyrator.sizing import Edge, SizingError, Sizing, edge_from_states, top_code
+from dawn_gyrator.sizing import Edge, SizingError, Sizing, Spread, edges_from_states, top_code
 from dawn_gyrator.spec import Corner, load_spec
 from dawn_gyrator.tables import build_tables, find, lookup, mim_tables
-from dawn_gyrator.zin import State
+from dawn_gyrator.zin import PeakQ, State
 
 SPEC = PROJECT_ROOT / "specs" / "dai.toml"
 DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
 
 
-def state(re_zin_min, capacitive=False):
+def state(re_zin_min, q=5.0, capacitive=False):
     if capacitive:
         return State(None, None, None, None, "not inductive", capacitive=True)
-    return State(1e8, re_zin_min, 1e7, None, None if re_zin_min > 0 else "Re(Zin) below zero")
+    return State(1e8, re_zin_min, 1e7, PeakQ(q, 1e6, None), None if re_zin_min > 0 else "Re(Zin) below zero")
+
+
+def edge(corner, lcode, q_start, stable):
+    return Edge(corner, lcode, q_start, stable, q_start, stable)
+
+
+NO_SPREAD = Spread(0.0, 0.0, 0.0, 0.0, "")
 
 
 # TOP CODE
 
-def test_top_code_takes_the_least_edge_in_either_order():
-    # 1.0200 - 3 x 0.0083 = 0.9951, down to the 0.01 step gives 0.99
-    edges = [Edge("tt_27", 0, 1.04, 1.0300), Edge("fs_m40", 3, 1.03, 1.0200)]
+def test_top_code_sits_in_the_middle_of_what_is_left():
+    # 0.9200 + 2.5 x 0.004 + 0.003 = 0.9330 and 0.9800 - 2.5 x 0.006 - 0.003 = 0.9620, middle 0.9475
+    spread = Spread(0.004, 0.006, 0.0, 0.0, "samples.toml")
+    top, highest, lowest, low, high = top_code([edge("tt_125", 0, 0.92, 0.99), edge("ss_m40", 3, 0.90, 0.98)],
+                                               spread)
+    assert (low, high) == pytest.approx((0.9330, 0.9620))
+    assert top == pytest.approx(0.948)
+    assert (highest.corner, lowest.corner) == ("tt_125", "ss_m40")
+
+
+def test_top_code_takes_the_samples_shifts():
+    # The samples lift q_start by 0.01 and lower stable_to by 0.005: 0.933 and 0.972, middle 0.9525
+    spread = Spread(0.0, 0.0, 0.01, -0.005, "samples.toml")
+    top, *_ = top_code([edge("tt_27", 0, 0.92, 0.98)], spread)
+    assert top == pytest.approx(0.9525 - 0.0005, abs=0.0011)
+
+
+def test_binding_edges_in_either_order():
+    edges = [edge("tt_125", 0, 0.925, 0.995), edge("ss_m40", 3, 0.900, 0.980), edge("tt_27", 1, 0.910, 0.990)]
     for order in (edges, edges[::-1]):
-        top, least = top_code(order, 0.0083)
-        assert top == pytest.approx(0.99)
-        assert least.corner == "fs_m40"
+        highest, lowest = sizing.binding(order)
+        assert (highest.corner, lowest.corner) == ("tt_125", "ss_m40")
 
 
-def test_top_code_at_and_just_past_a_step():
-    edges = [Edge("tt_27", 0, 1.04, 1.0300)]
-    assert top_code(edges, 0.0100)[0] == pytest.approx(1.00)
-    assert top_code(edges, 0.0101)[0] == pytest.approx(0.99)
+def test_window_budget_just_past_and_just_inside():
+    # Shared window 0.06; 2.5 x (0.0048 + 0.0048) + 0.006 = 0.030 leaves 0.030
+    edges = [edge("tt_27", 0, 0.92, 0.98)]
+    assert sizing.window_left(0.92, 0.98, 0.0048, 0.0048) == pytest.approx(0.030)
+    inside = Spread(0.0107, 0.0107, 0.0, 0.0, "samples.toml")
+    past = Spread(0.0109, 0.0109, 0.0, 0.0, "samples.toml")
+    assert top_code(edges, inside)[0] == pytest.approx(0.95)
+    with pytest.raises(SizingError, match="^window budget: .*leaves -0.0005; it needs at least 0"):
+        top_code(edges, past)
+
+
+def test_missed_window_accepted_keeps_the_middle():
+    edges = [edge("tt_27", 0, 0.92, 0.98)]
+    top, _, _, low, high = top_code(edges, Spread(0.02, 0.02, 0.0, 0.0, "samples.toml"), accept_window_miss=True)
+    assert high < low
+    assert top == pytest.approx(0.95)
 
 
 def test_top_code_refuses_no_edges():
-    with pytest.raises(SizingError, match="no stable edge"):
-        top_code([], 0.005)
+    with pytest.raises(SizingError, match="no window"):
+        top_code([], NO_SPREAD)
 
 
-def test_edge_between_last_pass_and_first_failure():
-    # Re(Zin) falls from 100 to -100 ohm over 0.005, so it reaches zero half way: 1.005 + 0.0025
-    ratios = [1.000, 1.005, 1.010, 1.015]
-    edge = edge_from_states(ratios, [state(300), state(100), state(-100), state(-300)], "case")
-    assert edge == pytest.approx(1.0075)
+def test_window_edges_from_a_grid():
+    # Q reaches 10 half way from 0.905 to 0.910, and Re(Zin) reaches zero half way from 0.915 to 0.920
+    ratios = [0.900, 0.905, 0.910, 0.915, 0.920]
+    states = [state(400, 8), state(300, 9), state(200, 11), state(100, 14), state(-100, 0)]
+    q_start, stable = edges_from_states(ratios, states, 10, "case")
+    assert (q_start, stable) == pytest.approx((0.9075, 0.9175))
 
 
-def test_edge_at_a_capacitive_failure_is_the_last_pass():
-    edge = edge_from_states([1.000, 1.005, 1.010], [state(300), state(100), state(0, capacitive=True)], "case")
-    assert edge == pytest.approx(1.005)
+def test_stable_edge_at_a_capacitive_failure_is_the_last_pass():
+    states = [state(300, 8), state(100, 12), state(0, capacitive=True)]
+    assert edges_from_states([1.000, 1.005, 1.010], states, 10, "case")[1] == pytest.approx(1.005)
 
 
-@pytest.mark.parametrize("values, side", [((300, 200, 100), "above"), ((-1, -2, -3), "below")])
-def test_edge_outside_the_grid_fails(values, side):
-    with pytest.raises(SizingError, match=f"lies {side} the grid"):
-        edge_from_states([1.0, 1.005, 1.01], [state(value) for value in values], "case")
+@pytest.mark.parametrize("states, words", [
+    ([state(300, 8), state(200, 12), state(100, 15)], "lies above the grid"),
+    ([state(300, 8), state(200, 9), state(-1, 0)], "stays below 10"),
+    ([state(300, 11), state(200, 12), state(-1, 0)], "start the grid lower"),
+])
+def test_window_off_the_grid_fails(states, words):
+    with pytest.raises(SizingError, match=words):
+        edges_from_states([1.0, 1.005, 1.01], states, 10, "case")
+
+
+# SAMPLES FILE
+
+SAMPLED = [edge("fs_m40", 0, 0.910, 0.985), edge("fs_m40", 3, 0.905, 0.978), edge("sf_125", 0, 0.925, 0.995)]
+
+
+def samples_file(tmp_path, design, runs, key=None):
+    lines = [f'key = "{key or sizing.sample_key(design)}"']
+    for corner, lcode, q_starts, stables in runs:
+        lines += ["[[run]]", f'corner = "{corner}"', f"lcode = {lcode}", f"q_start = {q_starts}",
+                  f"stable_to = {stables}"]
+    path = tmp_path / "samples.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_spread_from_samples_against_hand_figures(tmp_path):
+    design = load_design(DESIGN)
+    path = samples_file(tmp_path, design, [("fs_m40", 3, [0.91, 0.93], [0.97, 0.98]),
+                                           ("sf_125", 0, [0.92, 0.94, 0.96], [0.99, 0.99, 0.99])])
+    spread = sizing.read_spread(path, design, SAMPLED)
+    # sd of (0.92, 0.94, 0.96) is 0.02 and of (0.97, 0.98) is 0.00707; the shifts are 0.94 - 0.925 = 0.015 for
+    # q_start, and 0.975 - 0.978 = -0.003 and 0.99 - 0.995 = -0.005 for stable_to, each the worse for the window
+    assert (spread.q_sigma, spread.stable_sigma) == pytest.approx((0.02, 0.0070711), abs=1e-6)
+    assert (spread.q_shift, spread.stable_shift) == pytest.approx((0.015, -0.005))
+
+
+@pytest.mark.parametrize("runs, key, words", [
+    ([("fs_m40", 3, [0.91, 0.93], [0.97, 0.98])], None, "no samples at sf_125"),
+    ([("fs_m40", 3, [0.91, 0.93], [0.97, 0.98]), ("sf_125", 0, [0.9], [0.99])], None, "two or more"),
+    ([("fs_m40", 3, [0.91, "nan"], [0.97, 0.98]), ("sf_125", 0, [0.9, 0.91], [0.99, 0.99])], None, "finite"),
+    ([("tt_27", 0, [0.91, 0.92], [0.97, 0.98])], None, "not a corner and IL code"),
+    ([("fs_m40", 3, [0.91, 0.93], [0.97, 0.98])], "0123", "drawn for another core"),
+])
+def test_samples_file_refuses(tmp_path, runs, key, words):
+    design = load_design(DESIGN)
+    path = samples_file(tmp_path, design, [(c, l, str(q).replace("'nan'", "nan"), s) for c, l, q, s in runs], key)
+    with pytest.raises(SizingError, match=words):
+        sizing.read_spread(path, design, SAMPLED)
+
+
+def test_samples_file_missing_or_garbled(tmp_path):
+    design = load_design(DESIGN)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[run]\n")
+    with pytest.raises(SizingError, match="no such samples file"):
+        sizing.read_spread(tmp_path / "missing.toml", design, SAMPLED)
+    with pytest.raises(SizingError, match="cannot be read"):
+        sizing.read_spread(garbled, design, SAMPLED)
+
+
+def test_least_of_unequal_values_in_either_order():
+    values = [(4.2, "tt_27"), (3.1, "fs_m40")]
+    for order in (values, values[::-1]):
+        assert sizing._least(order) == (3.1, "fs_m40")
 
 
 # DESIGN FILE
@@ -96,59 +191,81 @@ def typical(tmp_path_factory):
     return spec, tables, mim_tables(spec.corners, folder, workers=1)
 
 
-def test_sink_units_are_the_fewest_within_the_overdrive(typical):
+def test_m1_fingers_are_the_fewest_that_hold_tail_up(typical):
     spec, tables, _ = typical
     corner = spec.corners[0]
-    units = sizing.sink_units(tables, corner, 1.3)
-
-    def overdrive(count):
-        point = operating_point(sizing.rule_design(1.3, 1, count), tables, corner, 1.3e-6, 1.0)
-        return max(2 / point.biases[group][1]["gm_over_id"] for group in ("MLa", "MPa"))
-
-    assert overdrive(units) <= sizing.SINK_OVERDRIVE_V < overdrive(units - 1)
-
-
-def test_m1_units_are_the_fewest_at_the_efficiency(typical):
-    spec, tables, _ = typical
-    corner = spec.corners[0]
-    units = sizing.m1_units(tables, spec.corners, corner, 1.3)
+    fingers = sizing.m1_fingers(tables, spec.corners, corner, 1.45)
     table = find(tables, "m1", corner.name)
     weak = table.data["gm_over_id"][0]
-    assert lookup(table, 1.3e-6 / (2 * units))["gm_over_id"] >= sizing.M1_EFFICIENCY * weak
-    if units > 1:
-        fewer = lookup(table, 1.3e-6 / (2 * (units - 1)))["gm_over_id"] < sizing.M1_EFFICIENCY * weak
-        share = sizing.mt_share(sizing.rule_design(1.3, units - 1, 1), tables, spec.corners, 1.0)[0]
-        assert fewer or share < sizing.MT_HEADROOM_SHARE
+    design = sizing.rule_design(1.45, fingers)
+    assert lookup(table, 1.45e-6 / design.devices["m1"].width)["gm_over_id"] >= sizing.M1_EFFICIENCY * weak
+    assert sizing.mt_saturation(design, tables, spec.corners, 1.0)[0] >= sizing.MT_SATURATION_UT
+    if fingers > 1:
+        fewer = sizing.rule_design(1.45, fingers - 1)
+        low = lookup(table, 1.45e-6 / fewer.devices["m1"].width)["gm_over_id"] < sizing.M1_EFFICIENCY * weak
+        assert low or sizing.mt_saturation(fewer, tables, spec.corners, 1.0)[0] < sizing.MT_SATURATION_UT
+
+
+def test_m1_follows_m3_and_m2(typical):
+    design = sizing.rule_design(1.45, 3)
+    m1, m3, m2 = (design.devices[key] for key in ("m1", "m3", "m2"))
+    assert (m1.units, m1.fingers) == (2, 3)
+    assert (m3.units, m3.fingers) == (1, 6)
+    assert m2 == m1
+
+
+def test_saturation_in_ut_against_a_hand_figure(typical):
+    spec, tables, _ = typical
+    design = load_design(DESIGN)
+    ratio, corner, lcode, tail = sizing.mt_saturation(design, tables, spec.corners, 1.0)
+    # UT at 27 C is 25.87 mV
+    assert ratio == pytest.approx(tail / 0.025865, rel=1e-3)
 
 
 def test_committed_design_meets_every_budget_at_tt_27(typical):
     spec, tables, mims = typical
     design = load_design(DESIGN)
-    lines = sizing.check_budgets(spec, design, tables, mims, sizing.worst_sigma_r(design, tables, spec.corners))
-    assert len(lines) == 9
+    lines = sizing.check(sizing.final_budgets(spec, design, tables, mims))
+    assert len(lines) == 8
 
 
 SPEC_LIMITS = {"current budget": "current_ua", "Q budget, peak Q at the top code": "q_peak",
                "self-resonance budget": "srf_mhz", "area budget, the core's gates and MiM": "area_um2"}
-RULE_LIMITS = {"headroom budget, MT's share of its reference current": ("MT_HEADROOM_SHARE", 1),
-               "MiM share of C2": ("MIM_SHARE", 1), "open-MiM budget, L with the MiM open": ("OPEN_MIM_UH", 1),
-               "C1 budget": ("C1_BUDGET_F", 1e-15), "mismatch budget, sigma(r)": ("SIGMA_R", 1)}
+RULE_LIMITS = {"headroom budget, ML and MP overdrive 2 ID/gm": ("SINK_OVERDRIVE_V", 1),
+               "headroom budget, V(tail)/UT": ("MT_SATURATION_UT", 1), "C1 budget": ("C1_BUDGET_F", 1e-15),
+               "self-resonance guard at the coldest corners": ("COLD_RESONANCE_FACTOR", None)}
 
 
 @pytest.mark.parametrize("name", [*SPEC_LIMITS, *RULE_LIMITS])
 def test_each_budget_just_past_its_limit_refuses(typical, monkeypatch, name):
     spec, tables, mims = typical
     design = load_design(DESIGN)
-    sigma = sizing.worst_sigma_r(design, tables, spec.corners)
-    budget = next(found for found in sizing.budgets(spec, design, tables, mims, sigma) if found.name == name)
+    budget = next(found for found in sizing.final_budgets(spec, design, tables, mims) if found.name == name)
+    assert budget.met
     past = budget.figure * (0.999 if budget.greatest else 1.001)
     if name in SPEC_LIMITS:
         spec = dataclasses.replace(spec, **{SPEC_LIMITS[name]: past})
     else:
         constant, scale = RULE_LIMITS[name]
-        monkeypatch.setattr(sizing, constant, past * scale)
+        monkeypatch.setattr(sizing, constant, past * scale if scale else past / spec.srf_mhz)
     with pytest.raises(SizingError, match=f"^{re.escape(name)}.*missed"):
-        sizing.check_budgets(spec, design, tables, mims, sigma)
+        sizing.check(sizing.final_budgets(spec, design, tables, mims))
+
+
+def test_unmeetable_spec_is_refused_before_any_simulation(tmp_path, monkeypatch):
+    # A 4 uA budget cannot carry the core at any IL that reaches 400 uH with a drawable MiM
+    spec = load_spec(PROJECT_ROOT / "tests" / "cases" / "dai_low_current.toml")
+    monkeypatch.setattr(sizing, "run_settings", refuse_simulation)
+    with pytest.raises(SizingError, match="current budget"):
+        sizing.size(spec, tmp_path / "dai", workers=3, progress=None, provisional=True)
+
+
+def test_too_narrow_window_is_refused_before_any_simulation(tmp_path, monkeypatch):
+    # Q of 40 leaves no modelled window under the stable edge at any IL within the budget
+    spec = load_spec(PROJECT_ROOT / "tests" / "cases" / "dai_high_q.toml")
+    monkeypatch.setattr(sizing, "run_settings", refuse_simulation)
+    with pytest.raises(SizingError, match="window budget"):
+        sizing.size(spec, tmp_path / "dai", workers=3, progress=None, provisional=True)
 
 
 def test_prediction_file_holds_each_qcode(typical):
@@ -219,26 +336,34 @@ def refuse_simulation(*arguments, **keywords):
     raise Simulated
 
 
-def cached_edge(tmp_path, text, monkeypatch):
+def cached_window(tmp_path, text, monkeypatch):
     design = load_design(DESIGN)
     corner = Corner("tt_27", "tt", 1.8, 27)
-    start = math.floor(1.04 / sizing.SEARCH_STEP) * sizing.SEARCH_STEP - sizing.SEARCH_POINTS * sizing.SEARCH_STEP
-    ratios = [round(start + index * sizing.SEARCH_STEP, 6) for index in range(2 * sizing.SEARCH_POINTS + 1)]
+    ratios = sizing.search_grid(0.92, 0.98)
     path = tmp_path / "cache" / f"{sizing._search_key(design, corner, 0, ratios)}.json"
     path.parent.mkdir()
     path.write_text(text)
     monkeypatch.setattr(sizing, "run_settings", refuse_simulation)
-    return sizing.simulated_edge(design, corner, 0, 1.04, tmp_path)
+    return sizing.simulated_window(design, corner, 0, 0.92, 0.98, 10.0, tmp_path)
 
 
 def test_search_reads_its_cache(tmp_path, monkeypatch):
-    assert cached_edge(tmp_path, '{"edge": 1.0368}', monkeypatch) == pytest.approx(1.0368)
+    text = '{"q_target": 10.0, "q_start": 0.9312, "stable_to": 0.9856}'
+    assert cached_window(tmp_path, text, monkeypatch) == pytest.approx((0.9312, 0.9856))
 
 
-@pytest.mark.parametrize("text", ['{"edge": "nan"}', '{"edge": null}', "{", '{"other": 1}'])
-def test_garbled_search_cache_is_simulated_again(tmp_path, monkeypatch, text):
+@pytest.mark.parametrize("text", ['{"q_target": 10.0, "q_start": "nan", "stable_to": 0.98}',
+                                  '{"q_target": 10.0, "q_start": null, "stable_to": 0.98}',
+                                  '{"q_target": 12.0, "q_start": 0.93, "stable_to": 0.98}', "{", '{"other": 1}'])
+def test_garbled_or_stale_search_cache_is_simulated_again(tmp_path, monkeypatch, text):
     with pytest.raises(Simulated):
-        cached_edge(tmp_path, text, monkeypatch)
+        cached_window(tmp_path, text, monkeypatch)
+
+
+def test_search_grid_spans_the_modelled_window():
+    ratios = sizing.search_grid(0.92, 0.98)
+    assert ratios[0] <= 0.92 - sizing.SEARCH_BELOW + 1e-9 and ratios[-1] >= 0.98 + sizing.SEARCH_ABOVE - sizing.SEARCH_STEP
+    assert all(b - a == pytest.approx(sizing.SEARCH_STEP) for a, b in zip(ratios, ratios[1:]))
 
 
 # WORST CORNER
