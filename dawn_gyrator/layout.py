@@ -1,4 +1,4 @@
-from .design import PORTS, instance_groups
+from .design import DEVICE_KEYS, PORTS, instance_groups
 from .primitives import (GRID, RING_CLEARANCE, SLOT_GAP, SPINE_PITCH, SPINE_WIDTH, TAP_HEIGHT, Fet, LayoutError, Plan,
                          Row, Slot, bands, build_cell, draw_ring, draw_row, draw_spine, dummy_slot, render_cell,
                          snap, unit_slots, wire_slot, write_script)
@@ -12,6 +12,12 @@ RING_OUTSIDE = 0.4
 
 # Track pitch under the islands, wider than in the rows
 CORE_PITCH = 1.0
+
+# The MiM is metal only, so the guard ring need only stay clear of its plates
+MIM_MARGIN = 0.3
+
+# MP stands in an n-well row; every other device in a p-well island or on the substrate
+PMOS_KEYS = ("mp",)
 
 # Mirrors folded into stacked rows
 MT_ROWS = 2
@@ -87,10 +93,19 @@ def island_row(design):
     return islands
 
 
-def _fold(title, kind, slots, rows, body="vss", column="left"):
+def _check_models(design):
+    for key in DEVICE_KEYS:
+        model = design.devices[key].model
+        if model.startswith("pfet") != (key in PMOS_KEYS):
+            wanted = "a pfet for its n-well row" if key in PMOS_KEYS else "an nfet for its p-well or substrate row"
+            raise LayoutError(f"device.{key}: field 'model' must be {wanted}, not {model!r}")
+
+
+def _fold(key, kind, slots, rows, body="vss", column="left"):
     """A mirrored row cut into stacked rows; consecutive pieces keep every group's centroid in the middle."""
     if len(slots) % rows:
-        raise LayoutError(f"{title}: {len(slots)} devices do not fold into {rows} rows")
+        raise LayoutError(f"device.{key}: field 'units' gives {len(slots)} devices with the two dummies, which do not "
+                          f"fold into {rows} rows")
     size = len(slots) // rows
     return [Row(kind, slots[index * size:(index + 1) * size], body, column) for index in range(rows)]
 
@@ -105,12 +120,10 @@ def device_rows(design):
     mlb = _units(design, "ml", "MLb", "inn", "il_ref", "vss", drain_left=True)
     mpa = _units(design, "mp", "MPa", "inp", "iqp_ref", "vdd", drain_left=True)
     mpb = _units(design, "mp", "MPb", "inn", "iqp_ref", "vdd", drain_left=True)
-    return (_fold("M2 negative-impedance pair", "island", _centroid(design, "m2", [m2a, m2b], "tail"), 1, body="tail")
-            + _fold("MT Q-tuning sink", "substrate", _centroid(design, "mt", [mt], "vss"), MT_ROWS)
-            + _fold("ML IL sinks", "substrate", _centroid(design, "ml", [mla, mlb], "vss"), ML_ROWS,
-                    column="right")
-            + _fold("MP Q-tuning sources", "nwell", _centroid(design, "mp", [mpa, mpb], "vdd"),
-                    MP_ROWS, body="vdd", column="right"))
+    return (_fold("m2", "island", _centroid(design, "m2", [m2a, m2b], "tail"), 1, body="tail")
+            + _fold("mt", "substrate", _centroid(design, "mt", [mt], "vss"), MT_ROWS)
+            + _fold("ml", "substrate", _centroid(design, "ml", [mla, mlb], "vss"), ML_ROWS, column="right")
+            + _fold("mp", "nwell", _centroid(design, "mp", [mpa, mpb], "vdd"), MP_ROWS, body="vdd", column="right"))
 
 
 # DRAWING
@@ -197,7 +210,7 @@ def draw_deep_well(plan, wells, left, right):
 def draw_mim(plan, design, left, gate_tracks):
     """Two cross-connected MiM halves over the islands' gate tracks, bottom plates on met3, tops on met4.
 
-    Returns the right edge and, for each top-plate net, the x of its met3 pad, where the net's local
+    Returns the right and top edges and, for each top-plate net, the x of its met3 pad, where the net's local
     connector drops to the strip tracks."""
     half_width, half_length = design.mim.w / 2, design.mim.l / 2
     y = snap((gate_tracks["n2a"] + gate_tracks["n2b"]) / 2)
@@ -215,6 +228,14 @@ def draw_mim(plan, design, left, gate_tracks):
     pads = {}
     for name, top, bottom in (("C2a", "n2a", "n2b"), ("C2b", "n2b", "n2a")):
         plan.place("sky130_fd_pr__cap_mim_m3_1", f"w {design.mim.w:g} l {design.mim.l:g}", x, y, [name])
+
+        # Plates as the generator draws them, named for the block's clearance check
+        plan.wire(bottom, "metal3", x - plate_right, y - half_length - 0.2, x + plate_right, y + half_length + 0.2,
+                  paint=False)
+        plan.wire(top, "metal4", x - half_width - 0.535, y - half_length - 0.14, x + half_width + 0.91,
+                  y + half_length + 0.14, paint=False)
+
+        # Top-plate pad
         plan.square("metal3", x + pad, gate_tracks[top], 0.5)
         plan.via2(x + pad, gate_tracks[top])
         plan.via3(x + pad, gate_tracks[top])
@@ -225,7 +246,7 @@ def draw_mim(plan, design, left, gate_tracks):
         plan.point(bottom, gate_tracks[bottom], x + capm_right + 0.5)
         right = x + plate_right
         x = snap(x + 2 * half_width + 4.0)
-    return right, pads
+    return right, snap(y + half_length + 0.2), pads
 
 
 def _span(points, net):
@@ -277,7 +298,7 @@ def draw_bus(plan, left_points, right_points, x):
         if net in PORTS and net not in tops:
             tops[net] = (spine, ys[-1])
     for net, y in straps.items():
-        plan.rect("metal4", spines[("left", net)] - 0.2, y - STRAP_WIDTH / 2, spines[("right", net)] + 0.2,
+        plan.wire(net, "metal4", spines[("left", net)] - 0.2, y - STRAP_WIDTH / 2, spines[("right", net)] + 0.2,
                   y + STRAP_WIDTH / 2)
     for net, (spine, y) in tops.items():
         plan.labels.append((net, spine - SPINE_WIDTH / 2, y - 0.2, spine + SPINE_WIDTH / 2, y + 0.2))
@@ -285,6 +306,7 @@ def draw_bus(plan, left_points, right_points, x):
 
 
 def plan_layout(design):
+    _check_models(design)
     plan = Plan()
     rows = device_rows(design)
     ring_left = -RING_CLEARANCE
@@ -302,7 +324,7 @@ def plan_layout(design):
             left_bottom = placed["bottom"]
     well_bottom = draw_deep_well(plan, wells, 0.0, deep_right)
     left_bottom = min(left_bottom, well_bottom - 0.5)
-    mim_right, pads = draw_mim(plan, design, 0.0, core["gate_tracks"])
+    mim_right, mim_top, pads = draw_mim(plan, design, 0.0, core["gate_tracks"])
     column_right = max(deep_right, mim_right)
     for row in rows:
         if row.column == "left" and row.kind != "island":
@@ -333,7 +355,7 @@ def plan_layout(design):
     if end > column_left - COLUMN_GAP + 1e-6:
         raise LayoutError(f"dai_core layout: bus ends at {end:.3f} um, too close to the right column")
     draw_ring(plan, ring_left, min(left_bottom, right_bottom) - RING_CLEARANCE, ring_right,
-              core["top"] + RING_CLEARANCE)
+              max(core["top"] + RING_CLEARANCE, mim_top + MIM_MARGIN))
 
     # Every kit instance of the netlist drawn once
     wanted = sorted(device["name"] for group in instance_groups(design) for device in group["devices"])

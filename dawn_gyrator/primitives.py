@@ -123,11 +123,21 @@ class Plan:
     names: list = field(default_factory=list)
     spines: dict = field(default_factory=dict)
     subcells: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.shapes.append((layer, x0, y0, x1, y1))
+
+    def wire(self, net, layer, x0, y0, x1, y1, paint=True):
+        """A rectangle whose net is known, for the block's check of its routing against the cells. Without paint it
+        only names metal that a kit cell draws."""
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if paint:
+            self.shapes.append((layer, x0, y0, x1, y1))
+        self.wires.append((net, layer, x0, y0, x1, y1))
 
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -378,12 +388,13 @@ def draw_spine(plan, points, net, x, extra=()):
     ys = sorted({y for name, y in points if name == net} | set(extra))
     if not ys:
         raise LayoutError(f"layout: net {net} has nothing to join")
-    plan.rect("metal3", x - SPINE_WIDTH / 2, ys[0] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2)
+    plan.wire(net, "metal3", x - SPINE_WIDTH / 2, ys[0] - 0.2, x + SPINE_WIDTH / 2, ys[-1] + 0.2)
     plan.spines.setdefault(net, []).append((snap(x), snap(ys[0] - 0.2), snap(ys[-1] + 0.2)))
     for y in ys:
         xs = points.get((net, y))
         if xs:
-            plan.rect("metal2", min(xs + [x]) - 0.16, y - TRACK_WIDTH / 2, max(xs + [x]) + 0.16, y + TRACK_WIDTH / 2)
+            plan.wire(net, "metal2", min(xs + [x]) - 0.16, y - TRACK_WIDTH / 2, max(xs + [x]) + 0.16,
+                      y + TRACK_WIDTH / 2)
             plan.via2(x, y)
     return ys
 

@@ -8,7 +8,8 @@ import pytest
 from dawn_gyrator import layout
 from dawn_gyrator.design import PORTS, DesignError, instance_groups, load_design
 from dawn_gyrator.layout import LayoutError, build_layout, write_tcl
-from dawn_gyrator.primitives import run_magic
+from dawn_gyrator.primitives import RING_WIDTH, run_magic
+from designs import resized
 from gds_shapes import top_cell_labels
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +47,8 @@ def test_ports_are_labelled_on_metal(tmp_path):
 @pytest.mark.parametrize("case, words", [
     ("dai_core_odd_m1.design.toml", ("device.m1", "'units'")),
     ("dai_core_odd_ml.design.toml", ("device.ml", "'units'")),
+    ("dai_core_four_ml.design.toml", ("device.ml", "'units'", "3 rows")),
+    ("dai_core_pfet_m2.design.toml", ("device.m2", "'model'", "nfet")),
 ])
 def test_design_the_layout_cannot_draw(tmp_path, case, words):
     with pytest.raises(LayoutError) as error:
@@ -135,3 +138,42 @@ def test_core_nets_have_no_spine(tmp_path):
     spines = [shape for shape in plan.shapes if shape[0] == "metal3" and shape[4] - shape[2] > 10.0]
     core_right = max(shape[3] for shape in plan.shapes if shape[0] == "dnwell")
     assert spines and all(shape[1] > core_right for shape in spines)
+
+
+def test_m2_row_is_a_b_b_a_with_end_dummies_on_tail():
+    design = load_design(DESIGN)
+    rows = [row for row in layout.device_rows(design) if row.kind == "island"]
+    assert len(rows) == 1 and rows[0].body == "tail"
+    groups = [slot.names[0].split("_")[0] if slot.names else "dummy" for slot in rows[0].slots]
+    assert groups == ["dummy", "M2a", "M2b", "M2b", "M2a", "dummy"]
+    assert [len(slot.names) for slot in rows[0].slots[1:-1]] == [design.devices["m2"].fingers] * 4
+
+
+def test_m2_has_an_isolated_well_of_its_own():
+    plan = layout.plan_layout(load_design(DESIGN))
+    wells = [shape[1:] for shape in plan.shapes if shape[0] == "pwell"]
+    (deep,) = [shape[1:] for shape in plan.shapes if shape[0] == "dnwell"]
+    assert len(wells) == 7
+    assert all(deep[0] < well[0] and deep[1] < well[1] and well[2] < deep[2] and well[3] < deep[3] for well in wells)
+    for index, well in enumerate(wells):
+        for other in wells[index + 1:]:
+            assert well[2] < other[0] or other[2] < well[0] or well[3] < other[1] or other[3] < well[1]
+
+    def holds(well, x, y):
+        return well[0] < x < well[2] and well[1] < y < well[3]
+
+    # The four M2 units and the row's two dummies, and nothing else
+    m2 = [(x, y) for _, x, y, names in plan.placements if names and names[0].startswith("M2")]
+    (home,) = [well for well in wells if any(holds(well, x, y) for x, y in m2)]
+    inside = [names for _, x, y, names in plan.placements if holds(home, x, y)]
+    assert sorted(name[:3] for names in inside for name in names[:1]) == ["M2a", "M2a", "M2b", "M2b"]
+    assert inside.count([]) == 2
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+@pytest.mark.parametrize("side", [2.0, 4.0])
+def test_resized_core_keeps_the_mim_inside_the_ring(fingers, side):
+    plan = layout.plan_layout(resized(load_design(DESIGN), fingers, side))
+    mim_top = max(wire[5] for wire in plan.wires if wire[0] in ("n2a", "n2b") and wire[1] == "metal3")
+    ring_inside = max(shape[4] for shape in plan.shapes) - RING_WIDTH
+    assert mim_top + layout.MIM_MARGIN <= ring_inside + 1e-9

@@ -64,9 +64,11 @@ The cells and the block are written as Magic Tcl from one template and drawn wit
 
 `dai_core` is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
 
-- The left column holds the core. M1 sits in four isolated p-well islands A B B A, each with a dummy finger tied to its body, and M3a and M3b take two more islands. The M2 row, A B B A with a dummy at each end, lies below them in a seventh isolated p-well on `tail`. All seven sit in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The MT rows sit below the deep n-well.
+- The left column holds the core. M1 sits in four isolated p-well islands A B B A, one unit of the design file's fingers in each with a dummy finger tied to its body, and M3a and M3b take two more islands, one unit each. The M2 row, its units A B B A with a dummy at each end, lies below them in a seventh isolated p-well on `tail`. All seven sit in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The guard ring keeps 0.3 µm above the halves' metal 3, so it rises above the top row for halves longer than 2.7 µm. The MT rows sit below the deep n-well.
 - The right column holds the ML rows and the MP rows, each pair A B B A about its centre with end dummies, folded into three rows.
 - The seven ports are labelled on metal 3 in the top cell.
+
+The generator refuses with a LayoutError, naming the design file's field, a design that it cannot draw. Such designs have an M1 count other than two units per side, an odd count in a mirrored row, ML or MP units that do not fold into three rows, or an MP that is not a pfet or another device that is not an nfet.
 
 `dai_bias` is one column inside its own p-tap guard ring on `vss`, with a bus of metal-3 spines on its right that carries the five port labels.
 
@@ -76,7 +78,24 @@ The cells and the block are written as Magic Tcl from one template and drawn wit
 
 `dai_trim` is one column of rows inside its own p-tap guard ring on `vss`. MTr stands at the top left, beside two rows of code logic, one for the inverters' NMOS and one for the inverters' PMOS and the gate switches. The six IL DAC legs follow in a row of their own, then four rows of the trim diode MTD and the IQ steps MQS0 to MQS3, all in one n-well with MPr and MPf. The reference stacks follow, each as one device of three fingers in series with a dummy at each end. Nets share metal-2 tracks where their spans allow, and the twelve ports are labelled on metal 3 in the cell's port order. It passes DRC, LVS and extraction through signoff as a cell of its own.
 
-The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring, and routes `il_ref`, `iqp_ref`, `iqn_ref`, `pbias`, `vdd` and `vss` between them on metal 3 and 4. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell. `signoff run signoff/dai.toml` passes it in DRC, LVS and extraction, at 14737 µm² against the 10000 µm² of row `area`. The section *Layout* of the trim cell's note gives the floorplans, the results and why the block is too large.
+The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring. Every position comes from the cells as drawn.
+
+- `il_ref`, `iqp_ref`, `iqn_ref`, `vdd` and `vss` of `dai_core` run to the spines of `dai_trim` along metal-3 tracks of a channel under `dai_core`, with metal-4 drops at both ends.
+- `pbias` of `dai_bias` comes down on metal 4 and crosses the top of `dai_trim` to its spine.
+- `vdd` and `vss` of `dai_bias` drop straight down on metal 4 onto the highest tie track of `dai_trim` on each, and the block draws that track's metal 2 out to meet them. `dai_bias` stands far enough right that the drops clear every metal-3 shape of `dai_trim`, which moves it right of the gap to `dai_core` when the core is narrow.
+
+Before it writes the Tcl, the block's generator checks that the metal it adds keeps 0.14 µm on metal 2 and 0.3 µm on metals 3 and 4 from metal of other nets, its own and the cells'. A cell's metal takes the net of the spine or track that it touches, and metal of no known net counts as another net. A block that fails the check is refused with a LayoutError naming both nets. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell.
+
+The committed design file has F = 2, that is M1 and M2 units of two fingers and one M3 unit of four fingers per side, with MiM halves of 2.8 µm. We built it and the same design with F from 1 to 4 and square MiM halves from 2.0 to 4.0 µm in steps of 0.4 µm, and ran `signoff run signoff/dai.toml --only drc,lvs,pex` on each. Every cell and the block passed DRC, LVS and extraction. The table gives the areas that signoff printed, against the 10000 µm² of row `area`. The section *Layout* of the trim cell's note gives the floorplans and why the block is too large.
+
+| F | MiM half | `dai_core` | `dai_trim` | `dai_bias` | `dai` |
+|---|---|---|---|---|---|
+| 2 | 2.8 µm | 3718.2 µm² | 7556.6 µm² | 2192.9 µm² | 15181 µm² |
+| 2 | 2.0 µm | 3713.9 µm² | 7556.6 µm² | 2192.9 µm² | 15181 µm² |
+| 3 | 2.8 µm | 3993.8 µm² | 7556.6 µm² | 2192.9 µm² | 15969 µm² |
+| 3 | 2.0 µm | 3989.2 µm² | 7556.6 µm² | 2192.9 µm² | 15969 µm² |
+
+`python3 -m dawn_gyrator.wiring build/extracted/dai_core.spice` reads the extracted netlist that `signoff extract signoff/dai.toml dai_core` writes and prints the six wiring capacitances that the sizing model adds, each the mean of the two halves. Every net other than `inp`, `inn`, `n2a` and `n2b` counts as AC ground, `tail` included, since it is a virtual ground for the differential port. A missing netlist, a garbled capacitor line, or a node 1 or node 2 with no capacitor fails the command.
 
 `python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. With `--cell dai_bias` on `build/dai_bias/dai_bias.gds` it passes for the bias cell too, and with `--cell dai_trim` for the trim cell. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
 
