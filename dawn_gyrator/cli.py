@@ -58,10 +58,10 @@ def draw_samples(arguments):
     if arguments.samples < 2:
         raise SizingError(f"--samples is {arguments.samples}; the spread needs 2 or more")
     folder = Path(arguments.out) / spec.name
-    corners, grid, windows = run_samples(spec, design, folder / WINDOW_FILE, core, arguments.samples,
+    corners, grids, windows = run_samples(spec, design, folder / WINDOW_FILE, core, arguments.samples,
                                          folder / "samples", lcodes=arguments.lcodes, workers=arguments.workers)
     path = folder / SAMPLES_FILE
-    path.write_text(samples_text(design, corners, grid, windows, arguments.samples, arguments.core))
+    path.write_text(samples_text(design, corners, grids, windows, arguments.samples, arguments.core))
     print(window_table(windows) + "\n" + spread(windows), end="")
     print(f"samples    {path}")
     empty = empty_samples(windows)

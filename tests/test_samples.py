@@ -55,8 +55,8 @@ def test_window_file_refuses(tmp_path, key, body, words):
 def test_grid_reaches_past_the_sampled_corners_only():
     # The lowest q_start of ff_125 and ss_m40 is 0.8968 and their highest stable_to 0.9950; tt_27 is not drawn
     grid = sample_grid(EDGES, ["ff_125", "ss_m40"])
-    assert grid.start == pytest.approx(math.floor((0.8968 - 0.05) / 0.005) * 0.005)
-    assert grid.stop == pytest.approx(0.9950 + 0.05)
+    assert grid.start == pytest.approx(math.floor((0.8968 - 0.03) / 0.005) * 0.005)
+    assert grid.stop == pytest.approx(0.9950 + 0.03)
     with pytest.raises(SizingError, match="no edges at tt_125"):
         sample_grid(EDGES, ["tt_125"])
 
@@ -71,7 +71,8 @@ def test_samples_text_reads_back_as_a_spread(tmp_path):
         windows += [Window(f"{corner}_sample_{seed}", 0, q, s, None, grid)
                     for seed, (q, s) in enumerate(zip(q_starts, stables), 1)]
     path = tmp_path / "samples.toml"
-    path.write_text(samples_text(design, corners, grid, windows, 2, "build/extracted/dai_core.spice"))
+    path.write_text(samples_text(design, corners, {"ff_125": grid, "ss_m40": grid}, windows, 2,
+                                 "build/extracted/dai_core.spice"))
     edges = [Edge("ff_125", 0, 0.93, 0.99, 0.93, 0.99), Edge("ss_m40", 0, 0.90, 0.97, 0.90, 0.97)]
     spread = sizing.read_spread(path, design, edges)
     # Pairs 0.02 and 0.01 apart give sd 0.014142 and 0.007071. Against the schematic's edges the samples' means
@@ -87,6 +88,6 @@ def test_sample_without_a_window_is_named_and_refused(tmp_path):
                Window("ss_m40_sample_2", 0, None, 0.95, "Re(Zin) below zero", grid)]
     assert empty_samples(windows) == ["ss_m40_sample_2 lcode 0"]
     path = tmp_path / "samples.toml"
-    path.write_text(samples_text(design, [Corner("ss_m40", "ss", 1.8, -40)], grid, windows, 2, "netlist"))
+    path.write_text(samples_text(design, [Corner("ss_m40", "ss", 1.8, -40)], {"ss_m40": grid}, windows, 2, "netlist"))
     with pytest.raises(SizingError, match="finite"):
         sizing.read_spread(path, design, [Edge("ss_m40", 0, 0.9, 0.97, 0.9, 0.97)])
