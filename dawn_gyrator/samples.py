@@ -51,17 +51,24 @@ def nominal_job(corner):
 
 def run_samples(spec, design, window_path, core, count, folder, lcodes=(0, L_CODES - 1), workers=None,
                 progress=sys.stderr):
-    """The window of count samples and of the nominal netlist at the binding corners, on the given netlist, each
-    corner on a grid of its own. Returns the corners, their grids and the windows."""
+    """The window of count samples and of the nominal netlist at the binding corners, on the given netlist.
+
+    The nominal runs first on a grid about the schematic's edges, and the samples then take a grid about the
+    nominal's own, since extraction moves the window. Returns the corners, the samples' grids and the windows."""
     names, edges = read_window(window_path, design)
     corners = [next(corner for corner in spec.corners if corner.name == name) for name in names]
     grids, windows = {}, []
     for corner in corners:
-        grids[corner.name] = sample_grid(edges, [corner.name])
-        jobs = [nominal_job(corner)] + sample_jobs(corner, count)
         try:
-            windows += search(design, jobs, grids[corner.name], Path(folder) / corner.name, lcodes=lcodes,
-                              workers=workers, progress=progress, core=core)
+            nominal = search(design, [nominal_job(corner)], sample_grid(edges, [corner.name]),
+                             Path(folder) / corner.name, lcodes=lcodes, workers=workers, progress=progress, core=core)
+            found = [(corner.name, window.lcode, window.q_start, window.stable_to) for window in nominal]
+            if any(None in entry for entry in found):
+                raise SizingError(f"{corner.name}: the nominal netlist has no window on the grid")
+            grids[corner.name] = sample_grid(found, [corner.name])
+            windows += nominal + search(design, sample_jobs(corner, count), grids[corner.name],
+                                        Path(folder) / corner.name, lcodes=lcodes, workers=workers,
+                                        progress=progress, core=core)
         except WindowError as error:
             raise SizingError(f"{corner.name}: {error}") from None
     return corners, grids, windows

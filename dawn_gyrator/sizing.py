@@ -70,10 +70,10 @@ TOP_GRID = 0.001
 # Bias, references and replica at 27 C, PTAT over temperature, on top of the core's current
 OVERHEAD_UA = 2.8
 
-# Wiring capacitance of the dai_core layout, from the extracted netlist of the committed layout generator
-# (signoff extract signoff/dai.toml dai_core, at IL = 1.35 uA and 3.8 um MiM halves), averaged over the halves
-LAYOUT = Layout(node1=27.7e-15, node2=6.53e-15, across1=4.82e-15, across2=6.20e-15, same=2.03e-15,
-                opposite=1.87e-15)
+# Wiring capacitance of the dai_core layout, from the extracted netlist of the committed layout generator at the
+# sized design (signoff extract signoff/dai.toml dai_core, then python3 -m dawn_gyrator.wiring on it)
+LAYOUT = Layout(node1=31.04e-15, node2=8.86e-15, across1=6.39e-15, across2=7.28e-15, same=2.97e-15,
+                opposite=2.54e-15)
 
 # AC search of the window: grid step in r, and the grid's reach below the modelled Q edge and above the
 # modelled stable edge
@@ -229,10 +229,11 @@ def choose_current(spec, tables, mims, progress=None, accept_window_miss=False):
     """ILmin, the least current on the grid whose design meets the current budget, takes a MiM of at least
     LEAST_MIM_UM for the L target and leaves the modelled window room for the window budget, with the unit
     counts the rules give there. The window widens with IL, as the MiM takes a larger share of C2 against M1's
-    transcapacitance, and sigma(r) of the mirrors falls. Returns the design and its window budget."""
+    transcapacitance, and sigma(r) of the mirrors falls. Returns the design, its window budget and the least IL
+    that reached the L target."""
     reference = reference_corner(spec)
     target = spec.l_target_uh * 1e-6
-    best = None
+    best = first = None
     for il_ua in IL_GRID_UA:
         try:
             fingers = m1_fingers(tables, spec.corners, reference, il_ua)
@@ -242,8 +243,9 @@ def choose_current(spec, tables, mims, progress=None, accept_window_miss=False):
             continue
         if side is None or side < LEAST_MIM_UM:
             continue
-        side = math.ceil(side / MIM_GRID_UM - 1e-9) * MIM_GRID_UM
+        side = round(math.ceil(side / MIM_GRID_UM - 1e-9) * MIM_GRID_UM, 6)
         design = replace(design, mim=Mim(side, side))
+        first = first or il_ua
         missed = [budget for budget in model_budgets(spec, design, tables, mims, 1.0)[:2] if not budget.met]
         if missed:
             if best is None:
@@ -258,14 +260,14 @@ def choose_current(spec, tables, mims, progress=None, accept_window_miss=False):
         if best is None or budget.figure > best[1].figure:
             best = (design, budget)
         if budget.met:
-            return design, budget
+            return design, budget, first
     if best is None:
         raise SizingError(f"L target: no IL from {IL_GRID_UA[0]:g} to {IL_GRID_UA[-1]:g} uA within the current "
                           f"budget gives {spec.l_target_uh:g} uH at {reference.name} with a MiM of at least "
                           f"{LEAST_MIM_UM:g} um")
     design, budget = best
     if accept_window_miss:
-        return design, budget
+        return design, budget, first
     raise SizingError(f"{budget.line()}, missed at every IL within the current budget; the best is "
                       f"IL = {design.il_ua:g} uA")
 
@@ -606,11 +608,12 @@ def size(spec, folder, workers=None, progress=sys.stderr, samples=None, provisio
 
     # UNITS AND MIM
     print("size: ILmin, unit counts and MiM from the model", file=progress, flush=True)
-    design, chosen = choose_current(spec, tables, mims, progress, accept_window_miss)
+    design, chosen, first = choose_current(spec, tables, mims, progress, accept_window_miss)
     m1 = design.devices["m1"]
     _, corner, lcode, tail = mt_saturation(design, tables, spec.corners, 1.0)
-    lines.append(f"ILmin {design.il_ua:g} uA, the least with a MiM of at least {LEAST_MIM_UM:g} um for "
-                 f"{spec.l_target_uh:g} uH at {reference.name}")
+    state = "the least that meets" if chosen.met else "the nearest to meeting, within the current and overdrive budgets,"
+    lines.append(f"ILmin {design.il_ua:g} uA, {state} the modelled window budget; from {first:g} uA up a MiM of at "
+                 f"least {LEAST_MIM_UM:g} um gives {spec.l_target_uh:g} uH at {reference.name}")
     lines.append(f"M1 {m1.units} islands of {m1.fingers} fingers of {m1.w:g}/{m1.l:g} um per side, the fewest at "
                  f"{M1_EFFICIENCY:g} of its weak-inversion gm/ID that hold tail {MT_SATURATION_UT:g} UT up at r = 1; "
                  f"tightest at {corner.name} lcode {lcode}, tail {tail * 1e3:.0f} mV; M3 and M2 the same unit and count")
