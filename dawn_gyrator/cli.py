@@ -31,14 +31,14 @@ from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offse
                      search, spread, window_table)
 
 
-def check(arguments):
+def command_check(arguments):
     spec = load_spec(arguments.spec)
     load_design(spec.design)
     print(f"{arguments.spec}: {spec.name} on {spec.kit}, L target {spec.l_target_uh:g} uH, "
           f"{spec.current_ua:g} uA budget, {len(spec.corners)} corners")
 
 
-def size(arguments):
+def command_size(arguments):
     spec = load_spec(arguments.spec)
     folder = Path(arguments.out) / spec.name
     _, path, report = write_sizing(spec, folder, workers=arguments.workers, source=Path(arguments.spec).name)
@@ -46,7 +46,7 @@ def size(arguments):
     print(f"design     {path}")
 
 
-def predict(arguments):
+def command_predict(arguments):
     spec = load_spec(arguments.spec)
     design = sized_design(spec, arguments.out)
     corners = read_corners(arguments.corners)
@@ -62,7 +62,7 @@ def sized_design(spec, out, given=None):
     return load_design(path)
 
 
-def build(arguments):
+def command_build(arguments):
     spec = load_spec(arguments.spec)
     design = sized_design(spec, arguments.out, arguments.design)
     folder = Path(arguments.out) / design.cell
@@ -115,7 +115,7 @@ def _core(path):
     return core
 
 
-def window(arguments):
+def command_window(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     grid = Grid(arguments.start, arguments.stop, arguments.step)
@@ -136,7 +136,7 @@ def window(arguments):
     _report(window_table(windows) + "\n" + spread(windows), folder / f"{name}.txt")
 
 
-def mismatch_budget(arguments):
+def command_budget(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     corner = _corner(spec, arguments.corner)
@@ -151,7 +151,7 @@ def mismatch_budget(arguments):
     _report(text, folder / "budget.txt")
 
 
-def powerup(arguments):
+def command_powerup(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     corner = _corner(spec, arguments.corner)
@@ -179,7 +179,7 @@ def _bias_design(spec, path):
     return load_bias(spec.bias)
 
 
-def bias(arguments):
+def command_bias(arguments):
     spec = load_spec(arguments.spec)
     design = _bias_design(spec, arguments.spec)
     corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
@@ -190,7 +190,7 @@ def bias(arguments):
     _report(corner_table(results), folder / f"{arguments.corner or 'corners'}.txt")
 
 
-def ratio(arguments):
+def command_ratio(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
@@ -224,7 +224,7 @@ def _trim_path(spec, path):
     return spec.trim
 
 
-def sensitivity(arguments):
+def command_sensitivity(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     corners = [_corner(spec, name) for name in arguments.corners]
@@ -239,7 +239,7 @@ def sensitivity(arguments):
         raise SimulationError(f"the L sensitivity to gm1 lies outside its band at {', '.join(outside)}")
 
 
-def report(arguments):
+def command_report(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     core = _core(arguments.core)
@@ -253,7 +253,7 @@ def report(arguments):
     print(f"datasheet  {write_report(design, results, folder, run)}")
 
 
-def temperature(arguments):
+def command_temperature(arguments):
     spec = load_spec(arguments.spec)
     design, bias_design = load_design(spec.design), _bias_design(spec, arguments.spec)
     folder = Path(arguments.out) / design.cell / "temperature"
@@ -262,7 +262,7 @@ def temperature(arguments):
     _report(temperature_table(*runs), folder / f"{arguments.process}.txt")
 
 
-def spread(arguments):
+def command_spread(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     corner = _corner(spec, arguments.corner)
@@ -272,7 +272,7 @@ def spread(arguments):
     _report(spread_table(nominal, found), folder / "spread.txt")
 
 
-def tables(arguments):
+def command_tables(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
@@ -306,43 +306,43 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     checking = commands.add_parser("check", help="read a spec file and its design file, and report what they ask")
     checking.add_argument("spec")
-    checking.set_defaults(run=check)
+    checking.set_defaults(run=command_check)
     sizing = commands.add_parser("size", help="size dai_core from the spec file and write its design file and "
                                  "the prediction of its port")
     sizing.add_argument("spec")
     sizing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     sizing.add_argument("--out", default="build", help="folder for generated files (default build)")
-    sizing.set_defaults(run=size)
+    sizing.set_defaults(run=command_size)
     predicting = commands.add_parser("predict", help="the model's prediction of the sized design at the corners "
                                      "of another file, such as signoff/crossings.toml")
     predicting.add_argument("spec")
     predicting.add_argument("--corners", required=True, help="a TOML file of [[corner]] tables")
     predicting.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     predicting.add_argument("--out", default="build", help="folder for generated files (default build)")
-    predicting.set_defaults(run=predict)
+    predicting.set_defaults(run=command_predict)
     building = commands.add_parser("build", help="render the netlist and benches and write the layout")
     building.add_argument("spec")
     building.add_argument("--design", help="a dai_core design file in place of the sized one")
     building.add_argument("--out", default="build", help="folder for generated files (default build)")
-    building.set_defaults(run=build)
+    building.set_defaults(run=command_build)
     windowing = commands.add_parser("window", help="find the Q window in r at corners or on mismatch samples")
     _grid_arguments(windowing)
     windowing.add_argument("--corner", help="one corner of the spec (default: all)")
     windowing.add_argument("--samples", type=int, default=0, help="mismatch samples at --corner, seeds 1 to N")
     windowing.add_argument("--core", help="a dai_core netlist in place of the schematic, such as the extracted one")
-    windowing.set_defaults(run=window)
+    windowing.set_defaults(run=command_window)
     budgeting = commands.add_parser("budget", help="window edge shifts per mV of VT offset on each device group")
     _grid_arguments(budgeting)
     budgeting.add_argument("--corner", required=True, help="corner of the spec")
     budgeting.add_argument("--offset-mv", type=float, default=2.0, help="VT offset either way (default 2 mV)")
-    budgeting.set_defaults(run=mismatch_budget)
+    budgeting.set_defaults(run=command_budget)
     starting = commands.add_parser("powerup", help="each qcode's operating point against a supply ramp from zero")
     starting.add_argument("spec")
     starting.add_argument("--corner", required=True, help="corner of the spec")
     starting.add_argument("--seed", type=int, default=None, help="mismatch sample (default: none)")
     starting.add_argument("--core", help="a dai_core netlist in place of the schematic, such as the extracted one")
     starting.add_argument("--out", default="build", help="folder for generated files (default build)")
-    starting.set_defaults(run=powerup)
+    starting.set_defaults(run=command_powerup)
     rating = commands.add_parser("ratio", help="I_MP/I_ML from the device currents against each qcode's ratio")
     rating.add_argument("spec")
     rating.add_argument("--corner", help="one corner of the spec (default: all)")
@@ -351,7 +351,7 @@ def main(argv=None):
                         help="through the bias and trim cells of the block dai, with the codes on its pins")
     rating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     rating.add_argument("--out", default="build", help="folder for generated files (default build)")
-    rating.set_defaults(run=ratio)
+    rating.set_defaults(run=command_ratio)
 
     sensing = commands.add_parser("sensitivity", help="L against gm1 over a central +-5%% IL step at the Lmax setting")
     sensing.add_argument("spec")
@@ -360,14 +360,14 @@ def main(argv=None):
     sensing.add_argument("--qcode", type=int, default=Q_CODES - 1, help="IQ code (default the top code)")
     sensing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     sensing.add_argument("--out", default="build", help="folder for generated files (default build)")
-    sensing.set_defaults(run=sensitivity)
+    sensing.set_defaults(run=command_sensitivity)
 
     reporting = commands.add_parser("report", help="a Markdown datasheet with plots of Zin, L, Q and Re(Zin) at the corners")
     reporting.add_argument("spec")
     reporting.add_argument("--core", help="a dai_core netlist, such as the extracted one, in place of the schematic")
     reporting.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     reporting.add_argument("--out", default="build", help="folder for generated files (default build)")
-    reporting.set_defaults(run=report)
+    reporting.set_defaults(run=command_report)
     heating = commands.add_parser("temperature", help="L over temperature with the PTAT bias, with the kit's resistor "
                                   "and with one carrying its stated coefficient")
     heating.add_argument("spec")
@@ -376,7 +376,7 @@ def main(argv=None):
                          help="temperatures in C, comma-separated (default -40,0,27,85,125)")
     heating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     heating.add_argument("--out", default="build", help="folder for generated files (default build)")
-    heating.set_defaults(run=temperature)
+    heating.set_defaults(run=command_temperature)
     spreading = commands.add_parser("spread", help="L and gm1 against a VT offset on each device group, and the "
                                     "spread of L from the kit's mismatch")
     spreading.add_argument("spec")
@@ -385,7 +385,7 @@ def main(argv=None):
     spreading.add_argument("--qcode", type=int, default=Q_CODES - 1, help="IQ code (default the top code)")
     spreading.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     spreading.add_argument("--out", default="build", help="folder for generated files (default build)")
-    spreading.set_defaults(run=spread)
+    spreading.set_defaults(run=command_spread)
     tabling = commands.add_parser("tables", help="gm/ID, ID/W and capacitance tables of the core's devices at the "
                                   "spec's corners, from the cache when it is current")
     tabling.add_argument("spec")
@@ -393,13 +393,13 @@ def main(argv=None):
     tabling.add_argument("--workers", type=int, default=WORKERS,
                          help=f"ngspice processes at once (default {WORKERS})")
     tabling.add_argument("--out", default="build", help="folder for generated files (default build)")
-    tabling.set_defaults(run=tables)
+    tabling.set_defaults(run=command_tables)
     biasing = commands.add_parser("bias", help="the PTAT bias cell's current and start-up at the corners")
     biasing.add_argument("spec")
     biasing.add_argument("--corner", help="one corner of the spec (default: all)")
     biasing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     biasing.add_argument("--out", default="build", help="folder for generated files (default build)")
-    biasing.set_defaults(run=bias)
+    biasing.set_defaults(run=command_bias)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
