@@ -1,0 +1,276 @@
+import ast
+import contextlib
+import importlib
+import io
+import re
+import tomllib
+
+import pytest
+
+from dawn_gyrator import PROJECT_ROOT, cli
+from dawn_gyrator.cli import main
+from dawn_gyrator.design import load_design
+
+CASES = PROJECT_ROOT / "tests" / "cases"
+SPEC = str(CASES / "cli_tt_27.toml")
+NOKIT = str(CASES / "nokit.toml")
+CORNERS = str(CASES / "cli_corners.toml")
+MISSING = str(CASES / "missing.toml")
+DESIGN = str(PROJECT_ROOT / "specs" / "dai_core.design.toml")
+WORKERS = ["--workers", "2"]
+
+# Q reaches 10 near r = 0.944 at tt 27 C and the port stays stable past 1.02, so this grid holds q_start only
+GRID = ["--start", "0.93", "--stop", "0.96", "--step", "0.01", "--lcodes", "0"]
+
+# The budget needs both edges of every offset run on the grid. Three points hold them with offsets of 1 mV.
+BUDGET_GRID = ["--start", "0.93", "--stop", "1.05", "--step", "0.06", "--lcodes", "0", "--offset-mv", "1"]
+
+
+def run(capsys, *arguments):
+    code = main(list(arguments))
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def row(text, first):
+    """The first line of text that starts with the word first, split into words."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == first:
+            return words
+    raise AssertionError(f"no line starting with {first!r} in:\n{text}")
+
+
+# NAMES
+
+def imported_names():
+    tree = ast.parse((PROJECT_ROOT / "dawn_gyrator" / "cli.py").read_text())
+    for node in tree.body:
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            for alias in node.names:
+                yield f"dawn_gyrator.{node.module}", alias.name, alias.asname or alias.name
+
+
+def bound_as_imported(module, name, bound):
+    return getattr(cli, bound) is getattr(importlib.import_module(module), name)
+
+
+@pytest.mark.parametrize("module, name, bound", list(imported_names()))
+def test_imported_name_is_not_shadowed(module, name, bound):
+    assert bound_as_imported(module, name, bound)
+
+
+def test_a_shadowed_name_is_caught(monkeypatch):
+    monkeypatch.setattr(cli, "spread", cli.command_spread)
+    assert not bound_as_imported("dawn_gyrator.window", "spread", "spread")
+
+
+# REFUSALS
+
+def test_unknown_command_is_refused(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        main(["nocommand", SPEC])
+    assert stopped.value.code == 2
+    assert "invalid choice: 'nocommand'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command, options", [
+    ("check", []), ("size", []), ("predict", ["--corners", CORNERS]), ("build", []), ("window", []),
+    ("budget", ["--corner", "tt_27"]), ("powerup", ["--corner", "tt_27"]), ("ratio", []), ("sensitivity", []),
+    ("report", []), ("temperature", []), ("spread", ["--corner", "tt_27"]), ("tables", []), ("bias", []),
+])
+def test_missing_spec_is_refused(command, options, capsys, tmp_path):
+    if command != "check":
+        options = [*options, "--out", str(tmp_path)]
+    code, out, err = run(capsys, command, MISSING, *options)
+    assert code == 2
+    assert f"dawn-gyrator: {MISSING}: no such spec file" in err
+    assert out == ""
+
+
+@pytest.mark.parametrize("command, options, tool", [
+    ("size", [], "ngspice"), ("build", ["--design", DESIGN], "magic"), ("window", GRID, "ngspice"),
+    ("budget", ["--corner", "tt_27", *BUDGET_GRID], "ngspice"), ("powerup", ["--corner", "tt_27"], "ngspice"),
+    ("ratio", [], "ngspice"), ("ratio", ["--block"], "ngspice"), ("sensitivity", [], "ngspice"),
+    ("report", [], "ngspice"), ("temperature", ["--temps", "27"], "ngspice"),
+    ("spread", ["--corner", "tt_27"], "ngspice"), ("tables", [], "ngspice"), ("bias", [], "ngspice"),
+])
+def test_missing_tool_fails(command, options, tool, capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    code, _, err = run(capsys, command, SPEC, *options, "--out", str(tmp_path))
+    assert code == 2
+    assert f"dawn-gyrator: {tool} is not on" in err
+
+
+def test_predict_without_a_sized_design_is_refused(capsys, tmp_path):
+    code, _, err = run(capsys, "predict", SPEC, "--corners", CORNERS, "--out", str(tmp_path))
+    assert code == 2
+    assert "no sized design file; run dawn-gyrator size first" in err
+
+
+# CHECK
+
+def test_check(capsys):
+    code, out, _ = run(capsys, "check", SPEC)
+    assert code == 0
+    assert out == f"{SPEC}: dai on sky130A, L target 400 uH, 20 uA budget, 1 corners\n"
+
+
+# SIZING AND TABLES
+
+@pytest.fixture(scope="module")
+def workspace(tmp_path_factory):
+    return tmp_path_factory.mktemp("workspace")
+
+
+# The size command runs once, and predict and tables read the device tables it leaves in the workspace
+@pytest.fixture(scope="module")
+def sized(workspace):
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = main(["size", SPEC, *WORKERS, "--out", str(workspace)])
+    return code, out.getvalue(), err.getvalue()
+
+
+def test_size_writes_the_design_and_the_prediction(sized, workspace):
+    code, out, err = sized
+    assert code == 0, err
+    design = workspace / "dai" / "dai_core.design.toml"
+    assert out.endswith(f"design     {design}\n")
+    assert len(out.splitlines()) > 1
+    assert load_design(design).cell == "dai_core"
+    assert tomllib.loads((workspace / "dai" / "prediction.toml").read_text())
+
+
+def test_size_refuses_another_kit(capsys, tmp_path):
+    code, _, err = run(capsys, "size", NOKIT, *WORKERS, "--out", str(tmp_path))
+    assert code == 2
+    assert f"dawn-gyrator: {NOKIT}: field 'kit' names 'nokit'" in err
+    assert not (tmp_path / "dai" / "dai_core.design.toml").exists()
+
+
+def test_predict_repeats_the_sizing_prediction(sized, workspace, capsys):
+    assert sized[0] == 0, sized[2]
+    code, out, _ = run(capsys, "predict", SPEC, "--corners", CORNERS, *WORKERS, "--out", str(workspace))
+    path = workspace / "dai" / "prediction_cli_corners.toml"
+    assert code == 0
+    assert out == f"prediction {path}\n"
+    sizing = tomllib.loads((workspace / "dai" / "prediction.toml").read_text())
+    assert tomllib.loads(path.read_text())["tt_27"] == sizing["tt_27"]
+
+
+def test_tables(workspace, capsys):
+    code, out, _ = run(capsys, "tables", SPEC, *WORKERS, "--out", str(workspace))
+    assert code == 0
+    assert re.search(rf"(?m)^5 tables in {re.escape(str(workspace / 'tables'))}, \d+ s$", out)
+    assert row(out, "nfet_01v8_lvt_w2_l0.5_diode")[1:3] == ["m1,m3", "tt_27"]
+
+
+# BUILD
+
+def test_build(capsys, tmp_path):
+    code, out, _ = run(capsys, "build", SPEC, "--design", DESIGN, "--out", str(tmp_path))
+    assert code == 0
+    for path in ("dai_core/dai_core.gds", "dai_bias/dai_bias.gds", "dai_trim/dai_trim.gds", "dai/dai.gds"):
+        assert f"layout     {tmp_path / path}\n" in out
+        assert (tmp_path / path).stat().st_size > 0
+    assert f"bench      {tmp_path / 'dai' / 'startup.sp'}\n" in out
+
+
+# WINDOW AND BUDGET
+
+def test_window_at_the_corners(capsys, tmp_path):
+    code, out, _ = run(capsys, "window", SPEC, *GRID, *WORKERS, "--out", str(tmp_path))
+    assert code == 0
+    words = row(out, "tt_27")
+    assert words[1] == "0" and 0.93 < float(words[2]) < 0.96 and words[3] == ">0.960"
+    assert f"from {words[2]} to beyond the grid" in out
+    assert (tmp_path / "dai_core" / "window" / "corners.txt").read_text() == out
+
+
+def test_window_on_samples(capsys, tmp_path):
+    code, out, _ = run(capsys, "window", SPEC, *GRID, "--corner", "tt_27", "--samples", "2", *WORKERS,
+                       "--out", str(tmp_path))
+    assert code == 0
+    assert row(out, "tt_27_sample_1")[1] == "0"
+    assert row(out, "tt_27_sample_2")[1] == "0"
+    assert row(out, "0")[1] == "2"
+    assert (tmp_path / "dai_core" / "window" / "tt_27_samples.txt").read_text() == out
+
+
+def test_budget(capsys, tmp_path):
+    code, out, err = run(capsys, "budget", SPEC, "--corner", "tt_27", *BUDGET_GRID, *WORKERS, "--out", str(tmp_path))
+    assert code == 0, err
+    assert "lcode 0, tt_27, offsets of +-1 mV\n" in out
+    assert len(row(out, "M1a")) == 8
+    assert len(row(out, "all")) == 5
+    assert (tmp_path / "dai_core" / "budget" / "budget.txt").read_text() == out
+
+
+# OPERATING POINTS
+
+def test_powerup(capsys, tmp_path):
+    code, out, _ = run(capsys, "powerup", SPEC, "--corner", "tt_27", "--out", str(tmp_path))
+    assert code == 0
+    states = [line.split()[-1] for line in out.splitlines()[1:]]
+    assert len(states) == 32 and set(states) == {"same"}
+    assert (tmp_path / "dai_core" / "powerup" / "tt_27" / "powerup.txt").read_text() == out
+
+
+def test_ratio_of_the_core(capsys, tmp_path):
+    code, out, _ = run(capsys, "ratio", SPEC, *WORKERS, "--out", str(tmp_path))
+    assert code == 0
+    assert row(out, "tt_27")[-1] == "none"
+    assert (tmp_path / "dai_core" / "ratio" / "corners.txt").read_text() == out
+
+
+def test_ratio_through_the_block(capsys, tmp_path):
+    # Through the DACs the top code's r is about 0.955 at tt 27 C against 0.988 from the drawn sizes, so the
+    # command lists every code as off and exits with 2 (open item unbuilt:dai:trim)
+    code, out, err = run(capsys, "ratio", SPEC, "--block", "--corner", "tt_27", *WORKERS, "--out", str(tmp_path))
+    assert code == 2
+    assert "dawn-gyrator: I_MP/I_ML is more than one step from the code at tt_27\n" in err
+    assert row(out, "tt_27")[1] == "15"
+    assert (tmp_path / "dai" / "ratio" / "lcode0" / "tt_27.txt").read_text() == out
+
+
+def test_bias(capsys, tmp_path):
+    code, out, _ = run(capsys, "bias", SPEC, *WORKERS, "--out", str(tmp_path))
+    assert code == 0
+    words = row(out, "tt_27")
+    assert 0.3 < float(words[1]) < 0.8
+    assert (tmp_path / "dai_bias" / "corners" / "corners.txt").read_text() == out
+
+
+# PORT
+
+def test_sensitivity(capsys, tmp_path):
+    code, out, _ = run(capsys, "sensitivity", SPEC, *WORKERS, "--out", str(tmp_path))
+    assert code == 0
+    assert row(out, "tt_27")[-1] == "yes"
+    assert (tmp_path / "dai_core" / "sensitivity" / "sensitivity.txt").read_text() == out
+
+
+def test_report(capsys, tmp_path):
+    code, out, _ = run(capsys, "report", SPEC, *WORKERS, "--out", str(tmp_path))
+    folder = tmp_path / "dai_core" / "report"
+    assert code == 0
+    assert out == f"datasheet  {folder / 'datasheet.md'}\n"
+    assert "| tt_27 |" in (folder / "datasheet.md").read_text()
+    for plot in ("zin", "inductance", "q", "resistance"):
+        assert (folder / f"{plot}.png").stat().st_size > 0
+
+
+def test_temperature(capsys, tmp_path):
+    code, out, _ = run(capsys, "temperature", SPEC, "--temps", "27,85", *WORKERS, "--out", str(tmp_path))
+    assert code == 0
+    assert float(row(out, "27")[2]) > float(row(out, "85")[2])
+    assert (tmp_path / "dai_core" / "temperature" / "tt.txt").read_text() == out
+
+
+def test_spread(capsys, tmp_path):
+    code, out, _ = run(capsys, "spread", SPEC, "--corner", "tt_27", *WORKERS, "--out", str(tmp_path))
+    assert code == 0
+    assert re.search(r"(?m)^L \d+\.\d{2} uH, gm1 of M1a \d+\.\d{3} uS at the nominal run$", out)
+    assert len(row(out, "all")) == 3
+    assert (tmp_path / "dai_core" / "spread" / "tt_27" / "spread.txt").read_text() == out
