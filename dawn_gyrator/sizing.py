@@ -631,15 +631,16 @@ def size(spec, folder, workers=None, progress=sys.stderr, samples=None, provisio
         lines.append(f"{budget.line()}, MISSED and accepted")
 
     # WINDOW
+    if samples is None and not provisional:
+        raise SizingError("window budget: the spec names no samples file of the extracted core; size with "
+                          "--provisional, build, draw the samples with dawn-gyrator samples and name the file in the "
+                          "spec's field 'samples'")
     print(f"size: window at {len(modelled)} corners and IL codes on the schematic", file=progress, flush=True)
     edges = search_windows(spec, design, modelled, folder / "search", workers, progress)
     if samples is not None:
         spread = read_spread(samples, design, edges)
-    elif provisional:
-        spread = provisional_spread(design, tables, spec.corners)
     else:
-        raise SizingError("window budget: no samples file of the extracted core; give the spec a 'samples' field, "
-                          "or size with --provisional and draw the samples")
+        spread = provisional_spread(design, tables, spec.corners)
     top, highest, lowest, low, high = top_code(edges, spread, accept_window_miss)
     design = replace(design, trim=Trim(top, CODE_STEP))
     source = f"the samples of {spread.source}" if spread.source else "the model's sigma(r), provisional"

@@ -7,9 +7,10 @@ import tomllib
 
 import pytest
 
-from dawn_gyrator import PROJECT_ROOT, cli
+from dawn_gyrator import PROJECT_ROOT, cli, sizing
 from dawn_gyrator.cli import main
 from dawn_gyrator.design import load_design
+from dawn_gyrator.netlist import render_core
 
 CASES = PROJECT_ROOT / "tests" / "cases"
 SPEC = str(CASES / "cli_tt_27.toml")
@@ -19,11 +20,19 @@ MISSING = str(CASES / "missing.toml")
 DESIGN = str(PROJECT_ROOT / "specs" / "dai_core.design.toml")
 WORKERS = ["--workers", "2"]
 
-# Q reaches 10 near r = 0.944 at tt 27 C and the port stays stable past 1.02, so this grid holds q_start only
-GRID = ["--start", "0.93", "--stop", "0.96", "--step", "0.01", "--lcodes", "0"]
+# Q reaches 10 near r = 0.910 at tt 27 C and the port stays stable up to 0.984, so this grid holds q_start only
+GRID = ["--start", "0.88", "--stop", "0.94", "--step", "0.02", "--lcodes", "0"]
 
 # The budget needs both edges of every offset run on the grid. Three points hold them with offsets of 1 mV.
-BUDGET_GRID = ["--start", "0.93", "--stop", "1.05", "--step", "0.06", "--lcodes", "0", "--offset-mv", "1"]
+BUDGET_GRID = ["--start", "0.88", "--stop", "1.00", "--step", "0.06", "--lcodes", "0", "--offset-mv", "1"]
+
+
+class Searched(Exception):
+    pass
+
+
+def refuse_search(*arguments, **keywords):
+    raise Searched
 
 
 def run(capsys, *arguments):
@@ -128,7 +137,7 @@ def workspace(tmp_path_factory):
 def sized(workspace):
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = main(["size", SPEC, *WORKERS, "--out", str(workspace)])
+        code = main(["size", SPEC, "--provisional", "--accept-window-miss", *WORKERS, "--out", str(workspace)])
     return code, out.getvalue(), err.getvalue()
 
 
@@ -140,6 +149,33 @@ def test_size_writes_the_design_and_the_prediction(sized, workspace):
     assert len(out.splitlines()) > 1
     assert load_design(design).cell == "dai_core"
     assert tomllib.loads((workspace / "dai" / "prediction.toml").read_text())
+
+
+def test_size_without_samples_is_refused_before_the_window(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "search_windows", refuse_search)
+    code, _, err = run(capsys, "size", SPEC, *WORKERS, "--out", str(tmp_path))
+    assert code == 2
+    assert "window budget: the spec names no samples file" in err
+
+
+def test_samples_of_the_sized_core(sized, workspace, capsys, tmp_path):
+    assert sized[0] == 0, sized[2]
+    core = tmp_path / "dai_core.spice"
+    core.write_text(render_core(load_design(workspace / "dai" / "dai_core.design.toml")))
+    code, out, err = run(capsys, "samples", SPEC, "--core", str(core), "--samples", "2", "--lcodes", "0", *WORKERS,
+                         "--out", str(workspace))
+    assert code == 0, err
+    path = workspace / "dai" / "samples.toml"
+    assert out.endswith(f"samples    {path}\n")
+    assert row(out, "tt_27_sample_2")[1] == "0"
+    runs = tomllib.loads(path.read_text())["run"]
+    assert [(entry["corner"], entry["lcode"], len(entry["q_start"])) for entry in runs] == [("tt_27", 0, 2)]
+
+
+def test_samples_need_two_or_more(sized, workspace, capsys):
+    code, _, err = run(capsys, "samples", SPEC, "--core", DESIGN, "--samples", "1", "--out", str(workspace))
+    assert code == 2
+    assert "no .subckt dai_core" in err or "the spread needs 2 or more" in err
 
 
 def test_size_refuses_another_kit(capsys, tmp_path):
@@ -183,7 +219,7 @@ def test_window_at_the_corners(capsys, tmp_path):
     code, out, _ = run(capsys, "window", SPEC, *GRID, *WORKERS, "--out", str(tmp_path))
     assert code == 0
     words = row(out, "tt_27")
-    assert words[1] == "0" and 0.93 < float(words[2]) < 0.96 and words[3] == ">0.960"
+    assert words[1] == "0" and 0.88 < float(words[2]) < 0.94 and words[3] == ">0.940"
     assert f"from {words[2]} to beyond the grid" in out
     assert (tmp_path / "dai_core" / "window" / "corners.txt").read_text() == out
 

@@ -32,7 +32,7 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 | 6 | `vdd` | 1.8 V supply, and the deep n-well |
 | 7 | `vss` | ground, substrate and guard ring |
 
-`dawn-gyrator size SPEC` sizes the cell from the spec file and writes its design file and the model's prediction of the port into `build/dai/`. The note *Sizing dai_core from the spec file* gives the rules, the budgets it checks and its results. `specs/dai_core.design.toml` is the committed copy of the sized file, which signoff's `rebuilt` check holds equal to it. `dawn-gyrator build SPEC` takes the sized file and renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
+`dawn-gyrator size SPEC` sizes the cell from the spec file and writes its design file, the model's prediction of the port and the simulated Q window of every corner into `build/dai/`. M1 and M3 take four 2/0.5 µm fingers per side and M2 takes M1's unit and count, so that `tail` stays at least 4 UT above ground at every corner and IL code. The MiM is sized for the L target alone, and IL is the least current whose modelled window holds the window budget. The top code sits in the middle of the Q window that the corners share, after the spread of 30 mismatch samples of the extracted core, which `dawn-gyrator samples` draws and `specs/dai_core.samples.toml` holds. The note *Sizing dai_core from the spec file* gives the rules, the budgets it checks and its results. `specs/dai_core.design.toml` is the committed copy of the sized file, which signoff's `rebuilt` check holds equal to it. A spec that no sizing can meet is refused by the model before the first simulation, with the budget and its figure. `dawn-gyrator build SPEC` takes the sized file and renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
 
 ## The cell dai_bias
 
