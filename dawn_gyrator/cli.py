@@ -12,8 +12,10 @@ from .block import write_block_benches
 from .bias_layout import build_bias_layout
 from .block_layout import build_block_layout
 from .design import PORTS, Q_CODES, DesignError, load_design
+from .draws import draws_table, group_draws, run_draws, seed_table
 from .layout import LayoutError, build_layout
-from .netlist import write_core
+from .mismatch import MismatchError
+from .netlist import render_core, write_core
 from .powerup import powerup_table, run_powerup
 from .ratio import misses, ratio_table, run_block_ratio, run_ratio
 from .report import run_corner as run_report_corner
@@ -29,6 +31,7 @@ from .trim import load_trim, nominal_step, write_block, write_trim
 from .trim_layout import build_trim_layout
 from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
+from .window import spread as window_spread
 
 
 def check(arguments):
@@ -133,22 +136,57 @@ def window(arguments):
     folder = Path(arguments.out) / design.cell / ("window_extracted" if core else "window")
     windows = search(design, jobs, grid, folder, lcodes=arguments.lcodes, workers=arguments.workers, core=core)
     name = f"{arguments.corner}_samples" if arguments.samples else (arguments.corner or "corners")
-    _report(window_table(windows) + "\n" + spread(windows), folder / f"{name}.txt")
+    _report(window_table(windows) + "\n" + window_spread(windows), folder / f"{name}.txt")
 
 
 def mismatch_budget(arguments):
     spec = load_spec(arguments.spec)
-    design = load_design(spec.design)
+    design = _given_design(spec, arguments)
     corner = _corner(spec, arguments.corner)
     grid = Grid(arguments.start, arguments.stop, arguments.step)
-    folder = Path(arguments.out) / design.cell / "budget"
+    core = _core(arguments.core)
+    folder = Path(arguments.out) / design.cell / ("budget_extracted" if core else "budget")
     windows = search(design, offset_jobs(corner, arguments.offset_mv), grid, folder, lcodes=arguments.lcodes,
-                     workers=arguments.workers)
+                     workers=arguments.workers, core=core)
     text = window_table(windows)
     for lcode in arguments.lcodes:
         shares = budget(design, windows, corner, arguments.offset_mv, lcode)
         text += f"\nlcode {lcode}, {corner.name}, offsets of +-{arguments.offset_mv:g} mV\n" + budget_table(shares)
     _report(text, folder / "budget.txt")
+
+
+def _given_design(spec, arguments):
+    """The design file given with --design, or the spec's."""
+    return load_design(arguments.design or spec.design)
+
+
+def _netlist_options(parser):
+    parser.add_argument("--core", help="a dai_core netlist in place of the schematic, such as the extracted one")
+    parser.add_argument("--design", help="a dai_core design file in place of the spec's")
+
+
+def draws(arguments):
+    spec = load_spec(arguments.spec)
+    design = _given_design(spec, arguments)
+    corner = _corner(spec, arguments.corner)
+    core = _core(arguments.core)
+    folder = Path(arguments.out) / design.cell / ("draws_extracted" if core else "draws") / corner.name
+    instances, nominal, drawn = run_draws(design, corner, arguments.samples, folder,
+                                          core or render_core(design), workers=arguments.workers)
+    (folder / "seeds.txt").write_text(seed_table(instances, nominal, drawn))
+    _report(draws_table(group_draws(instances, nominal, drawn), nominal), folder / "draws.txt")
+
+
+def _draws_command(commands):
+    parser = commands.add_parser("draws", help="each device group's VT draws over mismatch seeds against the "
+                                 "kit's sigma, on the schematic or a given netlist")
+    parser.add_argument("spec")
+    parser.add_argument("--corner", required=True, help="corner of the spec, whose mismatch section is drawn")
+    parser.add_argument("--samples", type=int, default=30, help="seeds 1 to N (default 30)")
+    _netlist_options(parser)
+    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    parser.add_argument("--out", default="build", help="folder for generated files (default build)")
+    parser.set_defaults(run=draws)
 
 
 def powerup(arguments):
@@ -304,6 +342,7 @@ def _grid_arguments(parser):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dawn-gyrator", description="Sizes and builds gyrator-C differential active inductors on sky130A.")
     commands = parser.add_subparsers(dest="command", required=True)
+    _draws_command(commands)
     checking = commands.add_parser("check", help="read a spec file and its design file, and report what they ask")
     checking.add_argument("spec")
     checking.set_defaults(run=check)
@@ -333,6 +372,7 @@ def main(argv=None):
     windowing.set_defaults(run=window)
     budgeting = commands.add_parser("budget", help="window edge shifts per mV of VT offset on each device group")
     _grid_arguments(budgeting)
+    _netlist_options(budgeting)
     budgeting.add_argument("--corner", required=True, help="corner of the spec")
     budgeting.add_argument("--offset-mv", type=float, default=2.0, help="VT offset either way (default 2 mV)")
     budgeting.set_defaults(run=mismatch_budget)
@@ -404,7 +444,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (SpecError, DesignError, LayoutError, SimulationError, WindowError, TableError, SizingError,
-            ModelError, SpreadError) as error:
+            ModelError, SpreadError, MismatchError) as error:
         print(f"dawn-gyrator: {error}", file=sys.stderr)
         return 2
     return 0

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .bench import Setting, run_settings
 from .design import L_CODES
+from .mismatch import offset_core
 from .zin import judge
 
 Q_TARGET = 10
@@ -135,9 +136,8 @@ def _run(design, job, grid, lcodes, folder, core):
 def search(design, jobs, grid, folder, lcodes=(0,), workers=None, progress=sys.stderr, core=None):
     """Windows of every job, one ngspice process and one folder per job, spread over the cores.
 
-    core is a dai_core netlist to use in place of the schematic, such as the extracted one."""
-    if core is not None and any(job.offsets for job in jobs):
-        raise WindowError("VT offsets go into the schematic only, not into a given netlist")
+    core is a dai_core netlist to use in place of the schematic, such as the extracted one. A job's VT offsets
+    go into a copy of it for that job."""
     folder = Path(folder)
     workers = workers or os.cpu_count() or 1
     labels = [job.label for job in jobs]
@@ -146,10 +146,11 @@ def search(design, jobs, grid, folder, lcodes=(0,), workers=None, progress=sys.s
     bad = [lcode for lcode in lcodes if not 0 <= lcode < L_CODES]
     if bad:
         raise WindowError(f"lcode {bad[0]} is outside 0 to {L_CODES - 1}")
+    cores = {job.label: offset_core(core, design, job.offsets) if core is not None else None for job in jobs}
     done = []
 
     def one(job):
-        windows = _run(design, job, grid, lcodes, folder / job.label, core)
+        windows = _run(design, job, grid, lcodes, folder / job.label, cores[job.label])
         done.append(job.label)
         if progress:
             print(f"window: {len(done)} of {len(jobs)} runs done ({job.label})", file=progress, flush=True)

@@ -4,7 +4,8 @@ from dawn_gyrator import PROJECT_ROOT
 from dawn_gyrator.bench import Setting, run_settings
 from dawn_gyrator.cli import main
 from dawn_gyrator.design import load_design
-from dawn_gyrator.window import Grid, Job, WindowError, search
+from dawn_gyrator.mismatch import MismatchError
+from dawn_gyrator.window import Grid, Job, Window, WindowError, search
 
 DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
 
@@ -48,10 +49,10 @@ def test_reference_offset_against_mirror_hand_figure(design, windows, tmp_path):
     assert measured == pytest.approx(expected, rel=0.2)
 
 
-def test_offsets_only_on_the_schematic(design, tmp_path):
-    job = Job("mlr_plus", "tt", 27, offsets={"MLr": 1e-3})
+def test_offsets_need_the_group_in_a_given_netlist(design, tmp_path):
+    job = Job("m1a_plus", "tt", 27, offsets={"M1a": 1e-3})
 
-    with pytest.raises(WindowError, match="schematic only"):
+    with pytest.raises(MismatchError, match="the netlist has no instance of M3a, M3b, M1a"):
         search(design, [job], GRID, tmp_path, core=".subckt dai_core\n.ends\n", progress=None)
 
 
@@ -83,3 +84,15 @@ SPEC = str(PROJECT_ROOT / "specs" / "dai.toml")
 def test_command_refuses_bad_input(arguments, message, capsys, tmp_path):
     assert main([*arguments, "--out", str(tmp_path)]) == 2
     assert message in capsys.readouterr().err
+
+
+def test_window_command_writes_its_report(monkeypatch, capsys, tmp_path):
+    found = [Window("tt_m40_sample_1", 0, 0.95, 1.04, "Re(Zin) is -1 ohm", GRID),
+             Window("tt_m40_sample_2", 0, 0.97, 1.05, "Re(Zin) is -1 ohm", GRID)]
+    monkeypatch.setattr("dawn_gyrator.cli.search", lambda *arguments, **options: found)
+
+    assert main(["window", SPEC, "--corner", "tt_m40", "--samples", "2", "--out", str(tmp_path)]) == 0
+
+    report = (tmp_path / "dai_core" / "window" / "tt_m40_samples.txt").read_text()
+    assert report == capsys.readouterr().out
+    assert "0.9700 to 1.0400, 0.0700 wide" in report
