@@ -243,6 +243,15 @@ def test_budget(capsys, tmp_path):
     assert (tmp_path / "dai_core" / "budget" / "budget.txt").read_text() == out
 
 
+def test_draws(capsys, tmp_path):
+    code, out, err = run(capsys, "draws", SPEC, "--corner", "tt_27", "--samples", "2", *WORKERS, "--out", str(tmp_path))
+    assert code == 0, err
+    assert len(row(out, "M1a")) == 10
+    folder = tmp_path / "dai_core" / "draws" / "tt_27"
+    assert (folder / "draws.txt").read_text() == out
+    assert len((folder / "seeds.txt").read_text().splitlines()) == 3
+
+
 # OPERATING POINTS
 
 def test_powerup(capsys, tmp_path):
