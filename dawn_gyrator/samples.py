@@ -7,9 +7,12 @@ from .design import L_CODES
 from .sizing import SizingError, sample_key
 from .window import Grid, Job, WindowError, sample_jobs, search
 
-# Grid reach below the corner's lowest q_start and above its highest stable_to, some 3 sigma of the extracted
-# samples. A sample outside it stops the run with a message naming it, since its edge is not measured.
-REACH = 0.03
+# Grid reach below the corner's lowest q_start and above its highest stable_to. Mismatch lifts both edges on
+# average, and a sample with a large node-2 imbalance lifted its stable edge over 0.03 above the nominal one, so
+# the grid reaches further above. A sample outside it stops the run with a message naming it, since its edge is
+# not measured.
+REACH_BELOW = 0.03
+REACH_ABOVE = 0.06
 STEP = 0.005
 SAMPLES = 30
 
@@ -41,8 +44,8 @@ def sample_grid(edges, corners):
     chosen = [edge for edge in edges if edge[0] in corners]
     if not chosen:
         raise SizingError(f"the window file holds no edges at {', '.join(corners)}")
-    start = math.floor((min(edge[2] for edge in chosen) - REACH) / STEP) * STEP
-    return Grid(round(start, 6), round(max(edge[3] for edge in chosen) + REACH, 6), STEP)
+    start = math.floor((min(edge[2] for edge in chosen) - REACH_BELOW) / STEP) * STEP
+    return Grid(round(start, 6), round(max(edge[3] for edge in chosen) + REACH_ABOVE, 6), STEP)
 
 
 def nominal_job(corner):

@@ -225,7 +225,7 @@ def mim_for_target(design, tables, mims, reference, target):
     return mims[reference.name].side((target - open_l) / slope)
 
 
-def choose_current(spec, tables, mims, progress=None, accept_window_miss=False):
+def choose_current(spec, tables, mims, progress=None):
     """ILmin, the least current on the grid whose design meets the current budget, takes a MiM of at least
     LEAST_MIM_UM for the L target and leaves the modelled window room for the window budget, with the unit
     counts the rules give there. The window widens with IL, as the MiM takes a larger share of C2 against M1's
@@ -252,24 +252,25 @@ def choose_current(spec, tables, mims, progress=None, accept_window_miss=False):
                 raise SizingError(f"{missed[0].line()}, missed at ILmin = {il_ua:g} uA, the least IL that "
                                   f"reaches {spec.l_target_uh:g} uH with a MiM of at least {LEAST_MIM_UM:g} um")
             break
-        budget = window_budget(spec, design, tables, mims, worst_sigma_r(design, tables, spec.corners),
-                               lcodes=(0, L_CODES - 1))[1]
+        modelled, budget = window_budget(spec, design, tables, mims, worst_sigma_r(design, tables, spec.corners),
+                                         lcodes=(0, L_CODES - 1))
         if progress:
             print(f"size: IL {il_ua:g} uA, M1 {fingers} fingers per island, MiM "
                   f"{side:.1f} um, modelled window left {budget.figure:+.4f}", file=progress, flush=True)
         if best is None or budget.figure > best[1].figure:
-            best = (design, budget)
+            best = (design, budget, modelled)
         if budget.met:
             return design, budget, first
     if best is None:
         raise SizingError(f"L target: no IL from {IL_GRID_UA[0]:g} to {IL_GRID_UA[-1]:g} uA within the current "
                           f"budget gives {spec.l_target_uh:g} uH at {reference.name} with a MiM of at least "
                           f"{LEAST_MIM_UM:g} um")
-    design, budget = best
-    if accept_window_miss:
-        return design, budget, first
-    raise SizingError(f"{budget.line()}, missed at every IL within the current budget; the best is "
-                      f"IL = {design.il_ua:g} uA")
+    design, budget, modelled = best
+    screen = window_screen(spec, modelled)
+    if not screen.met:
+        raise SizingError(f"{screen.line()}, missed at every IL within the current budget; the best is "
+                          f"IL = {design.il_ua:g} uA")
+    return design, budget, first
 
 
 # MODELLED WINDOW
@@ -563,6 +564,21 @@ def window_budget(spec, design, tables, mims, sigma, lcodes=range(L_CODES)):
                             f"{stable_low[1]}", "")
 
 
+def window_screen(spec, modelled):
+    """The modelled window shared by the corners less the DAC's tolerance alone. When this leaves nothing, no
+    spread of the samples can fit and the spec is refused before the window is simulated."""
+    empty = [entry for entry in modelled if entry[0] is None]
+    if empty:
+        _, stable, corner, lcode = empty[0]
+        return Budget(f"window budget, modelled: peak Q never reaches {spec.q_peak:g} below the stable edge", 0.0,
+                      spec.q_peak, False, f"{corner} lcode {lcode}, r = {stable:.4f}", "")
+    q_high = _worst([(entry[0], f"{entry[2]} lcode {entry[3]}") for entry in modelled], True)
+    stable_low = _worst([(entry[1], f"{entry[2]} lcode {entry[3]}") for entry in modelled], False)
+    return Budget("window budget, modelled window less the DAC's tolerance", window_left(q_high[0], stable_low[0], 0.0,
+                  0.0), 0.0, False, f"q_start {q_high[0]:.4f} at {q_high[1]}, stable_to {stable_low[0]:.4f} at "
+                  f"{stable_low[1]}", "")
+
+
 def final_budgets(spec, design, tables, mims):
     """The budgets at the top code, and the peak Q that the model gives there."""
     top = design.trim.top_ratio
@@ -608,7 +624,7 @@ def size(spec, folder, workers=None, progress=sys.stderr, samples=None, provisio
 
     # UNITS AND MIM
     print("size: ILmin, unit counts and MiM from the model", file=progress, flush=True)
-    design, chosen, first = choose_current(spec, tables, mims, progress, accept_window_miss)
+    design, chosen, first = choose_current(spec, tables, mims, progress)
     m1 = design.devices["m1"]
     _, corner, lcode, tail = mt_saturation(design, tables, spec.corners, 1.0)
     state = "the least that meets" if chosen.met else "the nearest to meeting, within the current and overdrive budgets,"
@@ -625,10 +641,13 @@ def size(spec, folder, workers=None, progress=sys.stderr, samples=None, provisio
     sigma = worst_sigma_r(design, tables, spec.corners)
     modelled, budget = window_budget(spec, design, tables, mims, sigma)
     lines += check(model_budgets(spec, design, tables, mims, 1.0))
-    if budget.met or not accept_window_miss:
-        lines += check([budget])
+    if budget.met:
+        lines.append(budget.line())
     else:
-        lines.append(f"{budget.line()}, MISSED and accepted")
+        # The model's window is narrower than the schematic's and its sigma(r) is provisional, so a miss by the
+        # model is reported and the simulated window with the samples' spread decides.
+        lines.append(f"{budget.line()}, missed by the model, left to the simulated window")
+        lines += check([window_screen(spec, modelled)])
 
     # WINDOW
     if samples is None and not provisional:

@@ -1,7 +1,7 @@
 Design review of the DAI: findings and their cover
 ==================================================
 
-The design review of the first plan found eight faults in the DAI design. This table gives each finding with its failing case, its severity, the fix now in the design and the test, row or run that covers it. A cover marked *not written* does not exist yet; its part is listed in ``signoff/pending`` under the row named.
+The design review of the first plan found eight faults in the DAI design, and a second round after the first block was measured found six more. Each table gives each finding with its failing case, its severity, the fix now in the design and the test, row or run that covers it. A cover marked *not written* does not exist yet; its part is listed in ``signoff/pending`` under the row named.
 
 .. list-table::
    :header-rows: 1
@@ -78,3 +78,48 @@ A second reading of the plan, with nothing simulated, raised three cases. Each i
      - The σ(r) ≤ 1% budget does not fit the window once M1 and M3 are short.
      - ``dawn-gyrator window`` at the final lengths on the extracted netlist, corners and 30 samples.
      - Holds: at the final lengths the extracted corners share a window of 0.040, and the mirrors alone give r a sigma of about 0.0067, so 6σ fills it with no margin. The node-2 imbalance adds more on the extracted netlist. With the top code 3σ(r) under the corners' stable edge, 10 of 30 samples miss Q = 10. Still open, under ``dai:spec:q_peak_mc``.
+
+Second round
+------------
+
+The second round came after the first block was built and measured. Findings 9, 11 and 12 are answered by the resized core, 10 and 14 by the block's own trim and 13 by the bias, which are not built in this change. Their parts stay in ``signoff/pending`` under the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 9. The MiM-share rule made the design weaker so that a fault would be caught
+     - The MiM at 0.706 of C2 held M1 at one unit per side. Row l_ratio was 1.69 at fs −40 °C, and low-current and fast specs were refused where the rule drove IL.
+     - high
+     - The rule and the open-MiM refusal are withdrawn. The MiM is sized for the L target alone, and ILmin is the least current at which that MiM is at least 2 µm square and the modelled window is widest within the current and overdrive budgets. Fault ``mim_open_fit`` holds the open plate against row ``l_fit_error`` beside ``mim_open_l``.
+     - RESULT_9
+   * - 10. Every ac row was measured with ideal references, not the block's trim
+     - The extracted block with its own bias and DACs gave peak Q of 8.29 to 8.90 at 125 °C at lcode 0, where the core's bench reported 10.3 to 11.6.
+     - high
+     - Not built in this change. References of the same unit and connection as the devices they set, and every sign-off bench on the extracted block with its codes on the pins.
+     - Open under ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``.
+   * - 11. MT's headroom rule allowed it to lose half its current
+     - fs −40 °C, lcode 3: ``tail`` at 21 to 27 mV and MT at 0.59 of its reference.
+     - high
+     - M1 takes two islands of 2/0.5 µm fingers per side, M3 one island with as many fingers, and M2 M1's unit and count. The sizing holds ``tail`` at least 4 UT above ground at every corner and IL code at r = 1, and prints MT's share of its reference at the top code beside its budgets.
+     - RESULT_11
+   * - 12. The top code was to be placed on half the spread that sign-off sees
+     - A shared window of 0.042 with the top code 0.021 from each edge passes 30 extracted samples with a probability of about 4%.
+     - high
+     - The sizing simulates both edges at every corner and IL code and reads their spread from 30 samples of the extracted core at the two binding corners (``dawn-gyrator samples``). The window budget takes 2.5 σ of each edge and 0.6 of a code step off the shared window, and the top code sits in the middle of what is left. The kit's VT draws were compared on the schematic and the extracted netlist before the spread was used.
+     - RESULT_12
+   * - 13. Lowering ILmin cannot absorb the resistor's temperature coefficient
+     - 18.8 µA at 125 °C in simulation is about 24.9 µA on silicon.
+     - high
+     - Not built in this change. The sizing keeps the cold-corner self-resonance guard of 23.5 MHz in its budgets, and the spec file's L target stays at 400 µH.
+     - Open under ``unbuilt:dai:ptat_bias``.
+   * - 14. The start-up rows cannot see a latched core
+     - A power-up with one side of M1 off reads ``i_final_ratio`` = 1.00.
+     - medium
+     - Not built in this change. The ``startup`` bench is to compare V(n2a) − V(n2b) and V(inp) with the running operating point.
+     - Open under ``unbuilt:dai:trim``, with the block's benches.

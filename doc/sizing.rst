@@ -8,7 +8,7 @@ The sizing works from the device tables and the operating-point model of the not
 Rules
 -----
 
-Each device role has a fixed unit, and the sizing chooses IL, the unit counts of M1, M3, ML and MP, the MiM and the top code.
+Each device role has a fixed unit. The sizing chooses IL, the fingers of M1, the MiM and the top code, and the other roles follow.
 
 .. list-table::
    :header-rows: 1
@@ -17,44 +17,46 @@ Each device role has a fixed unit, and the sizing chooses IL, the unit counts of
    * - Role
      - Model
      - Unit, w/l (µm)
-     - Count
+     - Count per side
    * - M1
      - nfet_01v8_lvt
      - 2/0.5
-     - the fewest units per side at which gm/ID at ILmin and tt 27 °C is at least 0.75 of its weak-inversion value, and at which MT keeps half its reference current at every corner and IL code at r = 1
+     - two islands of F fingers. F is the fewest, up to 4, at which gm/ID at ILmin and tt 27 °C is at least 0.75 of its weak-inversion value and ``tail`` stands at least 4 UT above ground at every corner and IL code at r = 1
    * - M3
      - nfet_01v8_lvt
      - 2/0.5
-     - one unit with as many fingers as M1 has units, so that gm3 = gm1 at the same current density
+     - one island of 2F fingers, so that gm3 = gm1 at the same current density
    * - M2
      - nfet_01v8_lvt
-     - 1/0.35
-     - two units per side, the smallest A B B A row, since its gates load node 1
+     - 2/0.5
+     - M1's unit and count, so that M2 runs at M1's current density and adds no more VGS to the stack than M1
    * - MT
      - nfet_01v8_lvt
      - 6/3, two fingers
-     - two units, near weak inversion under the 0.2 V that ``tail`` leaves it
+     - two units, near weak inversion under the 0.1 V that ``tail`` leaves it at the cold corners
    * - ML
      - nfet_01v8
      - 1.67/20
-     - the fewest units per side with 2·ID/gm at most 0.3 V at ILmin and tt 27 °C, so that ML saturates under node 1
+     - two units, as the trim cell draws its references against two
    * - MP
      - pfet_01v8
      - 5.4/20
      - as many units as ML
 
-ML and MP take the kit's longest channel. In strong inversion a mirror's current mismatch at a given current falls with the channel length and hardly with the width, so the length sets σ(r) and the width only the overdrive.
+ML and MP take the kit's longest channel. In strong inversion a mirror's current mismatch at a given current falls with the channel length and hardly with the width, so the length sets σ(r) and the width only the overdrive. The earlier rule that held the MiM at 70% of C2, so that an open MiM would fail row l_target, is withdrawn. It held M1 at one unit per side and left MT without headroom at the cold corners.
 
 Steps
 -----
 
 1. **Tables.** The device tables of the six units and the MiM's capacitance at every corner, from the cache under ``build/tables`` when it is current.
-2. **ILmin, M1, ML and MP.** For IL from 0.5 µA upward in 0.05 µA steps, the tool counts the units by the rules, sizes the MiM for the L target at tt 27 °C and computes the MiM's share of L at every corner. ILmin is the first IL at which that share is at least 0.7 everywhere. L is proportional to C2, so the share of L is the MiM's share of C2.
-3. **MiM.** The side of each square half is the one that gives the spec's L target at tt 27 °C at the Lmax setting and r = 1, rounded up to 0.1 µm.
-4. **Top code.** For each corner and IL code the tool simulates the schematic's ``zin`` setting at 17 ratios 0.005 apart about the model's stable edge. The edge is where Re(Zin) reaches zero below three times the self-resonance, interpolated between the last passing and the first failing ratio. The top code is the least edge over the 60 runs less 3σ(r), rounded down to the 0.01 step. σ(r) comes from the kit's VT mismatch of ML and MP against equal references and their gm/ID from the tables, at its worst corner. Each run's result is cached under ``build/dai/search/cache`` with a key of the netlist, the deck, the corner and the kit.
-5. **Budgets.** The tool checks the sized core against the budgets below and refuses it, naming the budget, if one is missed.
+2. **ILmin, M1 and MiM.** For IL from 0.5 µA upward in 0.05 µA steps, the tool counts M1's fingers by the rule above and sizes the MiM for the spec's L target at tt 27 °C, at the Lmax setting and r = 1, rounded up to 0.1 µm. It starts at the first IL whose MiM is at least 2.0 µm square, and from there takes the least IL whose modelled window holds the window budget with the model's σ(r). The window widens with IL, as the MiM takes a larger share of C2 against M1's capacitances. The scan stops at the first IL that misses the current or overdrive budget, and then takes the IL whose modelled window was widest.
+3. **Screen.** Before any simulation the modelled window shared by the corners, less only the DACs' 0.6 of a code step, must leave something. A spec that fails here, or whose modelled Q never reaches the spec's q_peak below the stable edge, is refused with the budget and its figure. The model's σ(r) is provisional and its window is narrower than the schematic's, so a miss of the full window budget by the model is reported and left to the simulated window.
+4. **Window.** For each corner and IL code the tool simulates the schematic's ``zin`` setting on a grid of r 0.005 apart, from 0.03 below the modelled Q edge to 0.03 above the modelled stable edge. ``q_start`` is the first r whose peak Q reaches the spec's q_peak and ``stable_to`` the last r before Re(Zin) reaches zero below three times the self-resonance, both interpolated between grid points. Each run is cached under ``build/dai/search/cache`` with a key of the netlist, the deck, the corner and the kit. The corner of the greatest ``q_start`` and the corner of the least ``stable_to`` are the binding corners, written to ``build/dai/window.toml``.
+5. **Spread.** ``dawn-gyrator samples SPEC --core NETLIST`` runs 30 mismatch samples of the extracted core at the two binding corners and IL codes 0 and 3, each on a grid about the extracted netlist's own edges, and writes ``build/dai/samples.toml``. The committed copy is ``specs/dai_core.samples.toml``, which the spec file names in its field ``samples``. The sizing reads from it each edge's greatest standard deviation and the mean shift of each edge against the schematic's at the same corner and IL code, taken the way that narrows the window. A samples file of another core, or one that lacks a binding corner, is refused. Without one, ``size`` stops before the window simulation unless ``--provisional`` asks for the model's σ(r) in its place.
+6. **Top code.** The window budget takes 2.5 σ of each edge and 0.6 of the 0.01 code step off the shared window after the shifts. The top code is the middle of what is left, rounded to 0.001. When nothing is left the sizing is refused with the window budget and its figure, unless ``--accept-window-miss`` asks it to write the middle of the missed window and mark the budget as missed.
+7. **Budgets.** The tool checks the sized core against the budgets below and refuses it, naming the budget, if one is missed.
 
-The model's prediction adds the wiring capacitance of the layout. We took it from the extracted netlist of ``dai_core`` (``signoff extract signoff/dai.toml dai_core``, at IL = 1.35 µA with 3.8 µm MiM halves), as 27.7 fF from each port node to AC ground, 6.53 fF from each node 2, 4.82 fF across the port, 6.20 fF across node 2 and about 2 fF from each node 1 to each node 2.
+The model's prediction adds the wiring capacitance of the layout, from the extracted netlist of ``dai_core`` at IL = 1.45 µA with 4.1 µm MiM halves (``signoff extract signoff/dai.toml dai_core``, then ``python3 -m dawn_gyrator.wiring build/extracted/dai_core.spice``). It gives 31.0 fF from each port node to AC ground, 8.86 fF from each node 2, 6.39 fF across the port, 7.28 fF across node 2, 2.97 fF from each node 1 to node 2 of its own half and 2.54 fF to that of the other half.
 
 Budgets
 -------
@@ -67,34 +69,31 @@ Budgets
      - Figure
      - Limit
    * - current
-     - 2·(1 + r)·IL at the highest IL code and the top code, plus 2.8 µA for the bias and trim at 27 °C, PTAT over temperature, at the hottest corner
+     - 2·(1 + r)·IL at the highest IL code, plus 2.8 µA for the bias and trim at 27 °C, PTAT over temperature, at the hottest corner
      - the spec's current budget
+   * - overdrive
+     - 2·ID/gm of ML and MP at ILmin and tt 27 °C
+     - at most 0.3 V, so that ML saturates under node 1
    * - headroom
-     - MT's current over its reference at the top code, least over corners and IL codes
-     - at least 0.5
-   * - MiM share
-     - the MiM's share of L, least over corners
-     - at least 0.7
-   * - open MiM
-     - L with the MiM open, greatest over corners
-     - at most 200 µH, the least L of row l_target
-   * - Q
-     - modelled peak Q at the top code at the Lmax setting, least over corners
-     - the spec's q_peak
+     - V(tail)/UT at r = 1 and at the top code, least over corners and IL codes
+     - at least 4
    * - C1
      - 2·Cp of the modelled port, greatest over corners
      - at most 150 fF
    * - self-resonance
-     - modelled self-resonance at the top code, least over corners
-     - the spec's srf_mhz
+     - modelled self-resonance, least over corners
+     - the spec's srf_mhz, and 23.5/20 of it at the coldest corners until the bias compensates its resistor
    * - area
      - gate areas and MiM of the core, a lower bound on the drawn cell
      - the spec's area budget
-   * - mismatch
-     - σ(r) at its worst corner
-     - at most 0.01
+   * - window
+     - the shared window less the window budget, modelled before the simulation and simulated after it
+     - at least 0
+   * - Q
+     - modelled peak Q at the top code at the Lmax setting, least over corners
+     - the spec's q_peak
 
-The area check is only a lower bound. Row ``area`` judges the drawn block.
+MT's current over its reference at the top code is printed beside the budgets against a share of 0.95. The area check is only a lower bound. Row ``area`` judges the drawn block.
 
 Results
 -------

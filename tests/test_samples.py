@@ -56,7 +56,7 @@ def test_grid_reaches_past_the_sampled_corners_only():
     # The lowest q_start of ff_125 and ss_m40 is 0.8968 and their highest stable_to 0.9950; tt_27 is not drawn
     grid = sample_grid(EDGES, ["ff_125", "ss_m40"])
     assert grid.start == pytest.approx(math.floor((0.8968 - 0.03) / 0.005) * 0.005)
-    assert grid.stop == pytest.approx(0.9950 + 0.03)
+    assert grid.stop == pytest.approx(0.9950 + 0.06)
     with pytest.raises(SizingError, match="no edges at tt_125"):
         sample_grid(EDGES, ["tt_125"])
 

@@ -68,6 +68,30 @@ def test_window_budget_just_past_and_just_inside():
         top_code(edges, past)
 
 
+def test_window_screen_just_past_and_just_inside():
+    # Only the DAC's 0.006 comes off the modelled window before the simulation
+    inside = [(0.9200, 0.9261, "ff_125", 0), (0.9100, 0.9800, "ss_m40", 3)]
+    past = [(0.9200, 0.9259, "ff_125", 0), (0.9100, 0.9800, "ss_m40", 3)]
+    assert sizing.window_screen(None, inside).met
+    screen = sizing.window_screen(None, past)
+    assert not screen.met and screen.figure == pytest.approx(-0.0001)
+
+
+def test_window_screen_picks_the_binding_edges_in_either_order():
+    modelled = [(0.925, 0.995, "tt_125", 0), (0.900, 0.980, "ss_m40", 3), (0.910, 0.990, "tt_27", 1)]
+    for order in (modelled, modelled[::-1]):
+        screen = sizing.window_screen(None, order)
+        assert screen.figure == pytest.approx(0.980 - 0.925 - 0.006)
+        assert screen.where == "q_start 0.9250 at tt_125 lcode 0, stable_to 0.9800 at ss_m40 lcode 3"
+
+
+def test_window_screen_without_a_q_edge_fails():
+    spec = load_spec(SPEC)
+    screen = sizing.window_screen(spec, [(0.92, 0.98, "tt_27", 0), (None, 0.97, "ss_m40", 3)])
+    assert not screen.met
+    assert screen.line().startswith("window budget, modelled: peak Q never reaches 10 below the stable edge")
+
+
 def test_missed_window_accepted_keeps_the_middle():
     edges = [edge("tt_27", 0, 0.92, 0.98)]
     top, _, _, low, high = top_code(edges, Spread(0.02, 0.02, 0.0, 0.0, "samples.toml"), accept_window_miss=True)
