@@ -38,7 +38,7 @@ def command_check(arguments):
     spec = load_spec(arguments.spec)
     load_design(spec.design)
     print(f"{arguments.spec}: {spec.name} on {spec.kit}, L target {spec.l_target_uh:g} uH, "
-          f"{spec.current_ua:g} uA budget, {len(spec.corners)} corners")
+          f"{spec.current_ua:g} uA budget, {len(spec.corners)} corner{'' if len(spec.corners) == 1 else 's'}")
 
 
 def command_size(arguments):

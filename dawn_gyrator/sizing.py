@@ -81,6 +81,10 @@ SEARCH_STEP = 0.005
 SEARCH_BELOW = 0.03
 SEARCH_ABOVE = 0.03
 
+# The model's Q edge can lie further above the schematic's than SEARCH_BELOW. An edge off the grid moves the grid
+# out by its own reach on that side, this many times at most
+SEARCH_WIDENINGS = 3
+
 # Modelled Q edge: the lowest ratio tried below the stable edge
 MODEL_REACH = 0.3
 
@@ -91,6 +95,13 @@ WINDOW_FILE = "window.toml"
 
 class SizingError(ValueError):
     pass
+
+
+class OffGrid(SizingError):
+    """An edge of the window off the search grid, below it or above it."""
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
 
 
 @dataclass(frozen=True)
@@ -335,10 +346,12 @@ def edges_from_states(ratios, states, q_target, where):
     try:
         q_start, stable, _ = window_edges(ratios, states, q_target)
     except WindowError as error:
+        if "start the grid lower" in str(error):
+            raise OffGrid(f"{where}: {error}", "below") from None
         raise SizingError(f"{where}: {error}") from None
     if stable is None:
-        raise SizingError(f"{where}: Re(Zin) does not reach zero inside r = {ratios[0]:g} to {ratios[-1]:g}; "
-                          f"the stable edge lies above the grid")
+        raise OffGrid(f"{where}: Re(Zin) does not reach zero inside r = {ratios[0]:g} to {ratios[-1]:g}; the "
+                      f"stable edge lies above the grid", "above")
     if q_start is None:
         raise SizingError(f"{where}: peak Q stays below {q_target:g} up to the stable edge at r = {stable:.4f}, so "
                           f"the window is empty")
@@ -346,8 +359,24 @@ def edges_from_states(ratios, states, q_target, where):
 
 
 def simulated_window(design, corner, lcode, modelled_q, modelled_stable, q_target, folder):
-    """q_start and stable_to of the schematic from an .ac grid about the modelled window."""
-    ratios = search_grid(modelled_q, modelled_stable)
+    """q_start and stable_to of the schematic from an .ac grid about the modelled window, moved out on the side
+    where an edge lies off it."""
+    below = above = 0.0
+    for widening in range(SEARCH_WIDENINGS + 1):
+        try:
+            return grid_window(design, corner, lcode, search_grid(modelled_q - below, modelled_stable + above),
+                               q_target, folder)
+        except OffGrid as error:
+            if widening == SEARCH_WIDENINGS:
+                raise SizingError(f"{error}, after the grid moved out {SEARCH_WIDENINGS} times") from None
+            if error.side == "below":
+                below += SEARCH_BELOW
+            else:
+                above += SEARCH_ABOVE
+
+
+def grid_window(design, corner, lcode, ratios, q_target, folder):
+    """q_start and stable_to of the schematic on one grid, from the cache when it holds them."""
     cache = Path(folder) / "cache" / f"{_search_key(design, corner, lcode, ratios)}.json"
     try:
         cached = json.loads(cache.read_text())
@@ -579,10 +608,16 @@ def window_screen(spec, modelled):
                   f"{stable_low[1]}", "")
 
 
-def final_budgets(spec, design, tables, mims):
-    """The budgets at the top code, and the peak Q that the model gives there."""
+def final_budgets(spec, design, tables, mims, edges=None):
+    """The budgets at the top code. The Q budget is the model's peak Q there, or with the simulated edges the top
+    code's margin over the greatest simulated q_start, since the model's Q edge lies above the schematic's."""
     top = design.trim.top_ratio
     found = model_budgets(spec, design, tables, mims, top)
+    if edges:
+        highest, _ = binding(edges)
+        found.insert(2, Budget("Q budget, top code over the greatest simulated q_start", top - highest.q_start, 0.0,
+                               False, f"{highest.corner} lcode {highest.lcode}", ""))
+        return found
     predictions = [inductance(design, tables, corner, mims[corner.name].capacitance(design.mim.w, design.mim.l), top)
                    for corner in spec.corners]
     quality = _worst([(prediction.q, prediction.corner) for prediction in predictions], False)
@@ -670,7 +705,7 @@ def size(spec, folder, workers=None, progress=sys.stderr, samples=None, provisio
                  f"{source}, and {DAC_STEPS:g} of the {CODE_STEP:g} step")
     if high < low:
         lines.append(f"window budget: {high - low:.4f} left, at least 0, MISSED and accepted")
-    lines += check(final_budgets(spec, design, tables, mims))
+    lines += check(final_budgets(spec, design, tables, mims, edges))
     lines.append(mt_share_line(design, tables, spec.corners))
     return Sizing(design, sigma, edges, tuple(lines)), tables, mims
 

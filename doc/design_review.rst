@@ -15,7 +15,7 @@ The design review of the first plan found eight faults in the DAI design, and a 
    * - 1. The top IQ code from the node-1 balance is unstable
      - IL = 2 µA, 0.1 pF MiM, IQ = 1.85·IL: Re(Zin) below zero at all fifteen corners, while the grounded-capacitance model put G1 = 0 far higher.
      - high
-     - The top code comes from simulation, not from the model: ``dawn-gyrator size`` simulates the schematic's last stable r at every corner and IL code and sets qcode 15 at the least of them less 3σ(r), down to the 0.01 step, now r = 0.99 (note *Sizing dai_core from the spec file*). Each setting's operating point is the one the block powers up in. The ``zin`` analysis reports a port with Re(Zin) ≤ 0 below self-resonance as unstable with q_peak = 0. The operating-point model now takes M1's transcapacitance from the device tables and places the stable edge 0 to 0.0105 above the simulated one.
+     - The top code comes from simulation, not from the model: ``dawn-gyrator size`` simulates both window edges of the schematic at every corner and IL code and sets qcode 15 in the middle of what the window budget leaves after the spread of 30 extracted samples, now r = 0.972 (note *Sizing dai_core from the spec file*). Each setting's operating point is the one the block powers up in. The ``zin`` analysis reports a port with Re(Zin) ≤ 0 below self-resonance as unstable with q_peak = 0. The operating-point model now takes M1's transcapacitance from the device tables and places the stable edge 0 to 0.0105 above the simulated one.
      - Rows ``re_zin_min`` and ``re_zin_min_mc`` on the ``stab`` bench at the top code at every IL code, met at the fifteen corners and on 30 samples in ``signoff run signoff/dai.toml``, and the window per corner in *The Q window of dai_core under corners and mismatch*. ``tests/test_zin.py`` and ``tests/test_stab.py`` for the analyses. *Not written:* the test of the model's Re(Zin) = 0 point against simulation (``unbuilt:tool:op_model``).
    * - 2. The Q-trim ratio follows the N/P skew
      - MP as a plain 20/1 µm pfet_01v8_lvt mirror at r = 0.875: effective r from 0.95 to 1.22 over the corners.
@@ -26,7 +26,7 @@ The design review of the first plan found eight faults in the DAI design, and a 
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high
      - ML and MP in strong inversion at the kit's longest channel, 20 µm, with equal-size references: each of MLa, MLb, MLr is 66.8 µm² and each of MPa, MPb, MPr is 216 µm². M2's body on ``tail`` holds the window still over temperature. The ``zin`` bench trims each sample by searching the codes upward.
-     - Row ``re_zin_min_mc`` is met on 30 extracted samples. Row ``q_peak_mc`` misses on 10 of 30 at the sized top code of 0.99 (least Q 8.55 on sample 7), where the earlier top code of 1.02 missed on 3, and stays in ``signoff/pending``. The window between the samples' Q edge and the corners' stable edge is narrower than 3σ(r). The variance budget from VT offsets is compared with 30 schematic samples in *The Q window of dai_core under corners and mismatch*.
+     - Row ``re_zin_min_mc`` is met on 30 extracted samples. Row ``q_peak_mc`` misses on 1 of 30 at the resized core's top code of 0.972 (Q = 9.969 on sample 8, run R10 of the window study), where the first design missed on 10 at 0.99 and on 3 at 1.02, and stays in ``signoff/pending``. The variance budget from VT offsets is compared with 30 schematic samples in *The Q window of dai_core under corners and mismatch*.
    * - 4. The capacitance budget leaves no margin on self-resonance
      - 10/1 µm devices: C1 of 175 to 195 fF plus 34 fF of well junction, f0 near 20 MHz at −40 °C.
      - medium
@@ -35,13 +35,13 @@ The design review of the first plan found eight faults in the DAI design, and a 
    * - 5. An open MiM does not fail the L target
      - 400 µH needing C2 ≈ 137 fF of which 84 fF came from devices: with the MiM open L stayed at 271 to 361 µH.
      - high
-     - Device and wiring capacitance on node 2 are counted, and the MiM is at least 70% of C2 at every corner. The sizing step takes the least IL that keeps that share with the MiM sized for 400 µH at tt 27 °C, now IL = 1.30 µA with 3.6 × 3.6 µm MiM halves, and refuses a design whose open-MiM L is above 200 µH.
-     - Faults ``mim_open_lvs`` and ``mim_open_l`` (``tests/faults/mim_open.patch``), run by ``signoff run signoff/dai.toml``. ``tests/test_core_sim.py`` holds the schematic open-MiM L below 200 µH and the MiM share at 70% or more at tt 27 °C, and checks the MiM part of the fitted L against the hand figure 2·C2/gm1² from the operating point. ``tests/test_opmodel.py`` holds the model's open-MiM L within 5% of the schematic's at tt 27 °C (60.2 against 59.5 µH), and the sizing step's budget puts the greatest open-MiM L at 176 µH (fs −40 °C).
+     - Device and wiring capacitance on node 2 are counted in the model. The first fix held the MiM at 70% of C2 and refused a design whose open-MiM L stayed above 200 µH. The second round withdrew that rule (finding 9), and the MiM is now sized for the L target alone, 4.1 × 4.1 µm halves at IL = 1.45 µA.
+     - Faults ``mim_open_lvs``, ``mim_open_l`` and ``mim_open_fit`` (``tests/faults/mim_open.patch``), all caught in ``signoff run signoff/dai.toml`` on the resized core. ``tests/test_core_sim.py`` holds the schematic open-MiM L below 200 µH and the MiM share at 70% or more at tt 27 °C, and checks the MiM part of the fitted L against the hand figure 2·C2/gm1² from the operating point. ``tests/test_opmodel.py`` holds the model's open-MiM L within 5% of the schematic's at tt 27 °C (60.2 against 59.5 µH), and the sizing step's budget puts the greatest open-MiM L at 176 µH (fs −40 °C).
    * - 6. The doubled M2 may not fail Re(Zin) at a lowered top code
      - ILmin, 0.1 pF MiM, r = 0.85: with M2 doubled Re(Zin) stays positive at all fifteen corners.
      - medium
      - None to the design. The fault runs at the final top code, and a miss stays listed.
-     - Fault ``m2_double_width`` (``tests/faults/m2_double_width.patch``) makes the sizing step write M2 twice as wide after it has set the top code, now 0.99, and row ``re_zin_min`` fails under it in ``signoff run signoff/dai.toml``.
+     - Fault ``m2_double_width`` (``tests/faults/m2_double_width.patch``) makes the sizing step write M2 twice as wide after it has set the top code, now 0.972, and row ``re_zin_min`` fails under it at all fifteen corners in ``signoff run signoff/dai.toml``.
    * - 7. The start-up row passes a block that never starts
      - Start-up branch removed: the supply current sits at leakage and settles at once.
      - medium
@@ -97,7 +97,7 @@ The second round came after the first block was built and measured. Findings 9, 
      - The MiM at 0.706 of C2 held M1 at one unit per side. Row l_ratio was 1.69 at fs −40 °C, and low-current and fast specs were refused where the rule drove IL.
      - high
      - The rule and the open-MiM refusal are withdrawn. The MiM is sized for the L target alone, and ILmin is the least current at which that MiM is at least 2 µm square and the modelled window is widest within the current and overdrive budgets. Fault ``mim_open_fit`` holds the open plate against row ``l_fit_error`` beside ``mim_open_l``.
-     - RESULT_9
+     - Row ``l_ratio`` is met at all fifteen corners in run R10 of the window study (``signoff run signoff/dai.toml``), least 3.326 at fs −40 °C. Faults ``mim_open_l`` and ``mim_open_fit`` are caught in the same run, with L at 108.5 to 164.1 µH and the fit 68 to 70% from the prediction. ``tests/test_sizing.py`` refuses a 4 µA spec on the current budget with no simulation run. The sensor configuration of use case 2 is not built (``unbuilt:retarget:sensor``).
    * - 10. Every ac row was measured with ideal references, not the block's trim
      - The extracted block with its own bias and DACs gave peak Q of 8.29 to 8.90 at 125 °C at lcode 0, where the core's bench reported 10.3 to 11.6.
      - high
@@ -107,12 +107,12 @@ The second round came after the first block was built and measured. Findings 9, 
      - fs −40 °C, lcode 3: ``tail`` at 21 to 27 mV and MT at 0.59 of its reference.
      - high
      - M1 takes two islands of 2/0.5 µm fingers per side, M3 one island with as many fingers, and M2 M1's unit and count. The sizing holds ``tail`` at least 4 UT above ground at every corner and IL code at r = 1, and prints MT's share of its reference at the top code beside its budgets.
-     - RESULT_11
+     - Row ``l_ratio`` in run R10, and the stretch row ``l_iq_shift`` at 3.74% at most (fs −40 °C) against 10%. The sizing's headroom budget, 4.47 UT at fs −40 °C and lcode 3, with a test just past the limit in ``tests/test_sizing.py``. MT keeps 0.902 of its reference there, short of the plan's 0.95, and that part stays under ``unbuilt:sizer:sizing``.
    * - 12. The top code was to be placed on half the spread that sign-off sees
      - A shared window of 0.042 with the top code 0.021 from each edge passes 30 extracted samples with a probability of about 4%.
      - high
      - The sizing simulates both edges at every corner and IL code and reads their spread from 30 samples of the extracted core at the two binding corners (``dawn-gyrator samples``). The window budget takes 2.5 σ of each edge and 0.6 of a code step off the shared window, and the top code sits in the middle of what is left. The kit's VT draws were compared on the schematic and the extracted netlist before the spread was used.
-     - RESULT_12
+     - The sizing's window budget with tests just past it and worst picks in both orders (``tests/test_sizing.py``). The kit's draws are the same on both netlists (runs R6 and R7 of the window study). The first chip's core misses the budget by 0.0234 and is sized with ``--accept-window-miss``. In run R10 row ``re_zin_min_mc`` is met on 30 of 30 samples and ``q_peak_mc`` on 29 of 30, and the miss stays under ``dai:spec:q_peak_mc``. The spread through the block's own trim is not drawn yet (``unbuilt:sizer:sizing``).
    * - 13. Lowering ILmin cannot absorb the resistor's temperature coefficient
      - 18.8 µA at 125 °C in simulation is about 24.9 µA on silicon.
      - high

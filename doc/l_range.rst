@@ -377,8 +377,100 @@ Crossings
 - ss at −40 °C with 1.62 V does not work as an inductor of this design. The stack takes nearly the whole supply, MT has no headroom, and M1 runs at a fraction of IL, so L is 3.3 mH and the self-resonance 15.3 MHz. Rows srf_lmax, q_peak and l_ratio miss there. The stab bench's 4410 Ω at lcode 0 is the port of that starved stack, not a margin. Mending it needs headroom that the model sweeps above did not find, so the case stays open in ``signoff/pending`` (``unbuilt:study:crossings``) with these figures.
 - The prediction agrees with the fitted L within 5.44% at every crossing, the worst at ss −40 °C with 1.62 V.
 
+The resized core
+----------------
+
+The figures above are of the design before the resize. The sizing now gives M1, M3 and M2 two 2/0.5 µm fingers in each of two islands per side, with IL = 1.45 µA, and holds ``tail`` at least 4 UT above ground at every corner and IL code (note *Sizing dai_core from the spec file*). Run R10 of the window study, ``signoff run signoff/dai.toml`` on that design, gave these figures on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - l_ratio
+     - l_iq_shift_pct
+     - q_peak
+     - l_max_uh
+   * - tt_m40
+     - 3.452
+     - 1.50
+     - 14.44
+     - 486.2
+   * - tt_27
+     - 3.505
+     - 0.76
+     - 13.91
+     - 401.5
+   * - tt_125
+     - 3.535
+     - 0.27
+     - 12.70
+     - 359.1
+   * - ss_m40
+     - 3.407
+     - 2.50
+     - 14.91
+     - 511.9
+   * - ss_27
+     - 3.501
+     - 1.12
+     - 14.41
+     - 416.1
+   * - ss_125
+     - 3.532
+     - 0.48
+     - 13.26
+     - 368.3
+   * - ff_m40
+     - 3.449
+     - 1.04
+     - 13.93
+     - 463.4
+   * - ff_27
+     - 3.501
+     - 0.47
+     - 13.42
+     - 387.8
+   * - ff_125
+     - 3.534
+     - 0.33
+     - 12.14
+     - 350.3
+   * - sf_m40
+     - 3.434
+     - 0.88
+     - 13.79
+     - 457.9
+   * - sf_27
+     - 3.483
+     - 0.37
+     - 13.37
+     - 383.1
+   * - sf_125
+     - 3.517
+     - 0.38
+     - 12.10
+     - 346.4
+   * - fs_m40
+     - 3.326
+     - 3.74
+     - 15.12
+     - 520.3
+   * - fs_27
+     - 3.510
+     - 1.34
+     - 14.48
+     - 421.5
+   * - fs_125
+     - 3.549
+     - 0.58
+     - 13.26
+     - 372.5
+
+Row l_ratio is met at all fifteen corners, least 3.326 at fs −40 °C, and the stretch row l_iq_shift at 3.74% at most. ``tail`` stands at 90 mV at fs −40 °C and lcode 3 in the sizing's model, where it stood at 21 to 27 mV, and MT keeps 0.902 of its reference there. The crossings have not been run on the resized core.
+
 Not done
 --------
 
-- The mismatch samples were run at tt −40 °C only, as signoff draws them. The spread was attributed on the schematic, not the extracted netlist.
+- On the design before the resize the mismatch samples were run at tt −40 °C only, as signoff draws them, and the spread was attributed on the schematic. The window study gives the resized core's samples at five corners.
 - The crossings ran at the top code that the sizing step chose for the spec's corners. The sizing does not take the crossings into its top code.

@@ -24,6 +24,348 @@ Near the top of the window the block has a second DC state, latched with one sid
 Runs
 ----
 
+Every figure of the resized core names one of these runs. The extracted netlist is the one that ``signoff extract signoff/dai.toml dai_core`` writes from the layout of the committed design file. The samples are seeds 1 to 30 of the corner's mismatch section, as signoff draws them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Run
+     - Command
+     - What it gives
+   * - R1
+     - ``dawn-gyrator window specs/dai.toml --core build/extracted/dai_core.spice --lcodes 0,1,2,3 --start 0.88 --stop 1.05 --step 0.005``
+     - extracted window at the fifteen corners
+   * - R2
+     - ``dawn-gyrator window specs/dai.toml --core build/extracted/dai_core.spice --corner tt_m40 --samples 30 --lcodes 0,3 --start 0.885 --stop 1.05 --step 0.005``
+     - extracted window on 30 samples at tt −40 °C
+   * - R3
+     - R2 with ``--corner fs_m40``, and the same with ``--corner sf_125``
+     - the same at the corners of the least stable_to and the greatest q_start of R1
+   * - R4
+     - ``dawn-gyrator samples specs/dai.toml --core build/extracted/dai_core.spice``
+     - extracted window on 30 samples at ff 125 °C and ss −40 °C, the sizing's binding corners, committed as ``specs/dai_core.samples.toml``
+   * - R5
+     - ``dawn-gyrator window specs/dai.toml --corner ss_m40 --samples 30 --lcodes 0,3 --start 0.86 --stop 1.03 --step 0.005``
+     - schematic window on the same 30 seeds at ss −40 °C
+   * - R6
+     - ``dawn-gyrator draws specs/dai.toml --corner tt_m40``
+     - each device group's VT draws on the schematic against the kit's sigma
+   * - R7
+     - R6 with ``--core build/extracted/dai_core.spice``
+     - the same on the extracted netlist
+   * - R8
+     - ``dawn-gyrator budget specs/dai.toml --corner tt_m40 --offset-mv 2 --start 0.86 --stop 1.06 --core build/extracted/dai_core.spice``, and the same on the schematic with ``--start 0.84 --stop 1.04``
+     - variance budget on the extracted netlist and the schematic
+   * - R9
+     - R1 at IL codes 0 and 3 and R2, with ``--start 0.86 --stop 1.02``, on the core sized with three fingers per M1 island
+     - the attempt with larger M1, M3 and M2
+   * - R10
+     - ``signoff run signoff/dai.toml``
+     - the rows on the extracted netlist
+
+Window at the corners
+---------------------
+
+R1 gives the extracted window at each corner. The table holds the Lmax setting (lcode 0) and the highest IL code (lcode 3). The two middle codes lie between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - q_start, lcode 0
+     - stable_to, lcode 0
+     - q_start, lcode 3
+     - stable_to, lcode 3
+   * - tt_m40
+     - 0.9259
+     - 0.9916
+     - 0.9149
+     - 0.9849
+   * - tt_27
+     - 0.9290
+     - 0.9944
+     - 0.9137
+     - 0.9860
+   * - tt_125
+     - 0.9404
+     - 0.9979
+     - 0.9218
+     - 0.9893
+   * - ss_m40
+     - 0.9235
+     - 0.9895
+     - 0.9138
+     - 0.9832
+   * - ss_27
+     - 0.9259
+     - 0.9917
+     - 0.9109
+     - 0.9845
+   * - ss_125
+     - 0.9355
+     - 0.9953
+     - 0.9171
+     - 0.9866
+   * - ff_m40
+     - 0.9288
+     - 0.9946
+     - 0.9169
+     - 0.9865
+   * - ff_27
+     - 0.9328
+     - 0.9966
+     - 0.9172
+     - 0.9883
+   * - ff_125
+     - 0.9460
+     - 1.0005
+     - 0.9273
+     - 0.9915
+   * - sf_m40
+     - 0.9294
+     - 0.9952
+     - 0.9171
+     - 0.9869
+   * - sf_27
+     - 0.9330
+     - 0.9968
+     - 0.9168
+     - 0.9883
+   * - sf_125
+     - 0.9461
+     - 1.0008
+     - 0.9269
+     - 0.9916
+   * - fs_m40
+     - 0.9228
+     - 0.9887
+     - 0.9151
+     - 0.9832
+   * - fs_27
+     - 0.9258
+     - 0.9912
+     - 0.9115
+     - 0.9844
+   * - fs_125
+     - 0.9356
+     - 0.9952
+     - 0.9177
+     - 0.9867
+
+Over all four IL codes the corners share the window from r = 0.9461 (sf 125 °C, lcode 0) to 0.9832 (ss and fs −40 °C, lcode 3), 0.037 wide. Each corner on its own is 0.055 to 0.074 wide. At every IL code the Q edge is highest at 125 °C, and the stable edge is lowest at −40 °C at the slow-NMOS corners, where ``tail`` is lowest. The resize moved the cold corners' stable edge. At lcode 3 that of fs −40 °C now lies only 0.0017 under that of tt −40 °C. Before the resize it dropped by 0.035 at −40 °C at that code, as ``tail`` stood at 21 to 27 mV, where it now stands at 90 mV.
+
+Extraction lifts both edges against the schematic (note *Sizing dai_core from the spec file*), the Q edge by 0.018 to 0.021 and the stable edge by 0.007 to 0.009, so the extracted window is 0.012 narrower than the schematic's 0.049.
+
+Where the spread comes from
+---------------------------
+
+Before the resize the extracted samples spread about twice as wide as the schematic's. We checked first whether the extracted devices draw the kit's mismatch as the schematic's do. The kit's only mismatch term in sky130A is a VT shift, ``delvto``, of sw_mm_vth0 times a unit Gaussian over the square root of l·w·mult, one draw per instance. The extracted netlist holds each finger as an instance of the same w and l as the schematic's, with no mult, and Magic swaps the source and drain of some fingers.
+
+R6 and R7 read ``delvto`` of every instance on each seed and compare the sd of each group's mean shift with the kit's sigma for the group's size, and the sd of each instance's shift with that of one finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Netlist
+     - Group sd over kit sigma
+     - Instance sd over kit sigma
+     - Groups outside the 99% band
+   * - schematic (R6)
+     - 0.874 to 1.085
+     - 0.929 to 1.079
+     - none
+   * - extracted (R7)
+     - 0.807 to 1.173
+     - 0.826 to 1.124
+     - none
+
+For 30 seeds the band is 0.673 to 1.343. Every instance draws on its own, with the sigma of its size, on both netlists. The extracted netlist lists the instances in another order than the schematic, so a seed gives each device another draw there and sample N of one netlist is not sample N of the other. Only the statistics compare. The doubling is therefore not an artefact of how extracted devices enter the mismatch model.
+
+The samples whose window lies highest are those with the largest VT difference between M1a and M1b, or M3a and M3b. R7 gives sample 8 a mean M1a − M1b of −11.4 mV, the largest of the 30 seeds and 2.9 times its sigma, and M3a − M3b of +4.4 mV. Sample 8 has the greatest q_start at all five corners drawn. Samples 6 and 3 follow at tt −40 °C with M1a − M1b of +8.8 mV and M3a − M3b of −9.6 mV. A difference of either sign moves the window up, as a second-order effect of the node-2 imbalance that the first design's study found. The mirrors ML and MP, whose groups draw at most 1.5 mV, move the window up or down with the sign of their offset.
+
+R5 draws the same seeds on the schematic at ss −40 °C. There the Q edge spreads with an sd of 0.0099 at lcode 0 and 0.0081 at lcode 3, against 0.0116 and 0.0095 on the extracted netlist (R4), and the stable edge with 0.0090 and 0.0066 against 0.0088 and 0.0061. On the resized core the extracted spread is at most 1.2 times the schematic's. We did not run the first design again to find what doubled its spread there. Its ``tail`` stood at 21 to 27 mV at the cold corners and MT was out of saturation, which the resize removed, but no run ties the two.
+
+R8 shifts each group's VT by ±2 mV at tt −40 °C and lcode 0. To first order both edges have a sigma of 0.0063 to 0.0067 on either netlist, from the ratio mirrors ML and MP and their references MLr and MPr most, then MT and its reference. M1, M3 and M2 add under 0.0004 each to first order. Their bend, the mean shift that a squared offset gives, is 0.0004 to 0.0007 per group on the Q edge, and the whole mean shift is 0.0041 on the Q edge and 0.0028 on the stable edge on the extracted netlist, against 0.0025 and 0.0011 on the schematic. The samples of R2 spread with 0.0118 and 0.0092, wider than the first-order figures. We read the excess as this second-order term of the M1, M3 and M2 differences, which is larger on the extracted netlist and which sample 8 shows. The spread is therefore physical. The kit draws the same on both netlists, and the extracted core is more sensitive to the node-2 imbalance.
+
+Window under mismatch
+---------------------
+
+R2, R3 and R4 draw the 30 samples on the extracted netlist at five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 19 18 19 18
+
+   * - Corner, IL code
+     - Run
+     - q_start mean, sd
+     - q_start greatest
+     - stable_to mean, sd
+     - stable_to least
+   * - tt_m40, lcode 0
+     - R2
+     - 0.9338, 0.0118
+     - 0.9725 (sample 8)
+     - 0.9976, 0.0092
+     - 0.9812 (sample 4)
+   * - tt_m40, lcode 3
+     - R2
+     - 0.9214, 0.0100
+     - 0.9552 (sample 8)
+     - 0.9894, 0.0070
+     - 0.9770 (sample 4)
+   * - fs_m40, lcode 0
+     - R3
+     - 0.9305, 0.0115
+     - 0.9679 (sample 8)
+     - 0.9938, 0.0086
+     - 0.9782 (sample 4)
+   * - fs_m40, lcode 3
+     - R3
+     - 0.9209, 0.0091
+     - 0.9507 (sample 8)
+     - 0.9865, 0.0058
+     - 0.9754 (sample 4)
+   * - sf_125, lcode 0
+     - R3
+     - 0.9500, 0.0059
+     - 0.9686 (sample 8)
+     - 1.0040, 0.0049
+     - 0.9952 (sample 4)
+   * - sf_125, lcode 3
+     - R3
+     - 0.9303, 0.0051
+     - 0.9471 (sample 8)
+     - 0.9943, 0.0038
+     - 0.9875 (sample 4)
+   * - ff_125, lcode 0
+     - R4
+     - 0.9499, 0.0058
+     - 0.9681 (sample 8)
+     - 1.0037, 0.0049
+     - 0.9950 (sample 4)
+   * - ff_125, lcode 3
+     - R4
+     - 0.9307, 0.0050
+     - 0.9473 (sample 8)
+     - 0.9942, 0.0038
+     - 0.9874 (sample 4)
+   * - ss_m40, lcode 0
+     - R4
+     - 0.9313, 0.0116
+     - 0.9690 (sample 8)
+     - 0.9948, 0.0088
+     - 0.9792 (sample 4)
+   * - ss_m40, lcode 3
+     - R4
+     - 0.9199, 0.0095
+     - 0.9514 (sample 8)
+     - 0.9868, 0.0061
+     - 0.9754 (sample 4)
+
+The samples lift both edges over the nominal window of R1 on average, the Q edge by 0.003 to 0.008 and the stable edge by 0.003 to 0.006. The spread is about twice as wide at −40 °C as at 125 °C. Every sample's own window is 0.049 wide or more at every corner drawn, but the windows move together, so the samples share only 0.9725 to 0.9770 at tt −40 °C and 0.9514 to 0.9754 at ss −40 °C over both IL codes.
+
+Top code
+--------
+
+The sizing sets the top code at r = 0.972, the middle of its missed window budget. At that code the margins to the samples are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Edge against r = 0.972
+     - Margin
+     - Where
+   * - least stable_to of the corners (R1)
+     - 0.0112
+     - ss_m40 and fs_m40, lcode 3
+   * - greatest q_start of the corners (R1)
+     - 0.0259
+     - sf_125, lcode 0
+   * - least stable_to of the samples (R2 to R4)
+     - 0.0034
+     - sample 4 at ss_m40 and fs_m40, lcode 3
+   * - greatest q_start of the samples (R2 to R4)
+     - −0.0005
+     - sample 8 at tt_m40, lcode 0
+
+No sample is unstable at the top code at any of the five corners drawn. Sample 8 at tt −40 °C and lcode 0 reaches Q = 10 only at r = 0.9725, 0.0005 above the top code, and signoff finds it at Q = 9.969 there. At the other four corners every sample reaches Q = 10 at the top code. The IL DAC and the replica of the block add their own ratio error, which these runs on the core's testbench do not hold.
+
+Attempts on row q_peak_mc
+-------------------------
+
+Row q_peak_mc needs every sample's Q edge under the top code at tt −40 °C, and row re_zin_min_mc every sample's stable edge above it. With one window per sample the two rows ask the samples to share a window, and the top code to lie in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 46
+
+   * - Design and top code
+     - Runs
+     - Samples below Q = 10 at tt −40 °C
+   * - First design, top code 1.02
+     - W2, S1
+     - 2 of 30 on the draws of W2, 3 of 30 on signoff's draws after the references left the core
+   * - First design, top code 0.99 from the least stable edge less 3σ(r)
+     - S1
+     - 10 of 30, least Q 8.554
+   * - Resized core, top code 0.972 from the extracted samples
+     - R2, R10
+     - 1 of 30, sample 8 at Q = 9.969
+   * - Resized core with three fingers per M1 island, IL = 1.45 µA, MiM halves of 4.0 µm
+     - R9
+     - none at a top code from 0.9483 to 0.9628, but the corners share only 0.025
+
+R9 sized the core with M1's fingers held at three per island by a local change to the sizing step that was not kept, and ran its extracted netlist. Its 30 samples at tt −40 °C spread less, with the Q edge's sd at 0.0087 against 0.0118, since the larger M1 and M3 draw smaller VT differences between the halves. They share r = 0.9483 (sample 5) to 0.9628 (sample 18) over both IL codes, 0.0145 wide against 0.0045 for the committed design. The wider M1 costs the corners, whose shared window narrows from 0.037 to 0.025 (0.9460 at sf 125 °C to 0.9706 at ss and fs −40 °C), and the self-resonance falls from 31.3 to 28.5 MHz in the model. Mismatch at the corners that bind the window narrows it further, on the committed design by 0.023 at the Q edge and 0.008 at the stable edge (R4 against R1), and we did not draw the larger core's samples there. The window shared by all corners and samples is therefore not shown to be wider, and the sizing keeps the fewest fingers that hold ``tail`` up. With four fingers per island the Q at the provisional top code fell to 9.78 at ff 125 °C in the model, and the sizing refused it.
+
+Rows at sign-off
+----------------
+
+R10 runs the ``zin`` bench, which searches every code upward and repeats the lowest, and the ``stab`` bench at the top code at every IL code, on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Row
+     - Least figure
+     - Verdict
+   * - ``re_zin_min``
+     - 114.4 Ω at fs_27
+     - met at all fifteen corners
+   * - ``re_zin_min_mc``
+     - 52.8 Ω on sample 4
+     - met on all 30 samples
+   * - ``q_peak``
+     - 12.10 at sf_125
+     - met at all fifteen corners
+   * - ``q_peak_mc``
+     - 9.969 on sample 8
+     - 1 of 30 below 10, listed in ``signoff/pending``
+   * - ``l_ratio``
+     - 3.326 at fs_m40
+     - met at all fifteen corners
+   * - stretch row ``l_iq_shift``
+     - 3.74% at fs_m40 at most
+     - met
+   * - stretch row ``l_sigma``
+     - 0.0531
+     - missed against 0.05, listed in ``signoff/pending``
+
+Fault ``m2_double_width`` doubles the M2 width after the sizing. The ``stab`` bench then finds Re(Zin) at or below zero at all fifteen corners, so row ``re_zin_min`` fails as the fault asks.
+
+The first design
+----------------
+
+The sections below are the study of the design before the resize, at main 572d84c and earlier, with one 2/0.5 µm M1 finger in each of two islands per side, M2 of two 1/0.35 µm units and the top code at 1.02 and then 0.99. Its runs W1 to W5, B1, P1, P2 and S1 ran on that design and its layout.
+
+Runs of the first design
+~~~~~~~~~~~~~~~~~~~~~~~~
+
 Every figure below names one of these runs. All are from this design file unless a change is named, and the extracted netlist is the one ``signoff extract signoff/dai.toml dai_core`` writes from the current layout.
 
 .. list-table::
@@ -62,12 +404,12 @@ Every figure below names one of these runs. All are from this design file unless
      - the rows on the extracted netlist
 
 Power-up check
---------------
+~~~~~~~~~~~~~~
 
 P1 and P2 ran all sixteen IQ codes at the Lmax setting on the extracted netlist. At every code the operating point that the benches use and the state at the end of the 300 µs ramp run agree to 4 µV or better on ``inp``, ``inn``, ``n2a``, ``n2b`` and ``tail``, at fs −40 °C and on samples 13 and 24 at tt −40 °C. The benches therefore judge the state that the block powers up in.
 
 Window at the corners
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 W1 gives the extracted window at each corner. The table holds the Lmax setting (lcode 0) and the highest IL code (lcode 3). The two middle codes lie between them.
 
@@ -159,7 +501,7 @@ W1 gives the extracted window at each corner. The table holds the Lmax setting (
 Over all four IL codes the corners share the window from r = 0.9860 (sf 125 °C, lcode 3) to 1.0256 (fs −40 °C, lcode 3), 0.040 wide. Each corner on its own is 0.046 to 0.096 wide. At lcode 0 neither edge moves more than 0.008 from −40 to 125 °C at any process; at lcode 3 the upper edge of ss and fs drops by 0.033 and 0.035 at −40 °C. The upper edge at fs −40 °C sits lowest because ``tail`` is only about 55 mV there, so MT falls out of saturation. An operating-point probe of the schematic at r = 1, which we did not keep as a command, gave M2 16% below IL there. That lowers M1 and M2 together, which the node-1 balance allows, but it moves the window. Twice and three times the MT width won back only about 1% of it, since MT is already near weak inversion.
 
 Window under mismatch
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 W2 and W4 draw seeds 1 to 30 of the tt corner's mismatch at −40 °C, where signoff runs the mismatch rows.
 
@@ -201,7 +543,7 @@ W2 and W4 draw seeds 1 to 30 of the tt corner's mismatch at −40 °C, where sig
 On the extracted netlist the samples lift both edges on average, q_start by 0.011 and stable_to by 0.009 over the nominal tt −40 °C window of W1, and the spread of q_start is twice the schematic's. The samples whose window lies highest carry the largest node-2 imbalance. P2 gives n2a − n2b of −19.4 mV at the top code on sample 13, whose q_start is the highest, against 0.3 mV on sample 24, which sits near the middle. An operating-point probe of all 30 samples at r = 1, which we did not keep as a command, put the imbalance's sd at 9.9 mV on the extracted netlist and 8.4 mV on the schematic, and its largest values on samples 2, 13 and 16. Node 2 has almost no net conductance by design (gm3 ≈ gm1), so VT mismatch between M1a and M1b or M3a and M3b shifts it by tens of millivolts, the two halves then run at different currents, and Q falls whichever way the imbalance goes. That effect is of second order and does not show in a first-order budget.
 
 Variance budget
----------------
+~~~~~~~~~~~~~~~
 
 B1 shifted each group by ±5 mV on the schematic at tt −40 °C, lcode 0. The kit's sigma is for the group's size, from Avt of 5.456 mV·µm for nfet_01v8_lvt, 3.356 mV·µm for nfet_01v8 with the card's size factor and 5.856 mV·µm for pfet_01v8.
 
@@ -267,7 +609,7 @@ B1 shifted each group by ±5 mV on the schematic at tt −40 °C, lcode 0. The k
 The ratio mirrors ML and MP set the spread, their references most, since a reference error moves both halves. M1, M2 and M3 add nothing to first order and only the mean shift. Against W4 on the schematic the budget gives q_start σ of 0.0067 for a sample sd of 0.0080, and stable_to σ of 0.0075 for 0.0077. It puts the mean shift of q_start at 0.0045 where the samples give 0.0035 over the nominal window of W3, and of stable_to at 0.0023 for 0.0032. On the extracted netlist the mean shift and the sd are about twice as large (W2), while the imbalance itself is nearly the same. We read this as the extracted port having less Q in hand, so that the same imbalance costs more of it. The budget does not cover that, and the extracted samples are the figure to size against.
 
 Design changes and attempts
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran each change below on the extracted netlist of its own layout, or on the schematic where the layout was not drawn, with the command of the run named and the one change made in the design file or netlist. All but the second row ran while the power-up transient still took 50 ns steps over 100 µs. On the design file the two settings gave W1 edges within 0.0006 of each other.
 
@@ -294,9 +636,9 @@ We ran each change below on the extracted netlist of its own layout, or on the s
 The M2 body tie is the change that holds. Its slope factor then follows M1's, and the balance G1 = 0 no longer drifts as ``tail`` rises with temperature. The M2 row moved into the core's deep n-well as a seventh isolated p-well on ``tail``, which is a common-mode node, and the cell stays at 78.95 × 59.53 µm.
 
 Top code and step
------------------
+~~~~~~~~~~~~~~~~~
 
-The sizing step of the note *Sizing dai_core from the spec file* now sets the top code, at 0.99 for the sized design, as the least stable edge of the corners on the schematic less 3σ(r). The rest of this note was written with the top code at 1.02 on the starting design, and its figures are for that design. At 0.99 row q_peak_mc has 10 of 30 samples below Q = 10, and no sample is unstable at tt −40 °C.
+The sizing step of the first design set the top code at 0.99 as the least stable edge of the corners on the schematic less 3σ(r). The rest of this part was written with the top code at 1.02 on the starting design, and its figures are for that design. At 0.99 row q_peak_mc has 10 of 30 samples below Q = 10, and no sample is unstable at tt −40 °C.
 
 We set the top IQ code, qcode 15, to r = 1.02, and the step to 0.01, so that qcode 0 is r = 0.87. The IQ DAC of the whole block takes that range and step.
 
@@ -323,7 +665,7 @@ We set the top IQ code, qcode 15, to r = 1.02, and the step to 0.01, so that qco
 Every corner is stable at the top code and reaches Q ≥ 10 at it, and so does every sample but 13 and 16. The code cannot rise far enough for them, as fs −40 °C at lcode 3 would then go unstable. Raising it to 1.025 would leave 0.0006 of margin there and still miss sample 13. Each sample's best code in S1 is the top code itself, because Q rises with r up to the edge. The codes below the top serve a chip that is unstable at the top code, and lower Q where the application wants less peaking.
 
 Mismatch at the edge corners
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Signoff draws mismatch at tt −40 °C only. W5 draws the same 30 seeds at fs −40 °C, where the corners' stable edge is lowest, and at sf 125 °C, where their Q edge is highest, on the extracted netlist.
 
@@ -355,7 +697,7 @@ Signoff draws mismatch at tt −40 °C only. W5 draws the same 30 seeds at fs �
 At fs −40 °C two samples go unstable at the top code at the highest IL code. Signoff does not see this, as its mismatch rows run at tt −40 °C, but a chip team must: the top code is not stable on every chip at that corner. Lowering it to 1.015 would still leave sample 5 on the edge there and would drop a third tt sample, sample 2, below Q = 10.
 
 Rows at sign-off
-----------------
+~~~~~~~~~~~~~~~~
 
 S1 runs the ``zin`` bench, which searches every code upward and repeats the lowest, and the ``stab`` bench at the top code at every IL code.
 
@@ -386,6 +728,7 @@ Fault ``m2_double_width`` doubles the M2 width. The block then powers up latched
 Open
 ----
 
-- Row ``q_peak_mc`` misses on two samples of the draws above and on three of the present draws. Closing it needs less node-2 imbalance, from larger M1 and M3 at the same W/L, which adds to C1 and C2 and takes from the self-resonance and the MiM's share of C2, or more headroom for MT at fs −40 °C. Neither has been tried.
-- The window is searched with the testbench's ideal references. The IQ DAC and the replica of the whole block add their own ratio error, which this budget does not hold.
-- At fs −40 °C and lcode 3, 2 of 30 samples are unstable at the top code (W5). Widening the window at that corner needs more headroom for MT, which none of the attempts above gave. Mismatch at the other corners has not been run.
+- Row q_peak_mc misses on sample 8 of the resized core at tt −40 °C, by 0.0005 in r. Its window lies highest at all five corners drawn, from the largest M1 imbalance of the 30 seeds. The attempts above are recorded, and the row stays in ``signoff/pending`` with its figure.
+- The sizing's window budget is missed by 0.0234, and the first chip's core is sized with ``--accept-window-miss``.
+- The window is searched with the testbench's ideal references. The IQ DAC and the replica of the block add their own ratio error, which this budget does not hold yet.
+- Mismatch has been drawn at five of the fifteen corners on the extracted netlist.

@@ -51,7 +51,7 @@ Steps
 1. **Tables.** The device tables of the six units and the MiM's capacitance at every corner, from the cache under ``build/tables`` when it is current.
 2. **ILmin, M1 and MiM.** For IL from 0.5 µA upward in 0.05 µA steps, the tool counts M1's fingers by the rule above and sizes the MiM for the spec's L target at tt 27 °C, at the Lmax setting and r = 1, rounded up to 0.1 µm. It starts at the first IL whose MiM is at least 2.0 µm square, and from there takes the least IL whose modelled window holds the window budget with the model's σ(r). The window widens with IL, as the MiM takes a larger share of C2 against M1's capacitances. The scan stops at the first IL that misses the current or overdrive budget, and then takes the IL whose modelled window was widest.
 3. **Screen.** Before any simulation the modelled window shared by the corners, less only the DACs' 0.6 of a code step, must leave something. A spec that fails here, or whose modelled Q never reaches the spec's q_peak below the stable edge, is refused with the budget and its figure. The model's σ(r) is provisional and its window is narrower than the schematic's, so a miss of the full window budget by the model is reported and left to the simulated window.
-4. **Window.** For each corner and IL code the tool simulates the schematic's ``zin`` setting on a grid of r 0.005 apart, from 0.03 below the modelled Q edge to 0.03 above the modelled stable edge. ``q_start`` is the first r whose peak Q reaches the spec's q_peak and ``stable_to`` the last r before Re(Zin) reaches zero below three times the self-resonance, both interpolated between grid points. Each run is cached under ``build/dai/search/cache`` with a key of the netlist, the deck, the corner and the kit. The corner of the greatest ``q_start`` and the corner of the least ``stable_to`` are the binding corners, written to ``build/dai/window.toml``.
+4. **Window.** For each corner and IL code the tool simulates the schematic's ``zin`` setting on a grid of r 0.005 apart, from 0.03 below the modelled Q edge to 0.03 above the modelled stable edge. ``q_start`` is the first r whose peak Q reaches the spec's q_peak and ``stable_to`` the last r before Re(Zin) reaches zero below three times the self-resonance, both interpolated between grid points. When an edge lies off the grid, the grid moves out by 0.03 on that side and the run is repeated, three times at most. Each run is cached under ``build/dai/search/cache`` with a key of the netlist, the deck, the corner and the kit. The corner of the greatest ``q_start`` and the corner of the least ``stable_to`` are the binding corners, written to ``build/dai/window.toml``.
 5. **Spread.** ``dawn-gyrator samples SPEC --core NETLIST`` runs 30 mismatch samples of the extracted core at the two binding corners and IL codes 0 and 3, each on a grid about the extracted netlist's own edges, and writes ``build/dai/samples.toml``. The committed copy is ``specs/dai_core.samples.toml``, which the spec file names in its field ``samples``. The sizing reads from it each edge's greatest standard deviation and the mean shift of each edge against the schematic's at the same corner and IL code, taken the way that narrows the window. A samples file of another core, or one that lacks a binding corner, is refused. Without one, ``size`` stops before the window simulation unless ``--provisional`` asks for the model's σ(r) in its place.
 6. **Top code.** The window budget takes 2.5 σ of each edge and 0.6 of the 0.01 code step off the shared window after the shifts. The top code is the middle of what is left, rounded to 0.001. When nothing is left the sizing is refused with the window budget and its figure, unless ``--accept-window-miss`` asks it to write the middle of the missed window and mark the budget as missed.
 7. **Budgets.** The tool checks the sized core against the budgets below and refuses it, naming the budget, if one is missed.
@@ -90,15 +90,15 @@ Budgets
      - the shared window less the window budget, modelled before the simulation and simulated after it
      - at least 0
    * - Q
-     - modelled peak Q at the top code at the Lmax setting, least over corners
-     - the spec's q_peak
+     - the top code less the greatest simulated q_start over corners and IL codes
+     - at least 0
 
-MT's current over its reference at the top code is printed beside the budgets against a share of 0.95. The area check is only a lower bound. Row ``area`` judges the drawn block.
+MT's current over its reference at the top code is printed beside the budgets against a share of 0.95. The model's Q edge lies 0.014 to 0.020 above the schematic's, so Q at the top code is judged on the simulated edges. The area check is only a lower bound. Row ``area`` judges the drawn block.
 
 Results
 -------
 
-``dawn-gyrator size specs/dai.toml`` gave the design below. The run took 180 s for its 60 simulations with the device tables cached, and 38 s again with the search cached.
+``dawn-gyrator size specs/dai.toml --accept-window-miss`` gave the design below from the committed samples file. The run took 49 s with the device tables and the 60 window runs cached. Without the cache the 60 runs take about 3 minutes on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -106,21 +106,27 @@ Results
 
    * - Choice
      - Sized
-     - Starting design before
+     - Design before the resize
    * - ILmin at 27 °C
+     - 1.45 µA
      - 1.30 µA
-     - 1.35 µA
-   * - M1, M3, M2, MT, ML, MP
-     - the same units and counts
-     - the same
+   * - M1 per side
+     - two islands of two 2/0.5 µm fingers
+     - one 2/0.5 µm finger in each of two islands
+   * - M3 per side
+     - one island of four 2/0.5 µm fingers
+     - one island of two fingers
+   * - M2 per side
+     - M1's unit and count
+     - two 1/0.35 µm units
    * - MiM halves
+     - 4.1 × 4.1 µm
      - 3.6 × 3.6 µm
-     - 3.8 × 3.8 µm
    * - top code r
+     - 0.972
      - 0.99
-     - 1.02
 
-At IL = 1.25 µA the MiM would have been 0.699 of L at its lowest. One M1 unit per side gives 0.742 of the weak-inversion gm/ID at 1.35 µA and leaves MT too little headroom.
+The IL scan started at 1.05 µA, the first IL whose MiM for 400 µH is at least 2 µm square. Its modelled window less the window budget rose with IL from −0.0371 at 1.05 µA to −0.0026 at 1.45 µA, where the overdrive of MP reached 0.2952 V. At 1.5 µA it would pass 0.3 V, and the scan stopped there. So 1.45 µA is the IL of the widest modelled window, and the model's miss is left to the simulated window. Two fingers per island is the fewest that holds ``tail`` 4 UT up at fs −40 °C and lcode 3.
 
 .. list-table::
    :header-rows: 1
@@ -130,124 +136,54 @@ At IL = 1.25 µA the MiM would have been 0.699 of L at its lowest. One M1 unit p
      - Figure, worst corner
      - Limit
    * - current
-     - 17.44 µA (125 °C)
+     - 18.89 µA (tt_125)
      - 20 µA
-   * - headroom, MT's share
-     - 0.588 (fs_m40, lcode 3, ``tail`` at 21 mV)
-     - 0.5
-   * - MiM share
-     - 0.706 (ff_m40)
-     - 0.7
-   * - open-MiM L
-     - 176 µH (fs_m40)
-     - 200 µH
-   * - peak Q at the top code
-     - 10.86 (sf_m40)
-     - 10
+   * - overdrive of ML and MP
+     - 0.2952 V (MPa, tt_27)
+     - 0.3 V
+   * - headroom, V(tail)/UT at the top code
+     - 4.47 (fs_m40, lcode 3, ``tail`` at 90 mV)
+     - 4
    * - C1
-     - 59.8 fF (ss_125)
+     - 99.6 fF (fs_125)
      - 150 fF
-   * - self-resonance
-     - 37.9 MHz (fs_m40)
-     - 20 MHz
+   * - self-resonance, and the cold-corner guard
+     - 31.3 MHz (fs_m40)
+     - 20 MHz, and 23.5 MHz at −40 °C
    * - area, gates and MiM
-     - 673 µm²
+     - 695 µm²
      - 10000 µm²
-   * - σ(r)
-     - 0.0083
-     - 0.01
+   * - window, modelled window less the DACs' tolerance
+     - 0.0368
+     - 0
+   * - window, simulated
+     - −0.0234, missed and accepted
+     - 0
+   * - Q, top code over the greatest simulated q_start
+     - 0.0463 (ff_125, lcode 0)
+     - 0
 
-The least stable edge is 1.0200 at fs −40 °C and lcode 3, where ``tail`` sits near 1 UT and MT falls out of saturation. The next lowest are 1.0250 and 1.0300 at the same corner's lcodes 2 and 1. Less 3σ(r) = 0.0249 that leaves 0.9951, so the top code is 0.99. The model's edges lie 0 to 0.0105 above the simulated ones over all 60 runs.
+The schematic's corners share the window from q_start 0.9257 (ff_125, lcode 0) to stable_to 0.9751 (ss_m40, lcode 3), 0.049 wide. The samples file lifts the Q edge by 0.0262 and the stable edge by 0.0101 on average, and gives the edges a greatest standard deviation of 0.0116 and 0.0088, both at ss_m40, lcode 0. The budget of 2.5 σ on each edge and 0.6 of a code step then asks for 0.0571 more than the shifted window holds, by 0.0234. The top code 0.972 is the middle of the missed window. MT keeps 0.902 of its reference at fs −40 °C and lcode 3 at that code, against the plan's 0.95, which is printed as not met. The mirror's output conductance between its reference's VGS and the 90 mV of ``tail`` sets it, and a longer or wider MT did not reach 0.95 in schematic probes that we did not keep as commands.
+
+The model puts the Q edge 0.0142 to 0.0197 and the stable edge 0.0019 to 0.0106 above the simulated ones over the 60 runs, so the modelled window is narrower than the simulated one.
 
 Against signoff
 ---------------
 
-The run ``signoff run signoff/dai.toml`` on the sized design compared the ``zin`` bench's fitted L on the extracted netlist with the prediction at the code that the bench chose.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - L fitted (µH)
-     - l_fit_error_pct
-     - peak Q
-   * - tt_m40
-     - 503.6
-     - 0.51
-     - 10.94
-   * - tt_27
-     - 403.3
-     - 0.49
-     - 11.51
-   * - tt_125
-     - 353.7
-     - 0.05
-     - 11.27
-   * - ss_m40
-     - 555.6
-     - 1.33
-     - 10.84
-   * - ss_27
-     - 422.6
-     - 0.13
-     - 11.46
-   * - ss_125
-     - 365.2
-     - 0.10
-     - 11.35
-   * - ff_m40
-     - 474.1
-     - 1.11
-     - 10.97
-   * - ff_27
-     - 386.6
-     - 0.54
-     - 11.48
-   * - ff_125
-     - 343.1
-     - 2.60
-     - 11.12
-   * - sf_m40
-     - 468.5
-     - 1.21
-     - 10.49
-   * - sf_27
-     - 382.7
-     - 0.57
-     - 11.01
-   * - sf_125
-     - 340.1
-     - 3.52
-     - 10.73
-   * - fs_m40
-     - 611.1
-     - 2.45
-     - 11.35
-   * - fs_27
-     - 429.3
-     - 0.14
-     - 11.98
-   * - fs_125
-     - 368.7
-     - 0.07
-     - 11.78
-
-The peak Q here is that of the Lmax setting alone. The bench has since judged both ends of the IL range (note *The L range, the IQ sweep and the crossings*). Row ``l_fit_error`` is met at every corner, at most 3.52% against 25%. Rows total_current, q_peak, srf_lmax, re_zin_min, re_zin_min_mc, l_target, l_tran_error, startup and startup_current are met in the same run, and the four faults are caught. Fault ``m2_double_width`` now doubles M2's width in the design file that the sizing writes, after the top code has been found at the width chosen.
-
-The lower top code costs Q under mismatch. Row ``q_peak_mc`` at tt −40 °C has 10 of 30 extracted samples below Q = 10, least 8.554 on sample 7, where the top code of 1.02 left 3. The top code now keeps 3σ(r) from the stable edge at every corner, where 1.02 left 0.0056 at fs −40 °C and two samples unstable there. The window between the samples' Q edge and the corners' stable edge is narrower than 3σ(r) on both sides, so no top code meets both. L's sigma over mean in the same samples fell to 0.0684 from 0.0996.
+Run R10 of the window study, ``signoff run signoff/dai.toml`` on this design, compared the ``zin`` bench's fitted L on the extracted netlist with the prediction at the code that the bench chose. Row ``l_fit_error`` is met at every corner, from 0.03% at ss_125 to 5.55% at sf_125 against 25%. Rows l_ratio (3.326 at least, at fs_m40), q_peak, srf_lmax, re_zin_min, re_zin_min_mc, l_target, l_tran_error, total_current, startup and startup_current are met in the same run, and the five faults are caught. Row q_peak_mc misses on sample 8 alone, at 9.969, and the window study gives the cause and the attempts.
 
 Special cases
 -------------
 
-- A spec whose budgets cannot be met is refused with the budget's name, its worst figure and where. ``tests/test_sizing.py`` sets each limit just past the sized design's figure and checks the refusal.
-- When no IL on the grid gives the MiM its share, or no M1 count meets both of its rules, the tool refuses with the rule it could not meet.
-- A stable edge outside the 17-point grid stops the sizing, with the side on which it lies.
+- A spec whose budgets cannot be met is refused with the budget's name, its worst figure and where. ``tests/test_sizing.py`` sets each limit just past the sized design's figure and checks the refusal, and refuses a 4 µA current budget and a q_peak of 40 with no simulation run.
+- When no IL on the grid reaches the L target with a drawable MiM, or no M1 count meets both of its rules, the tool refuses with the rule it could not meet.
+- A window edge still off the grid after three moves stops the sizing, naming the corner, the IL code and the side.
+- A samples file drawn for another core, garbled, or without a binding corner is refused, and a spec with no samples file is refused before the window simulation unless ``--provisional`` is given.
 - ``dawn-gyrator build`` without a sized design file stops and asks for ``dawn-gyrator size``. ``--design`` builds from another design file, which the tests use.
 
 Not done
 --------
 
-- ``dai_bias`` and the trim cell's legs, feed and trim diode keep hand-set design files. The IL DAC is drawn for IL = 1.35 µA at 27 °C, so the block runs its core about 4% above the sized ILmin.
-- The sizing does not model the trim cell's DAC error, which the note *The trim cell dai_trim and the block dai* gives.
-- The crossings with the MiM and resistor corners have not been run.
+- ``dai_bias`` and the trim cell's legs, feed and trim diode keep hand-set design files. The IL DAC is drawn for IL = 1.35 µA at 27 °C, about 7% under the sized ILmin.
+- The spread comes from the core's testbench references, not the block's own references and DACs.
+- The crossings with the MiM and resistor corners have not been run on the resized core.

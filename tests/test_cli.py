@@ -122,7 +122,7 @@ def test_predict_without_a_sized_design_is_refused(capsys, tmp_path):
 def test_check(capsys):
     code, out, _ = run(capsys, "check", SPEC)
     assert code == 0
-    assert out == f"{SPEC}: dai on sky130A, L target 400 uH, 20 uA budget, 1 corners\n"
+    assert out == f"{SPEC}: dai on sky130A, L target 400 uH, 20 uA budget, 1 corner\n"
 
 
 # SIZING AND TABLES
@@ -172,10 +172,13 @@ def test_samples_of_the_sized_core(sized, workspace, capsys, tmp_path):
     assert [(entry["corner"], entry["lcode"], len(entry["q_start"])) for entry in runs] == [("tt_27", 0, 2)]
 
 
-def test_samples_need_two_or_more(sized, workspace, capsys):
-    code, _, err = run(capsys, "samples", SPEC, "--core", DESIGN, "--samples", "1", "--out", str(workspace))
+def test_samples_need_two_or_more(sized, workspace, capsys, tmp_path):
+    assert sized[0] == 0, sized[2]
+    core = tmp_path / "dai_core.spice"
+    core.write_text(render_core(load_design(workspace / "dai" / "dai_core.design.toml")))
+    code, _, err = run(capsys, "samples", SPEC, "--core", str(core), "--samples", "1", "--out", str(workspace))
     assert code == 2
-    assert "no .subckt dai_core" in err or "the spread needs 2 or more" in err
+    assert err == "dawn-gyrator: --samples is 1; the spread needs 2 or more\n"
 
 
 def test_size_refuses_another_kit(capsys, tmp_path):
@@ -198,8 +201,8 @@ def test_predict_repeats_the_sizing_prediction(sized, workspace, capsys):
 def test_tables(workspace, capsys):
     code, out, _ = run(capsys, "tables", SPEC, *WORKERS, "--out", str(workspace))
     assert code == 0
-    assert re.search(rf"(?m)^5 tables in {re.escape(str(workspace / 'tables'))}, \d+ s$", out)
-    assert row(out, "nfet_01v8_lvt_w2_l0.5_diode")[1:3] == ["m1,m3", "tt_27"]
+    assert re.search(rf"(?m)^4 tables in {re.escape(str(workspace / 'tables'))}, \d+ s$", out)
+    assert row(out, "nfet_01v8_lvt_w2_l0.5_diode")[1:3] == ["m1,m3,m2", "tt_27"]
 
 
 # BUILD

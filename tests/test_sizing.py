@@ -127,6 +127,49 @@ def test_window_off_the_grid_fails(states, words):
         edges_from_states([1.0, 1.005, 1.01], states, 10, "case")
 
 
+def test_grid_moves_down_when_q_start_lies_below_it(monkeypatch):
+    grids = []
+
+    def first_below(design, corner, lcode, ratios, q_target, folder):
+        grids.append(ratios)
+        if len(grids) == 1:
+            raise sizing.OffGrid("case: start the grid lower", "below")
+        return 0.9, 0.98
+
+    monkeypatch.setattr(sizing, "grid_window", first_below)
+    assert sizing.simulated_window(None, None, 0, 0.95, 1.0, 10, "folder") == (0.9, 0.98)
+    assert grids[1][0] == pytest.approx(grids[0][0] - sizing.SEARCH_BELOW)
+    assert grids[1][-1] == pytest.approx(grids[0][-1], abs=1.01 * sizing.SEARCH_STEP)
+
+
+def test_grid_moves_up_when_stable_to_lies_above_it(monkeypatch):
+    grids = []
+
+    def first_above(design, corner, lcode, ratios, q_target, folder):
+        grids.append(ratios)
+        if len(grids) == 1:
+            raise sizing.OffGrid("case: the stable edge lies above the grid", "above")
+        return 0.9, 1.05
+
+    monkeypatch.setattr(sizing, "grid_window", first_above)
+    sizing.simulated_window(None, None, 0, 0.95, 1.0, 10, "folder")
+    assert grids[1][0] == pytest.approx(grids[0][0])
+    assert grids[1][-1] == pytest.approx(grids[0][-1] + sizing.SEARCH_ABOVE, abs=1.01 * sizing.SEARCH_STEP)
+
+
+def test_grid_moves_out_a_counted_number_of_times(monkeypatch):
+    calls = []
+
+    def always_below(design, corner, lcode, ratios, q_target, folder):
+        calls.append(ratios)
+        raise sizing.OffGrid("case: start the grid lower", "below")
+
+    monkeypatch.setattr(sizing, "grid_window", always_below)
+    with pytest.raises(SizingError, match="start the grid lower, after the grid moved out 3 times"):
+        sizing.simulated_window(None, None, 0, 0.95, 1.0, 10, "folder")
+    assert len(calls) == sizing.SEARCH_WIDENINGS + 1
+
+
 # SAMPLES FILE
 
 SAMPLED = [edge("fs_m40", 0, 0.910, 0.985), edge("fs_m40", 3, 0.905, 0.978), edge("sf_125", 0, 0.925, 0.995)]
@@ -274,6 +317,19 @@ def test_each_budget_just_past_its_limit_refuses(typical, monkeypatch, name):
         monkeypatch.setattr(sizing, constant, past * scale if scale else past / spec.srf_mhz)
     with pytest.raises(SizingError, match=f"^{re.escape(name)}.*missed"):
         sizing.check(sizing.final_budgets(spec, design, tables, mims))
+
+
+def test_q_budget_from_the_simulated_edges_just_past_and_inside(typical):
+    spec, tables, mims = typical
+    design = load_design(DESIGN)
+    top = design.trim.top_ratio
+    edges = [edge("tt_27", 0, top - 0.0001, 0.99), edge("tt_27", 3, top - 0.02, 0.98)]
+    for order in (edges, edges[::-1]):
+        budget = sizing.final_budgets(spec, design, tables, mims, order)[2]
+        assert budget.line() == "Q budget, top code over the greatest simulated q_start: 0.0001 at tt_27 lcode 0, at least 0"
+    past = [edge("tt_27", 0, top + 0.0001, 0.99), edge("tt_27", 3, top - 0.02, 0.98)]
+    with pytest.raises(SizingError, match="^Q budget, top code over the greatest simulated q_start: -0.0001 .*missed"):
+        sizing.check(sizing.final_budgets(spec, design, tables, mims, past))
 
 
 def test_unmeetable_spec_is_refused_before_any_simulation(tmp_path, monkeypatch):

@@ -32,7 +32,7 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 | 6 | `vdd` | 1.8 V supply, and the deep n-well |
 | 7 | `vss` | ground, substrate and guard ring |
 
-`dawn-gyrator size SPEC` sizes the cell from the spec file and writes its design file, the model's prediction of the port and the simulated Q window of every corner into `build/dai/`. M1 and M3 take four 2/0.5 µm fingers per side and M2 takes M1's unit and count, so that `tail` stays at least 4 UT above ground at every corner and IL code. The MiM is sized for the L target alone, and IL is the least current whose modelled window holds the window budget. The top code sits in the middle of the Q window that the corners share, after the spread of 30 mismatch samples of the extracted core, which `dawn-gyrator samples` draws and `specs/dai_core.samples.toml` holds. The note *Sizing dai_core from the spec file* gives the rules, the budgets it checks and its results. `specs/dai_core.design.toml` is the committed copy of the sized file, which signoff's `rebuilt` check holds equal to it. A spec that no sizing can meet is refused by the model before the first simulation, with the budget and its figure. `dawn-gyrator build SPEC` takes the sized file and renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
+`dawn-gyrator size SPEC` sizes the cell from the spec file and writes its design file, the model's prediction of the port and the simulated Q window of every corner into `build/dai/`. M1 and M3 take four 2/0.5 µm fingers per side and M2 takes M1's unit and count, so that `tail` stays at least 4 UT above ground at every corner and IL code. The MiM is sized for the L target alone, and IL is the least current whose modelled window holds the window budget, or failing that the one whose modelled window is widest within the current and overdrive budgets. The top code sits in the middle of the Q window that the corners share, after the spread of 30 mismatch samples of the extracted core at the two binding corners, which `dawn-gyrator samples` draws and `specs/dai_core.samples.toml` holds. The window budget takes 2.5 σ of each edge and 0.6 of a code step off that window, and a sizing that leaves nothing is refused unless `--accept-window-miss` asks for the design to be written with the budget marked as missed. The first chip's core misses it, so `make signoff` sizes with that flag (section *Benches and results*). The note *Sizing dai_core from the spec file* gives the rules, the budgets it checks and its results. `specs/dai_core.design.toml` is the committed copy of the sized file, which signoff's `rebuilt` check holds equal to it. A spec that no sizing can meet is refused by the model before the first simulation, with the budget and its figure. `dawn-gyrator build SPEC` takes the sized file and renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
 
 ## The cell dai_bias
 
@@ -86,10 +86,11 @@ The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, e
 
 Before it writes the Tcl, the block's generator checks that the metal it adds keeps 0.14 µm on metal 2 and 0.3 µm on metals 3 and 4 from metal of other nets, its own and the cells'. A cell's metal takes the net of the spine or track that it touches, and metal of no known net counts as another net. A block that fails the check is refused with a LayoutError naming both nets. One Magic run draws the three cells and the block into `build/dai/dai.gds`, and its ten ports are labelled on metal 3 in the top cell.
 
-The committed design file has F = 2, that is M1 and M2 units of two fingers and one M3 unit of four fingers per side, with MiM halves of 2.8 µm. We built it and the same design with F from 1 to 4 and square MiM halves from 2.0 to 4.0 µm in steps of 0.4 µm, and ran `signoff run signoff/dai.toml --only drc,lvs,pex` on each. Every cell and the block passed DRC, LVS and extraction. The table gives the areas that signoff printed, against the 10000 µm² of row `area`. The section *Layout* of the trim cell's note gives the floorplans and why the block is too large.
+The committed design file has F = 2, that is M1 and M2 units of two fingers and one M3 unit of four fingers per side, with MiM halves of 4.1 µm. Signoff run R10 of the window study gives its areas in the first row of the table. Before the top code and MiM were set we built the same design with F from 1 to 4 and square MiM halves from 2.0 to 4.0 µm in steps of 0.4 µm, and ran `signoff run signoff/dai.toml --only drc,lvs,pex` on each. Every cell and the block passed DRC, LVS and extraction. The table gives the areas that signoff printed, against the 10000 µm² of row `area`. The section *Layout* of the trim cell's note gives the floorplans and why the block is too large.
 
 | F | MiM half | `dai_core` | `dai_trim` | `dai_bias` | `dai` |
 |---|---|---|---|---|---|
+| 2 | 4.1 µm | 3773.6 µm² | 7553.0 µm² | 2192.9 µm² | 15177 µm² |
 | 2 | 2.8 µm | 3718.2 µm² | 7556.6 µm² | 2192.9 µm² | 15181 µm² |
 | 2 | 2.0 µm | 3713.9 µm² | 7556.6 µm² | 2192.9 µm² | 15181 µm² |
 | 3 | 2.8 µm | 3993.8 µm² | 7556.6 µm² | 2192.9 µm² | 15969 µm² |
@@ -103,33 +104,38 @@ The committed design file has F = 2, that is M1 and M2 units of two fingers and 
 
 The zin and stab benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents into the diode references of `dai_core_references`. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
 
-- `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.30 µA at 27 °C) and at the Lmin setting (lcode 3, twice that), and then qcode 0 of lcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive at each end, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0. For row l_fit_error it reads the sizing step's L for the run's corner, named by `SIGNOFF_CORNER`, from `build/dai/prediction.toml`, or the file named by the environment's `DAI_PREDICTION`, or the one given with `--prediction PATH`. It also reports `l_ratio`, L at the Lmax setting over L at the Lmin setting, `l_iq_shift_pct`, the largest change of L over the codes tried, and `q_peak` as the lesser of the two ends (note *The L range, the IQ sweep and the crossings*). It reports the prediction at the chosen code, or at qcode 0 when no code passes, as `l_predicted_uh`, and the fitted L's distance from it in percent of the prediction as `l_fit_error_pct`. A missing or malformed prediction, or an unset corner, fails the run.
+- `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.45 µA at 27 °C) and at the Lmin setting (lcode 3, twice that), and then qcode 0 of lcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive at each end, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0. For row l_fit_error it reads the sizing step's L for the run's corner, named by `SIGNOFF_CORNER`, from `build/dai/prediction.toml`, or the file named by the environment's `DAI_PREDICTION`, or the one given with `--prediction PATH`. It also reports `l_ratio`, L at the Lmax setting over L at the Lmin setting, `l_iq_shift_pct`, the largest change of L over the codes tried, and `q_peak` as the lesser of the two ends (note *The L range, the IQ sweep and the crossings*). It reports the prediction at the chosen code, or at qcode 0 when no code passes, as `l_predicted_uh`, and the fitted L's distance from it in percent of the prediction as `l_fit_error_pct`. A missing or malformed prediction, or an unset corner, fails the run.
 - `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
 - `tran` runs the Lmax setting at the top qcode, the code that the zin search chooses at every corner. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`. Halving the sine moved L by less than 0.005 % on the extracted netlist at tt_27 and fs_m40.
 
-The table gives the least and greatest figure over the fifteen corners on the extracted netlist, and the least over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml`.
+The table gives the least and greatest figure over the fifteen corners on the extracted netlist, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml` on the resized core with the top code at r = 0.972 (run R10 of the window study).
 
 | figure | row | least | greatest |
 |---|---|---|---|
-| `l_max_uh` | l_target, at least 200 µH | 340 (sf_125) | 611 (fs_m40) |
-| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.05 (tt_125) | 3.52 (sf_125) |
-| `srf_mhz` | srf_lmax, at least 20 MHz | 35.7 (fs_m40) | 47.7 (sf_125) |
-| `q_peak` | q_peak, at least 10 | 10.32 (sf_125) | 11.64 (fs_27) |
-| `l_ratio` | l_ratio, at least 3 | 1.694 (fs_m40) | 3.393 (ff_125) |
-| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.26 (sf_125) | 17.19 (fs_m40) |
-| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 671 (fs_125) | 1272 (fs_m40) |
-| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0007 (ff_125) | 0.0145 (ss_m40) |
-| `q_peak`, 30 samples | q_peak_mc, at least 10 | 8.55 (sample 7), 10 below 10 | |
-| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 828 (sample 23) | |
-| `dai_core.area_um2` | | 3438.7 | |
+| `l_max_uh` | l_target, at least 200 µH | 346 (sf_125) | 520 (fs_m40) |
+| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.03 (ss_125) | 5.55 (sf_125) |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 30.4 (fs_m40) | 37.1 (sf_125) |
+| `q_peak` | q_peak, at least 10 | 12.10 (sf_125) | 15.12 (fs_m40) |
+| `l_ratio` | l_ratio, at least 3 | 3.326 (fs_m40) | 3.549 (fs_125) |
+| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.27 (tt_125) | 3.74 (fs_m40) |
+| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 114 (fs_27) | 157 (ff_125) |
+| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0001 (sf_125) | 0.023 (ff_125) |
+| `i_total_ua` | total_current, at most 20 µA | 8.46 (ss_m40) | 18.77 (ff_125) |
+| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.969 (sample 8), 1 below 10 | 16.84 (sample 4) |
+| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 52.8 (sample 4) | 453 (sample 8) |
+| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.0531 | |
+| `dai_core.area_um2` | | 3773.6 | |
+| `dai.area_um2` | area, at most 10000 µm² | 15177 | |
 
-The sizing step sets the top code by simulating the stable edge at every corner and IL code, less 3σ(r). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample, the mismatch budget and the attempts at closing row q_peak_mc at the earlier top code of 1.02. Its runs use these commands.
+Rows q_peak_mc, area and the stretch row l_sigma are missed and listed in `signoff/pending`. All five faults are caught in the same run. The sizing step places the top code from the simulated window of every corner and IL code and the spread of 30 extracted samples at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc. Its runs use these commands.
 
 | command | does |
 |---|---|
-| `dawn-gyrator size SPEC` | sizes dai_core from the spec file, sets the top code and writes the design file and the prediction into `build/NAME/` |
+| `dawn-gyrator size SPEC` | sizes dai_core from the spec file, sets the top code and writes the design file, the prediction and the window into `build/NAME/`; `--provisional` places the top code with the model's σ(r) when the spec names no samples file, and `--accept-window-miss` writes a design that misses the window budget, marked as missed |
+| `dawn-gyrator samples SPEC --core NETLIST` | the window of 30 mismatch samples of the extracted core at the sizing's two binding corners, into `build/NAME/samples.toml` for the spec's field `samples` |
 | `dawn-gyrator window SPEC` | the r where Q first reaches 10 and the last stable r, per corner, or per sample with `--corner C --samples N`, on the schematic or on a netlist given by `--core` |
-| `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch |
+| `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch, on the schematic or with `--core` on a given netlist |
+| `dawn-gyrator draws SPEC --corner C` | each device group's VT draws over 30 mismatch seeds against the kit's sigma for its size, on the schematic or with `--core` on a given netlist |
 | `dawn-gyrator powerup SPEC --corner C` | each qcode's operating point against the end of a supply ramp |
 | `dawn-gyrator ratio SPEC` | I_MP/I_ML from the device currents at every qcode and corner, against the code's ratio, through the trim cell with `--block` |
 | `dawn-gyrator sensitivity SPEC` | L against gm1 over a central ±5% IL step at the Lmax setting, against the lossy model's −2 |
@@ -140,7 +146,7 @@ The sizing step sets the top code by simulating the stable edge at every corner 
 | `dawn-gyrator spread SPEC --corner C` | L and gm1 against a VT offset on each device group, and each group's part in the spread of L |
 | `dawn-gyrator tables SPEC` | ngspice operating-point tables of gm/ID, ID/W, gds and the capacitances of each core device at the spec's corners, cached in `build/tables/` (note *Small-signal models of dai_core*, section *Device tables*) |
 
-The faults `mim_open_lvs` and `mim_open_l` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS and the L target then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which makes the sizing step write M2 twice as wide as it chose, after the top code is set, and signoff checks that row re_zin_min then fails.
+The faults `mim_open_lvs`, `mim_open_l` and `mim_open_fit` apply `tests/faults/mim_open.patch`, which leaves both MiM top plates floating. Signoff checks that LVS, the L target and the fit against the prediction then fail. The fault `m2_double_width` applies `tests/faults/m2_double_width.patch`, which makes the sizing step write M2 twice as wide as it chose, after the top code is set, and signoff checks that row re_zin_min then fails.
 
 ## Datasheet
 
