@@ -306,8 +306,15 @@ def simulate_table(device, corner, sweep, folder, path):
         raise SimulationError(f"{error}; see bench.log in {folder}") from None
 
 
+def corner_label(corner):
+    """The corner's name with every setting that a table depends on, so that two corners of one name but other
+    settings never share a cached file."""
+    label = f"{corner.name}_{corner.process}_{corner.temp:g}C_{corner.vdd:g}V"
+    return f"{label}_{corner.cap}" if corner.cap else label
+
+
 def table_path(folder, device, corner):
-    return Path(folder) / f"{device.name}_{corner.name}.csv"
+    return Path(folder) / f"{device.name}_{corner_label(corner)}.csv"
 
 
 def build_tables(design, corners, folder, sweep=Sweep(), workers=WORKERS, progress=sys.stderr, keys=DEVICE_KEYS):
@@ -332,7 +339,7 @@ def build_tables(design, corners, folder, sweep=Sweep(), workers=WORKERS, progre
     def run(index):
         device, corner = jobs[index]
         start = time.monotonic()
-        table = simulate_table(device, corner, sweep, folder / "runs" / f"{device.name}_{corner.name}",
+        table = simulate_table(device, corner, sweep, folder / "runs" / f"{device.name}_{corner_label(corner)}",
                                table_path(folder, device, corner))
         write_table(table)
         with lock:
@@ -447,13 +454,13 @@ def mim_tables(corners, folder, workers=WORKERS):
     prepare_cache(folder, cache_key())
 
     def one(corner):
-        path = folder / MIM_FILE.format(corner=corner.name)
+        path = folder / MIM_FILE.format(corner=corner_label(corner))
         try:
             rows = list(csv.reader(io.StringIO(path.read_text())))
             return _mim_table(corner.name, [float(value) for value in rows[1]])
         except (OSError, IndexError, ValueError, TableError):
             pass
-        run = folder / "runs" / f"cap_mim_m3_1_{corner.name}"
+        run = folder / "runs" / f"cap_mim_m3_1_{corner_label(corner)}"
         output = simulate(render_mim_deck(), run, "", corner.process, corner.temp, vdd=corner.vdd, cell="empty",
                           cap=getattr(corner, "cap", None))
         capacitances = parse_mim(output, run)

@@ -250,8 +250,15 @@ def test_refuses_a_string():
 
 # AGAINST SIMULATION
 
-M1A = [f"@m.xdut.xm1a_{unit}_1.msky130_fd_pr__nfet_01v8_lvt" for unit in (1, 2)]
-M3A = [f"@m.xdut.xm3a_1_{finger}.msky130_fd_pr__nfet_01v8_lvt" for finger in (1, 2)]
+def half_instances(key):
+    """Every finger of one half of the device group, as the schematic of the committed design names it."""
+    device = load_design(DESIGN).devices[key]
+    return [f"@m.xdut.x{key}a_{unit}_{finger}.msky130_fd_pr__{device.model}"
+            for unit in range(1, device.units + 1) for finger in range(1, device.fingers + 1)]
+
+
+M1A = half_instances("m1")
+M3A = half_instances("m3")
 MIM = ["@c.xdut.xc2a.c1[capacitance]", "@c.xdut.xc2b.c1[capacitance]"]
 PROBES = ([f"{device}[{quantity}]" for device in M1A for quantity in ("gm", "gds", "id")]
           + [f"{device}[{quantity}]" for device in M3A for quantity in ("gm", "gds")] + MIM)

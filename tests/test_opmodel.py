@@ -117,7 +117,9 @@ def inside_point(design, tables, corners):
 def test_stable_edge_against_schematic(corner, edge_runs):
     modelled, ratios, states = edge_runs[corner]
     assert states[0].passes, f"{corner}: the schematic fails already at r = {ratios[0]:g}, below the grid"
-    assert not states[-1].passes, f"{corner}: the schematic still passes at r = {ratios[-1]:g}, above the grid"
+    # Past its edge the block can power up latched with a positive Re(Zin), so only a failure inside the grid
+    # counts, and edges takes the first
+    assert not all(state.passes for state in states), f"{corner}: the schematic passes up to r = {ratios[-1]:g}"
 
     # Q never reaches an infinite target, so edges gives stable_to alone
     _, simulated, _ = edges(ratios, states, q_target=math.inf)
@@ -212,6 +214,6 @@ def test_stable_to_refuses_a_port_that_fails_at_its_low_bound(design, corners, t
 def test_stable_to_refuses_a_port_that_passes_at_its_high_bound(design, corners, tables):
     corner = corners["tt_27"]
 
-    with pytest.raises(ModelError, match="still passes at r = 1"):
+    with pytest.raises(ModelError, match="still passes at r = 0.95"):
         stable_to(design, tables[0], corner, corner_il(design, 0, corner.temp), mim_half(design, tables, "tt_27"),
-                  SCHEMATIC, high=1.0)
+                  SCHEMATIC, high=0.95)

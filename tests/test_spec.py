@@ -79,7 +79,8 @@ def test_command_reports_default_spec():
 def test_design_file_refuses_short_lvt_channel(tmp_path):
     text = (ROOT / "specs" / "dai_core.design.toml").read_text()
     broken = tmp_path / "short.design.toml"
-    broken.write_text(text.replace("l = 0.35", "l = 0.34", 1))
+    head, m2 = text.split("[device.m2]")
+    broken.write_text(head + "[device.m2]" + m2.replace("l = 0.5", "l = 0.34", 1))
     with pytest.raises(DesignError, match=r"device.m2: field 'l' is 0.34"):
         load_design(broken)
 

@@ -8,7 +8,7 @@ from dawn_gyrator import PROJECT_ROOT, tables
 from dawn_gyrator.bench import SimulationError, simulate
 from dawn_gyrator.cli import main
 from dawn_gyrator.design import load_design
-from dawn_gyrator.spec import load_spec
+from dawn_gyrator.spec import Corner, load_spec
 from dawn_gyrator.tables import (COLUMNS, PARAMETERS, Sweep, TableError, build_tables, cache_key, lookup, probe,
                                  read_table, render_device, table_devices)
 
@@ -59,7 +59,7 @@ def test_one_device_at_one_corner_is_one_run(built):
     assert len(progress.splitlines()) == 1 and progress.startswith("tables: 1/1 nfet_01v8_lvt_w2_l0.5_diode_tt_27 ")
     assert (folder / "key").read_text().strip() == cache_key(TINY)
 
-    header, *rows = (folder / "nfet_01v8_lvt_w2_l0.5_diode_tt_27.csv").read_text().splitlines()
+    header, *rows = (folder / "nfet_01v8_lvt_w2_l0.5_diode_tt_27_tt_27C_1.8V.csv").read_text().splitlines()
     assert header == ",".join(COLUMNS)
     assert len(rows) == 3
 
@@ -89,7 +89,7 @@ def test_cache_key_follows_the_kit_files(tmp_path, monkeypatch):
 
 
 def test_garbled_cache_file_is_rebuilt(setting, cache):
-    path = cache / "nfet_01v8_lvt_w2_l0.5_diode_tt_27.csv"
+    path = cache / "nfet_01v8_lvt_w2_l0.5_diode_tt_27_tt_27C_1.8V.csv"
     good = path.read_text()
     path.write_text(good[: len(good) // 2])
     found, progress = build(setting, cache)
@@ -114,7 +114,7 @@ def test_garbled_key_file_clears_the_cache(setting, cache):
 ], ids=["short", "nan", "long_row", "header", "order", "empty"])
 def test_garbled_file_is_not_read(built, tmp_path, garble):
     folder, found, _ = built
-    path = folder / "nfet_01v8_lvt_w2_l0.5_diode_tt_27.csv"
+    path = folder / "nfet_01v8_lvt_w2_l0.5_diode_tt_27_tt_27C_1.8V.csv"
     garbled = tmp_path / path.name
     garbled.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
     assert read_table(path, found[0].device, found[0].corner, TINY) is not None
@@ -227,7 +227,7 @@ def test_lookup_refuses_a_density_that_is_not_positive(built, density):
 def test_devices_follow_the_design_file(setting):
     design, _ = setting
     devices = table_devices(design)
-    assert [device.keys for device in devices] == [("m1", "m3"), ("m2",), ("mt",), ("ml",), ("mp",)]
+    assert [device.keys for device in devices] == [("m1", "m3", "m2"), ("mt",), ("ml",), ("mp",)]
     assert [(device.model, device.w, device.l) for device in devices] == \
         [(design.devices[device.keys[0]].model, design.devices[device.keys[0]].w, design.devices[device.keys[0]].l)
          for device in devices]
@@ -278,8 +278,18 @@ def test_mim_output_without_a_size_fails(tmp_path):
 def test_garbled_mim_cache_is_simulated_again(tmp_path):
     corner = load_spec(SPEC).corners[0]
     first = tables.mim_tables([corner], tmp_path, workers=1)[corner.name]
-    path = tmp_path / tables.MIM_FILE.format(corner=corner.name)
+    path = tmp_path / tables.MIM_FILE.format(corner=tables.corner_label(corner))
     path.write_text("side_4,side_16\nnot,numbers\n")
     again = tables.mim_tables([corner], tmp_path, workers=1)[corner.name]
     assert again == first
     assert "not" not in path.read_text()
+
+
+def test_corners_of_one_name_keep_their_own_files():
+    device = table_devices(load_design(PROJECT_ROOT / "specs" / "dai_core.design.toml"))[0]
+    base = Corner("tt_27", "tt", 1.8, 27)
+    others = [Corner("tt_27", "ss", 1.8, 27), Corner("tt_27", "tt", 1.62, 27), Corner("tt_27", "tt", 1.8, 125),
+              Corner("tt_27", "tt", 1.8, 27, "cap_high")]
+    paths = {tables.table_path("cache", device, corner) for corner in [base, *others]}
+    assert len(paths) == 5
+    assert tables.table_path("cache", device, base).name == f"{device.name}_tt_27_tt_27C_1.8V.csv"
