@@ -96,7 +96,7 @@ The second round came after the first block was built and measured. Findings 9, 
    * - 9. The MiM-share rule made the design weaker so that a fault would be caught
      - The MiM at 0.706 of C2 held M1 at one unit per side. Row l_ratio was 1.69 at fs −40 °C, and low-current and fast specs were refused where the rule drove IL.
      - high
-     - The rule and the open-MiM refusal are withdrawn. The MiM is sized for the L target alone, and ILmin is the least current at which that MiM is at least 2 µm square and the modelled window is widest within the current and overdrive budgets. Fault ``mim_open_fit`` holds the open plate against row ``l_fit_error`` beside ``mim_open_l``.
+     - The rule and the open-MiM refusal are withdrawn. The MiM is sized for the L target alone, and ILmin is the least current whose modelled window holds the window budget, or else the one whose modelled window is widest within the current and overdrive budgets, now 1.45 µA. Fault ``mim_open_fit`` holds the open plate against row ``l_fit_error`` beside ``mim_open_l``.
      - Row ``l_ratio`` is met at all fifteen corners in run R10 of the window study (``signoff run signoff/dai.toml``), least 3.326 at fs −40 °C. Faults ``mim_open_l`` and ``mim_open_fit`` are caught in the same run, with L at 108.5 to 164.1 µH and the fit 68 to 70% from the prediction. ``tests/test_sizing.py`` refuses a 4 µA spec on the current budget with no simulation run. The sensor configuration of use case 2 is not built (``unbuilt:retarget:sensor``).
    * - 10. Every ac row was measured with ideal references, not the block's trim
      - The extracted block with its own bias and DACs gave peak Q of 8.29 to 8.90 at 125 °C at lcode 0, where the core's bench reported 10.3 to 11.6.
