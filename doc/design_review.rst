@@ -21,7 +21,7 @@ The design review of the first plan found eight faults in the DAI design, and a 
      - MP as a plain 20/1 µm pfet_01v8_lvt mirror at r = 0.875: effective r from 0.95 to 1.22 over the corners.
      - high
      - ML and MP are long-channel devices in strong inversion. In the block each is fed from a reference of three core units in series in the trim cell ``dai_trim``, and the benches of ``dai_core`` alone feed references of equal size. The replica that holds the reference drains at V(inp) is not built.
-     - ``dawn-gyrator ratio specs/dai.toml`` reads I_MP/I_ML of each half from the device currents at every qcode and corner, with the testbench's ideal references: every code lies within 0.0048 of its ratio, the worst at sf 27 °C, against a step of 0.01. ``tests/test_ratio.py`` holds it at tt 27 °C and checks a VT step on MPr against gm/ID. Through the DACs, ``dawn-gyrator ratio specs/dai.toml --block`` finds the top code's r falling from 1.003 to 1.023 at −40 °C to 0.921 to 0.972 at 125 °C, more than one step off at 13 of 15 corners at lcode 0 and 14 at lcode 3 (*The trim cell dai_trim and the block dai*, section Results). Still open under ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``.
+     - ``dawn-gyrator ratio specs/dai.toml`` reads I_MP/I_ML of each half from the device currents at every qcode and corner, with the testbench's ideal references: every code lies within 0.0048 of its ratio, the worst at sf 27 °C, against a step of 0.01. ``tests/test_ratio.py`` holds it at tt 27 °C and checks a VT step on MPr against gm/ID. Through the DACs, ``dawn-gyrator ratio specs/dai.toml --block`` finds the resized core's top code's r falling from 0.947 to 0.958 at −40 °C to 0.912 to 0.919 at 125 °C at lcode 0, against 0.970 drawn, more than one step off at all 15 corners at lcode 0 and 14 at lcode 3 (*The trim cell dai_trim and the block dai*, section Results with the resized core). Still open under ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``.
    * - 3. Mirror mismatch is wider than the Q window
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high

@@ -169,6 +169,46 @@ R3 and R4 give the top code's r through the DACs against 0.988 from the drawn si
 
 The drift with temperature is the same as in R1 and R2, since its causes are in the series stacks and MQ's headroom, not in the code. The DAC misses its code by more than one step at 15 of the 15 corners in R3 and at 14 in R4. In R4 at ff 27 °C the power-up transient left the block off at qcode 11, as it did at qcode 5 in R2.
 
+Results with the resized core
+-----------------------------
+
+The resized core of the note *Sizing dai_core from the spec file* has IL = 1.45 µA and the top code at 0.972, which the trim cell's MQ units give as 0.9701. The trim cell's references and DACs are unchanged, and its IL DAC is still drawn for 1.35 µA. These runs followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - Gives
+   * - R5
+     - ``dawn-gyrator ratio specs/dai.toml --block --lcode 0``
+     - r through the DACs at the Lmax setting
+   * - R6
+     - ``dawn-gyrator ratio specs/dai.toml --block --lcode 3``
+     - r through the DACs at the highest IL code
+
+The top code's r through the DACs, against 0.9701 from the drawn sizes, is this.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - IL code
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - lcode 0 (R5)
+     - 0.947 to 0.958
+     - 0.930 to 0.938
+     - 0.912 to 0.919
+   * - lcode 3 (R6)
+     - 0.960 to 0.967
+     - 0.945 to 0.956
+     - 0.883 to 0.922
+
+The DAC misses its code by more than one step at all 15 corners at lcode 0 and at 14 at lcode 3, and the drift with temperature is as before the resize. At 125 °C the top code's r through the DACs lies below the extracted core's q_start of 0.936 to 0.946 at lcode 0 (note *The Q window of dai_core under corners and mismatch*, run R1), so the block would not reach Q = 10 there on its own trim. In R6 at ff 27 °C the power-up transient left the block off at qcode 12. Signoff's ac rows do not see any of this yet, as they run on the core with the testbench's references.
+
 Layout
 ------
 

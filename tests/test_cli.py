@@ -273,7 +273,7 @@ def test_ratio_of_the_core(capsys, tmp_path):
 
 
 def test_ratio_through_the_block(capsys, tmp_path):
-    # Through the DACs the top code's r is about 0.955 at tt 27 C against 0.988 from the drawn sizes, so the
+    # Through the DACs the top code's r is about 0.934 at tt 27 C against 0.970 from the drawn sizes, so the
     # command lists every code as off and exits with 2 (open item unbuilt:dai:trim)
     code, out, err = run(capsys, "ratio", SPEC, "--block", "--corner", "tt_27", *WORKERS, "--out", str(tmp_path))
     assert code == 2
