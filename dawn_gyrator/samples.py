@@ -1,10 +1,9 @@
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from .design import L_CODES
-from .sizing import SizingError, sample_key
+from .sizing import SizingError, read_keyed, sample_key
 from .window import Grid, Job, WindowError, sample_jobs, search
 
 # Grid reach below the corner's lowest q_start and above its highest stable_to. Mismatch lifts both edges on
@@ -21,15 +20,8 @@ SAMPLES_FILE = "samples.toml"
 
 def read_window(path, design):
     """The schematic window that dawn-gyrator size wrote: its binding corners and every corner's edges."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no window file; run dawn-gyrator size first") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: cannot be read as a window file ({error})") from None
-    if table.get("key") != sample_key(design):
-        raise SizingError(f"{path}: written for another core than the design file's; run dawn-gyrator size again")
+    table = read_keyed(path, design, "window", "no window file; run dawn-gyrator size first",
+                       "written for another core than the design file's; run dawn-gyrator size again")
     try:
         corners = list(dict.fromkeys([str(table["q_corner"]), str(table["stable_corner"])]))
         edges = [(str(edge["corner"]), int(edge["lcode"]), float(edge["q_start"]), float(edge["stable_to"]))

@@ -458,19 +458,28 @@ def sample_key(design):
     return digest.hexdigest()[:24]
 
 
-def read_spread(path, design, edges):
-    """The Spread of a samples file written by dawn-gyrator samples, checked against the design and the binding
-    corners; SizingError naming the file otherwise."""
+def read_keyed(path, design, kind, missing, stale):
+    """The TOML table of a window or samples file, whose key must be the design's sample_key. SizingError names
+    the file, with the missing or stale message."""
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise SizingError(f"{path}: no such samples file; run dawn-gyrator samples on the extracted core") from None
+        raise SizingError(f"{path}: {missing}") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: cannot be read as a samples file ({error})") from None
+        raise SizingError(f"{path}: cannot be read as a {kind} file ({error})") from None
     if table.get("key") != sample_key(design):
-        raise SizingError(f"{path}: drawn for another core than this sizing's (key {table.get('key')!r}); run "
-                          f"dawn-gyrator samples on the extracted core of this design")
+        raise SizingError(f"{path}: {stale.format(key=table.get('key'))}")
+    return table
+
+
+def read_spread(path, design, edges):
+    """The Spread of a samples file written by dawn-gyrator samples, checked against the design and the binding
+    corners; SizingError naming the file otherwise."""
+    path = Path(path)
+    table = read_keyed(path, design, "samples", "no such samples file; run dawn-gyrator samples on the extracted core",
+                       "drawn for another core than this sizing's (key {key!r}); run dawn-gyrator samples on the "
+                       "extracted core of this design")
     runs = table.get("run")
     if not isinstance(runs, list) or not runs:
         raise SizingError(f"{path}: no [[run]] tables")

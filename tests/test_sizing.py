@@ -127,34 +127,23 @@ def test_window_off_the_grid_fails(states, words):
         edges_from_states([1.0, 1.005, 1.01], states, 10, "case")
 
 
-def test_grid_moves_down_when_q_start_lies_below_it(monkeypatch):
+@pytest.mark.parametrize("side, start_shift, stop_shift", [
+    ("below", -sizing.SEARCH_BELOW, 0.0),
+    ("above", 0.0, sizing.SEARCH_ABOVE),
+])
+def test_grid_moves_out_on_the_side_of_the_missing_edge(monkeypatch, side, start_shift, stop_shift):
     grids = []
 
-    def first_below(design, corner, lcode, ratios, q_target, folder):
+    def first_off(design, corner, lcode, ratios, q_target, folder):
         grids.append(ratios)
         if len(grids) == 1:
-            raise sizing.OffGrid("case: start the grid lower", "below")
+            raise sizing.OffGrid(f"case: an edge lies {side} the grid", side)
         return 0.9, 0.98
 
-    monkeypatch.setattr(sizing, "grid_window", first_below)
+    monkeypatch.setattr(sizing, "grid_window", first_off)
     assert sizing.simulated_window(None, None, 0, 0.95, 1.0, 10, "folder") == (0.9, 0.98)
-    assert grids[1][0] == pytest.approx(grids[0][0] - sizing.SEARCH_BELOW)
-    assert grids[1][-1] == pytest.approx(grids[0][-1], abs=1.01 * sizing.SEARCH_STEP)
-
-
-def test_grid_moves_up_when_stable_to_lies_above_it(monkeypatch):
-    grids = []
-
-    def first_above(design, corner, lcode, ratios, q_target, folder):
-        grids.append(ratios)
-        if len(grids) == 1:
-            raise sizing.OffGrid("case: the stable edge lies above the grid", "above")
-        return 0.9, 1.05
-
-    monkeypatch.setattr(sizing, "grid_window", first_above)
-    sizing.simulated_window(None, None, 0, 0.95, 1.0, 10, "folder")
-    assert grids[1][0] == pytest.approx(grids[0][0])
-    assert grids[1][-1] == pytest.approx(grids[0][-1] + sizing.SEARCH_ABOVE, abs=1.01 * sizing.SEARCH_STEP)
+    assert grids[1][0] == pytest.approx(grids[0][0] + start_shift)
+    assert grids[1][-1] == pytest.approx(grids[0][-1] + stop_shift, abs=1.01 * sizing.SEARCH_STEP)
 
 
 def test_grid_moves_out_a_counted_number_of_times(monkeypatch):
