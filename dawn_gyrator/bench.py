@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -13,7 +14,7 @@ SWEEP = dict(points_per_decade=100, start_hz="10k", stop_hz="1G")
 
 # Power-up transient that gives each setting its operating point. At 100 ns steps the end point kept a
 # 1.4 mV offset between inp and inn at tt -40 C; at 20 ns it is within 20 uV of smaller steps.
-OPTRAN = dict(step_ns=20, stop_us=50)
+OPTRAN = dict(step_ns=20, stop_us=50, ramp="0")
 SIMULATION_SECONDS = 600
 
 BENCHES = ("zin", "stab", "tran")
@@ -30,7 +31,8 @@ class Setting:
     ratio: float
 
     def values(self):
-        return dict(name=self.name, il=f"{self.il_ua:.6g}u", ratio=f"{self.ratio:.6g}")
+        il, ratio = f"{self.il_ua:.6g}u", f"{self.ratio:.6g}"
+        return dict(name=self.name, il=il, ratio=ratio, params=dict(il=il, ratio=ratio))
 
 
 @dataclass(frozen=True)
@@ -94,20 +96,12 @@ def render_bench(bench, design, settings=None, probes=(), offsets=None, sine=SIN
         raise ValueError(f"no bench named {bench}")
     if settings is None:
         settings = BENCH_SETTINGS[bench](design)
+    values = [setting.values() for setting in settings]
+    circuit = environment().get_template("references.j2").render(settings=values,
+                                                                  references=render_references(design, offsets))
     return environment().get_template(f"{bench}.sp.j2").render(
-        source=design.source, settings=[setting.values() for setting in settings], probes=list(probes),
-        references=render_references(design, offsets), optran=OPTRAN, tran=sine.values(), **SWEEP)
-
-
-def write_benches(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for bench in BENCHES:
-        path = folder / f"{bench}.sp"
-        path.write_text(render_bench(bench, design))
-        paths.append(path)
-    return paths
+        cell="dai_core", generator="dawn_gyrator.bench", source=design.source, circuit=circuit, settings=values,
+        probes=list(probes), optran=OPTRAN, tran=sine.values(), **SWEEP)
 
 
 # SCHEMATIC RUNS
@@ -169,7 +163,14 @@ def probe_values(output, settings, probes, folder):
             match = re.search(rf"(?m)^{re.escape(probe)} = (\S+)$", found[setting.name])
             if not match:
                 raise SimulationError(f"ngspice printed no value for {probe} in {folder}")
-            values[setting.name][probe] = float(match[1])
+            try:
+                value = float(match[1])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise SimulationError(f"ngspice printed {match[1]} for {probe} at setting {setting.name} in {folder}, "
+                                      f"not a number")
+            values[setting.name][probe] = value
     return values
 
 

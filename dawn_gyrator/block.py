@@ -1,11 +1,23 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .bench import OPTRAN, probe_values, setting_name, simulate
+from .bench import SINE, SWEEP, probe_values, setting_name, simulate
 from .bias import render_bias
 from .design import L_CODES, Q_CODES
 from .netlist import environment, render_core
 from .trim import L_BITS, Q_BITS, render_block, render_trim
+from .zin import OFF_RESISTANCE
+
+# Power-up transient of the block's settings. optran steps every source at its start unless given a ramp, and
+# after such a step at ff 27 C, lcode 3 and qcode 12 the bias cell's nodes stood at megavolts in the operating
+# point that followed. The supply and code pins therefore ramp over the startup bench's 10 us. The block
+# settles slowly: at tt -40 C, lcode 0 and qcode 15 peak Q after 60 us was 0.4% under its value after 400 us.
+# With 100 ns steps to 120 us it lies within 0.15% of 10 ns steps at tt and fs -40 C, in half the time of
+# 20 ns steps to 60 us. With 20 ns steps one mismatch sample at tt -40 C kept pbias above the supply, and not
+# with 10 or 100 ns, and with 100 ns steps two settings at ss -40 C did the same. A setting whose port comes
+# out capacitive or off, or whose bias mirror has under 0.25 V of VSG against about 0.6 V running, therefore
+# powers up again with 10 ns steps.
+OPTRAN = dict(step_ns=100, stop_us=120, ramp="10u", retry_ns=10, off_ohm=f"{OFF_RESISTANCE:g}", off_vsg=0.25)
 
 CODE_PINS = tuple(f"lcode{bit}" for bit in range(L_BITS)) + tuple(f"qcode{bit}" for bit in range(Q_BITS))
 
@@ -30,6 +42,9 @@ class Codes:
         levels = {f"lcode{bit}": (self.lcode >> bit) & 1 for bit in range(L_BITS)}
         levels.update({f"qcode{bit}": (self.qcode >> bit) & 1 for bit in range(Q_BITS)})
         return levels
+
+    def values(self):
+        return dict(name=self.name, params=self.levels)
 
 
 def render_cells(core, bias, trim):
@@ -73,11 +88,33 @@ def render_startup(trim):
         ramps=ramps)
 
 
+# The ac benches step the code pins inside one run: every qcode upward at the Lmax and the Lmin setting, then
+# qcode 0 of the Lmax setting again to show that the run kept its mismatch
+ZIN_CODES = ([Codes(lcode, code) for lcode in (0, L_CODES - 1) for code in range(Q_CODES)]
+             + [Codes(0, 0)])
+STAB_CODES = [Codes(lcode, Q_CODES - 1) for lcode in range(L_CODES)]
+TRAN_CODES = [Codes(0, Q_CODES - 1)]
+AC_CODES = dict(zin=ZIN_CODES, stab=STAB_CODES, tran=TRAN_CODES)
+
+
+def render_ac_bench(bench, trim, codes=None):
+    """A bench of the zin, stab or tran kind on the block dai, its codes driven on the pins."""
+    codes = AC_CODES[bench] if codes is None else codes
+    settings = [item.values() for item in codes]
+    if bench == "zin":
+        settings[-1] = dict(settings[-1], name=setting_name(0, 0, repeat=True))
+    circuit = environment().get_template("dai_codes.j2").render(pins=CODE_PINS, first=codes[0].levels)
+    return environment().get_template(f"{bench}.sp.j2").render(
+        cell="dai", generator="dawn_gyrator.block", source=trim.source, circuit=circuit, settings=settings,
+        probes=[], optran=OPTRAN, tran=SINE.values(), **SWEEP)
+
+
 def write_block_benches(trim, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, text in (("supply", render_supply(trim)), ("startup", render_startup(trim))):
+    benches = [(name, render_ac_bench(name, trim)) for name in AC_CODES]
+    for name, text in benches + [("supply", render_supply(trim)), ("startup", render_startup(trim))]:
         path = folder / f"{name}.sp"
         path.write_text(text)
         paths.append(path)

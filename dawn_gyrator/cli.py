@@ -6,18 +6,18 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .bench import SimulationError, write_benches, zin_settings
+from .bench import SimulationError, zin_settings
 from .bias import corner_table, load_bias, run_corner, write_bias
 from .block import write_block_benches
 from .bias_layout import build_bias_layout
 from .block_layout import build_block_layout
-from .design import PORTS, Q_CODES, DesignError, load_design
+from .design import L_CODES, PORTS, Q_CODES, DesignError, load_design
 from .draws import draws_table, group_draws, run_draws, seed_table
 from .layout import LayoutError, build_layout
 from .mismatch import MismatchError
 from .netlist import render_core, write_core
 from .powerup import powerup_table, run_powerup
-from .ratio import misses, ratio_table, run_block_ratio, run_ratio
+from .ratio import IL_BOUND, RATIO_BOUND_STEPS, il_misses, misses, ratio_table, run_block_ratio, run_ratio
 from .report import run_corner as run_report_corner
 from .report import write_report
 from .sensitivity import run_sensitivity, sensitivity_table
@@ -92,8 +92,6 @@ def command_build(arguments):
     design = sized_design(spec, arguments.out, arguments.design)
     folder = Path(arguments.out) / design.cell
     print(f"schematic  {write_core(design, folder)}")
-    for path in write_benches(design, folder):
-        print(f"bench      {path}")
     print(f"layout     {build_layout(design, folder)}")
     if spec.bias is not None:
         bias_design = load_bias(spec.bias)
@@ -254,28 +252,43 @@ def command_ratio(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
     corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
+    lcodes = list(range(L_CODES)) if arguments.lcode is None else [arguments.lcode]
+    if any(not 0 <= lcode < L_CODES for lcode in lcodes):
+        raise SpecError(f"--lcode {arguments.lcode} is outside 0 to {L_CODES - 1}")
     workers = arguments.workers or os.cpu_count() or 1
     if arguments.block:
         trim_design = load_trim(_trim_path(spec, arguments.spec), design)
         bias_design = _bias_design(spec, arguments.spec)
         step = nominal_step(trim_design, design)
-        folder = Path(arguments.out) / "dai" / "ratio" / f"lcode{arguments.lcode}"
+        folder = Path(arguments.out) / "dai" / "ratio"
 
-        def run(corner):
-            return run_block_ratio(design, bias_design, trim_design, corner, folder / corner.name, arguments.lcode)
+        def run(task):
+            corner, lcode = task
+            return run_block_ratio(design, bias_design, trim_design, corner, folder / f"{corner.name}_lcode{lcode}",
+                                   lcode)
     else:
         step = design.trim.step
         folder = Path(arguments.out) / design.cell / "ratio"
 
-        def run(corner):
-            return run_ratio(design, corner, folder / corner.name, arguments.lcode)
+        def run(task):
+            corner, lcode = task
+            return run_ratio(design, corner, folder / f"{corner.name}_lcode{lcode}", lcode)
+    tasks = [(corner, lcode) for corner in corners for lcode in lcodes]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(run, corners))
-    results = list(zip([corner.name for corner in corners], found))
-    _report(ratio_table(results, step), folder / f"{arguments.corner or 'corners'}.txt")
-    off = [name for name, ratios in results if misses(ratios, step)]
+        found = list(pool.map(run, tasks))
+    results = list(zip([corner.name for corner, _ in tasks], found))
+    name = "_".join([arguments.corner or "corners"] + ([] if arguments.lcode is None else [f"lcode{arguments.lcode}"]))
+    _report(ratio_table(results, step), folder / f"{name}.txt")
+
+    off = [f"{name} lcode {ratios[0].lcode}" for name, ratios in results if misses(ratios, step)]
+    far = [f"{name} lcode {ratios[0].lcode}" for name, ratios in results if il_misses(ratios)]
+    failures = []
     if off:
-        raise SimulationError(f"I_MP/I_ML is more than one step from the code at {', '.join(off)}")
+        failures.append(f"I_MP/I_ML is more than {RATIO_BOUND_STEPS:g} of a step from the code at {', '.join(off)}")
+    if far:
+        failures.append(f"IL is more than {100 * IL_BOUND:g}% from the sized IL at {', '.join(far)}")
+    if failures:
+        raise SimulationError("; ".join(failures))
 
 
 def _trim_path(spec, path):
@@ -422,7 +435,7 @@ def main(argv=None):
     rating = commands.add_parser("ratio", help="I_MP/I_ML from the device currents against each qcode's ratio")
     rating.add_argument("spec")
     rating.add_argument("--corner", help="one corner of the spec (default: all)")
-    rating.add_argument("--lcode", type=int, default=0, help="IL code (default 0)")
+    rating.add_argument("--lcode", type=int, default=None, help="one IL code (default: all)")
     rating.add_argument("--block", action="store_true",
                         help="through the bias and trim cells of the block dai, with the codes on its pins")
     rating.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")

@@ -14,10 +14,10 @@ def read_codes(folder):
 def least_resistance(states):
     """The least Re(Zin) over the IL codes and the code where it lies.
 
-    A port that is capacitive at the start of the sweep has failed as an inductor, and counts as 0 ohm. A port
+    A port that is capacitive at the start of the sweep, or off, has failed as an inductor, and counts as 0 ohm. A port
     with no self-resonance in the sweep cannot be judged."""
     for code, state in enumerate(states):
-        if state.capacitive:
+        if state.capacitive or state.off:
             return 0.0, code
         if state.re_zin_min is None:
             raise ZinError(f"at lcode {code} with IQ at its top code {state.reason}, so Re(Zin) has no band to "
@@ -37,7 +37,7 @@ def main(argv=None):
         return 1
 
     for code, state in enumerate(states):
-        if state.capacitive:
+        if state.capacitive or state.off:
             print(f"stab: lcode {code}: {state.reason}, reported as 0 ohm", file=sys.stderr)
         else:
             print(f"stab: lcode {code}: Re(Zin) least {state.re_zin_min:.6g} ohm at {state.re_zin_min_at:.4g} Hz, "

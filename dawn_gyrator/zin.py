@@ -22,6 +22,10 @@ BAND_FACTOR = 3
 # The repeated lowest code must give the same Zin to this relative tolerance
 REPEAT_TOLERANCE = 1e-6
 
+# A running core has Rs = 2·G2/gm1² of about 2 kohm. A port whose Re(Zin) at the start of the sweep is above
+# this is a block that powered up with M1 all but off, and it fails however it resonates.
+OFF_RESISTANCE = 1e6
+
 # Written by the sizing step, relative to the project root where signoff runs the post script
 PREDICTION_FILE = Path("build/dai/prediction.toml")
 
@@ -201,13 +205,15 @@ def check_fit(fit):
 @dataclass(frozen=True)
 class State:
     """One setting judged: reason is None when the port is inductive and Re(Zin) stays positive up to 3x SRF.
-    capacitive marks a port that is capacitive at the start of the sweep, such as a latched block."""
+    capacitive marks a port that is capacitive at the start of the sweep, such as a latched block, and off a port
+    whose Re(Zin) there is that of a block that is off."""
     resonance: float | None
     re_zin_min: float | None
     re_zin_min_at: float | None
     peak: PeakQ | None
     reason: str | None
     capacitive: bool = False
+    off: bool = False
 
     @property
     def passes(self):
@@ -219,6 +225,9 @@ def judge(sweep):
     if start.imag <= 0:
         return State(None, None, None, None, f"Im(Zin) is {start.imag:.4g} ohm at {sweep.frequency[0]:g} Hz, "
                                              f"so the port is not inductive", capacitive=True)
+    if start.real > OFF_RESISTANCE:
+        return State(None, None, None, None, f"Re(Zin) is {start.real:.4g} ohm at {sweep.frequency[0]:g} Hz, so "
+                                             f"the block is off", off=True)
     try:
         resonance = self_resonance(sweep)
     except ZinError as error:

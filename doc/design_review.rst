@@ -21,7 +21,7 @@ The design review of the first plan found eight faults in the DAI design, and a 
      - MP as a plain 20/1 µm pfet_01v8_lvt mirror at r = 0.875: effective r from 0.95 to 1.22 over the corners.
      - high
      - ML and MP are long-channel devices in strong inversion. In the block each is fed from a reference of three core units in series in the trim cell ``dai_trim``, and the benches of ``dai_core`` alone feed references of equal size. The replica that holds the reference drains at V(inp) is not built.
-     - ``dawn-gyrator ratio specs/dai.toml`` reads I_MP/I_ML of each half from the device currents at every qcode and corner, with the testbench's ideal references: every code lies within 0.0048 of its ratio, the worst at sf 27 °C, against a step of 0.01. ``tests/test_ratio.py`` holds it at tt 27 °C and checks a VT step on MPr against gm/ID. Through the DACs, ``dawn-gyrator ratio specs/dai.toml --block`` finds the resized core's top code's r falling from 0.947 to 0.958 at −40 °C to 0.912 to 0.919 at 125 °C at lcode 0, against 0.970 drawn, more than one step off at all 15 corners at lcode 0 and 14 at lcode 3 (*The trim cell dai_trim and the block dai*, section Results with the resized core). Still open under ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``.
+     - ``dawn-gyrator ratio specs/dai.toml`` reads I_MP/I_ML of each half from the device currents at every corner, IL code and qcode, with the testbench's ideal references. On the resized core every code lies within 0.56 of a step of its ratio, but 15 of the 60 corner and IL code pairs miss the bound of 0.3 of a step at qcode 15, the worst at sf 27 °C (run R8 of the trim note). ``tests/test_ratio.py`` keeps the tt 27 °C miss as a listed strict xfail and checks a VT step on MPr against gm/ID. Through the DACs, ``dawn-gyrator ratio specs/dai.toml --block`` finds the top code's r falling from 0.951 to 0.959 at −40 °C to 0.912 to 0.919 at 125 °C at lcode 0, against 0.970 drawn, and every corner and IL code outside the bound (run R7 of *The trim cell dai_trim and the block dai*, section Results through the block's own trim). Still open under ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``.
    * - 3. Mirror mismatch is wider than the Q window
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high
@@ -82,7 +82,7 @@ A second reading of the plan, with nothing simulated, raised three cases. Each i
 Second round
 ------------
 
-The second round came after the first block was built and measured. Findings 9, 11 and 12 are answered by the resized core, 10 and 14 by the block's own trim and 13 by the bias, which are not built in this change. Their parts stay in ``signoff/pending`` under the rows named.
+The second round came after the first block was built and measured. Findings 9, 11 and 12 are answered by the resized core. Finding 14 and the benches of finding 10 are answered by the benches on the block, while the references of finding 10 and the bias of finding 13 are not built. Their parts stay in ``signoff/pending`` under the rows named.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +101,8 @@ The second round came after the first block was built and measured. Findings 9, 
    * - 10. Every ac row was measured with ideal references, not the block's trim
      - The extracted block with its own bias and DACs gave peak Q of 8.29 to 8.90 at 125 °C at lcode 0, where the core's bench reported 10.3 to 11.6.
      - high
-     - Not built in this change. References of the same unit and connection as the devices they set, and every sign-off bench on the extracted block with its codes on the pins.
-     - Open under ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``.
+     - Every sign-off bench now runs on the extracted block with its codes on the pins, stepped inside one ngspice run, and signoff no longer reports kit devices outside a layout. ``dawn-gyrator ratio --block`` judges r against 0.3 of a code step and IL against 2% at every corner, IL code and qcode. The references of the same unit and connection as the devices they set, and the replica, are not built.
+     - Run S5 of the trim note finds rows q_peak and l_fit_error missed through the block's own trim, and run R7 the DAC outside both bounds at every corner and IL code. Both stay open under ``dai:spec:q_peak``, ``dai:spec:l_fit_error``, ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``. Tests of the bounds are in ``tests/test_ratio.py``.
    * - 11. MT's headroom rule allowed it to lose half its current
      - fs −40 °C, lcode 3: ``tail`` at 21 to 27 mV and MT at 0.59 of its reference.
      - high
@@ -121,5 +121,5 @@ The second round came after the first block was built and measured. Findings 9, 
    * - 14. The start-up rows cannot see a latched core
      - A power-up with one side of M1 off reads ``i_final_ratio`` = 1.00.
      - medium
-     - Not built in this change. The ``startup`` bench is to compare V(n2a) − V(n2b) and V(inp) with the running operating point.
-     - Open under ``unbuilt:dai:trim``, with the block's benches.
+     - The ``startup`` bench writes V(n2a) − V(n2b) and V(inp) of the running block and at the end of each ramp. Its post script fails the run when the supply current ends at the running current but the state lies more than 10 mV from the running block's.
+     - Cases just past the 10 mV and the current band in ``tests/test_trim.py``. Fault ``m2_double_width`` run against the bench once outside CI (run F1 of the trim note) fails rows startup and startup_current at the four −40 °C corners other than sf.

@@ -358,6 +358,8 @@ R10 runs the ``zin`` bench, which searches every code upward and repeats the low
 
 Fault ``m2_double_width`` doubles the M2 width after the sizing. The ``stab`` bench then finds Re(Zin) at or below zero at all fifteen corners, so row ``re_zin_min`` fails as the fault asks.
 
+R10 ran these benches on ``dai_core`` with the testbench's ideal references. Signoff now runs them on the extracted block through its own bias, references and DACs, and run S5 of *The trim cell dai_trim and the block dai* gives the rows there. Through the DACs r lies under its drawn value at every corner, so row ``q_peak_mc`` is met on all 30 samples (least 10.26) while row ``q_peak`` is missed at the 125 °C corners. The window study's samples have not been drawn through the block's trim yet.
+
 The first design
 ----------------
 

@@ -35,11 +35,34 @@ The nfet_01v8 feed was first drawn 0.42 µm wide. At the ss corner that size sto
 Benches
 -------
 
-Signoff runs the benches of ``dai`` on its extracted netlist, which holds all three cells.
+Signoff runs every bench of the specification on the extracted block ``dai``, which holds all three cells. The core's testbench with ideal PTAT currents into diode references serves only the design commands ``window``, ``budget`` and ``spread``. Each bench drives the code pins from sources of its own.
 
-- ``supply`` ramps the supply from zero over 10 µs with lcode 3 and qcode 15 on the pins, and prints the mean supply current over the last 50 µs of 300 µs.
-- ``startup`` takes the running block's supply current from a plain operating point. It then ramps the supply from zero over 10 µs and over 1 ms with no nodeset or initial condition, runs 300 µs past the ramp and prints ``t_settle_us`` and ``i_final_ratio`` for each ramp.
-- ``dawn-gyrator ratio specs/dai.toml --block --lcode L`` reads I_MP/I_ML of each half from the device currents at every qcode, with the operating point from ngspice's power-up transient, and compares it with the code's r from the drawn sizes.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Settings and figures
+   * - ``zin``
+     - every qcode upward at lcode 0 and at lcode 3, then qcode 0 of lcode 0 again, with the trim search and the figures of the core's bench
+   * - ``stab``
+     - qcode 15 at every lcode, the least Re(Zin) from 10 kHz to three times the self-resonance
+   * - ``tran``
+     - lcode 0 and qcode 15, L from a 10 nA sine against the ``.ac`` value
+   * - ``supply``
+     - lcode 3 and qcode 15 after a 10 µs supply ramp, the mean supply current over the last 50 µs of 300 µs
+   * - ``startup``
+     - lcode 3 and qcode 15, the running block's operating point against the end of a 10 µs and a 1 ms ramp from zero
+
+In ``zin``, ``stab`` and ``tran`` each code pin is a source of ``{pin*vdd}``, and each setting is a set of ``alterparam`` lines and a ``reset`` in one ngspice run, so that signoff's seed keeps a sample's mismatch through the search. Each setting takes its operating point from ngspice's ``optran``, a transient of 120 µs in 100 ns steps with the supply and the pins ramped over 10 µs.
+
+- With every source stepped at the start of ``optran``, the operating point that followed at ff 27 °C, lcode 3 and qcode 12 held the bias cell's resistor nodes at megavolts and the block off. With the ramp the block runs there.
+- The block settles slowly. At tt −40 °C, lcode 0 and qcode 15 peak Q after 60 µs was 0.4% under its value after 400 µs, and after 120 µs in 100 ns steps it lies within 0.15% of the same in 10 ns steps at tt and fs −40 °C. These came from single settings of signoff's extracted zin decks at those corners, run again with other optran values in scratch folders that we did not keep.
+- Even with the ramp, single settings came out with ``pbias`` above the supply and the block off, one mismatch sample at tt −40 °C with 20 ns steps and two settings at ss −40 °C with 100 ns steps, while 10 ns steps ran them. A setting whose port is capacitive at 10 kHz, or whose Re(Zin) there is above 1 MΩ, therefore powers up once more with 10 ns steps. The ``ratio`` command does the same when the bias mirror has less than 0.25 V of VSG after the power-up, against about 0.6 V running. A setting that stays so fails, as the zin search stops at it and the stab bench counts it as 0 Ω. ``tests/test_ratio.py`` keeps the ff 27 °C and the ss −40 °C settings as cases.
+
+The sinks fix the supply current however it splits between the halves, so a core latched with one side of M1 off draws the running current. The ``startup`` bench therefore writes V(n2a) − V(n2b) and V(inp) of the running block and at the end of each ramp. Its post script fails the run when either differs from the running block's by more than 10 mV, and prints ``t_settle_us`` and ``i_final_ratio`` for each ramp otherwise.
+
+``dawn-gyrator ratio specs/dai.toml --block`` runs the schematic of ``dai`` at every corner and IL code, with each qcode on the pins, and reads I_MP/I_ML and I_ML of each half from the device currents. It compares r with the code's r from the drawn sizes and IL with the sized IL at the corner's temperature, scaled as a PTAT current from 27 °C. A code misses when either half's r lies more than 0.3 of a code step from the code's, and an IL code misses when either half's IL lies more than 2% from the sized IL. The command prints the worst code of each corner and IL code, and exits with an error that lists every miss.
 
 The supply bench reads its current from a transient rather than an operating point. After ngspice's ``optran`` the branch current of the supply source is wrong, 8.56 µA against 13.07 µA from the device currents at tt 27 °C, while the device currents themselves agree.
 
@@ -209,6 +232,131 @@ The top code's r through the DACs, against 0.9701 from the drawn sizes, is this.
 
 The DAC misses its code by more than one step at all 15 corners at lcode 0 and at 14 at lcode 3, and the drift with temperature is as before the resize. At 125 °C the top code's r through the DACs lies below the extracted core's q_start of 0.936 to 0.946 at lcode 0 (note *The Q window of dai_core under corners and mismatch*, run R1), so the block would not reach Q = 10 there on its own trim. In R6 at ff 27 °C the power-up transient left the block off at qcode 12. Signoff's ac rows do not see any of this yet, as they run on the core with the testbench's references.
 
+Results through the block's own trim
+------------------------------------
+
+With every bench on the extracted block, the rows see the trim cell of the sections above, unchanged. These runs followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - Gives
+   * - R7
+     - ``dawn-gyrator ratio specs/dai.toml --block``
+     - r and IL through the bias cell and the DACs at every corner, IL code and qcode, on the schematic
+   * - R8
+     - ``dawn-gyrator ratio specs/dai.toml``
+     - the same on ``dai_core`` with the testbench's diode references, each of the core's own units, fed with ideal PTAT currents
+   * - S5
+     - ``signoff run signoff/dai.toml``
+     - every row on the extracted block, and the faults
+   * - F1
+     - fault ``m2_double_width`` applied to a copy of the project, then ``dawn-gyrator size``, ``dawn-gyrator build`` and ``signoff sim signoff/dai.toml startup``
+     - the startup bench's verdict on a core whose M2 is twice as wide
+
+R7 finds the DAC outside the 0.3-step bound at every corner and IL code, and IL outside 2% at 45 of the 60 pairs. The top code's r, against 0.9701 from the drawn sizes, and the IL error over the five process corners are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - top r, lcode 0
+     - 0.951 to 0.959
+     - 0.930 to 0.938
+     - 0.912 to 0.919
+   * - top r, lcode 3
+     - 0.960 to 0.967
+     - 0.945 to 0.956
+     - 0.883 to 0.922
+   * - IL error, all IL codes
+     - −19.5 to −5.1%
+     - −8.8 to +3.0%
+     - −1.8 to +8.8%
+
+The worst code lies 8.43 steps under its r at sf 125 °C, lcode 3 and qcode 15, and 2.23 steps over it at fs −40 °C, lcode 3 and qcode 0. IL falls short of the sized IL when cold and exceeds it when hot. From −40 to 125 °C at lcode 0 it rises 14% (fs) to 26% (sf) more than the PTAT scaling that the sizing assumes. We have not split that between the bias current, the legs, which are pfet_01v8_lvt 1.8/12 µm against the bias mirror's 4/4 µm, and the ML reference stack. In R7 ten settings at ss −40 °C, one at lcode 0 and nine at lcode 2, came out of their first power-up with the bias cell off, and all ten ran after the second.
+
+R8 holds the references' currents ideal and leaves only the references themselves. Each is two of its core device's units, diode-connected, with the gate and source of the devices it sets. It still misses the bound at 15 of the 60 pairs, from −0.56 of a step at sf 27 °C, lcode 0 to +0.31 at fs −40 °C, lcode 3, each time at qcode 15. The error is most negative at the sf corners and most positive at fs, and it rises by 0.20 to 0.35 of a step from lcode 0 to lcode 3 at every corner. With the units, gates and sources alike, the one difference left is the drain, which sits at the diode's own VGS and not at V(inp). References of the core's units alone therefore do not meet the bound, and the replica that holds their drains at V(inp) is needed as well.
+
+S5 gives these figures over the fifteen corners, and over 30 samples at tt −40 °C for the mismatch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 23 23
+
+   * - Figure
+     - Row
+     - Least
+     - Greatest
+   * - ``q_peak``
+     - q_peak, at least 10
+     - 8.21 (sf_125)
+     - 12.18 (fs_m40)
+   * - ``l_max_uh``
+     - l_target, at least 200 µH
+     - 329 (ff_125)
+     - 867 (ss_m40)
+   * - ``l_fit_error_pct``
+     - l_fit_error, at most 25 %
+     - 1.61 (sf_125)
+     - 75.2 (sf_m40)
+   * - ``srf_mhz``
+     - srf_lmax, at least 20 MHz
+     - 23.59 (ss_m40)
+     - 38.08 (ff_125)
+   * - ``l_ratio``
+     - l_ratio, at least 3
+     - 3.448 (fs_125)
+     - 3.567 (ff_m40)
+   * - ``re_zin_min_ohm``
+     - re_zin_min, above 0.001 Ω
+     - 286 (fs_m40)
+     - 748 (sf_125)
+   * - ``l_tran_error_pct``
+     - l_tran_error, at most 10 %
+     - 0.004 (sf_m40)
+     - 0.037 (fs_m40)
+   * - ``i_total_ua``
+     - total_current, at most 20 µA
+     - 8.46 (ss_m40)
+     - 18.77 (ff_125)
+   * - ``t_settle_us``
+     - startup, at most 100 µs
+     - 0
+     - 25.7 (sf_m40)
+   * - ``i_final_ratio``
+     - startup_current, 0.98 to 1.02
+     - 0.9993
+     - 1.0010 (ss_m40)
+   * - ``q_peak``, 30 samples
+     - q_peak_mc, at least 10
+     - 10.26 (sample 12)
+     - 13.33
+   * - ``re_zin_min_ohm``, 30 samples
+     - re_zin_min_mc, above 0.001 Ω
+     - 207 (sample 13)
+     - 526
+   * - ``l_iq_shift_pct``
+     - stretch row l_iq_shift, at most 10 %
+     - 0.78 (fs_125)
+     - 4.03 (ss_m40)
+   * - L sigma/mean, 30 samples
+     - stretch row l_sigma, at most 0.05
+     - 0.157
+     -
+
+Row q_peak is missed at the five 125 °C corners and at sf 27 °C. The search takes qcode 15 at every corner, and there R7 puts the DAC's r at 0.912 to 0.919 at lcode 0 and 125 °C, under the extracted core's q_start of 0.936 to 0.946 (run R1 of *The Q window of dai_core under corners and mismatch*). Row l_fit_error is missed at the five −40 °C corners and at ss and sf 27 °C, where L lies 27 to 75% over the prediction. The prediction is the sizing step's at the sized IL and r. At lcode 0 R7 puts IL 5 to 18% under the sized IL at −40 °C and about 6% under it at ss and sf 27 °C, and L follows IL about as 1/IL². That does not account for all of it, as L lies 18% over the prediction at tt 27 °C where IL is 1.4% under. M1's current is IL less I_MP plus half of I_MT, and MT's reference stack, which R7 does not read, sets I_MT. Row q_peak_mc is met on all 30 samples, the least at Q = 10.26. Through the DACs r lies under its drawn value at −40 °C as well, further from the stable edge that decided sample 8 on the core's testbench. Row l_sigma rises from 0.053 on the core's testbench (run R10 of the window study) to 0.157, as the mismatch of the bias cell, the reference stacks and the DACs now adds to the core's. We have not split it by device group. Fault ``mim_open_fit`` cannot be judged while row l_fit_error fails without it, and signoff lists it as such. The other four faults are caught.
+
+In S5 five settings came out of their first power-up capacitive or off and ran it again with 10 ns steps, one at sf 27 °C and four on mismatch samples, and every one then ran.
+
+F1 ran before the post script took the running-current band, and we judged its run folders again with the final post script. At tt, ss, ff and fs −40 °C the supply current after the 10 µs ramp does not settle within 300 µs and ends at 0.60 to 1.42 of the running current, with V(n2a) − V(n2b) between −48 and +12 mV, so rows startup and startup_current fail there. After the 1 ms ramp, and at the other eleven corners after both ramps, the block ends in its running state. We read this as the DAC's r, which R7 puts highest at −40 °C, reaching the doubled M2's stable edge there and not when hot. No run has checked that reading.
+
 Layout
 ------
 
@@ -287,8 +435,9 @@ Attempts
 Open
 ----
 
-- The DAC's top r over temperature, above. Closing it needs references whose error does not follow temperature, or headroom for MQ, within the current budget. The replica of the architecture, which holds the reference drains at V(inp), is not built.
-- The step falls from 0.0103 to about 0.008 at lcode 3 and −40 °C, where the low codes then lie up to 0.03 above their r.
-- The extracted block draws 17.5 to 18.8 µA at 125 °C in S2, above the 15 µA that the second review's case 2 sets for the simulated current at 125 °C, since the kit's resistor model holds res_xhigh_po flat against its stated coefficient. The bias is not compensated yet (``unbuilt:dai:ptat_bias``).
-- Row ``area``: the block is 14737 µm² against 10000 µm² in S2, as the section Layout explains.
-- The zin and stab benches still run on ``dai_core`` with ideal references, not on the code pins of ``dai``.
+- The references and DACs. R7 misses both bounds, and R8 shows that references of the core's own units miss the r bound as well unless their drains are held at V(inp). The replica of the architecture, which holds them there, is not built.
+- The current of single-unit references. With two ML and two MP units per side, a reference of one unit carries IL/2, and the ML, MP and MT references would add about IL at lcode 3, against the stacks' IL/2 now. At ff 125 °C, where S5 puts the block at 18.77 µA and IL at lcode 3 near 4.0 µA, that is about 22.7 µA by hand, over row total_current. Single-unit references within the budget need the core's mirrors in six or more units per side, each then a third of the area of the present ML and MP units.
+- The sizing step does not size the trim cell, and the window's samples are not drawn through it (``unbuilt:sizer:sizing``).
+- The zin and stab benches take a port that is capacitive or off at 10 kHz after its power-up as a failed setting, after one more power-up with 10 ns steps. A setting that powers up into any other wrong state would be judged by its port alone.
+- The extracted block draws 17.54 to 18.77 µA at 125 °C in S5, above the 15 µA that the second review's case 2 sets for the simulated current at 125 °C, since the kit's resistor model holds res_xhigh_po flat against its stated coefficient. The bias is not compensated yet (``unbuilt:dai:ptat_bias``).
+- Row ``area``: the block is 15177 µm² against 10000 µm², as the section Layout explains.

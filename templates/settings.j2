@@ -1,5 +1,25 @@
-{% macro power_up(optran) %}
-optran 0 0 0 {{ optran.step_ns }}n {{ optran.stop_us }}u 0
+{% macro power_up(optran, step_ns=None) %}
+optran 0 0 0 {{ step_ns or optran.step_ns }}n {{ optran.stop_us }}u {{ optran.ramp }}
+{% endmacro %}
+{% macro port_sweep(setting, optran, points_per_decade, start_hz, stop_hz) %}
+ac dec {{ points_per_decade }} {{ start_hz }} {{ stop_hz }}
+let zin = v(inp) - v(inn)
+{% if optran.retry_ns is defined %}
+* A port that is capacitive or off at the first point may come from a power-up transient that left a node
+* floating above the supply. The setting powers up once more with finer steps, and fails if it stays so.
+if imag(zin[0]) le 0 | real(zin[0]) gt {{ optran.off_ohm }}
+echo setting {{ setting.name }} was capacitive or off after its power-up and powers up again with {{ optran.retry_ns }} ns steps
+reset
+{{ power_up(optran, optran.retry_ns) -}}
+ac dec {{ points_per_decade }} {{ start_hz }} {{ stop_hz }}
+let zin = v(inp) - v(inn)
+end
+{% endif %}
+{% endmacro %}
+{% macro alter(setting) %}
+{% for name, value in setting.params.items() %}
+alterparam {{ name }}={{ value }}
+{% endfor %}
 {% endmacro %}
 {% macro sweep(settings, points_per_decade, start_hz, stop_hz, optran, probes=()) %}
 .control
@@ -12,8 +32,7 @@ set wr_vecnames
 {% for setting in settings %}
 
 * {{ setting.name }}
-alterparam il={{ setting.il }}
-alterparam ratio={{ setting.ratio }}
+{{ alter(setting) -}}
 reset
 {{ power_up(optran) -}}
 {% if probes %}
@@ -23,8 +42,7 @@ echo setting {{ setting.name }}
 print {{ probe }}
 {% endfor %}
 {% endif %}
-ac dec {{ points_per_decade }} {{ start_hz }} {{ stop_hz }}
-let zin = v(inp) - v(inn)
+{{ port_sweep(setting, optran, points_per_decade, start_hz, stop_hz) -}}
 let zin_re = real(zin)
 let zin_im = imag(zin)
 wrdata {{ setting.name }}.dat zin_re zin_im

@@ -266,20 +266,29 @@ def test_powerup(capsys, tmp_path):
 
 
 def test_ratio_of_the_core(capsys, tmp_path):
-    code, out, _ = run(capsys, "ratio", SPEC, *WORKERS, "--out", str(tmp_path))
+    # The testbench's diode references hold their drains at their own VGS, which takes the top codes of lcode 0
+    # 0.31 of a step low at tt 27 C; lcode 3 stays within the bound
+    code, out, _ = run(capsys, "ratio", SPEC, "--lcode", "3", *WORKERS, "--out", str(tmp_path))
     assert code == 0
-    assert row(out, "tt_27")[-1] == "none"
-    assert (tmp_path / "dai_core" / "ratio" / "corners.txt").read_text() == out
+    assert row(out, "tt_27")[1:2] == ["3"] and row(out, "tt_27")[-1] == "none"
+    assert (tmp_path / "dai_core" / "ratio" / "corners_lcode3.txt").read_text() == out
 
 
 def test_ratio_through_the_block(capsys, tmp_path):
     # Through the DACs the top code's r is about 0.934 at tt 27 C against 0.970 from the drawn sizes, so the
     # command lists every code as off and exits with 2 (open item unbuilt:dai:trim)
-    code, out, err = run(capsys, "ratio", SPEC, "--block", "--corner", "tt_27", *WORKERS, "--out", str(tmp_path))
+    code, out, err = run(capsys, "ratio", SPEC, "--block", "--corner", "tt_27", "--lcode", "0", *WORKERS, "--out",
+                         str(tmp_path))
     assert code == 2
-    assert "dawn-gyrator: I_MP/I_ML is more than one step from the code at tt_27\n" in err
-    assert row(out, "tt_27")[1] == "15"
-    assert (tmp_path / "dai" / "ratio" / "lcode0" / "tt_27.txt").read_text() == out
+    assert "dawn-gyrator: I_MP/I_ML is more than 0.3 of a step from the code at tt_27 lcode 0" in err
+    assert row(out, "tt_27")[2] == "15"
+    assert (tmp_path / "dai" / "ratio" / "tt_27_lcode0.txt").read_text() == out
+
+
+def test_ratio_refuses_an_il_code_off_the_pins(capsys, tmp_path):
+    code, _, err = run(capsys, "ratio", SPEC, "--lcode", "4", "--out", str(tmp_path))
+    assert code == 2
+    assert "--lcode 4 is outside 0 to 3" in err
 
 
 def test_bias(capsys, tmp_path):

@@ -122,6 +122,20 @@ def test_capacitive_port_reports_zero(tmp_path, capacitive_at):
     assert "not inductive, reported as 0 ohm" in result.stderr
 
 
+# A block that powered up off is inductive with megohms of Rs, and fails as a capacitive port does
+@pytest.mark.parametrize("off_at", [0, 3])
+def test_off_block_reports_zero(tmp_path, off_at):
+    sweeps = [port_sweep(port) for port in lcode_ports([2200.0, 2000.0, 1800.0, 1600.0])]
+    sweeps[off_at] = port_sweep(dict(rs=2e6, l=2.0, rp=1e15, cp=1e-15))
+    write_lcodes(tmp_path, sweeps)
+
+    result = run_stab(signoff_dir=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"re_zin_min_ohm": 0.0, "re_zin_lcode": off_at}
+    assert "the block is off, reported as 0 ohm" in result.stderr
+
+
 def test_port_without_resonance_in_the_sweep_fails(tmp_path):
     sweeps = [port_sweep(port) for port in lcode_ports([2200.0, 2000.0, 1800.0, 1600.0])]
     sweeps[2] = Sweep(FREQUENCY[FREQUENCY < 100e6], port_sweep(BENCH_PORT).zin[FREQUENCY < 100e6])

@@ -6,7 +6,7 @@ import pytest
 
 from dawn_gyrator import PROJECT_ROOT
 from dawn_gyrator.bias import load_bias
-from dawn_gyrator.block import Codes
+from dawn_gyrator.block import Codes, run_codes
 from dawn_gyrator.design import DesignError, load_design
 from dawn_gyrator.ratio import run_block_ratio
 from dawn_gyrator.startup import main as startup_main
@@ -130,13 +130,21 @@ def test_codes_outside_the_pins(lcode, qcode):
 
 # START-UP POST SCRIPT
 
-def write_startup(folder, running=10e-6, final=10e-6, settle_us=40.0, ramps=(10.0,)):
+def write_state(path, split, port, scale="time"):
+    path.write_text(f"{scale} split port\n0 0 0\n1e-4 {split:.6e} {port:.6e}\n")
+
+
+def write_startup(folder, running=10e-6, final=10e-6, settle_us=40.0, ramps=(10.0,), split=1e-6, port=0.85,
+                  ended=None):
+    """ended gives the split and port at the end of the ramps, by default those of the running block."""
     (folder / "running.dat").write_text(f"running\n{running:.6e}\n")
+    write_state(folder / "running_state.dat", split, port, scale="vdd")
     for ramp in ramps:
         time = np.linspace(0, (ramp + 300) * 1e-6, 3001)
         current = np.where(time < (ramp + settle_us) * 1e-6, 0.5 * final, final)
         np.savetxt(folder / f"ramp_{ramp:g}us.dat", np.column_stack([time, current]), header="time supply",
                    comments="")
+        write_state(folder / f"state_{ramp:g}us.dat", *(ended or (split, port)))
 
 
 def test_startup_figures(tmp_path, capsys):
@@ -148,7 +156,8 @@ def test_startup_figures(tmp_path, capsys):
     assert len(printed) == 4
 
 
-@pytest.mark.parametrize("damage", ["no running", "no ramp", "garbled ramp", "zero running"])
+@pytest.mark.parametrize("damage", ["no running", "no ramp", "garbled ramp", "zero running", "no running state",
+                                    "no ramp state", "garbled state", "state without port"])
 def test_startup_bad_input_fails(tmp_path, damage):
     write_startup(tmp_path, running=0.0 if damage == "zero running" else 10e-6)
     if damage == "no running":
@@ -157,7 +166,29 @@ def test_startup_bad_input_fails(tmp_path, damage):
         (tmp_path / "ramp_10us.dat").unlink()
     if damage == "garbled ramp":
         (tmp_path / "ramp_10us.dat").write_text("time supply\n1e-6 nonsense\n")
+    if damage == "no running state":
+        (tmp_path / "running_state.dat").unlink()
+    if damage == "no ramp state":
+        (tmp_path / "state_10us.dat").unlink()
+    if damage == "garbled state":
+        (tmp_path / "state_10us.dat").write_text("time split port\n1e-6 0.1 nan\n")
+    if damage == "state without port":
+        (tmp_path / "state_10us.dat").write_text("time split\n1e-6 0.1\n")
     assert startup_main([str(tmp_path)]) == 1
+
+
+# A latched core keeps the supply current, so only the state at the end of the ramp shows it
+@pytest.mark.parametrize("split, port, fails", [
+    (1e-6 + 0.0101, 0.85, True), (1e-6 + 0.0099, 0.85, False), (1e-6 - 0.0101, 0.85, True),
+    (1e-6, 0.85 + 0.0101, True), (1e-6, 0.85 - 0.0099, False), (1e-6, 0.85 - 0.0101, True)])
+def test_startup_fails_a_latched_core(tmp_path, capsys, split, port, fails):
+    write_startup(tmp_path, ended=(split, port))
+
+    code = startup_main([str(tmp_path)])
+
+    assert code == (1 if fails else 0)
+    if fails:
+        assert "powered up in another state" in capsys.readouterr().err
 
 
 # THROUGH THE BLOCK
@@ -170,3 +201,33 @@ def test_block_ratio_against_the_drawn_sizes(trim, core, tmp_path):
     assert top.half_a == pytest.approx(top_ratio(trim, core), rel=0.04)
     assert top.half_a - below.half_a == pytest.approx(nominal_step(trim, core), rel=0.15)
     assert top.half_a == pytest.approx(top.half_b, rel=1e-3)
+
+
+def test_block_il_against_the_bias_branch(trim, core, tmp_path):
+    # Hand figure of IL at lcode 0: three legs of W/L 1.8/12 against the bias mirror's 4/4 each carry 0.15 of
+    # the bias branch current into the ML reference, whose three units in series carry a sixth of the two
+    # core units in parallel. The series stack's shortfall is a few per cent, so the tolerance is 10%.
+    bias = load_bias(SPECS / "dai_bias.design.toml")
+    branch = "@m.xdut.xbias.xmp2_1_1.msky130_fd_pr__pfet_01v8_lvt[id]"
+    values = run_codes(core, bias, trim, [Codes(0, 15)], "tt", 27, tmp_path, probes=[branch])
+    ratio, = run_block_ratio(core, bias, trim, TT_27, tmp_path / "ratio", qcodes=[15])
+    legs = trim.base_legs * (trim.devices["leg"].w / trim.devices["leg"].l) / (bias.devices["mp"].w / bias.devices["mp"].l)
+
+    hand = 2 * trim.series * legs * abs(values["lcode0_qcode15"][branch])
+
+    assert ratio.il_a == pytest.approx(hand, rel=0.10)
+    assert ratio.il_b == pytest.approx(hand, rel=0.10)
+
+
+# A block that never started ends far from the running current, and its figures carry the failure
+@pytest.mark.parametrize("final, fails", [(10e-6 * 1.0201, False), (10e-6 * 1.0199, True), (10e-6 * 0.9799, False),
+                                          (10e-6 * 0.9801, True), (1e-10, False)])
+def test_startup_state_is_judged_at_the_running_current(tmp_path, capsys, final, fails):
+    write_startup(tmp_path, final=final, ended=(0.3, 1.37))
+
+    code = startup_main([str(tmp_path)])
+
+    out = capsys.readouterr().out
+    assert code == (1 if fails else 0)
+    if not fails:
+        assert f"i_final_ratio = {final / 10e-6:.6g}" in out

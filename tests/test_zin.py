@@ -11,9 +11,13 @@ import pytest
 
 from dawn_gyrator import PROJECT_ROOT
 from dawn_gyrator.bench import render_bench, stab_settings, zin_settings
+from dawn_gyrator.block import AC_CODES, CODE_PINS, render_ac_bench
+from dawn_gyrator.block import OPTRAN as BLOCK_OPTRAN
+from dawn_gyrator.netlist import environment
 from dawn_gyrator.design import L_CODES, Q_CODES, load_design
 from dawn_gyrator.stab import read_codes as read_stab_codes
-from dawn_gyrator.zin import (BAND_FACTOR, FIT_RMS_LIMIT, MINIMUM_POINTS, PREDICTION_FILE, Fit, PeakQ, State, Sweep,
+from dawn_gyrator.trim import load_trim
+from dawn_gyrator.zin import (BAND_FACTOR, FIT_RMS_LIMIT, MINIMUM_POINTS, OFF_RESISTANCE, PREDICTION_FILE, Fit, PeakQ, State, Sweep,
                               ZinError, check_fit, fit_error_pct, fit_model, judge, main, model_zin, peak_q,
                               read_codes, read_prediction, read_sweep, same_sweep, self_resonance, trim_search)
 
@@ -424,9 +428,16 @@ def test_stab_settings_top_code_every_lcode():
     assert [setting.il_ua for setting in settings] == pytest.approx(expected, rel=1e-12)
 
 
+def block_bench(bench):
+    core = load_design(DESIGN)
+    return render_ac_bench(bench, load_trim(PROJECT_ROOT / "specs" / "dai_trim.design.toml", core))
+
+
 @pytest.mark.parametrize("bench", ["zin", "stab"])
-def test_post_scripts_read_what_the_bench_writes(tmp_path, bench):
-    deck = render_bench(bench, load_design(DESIGN))
+@pytest.mark.parametrize("render", [lambda bench: render_bench(bench, load_design(DESIGN)), block_bench],
+                         ids=["core", "block"])
+def test_post_scripts_read_what_the_bench_writes(tmp_path, bench, render):
+    deck = render(bench)
     written = re.findall(r"(?m)^wrdata (\S+) zin_re zin_im$", deck)
     for name in written:
         write_zin(tmp_path / name, FREQUENCY, model_zin(2 * np.pi * FREQUENCY, **BENCH_PORT))
@@ -437,6 +448,24 @@ def test_post_scripts_read_what_the_bench_writes(tmp_path, bench):
         read = len(read_stab_codes(tmp_path))
 
     assert len(set(written)) == len(written) == read
+
+
+@pytest.mark.parametrize("bench", ["zin", "stab", "tran"])
+def test_block_benches_set_each_code_on_the_pins(bench):
+    lines = [line.strip() for line in block_bench(bench).splitlines()]
+    codes = AC_CODES[bench]
+    resets = [index for index, line in enumerate(lines) if line == "reset" and lines[index - 1].startswith("alter")]
+    retries = [index for index, line in enumerate(lines) if line.startswith("if imag(zin[0]) le 0 | real(zin[0]) gt ")]
+
+    assert len(resets) == len(retries) == len(codes)
+    for item, index, retry in zip(codes, resets, retries):
+        altered = dict(line.removeprefix("alterparam ").split("=") for line in lines[index - len(CODE_PINS):index])
+        assert altered == {pin: str(level) for pin, level in item.levels.items()}
+        assert lines[index + 1] == "optran 0 0 0 100n 120u 10u"
+        assert lines[retry + 2:retry + 4] == ["reset", "optran 0 0 0 10n 120u 10u"]
+    assert f"Xdut inp inn {' '.join(CODE_PINS)} vdd 0 dai" in lines
+    assert not [line for line in lines if line[:1] in ("B", "I") and "ac 1" not in line and "sin(" not in line]
+    assert not [line for line in lines if "references" in line.lower()]
 
 
 # IDEAL PORT IN NGSPICE
@@ -911,3 +940,50 @@ def test_unfitted_lmin_port_reports_no_l_ratio(tmp_path):
     assert "l_ratio" not in reported and "l_iq_shift_pct" not in reported
     assert reported["q_peak"] == 0
     assert "l_ratio is not reported" in result.stderr
+
+
+# A capacitive port powers up again with the retry step and is written as it then stands
+RETRY_DECK = """* retry: an ideal port, a 1 pF capacitor at cap = 1, and 10 Mohm in series with 2 H at off = 1
+{% import "settings.j2" as settings_macros %}
+.param cap=0 off=0
+Rl inp mid {100 + 1e15*cap + 1e7*off}
+L mid inn {420u + 2*off}
+Cport inp inn {1f + 1p*cap}
+Vref inn 0 dc 0
+Iac inn inp dc 0 ac 1
+{{ settings_macros.sweep(settings, 20, "10k", "10meg", optran) }}
+.end
+"""
+
+
+def test_capacitive_port_powers_up_again_once(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    settings = [dict(name="inductive", params=dict(cap=0, off=0)), dict(name="capacitive", params=dict(cap=1, off=0)),
+                dict(name="off", params=dict(cap=0, off=1))]
+    deck = environment().from_string(RETRY_DECK).render(settings=settings, optran=BLOCK_OPTRAN)
+    (tmp_path / "retry.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+
+    simulation = subprocess.run([ngspice, "-b", "retry.sp"], cwd=tmp_path, capture_output=True, text=True,
+                                timeout=120)
+
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+    retried = re.findall(r"(?m)^setting (\S+) was capacitive or off", simulation.stdout)
+    assert retried == ["capacitive", "off"]
+    assert read_sweep(tmp_path / "inductive.dat").zin[0].imag > 0
+    assert read_sweep(tmp_path / "capacitive.dat").zin[0].imag < 0
+    assert judge(read_sweep(tmp_path / "off.dat")).off
+
+
+@pytest.mark.parametrize("factor, off", [(1.001, True), (0.999, False)])
+def test_port_resistance_past_the_off_limit_fails(factor, off):
+    # M1 all but off makes L as well as Rs large
+    port = dict(rs=factor * OFF_RESISTANCE, l=2.0, rp=1e15, cp=1e-15)
+    sweep = Sweep(FREQUENCY, model_zin(2 * np.pi * FREQUENCY, **port))
+
+    state = judge(sweep)
+
+    assert state.off is off
+    if off:
+        assert not state.passes and "the block is off" in state.reason

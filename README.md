@@ -1,6 +1,6 @@
 # dawn-gyrator
 
-dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The block `dai` joins the gyrator core `dai_core`, the PTAT bias `dai_bias` and the trim cell `dai_trim`, each laid out and through DRC, LVS and extraction, and the block is laid out whole. It is not signed off: its area, the trim DACs' accuracy over temperature and the rows in `signoff/pending` are open, and the IL replica is not built.
+dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The block `dai` joins the gyrator core `dai_core`, the PTAT bias `dai_bias` and the trim cell `dai_trim`, each laid out and through DRC, LVS and extraction, and the block is laid out whole. It is not signed off: its area, the trim DACs' accuracy over temperature and the rows in `signoff/pending` are open, and the IL replica is not built. Every sign-off bench runs on the extracted block with its codes on the pins.
 
 ## Set-up
 
@@ -20,7 +20,7 @@ The project needs the machine's `signoff` command, which judges what we build: D
 
 ## The cell dai_core
 
-The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. M2 has its body on `tail` in an isolated p-well of its own, so that its slope factor follows M1's and the Q window stays in place from −40 to 125 °C. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT near weak inversion. Their diode references are not in the cell. In the block they sit in the trim cell `dai_trim`, and the benches of `dai_core` alone feed diode references of the same size as ML, MP and MT in the testbench subcircuit `dai_core_references`.
+The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. M2 has its body on `tail` in an isolated p-well of its own, so that its slope factor follows M1's and the Q window stays in place from −40 to 125 °C. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT near weak inversion. Their diode references are not in the cell. In the block they sit in the trim cell `dai_trim`, and the design commands that run `dai_core` alone feed diode references of the same size as ML, MP and MT in the testbench subcircuit `dai_core_references`.
 
 | order | port | function |
 |---|---|---|
@@ -42,7 +42,7 @@ The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `
 
 ## The trim cell dai_trim and the block dai
 
-`dai_trim` holds the diode references of ML, MP and MT and the two code DACs. The block `dai` joins it to `dai_core` and `dai_bias` with the pins of the trim table. `dawn-gyrator build` writes both schematics into `build/dai/dai.spice` from `specs/dai_trim.design.toml`, which the spec file names in its field `trim`, and the benches `supply` and `startup` beside them. Both are laid out, and signoff runs the block's benches on its extracted netlist.
+`dai_trim` holds the diode references of ML, MP and MT and the two code DACs. The block `dai` joins it to `dai_core` and `dai_bias` with the pins of the trim table. `dawn-gyrator build` writes both schematics into `build/dai/dai.spice` from `specs/dai_trim.design.toml`, which the spec file names in its field `trim`, and the five sign-off benches `zin`, `stab`, `tran`, `supply` and `startup` beside them. Both are laid out, and signoff runs every bench on the block's extracted netlist.
 
 | order | port of dai | function |
 |---|---|---|
@@ -53,8 +53,8 @@ The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `
 | 10 | `vss` | ground |
 
 - `supply` ramps the supply from zero with lcode 3 and qcode 15 on the pins and prints the mean supply current over the last 50 µs of 300 µs as `i_total_ua`.
-- `startup` takes the running block's supply current from a plain operating point, then ramps the supply from zero over 10 µs and over 1 ms with no nodeset or initial condition. Its post script, `python3 -m dawn_gyrator.startup`, prints `t_settle_us` and `i_final_ratio` for each ramp.
-- `dawn-gyrator ratio SPEC --block` reads I_MP/I_ML from the device currents of the block at every qcode, with the codes on the pins, and compares it with the r that the drawn sizes give the code.
+- `startup` takes the running block's supply current and its core's state, V(n2a) − V(n2b) and V(inp), from a plain operating point, then ramps the supply from zero over 10 µs and over 1 ms with no nodeset or initial condition. Its post script, `python3 -m dawn_gyrator.startup`, fails the run when the core's state at the end of a ramp lies more than 10 mV from the running block's, since a core latched with one side of M1 off draws the same current. Otherwise it prints `t_settle_us` and `i_final_ratio` for each ramp.
+- `dawn-gyrator ratio SPEC --block` reads I_MP/I_ML and IL of each half from the device currents of the block's schematic at every corner, IL code and qcode, with the codes on the pins. It compares r with the r that the drawn sizes give the code, against a bound of 0.3 of a code step, and IL with the sized IL at the corner's temperature, against 2%, and fails when either is missed.
 
 The note *The trim cell dai_trim and the block dai* gives the circuit and the results. Fault `startup_open` applies `tests/faults/startup_open.patch`, which takes the drain of the start-up device MSkick off `pbias` in the schematic and the layout of `dai_bias`, and signoff checks that row startup_current then fails.
 
@@ -102,32 +102,35 @@ The committed design file has F = 2, that is M1 and M2 units of two fingers and 
 
 ## Benches and results
 
-The zin and stab benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz, with ideal PTAT reference currents into the diode references of `dai_core_references`. The IQ setting is the ratio r = I_MP/I_ML of qcode, from the design file's top ratio at qcode 15 down in equal steps. Each setting is one `alterparam` and `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient that starts at zero with the supply switched on (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state. `dawn-gyrator powerup` checks that state against a 10 µs supply ramp.
+Every sign-off bench runs on the extracted block `dai`, with its own bias, references and DACs, and drives the code pins from sources of the testbench. The zin and stab benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz. Each code setting is a set of `alterparam` lines on the pin sources and a `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient of 120 µs in 100 ns steps that starts at zero with the supply and the pins ramped over 10 µs (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state, and because with the sources stepped one setting at ff 27 °C came out with the block off. A setting whose port is capacitive at 10 kHz, or whose Re(Zin) there is above 1 MΩ as that of a block that is off, powers up once more with 10 ns steps, and fails if it stays so. The core's testbench, with ideal PTAT currents into diode references of the same size as ML, MP and MT (`dai_core_references`), serves only the design commands, such as `size`, `samples`, `window`, `budget` and `spread`.
 
 - `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.45 µA at 27 °C) and at the Lmin setting (lcode 3, twice that), and then qcode 0 of lcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive at each end, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0. For row l_fit_error it reads the sizing step's L for the run's corner, named by `SIGNOFF_CORNER`, from `build/dai/prediction.toml`, or the file named by the environment's `DAI_PREDICTION`, or the one given with `--prediction PATH`. It also reports `l_ratio`, L at the Lmax setting over L at the Lmin setting, `l_iq_shift_pct`, the largest change of L over the codes tried, and `q_peak` as the lesser of the two ends (note *The L range, the IQ sweep and the crossings*). It reports the prediction at the chosen code, or at qcode 0 when no code passes, as `l_predicted_uh`, and the fitted L's distance from it in percent of the prediction as `l_fit_error_pct`. A missing or malformed prediction, or an unset corner, fails the run.
-- `stab` runs the top qcode at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
-- `tran` runs the Lmax setting at the top qcode, the code that the zin search chooses at every corner. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`. Halving the sine moved L by less than 0.005 % on the extracted netlist at tt_27 and fs_m40.
+- `stab` runs qcode 15 at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
+- `tran` runs lcode 0 at qcode 15. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`.
+- `supply` and `startup` are described with the block above.
 
-The table gives the least and greatest figure over the fifteen corners on the extracted netlist, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml` on the resized core with the top code at r = 0.972 (run R10 of the window study).
+The table gives the least and greatest figure over the fifteen corners on the extracted block, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml` with every bench on the block (run S5 of the trim note).
 
 | figure | row | least | greatest |
 |---|---|---|---|
-| `l_max_uh` | l_target, at least 200 µH | 346 (sf_125) | 520 (fs_m40) |
-| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.03 (ss_125) | 5.55 (sf_125) |
-| `srf_mhz` | srf_lmax, at least 20 MHz | 30.4 (fs_m40) | 37.1 (sf_125) |
-| `q_peak` | q_peak, at least 10 | 12.10 (sf_125) | 15.12 (fs_m40) |
-| `l_ratio` | l_ratio, at least 3 | 3.326 (fs_m40) | 3.549 (fs_125) |
-| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.27 (tt_125) | 3.74 (fs_m40) |
-| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 114 (fs_27) | 157 (ff_125) |
-| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0001 (sf_125) | 0.023 (ff_125) |
+| `l_max_uh` | l_target, at least 200 µH | 329 (ff_125) | 867 (ss_m40) |
+| `l_fit_error_pct` | l_fit_error, at most 25 % | 1.61 (sf_125) | 75.2 (sf_m40) |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 23.59 (ss_m40) | 38.08 (ff_125) |
+| `q_peak` | q_peak, at least 10 | 8.21 (sf_125) | 12.18 (fs_m40) |
+| `l_ratio` | l_ratio, at least 3 | 3.448 (fs_125) | 3.567 (ff_m40) |
+| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.78 (fs_125) | 4.03 (ss_m40) |
+| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 286 (fs_m40) | 748 (sf_125) |
+| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.004 (sf_m40) | 0.037 (fs_m40) |
 | `i_total_ua` | total_current, at most 20 µA | 8.46 (ss_m40) | 18.77 (ff_125) |
-| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.969 (sample 8), 1 below 10 | 16.84 (sample 4) |
-| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 52.8 (sample 4) | 453 (sample 8) |
-| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.0531 | |
+| `t_settle_us` | startup, at most 100 µs | 0 | 25.7 (sf_m40) |
+| `i_final_ratio` | startup_current, 0.98 to 1.02 | 0.9993 | 1.0010 (ss_m40) |
+| `q_peak`, 30 samples | q_peak_mc, at least 10 | 10.26 (sample 12) | 13.33 |
+| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 207 (sample 13) | 526 |
+| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.157 | |
 | `dai_core.area_um2` | | 3773.6 | |
 | `dai.area_um2` | area, at most 10000 µm² | 15177 | |
 
-Rows q_peak_mc, area and the stretch row l_sigma are missed and listed in `signoff/pending`. All five faults are caught in the same run. The sizing step places the top code from the simulated window of every corner and IL code and the spread of 30 extracted samples at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc. Its runs use these commands.
+Rows q_peak, l_fit_error and area and the stretch row l_sigma are missed and listed in `signoff/pending`. Through the DACs the top code's r lies 5 to 9 code steps under its drawn value at 125 °C, where Q stays under 10, and IL lies up to 18% under the sized IL at −40 °C, where L lies over the prediction (note *The trim cell dai_trim and the block dai*, section *Results through the block's own trim*). Fault `mim_open_fit` cannot be judged while row l_fit_error fails without it, and the other four faults are caught in the same run. The sizing step places the top code from the simulated window of every corner and IL code and the spread of 30 extracted samples of the core at the binding corners, on the core's testbench (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
 
 | command | does |
 |---|---|
@@ -137,7 +140,7 @@ Rows q_peak_mc, area and the stretch row l_sigma are missed and listed in `signo
 | `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch, on the schematic or with `--core` on a given netlist |
 | `dawn-gyrator draws SPEC --corner C` | each device group's VT draws over 30 mismatch seeds against the kit's sigma for its size, on the schematic or with `--core` on a given netlist |
 | `dawn-gyrator powerup SPEC --corner C` | each qcode's operating point against the end of a supply ramp |
-| `dawn-gyrator ratio SPEC` | I_MP/I_ML from the device currents at every qcode and corner, against the code's ratio, through the trim cell with `--block` |
+| `dawn-gyrator ratio SPEC` | I_MP/I_ML and IL from the device currents at every corner, IL code and qcode, against the code's ratio and the sized IL, on the core's testbench or through the trim cell with `--block` |
 | `dawn-gyrator sensitivity SPEC` | L against gm1 over a central ±5% IL step at the Lmax setting, against the lossy model's −2 |
 | `dawn-gyrator report SPEC` | a Markdown datasheet with plots of Zin, L, Q and Re(Zin) at the corners, on the schematic or on a netlist given by `--core` |
 | `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners |
@@ -150,7 +153,7 @@ The faults `mim_open_lvs`, `mim_open_l` and `mim_open_fit` apply `tests/faults/m
 
 ## Datasheet
 
-`doc/datasheet/datasheet.md` and its four plots are generated by `dawn-gyrator report specs/dai.toml --core build/extracted/dai_core.spice`, after `signoff extract signoff/dai.toml dai_core` has written the extracted netlist. They hold L, the self-resonance and the peak Q at the Lmax setting and the top qcode at the fifteen corners, and Zin, L, Q and Re(Zin) against frequency. Its 45 figures agree with the `zin` rows of the signoff run within 0.05%, the rounding of the table.
+`doc/datasheet/datasheet.md` and its four plots are generated by `dawn-gyrator report specs/dai.toml --core build/extracted/dai_core.spice`, after `signoff extract signoff/dai.toml dai_core` has written the extracted netlist. They hold L, the self-resonance and the peak Q at the Lmax setting and the top qcode at the fifteen corners, and Zin, L, Q and Re(Zin) against frequency. The report runs the core's testbench with ideal references, so its figures are the core's own and not the block's. The committed copy was generated again for the resized core, and its least and greatest L, self-resonance and peak Q equal those of signoff run R10 of the window study, which still ran the `zin` rows on that testbench, to the rounding of the table. We did not compare its other figures. Signoff now runs the block through its own trim, and the two differ by what the section *Benches and results* gives.
 
 ## CI time
 
