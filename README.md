@@ -157,7 +157,7 @@ The faults `mim_open_lvs`, `mim_open_l` and `mim_open_fit` apply `tests/faults/m
 
 ## CI time
 
-One extracted `zin` run at one corner, seventeen settings with their power-up transients, took 9.8 s of wall time, measured with `time signoff sim signoff/dai.toml zin --corner tt_27 --samples 0`. The bench has since grown to 33 settings with the Lmin setting, and we have not timed one run again. The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 1909 s on this 8-core machine at the commit that resized the core. Of that the tests took 1032 s, and the sizing step with its device tables and 60 window runs and the sign-off with its five faults took the rest. It had been 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone. All are inside the budget of 45 minutes.
+The extracted `zin` deck of tt −40 °C, 33 settings on the block with their power-up transients in 100 ns steps, took 40 s of wall time when we ran it again in a scratch folder with one other run on the machine. The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 1976 s on this 8-core machine at the commit that moved every bench onto the block (422d323). Of that the tests took 895 s, and the sizing step and the sign-off with its five faults took the rest. It had been 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone. All are inside the budget of 45 minutes.
 
 ## Repository
 
