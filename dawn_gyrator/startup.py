@@ -6,7 +6,7 @@ import numpy as np
 
 from .bench import SimulationError
 from .bias import read_current, settle_time
-from .zin import ZinError, sweep_folder
+from .zin import ZinError, read_columns, sweep_folder
 
 RAMP_FILE = re.compile(r"ramp_(\d+(?:\.\d+)?)us\.dat")
 STATE_COLUMNS = ("split", "port")
@@ -37,18 +37,10 @@ def running_current(folder):
 
 def read_state(path):
     """The core's state at the end of a run: V(n2a) - V(n2b) and V(inp), in V."""
-    path = Path(path)
-    try:
-        header = path.read_text().split("\n", 1)[0].split()
-        rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"{path}: cannot be read as the core's state ({error})") from None
-    if any(column not in header for column in STATE_COLUMNS) or rows.shape[1] != len(header) or not len(rows):
-        raise SimulationError(f"{path}: expected columns {' and '.join(STATE_COLUMNS)} with at least one row")
-    last = rows[-1]
-    if not np.all(np.isfinite(last)):
-        raise SimulationError(f"{path}: the last row holds a value that is not a number")
-    return tuple(float(last[header.index(column)]) for column in STATE_COLUMNS)
+    _, data = read_columns(path, STATE_COLUMNS)
+    if not len(data):
+        raise ZinError(f"{path}: holds no row of the core's state")
+    return tuple(float(value) for value in data[-1])
 
 
 def latched(running, ended, tolerance=STATE_TOLERANCE_V):

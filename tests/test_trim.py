@@ -156,24 +156,28 @@ def test_startup_figures(tmp_path, capsys):
     assert len(printed) == 4
 
 
-@pytest.mark.parametrize("damage", ["no running", "no ramp", "garbled ramp", "zero running", "no running state",
-                                    "no ramp state", "garbled state", "state without port"])
+# Each damage replaces one file of the run with this text, or removes it where the text is None
+DAMAGES = {
+    "no running": ("running.dat", None),
+    "no ramp": ("ramp_10us.dat", None),
+    "garbled ramp": ("ramp_10us.dat", "time supply\n1e-6 nonsense\n"),
+    "zero running": ("running.dat", "running\n0.0\n"),
+    "no running state": ("running_state.dat", None),
+    "no ramp state": ("state_10us.dat", None),
+    "garbled state": ("state_10us.dat", "time split port\n1e-6 0.1 nan\n"),
+    "state without port": ("state_10us.dat", "time split\n1e-6 0.1\n"),
+    "state without rows": ("state_10us.dat", "time split port\n"),
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_startup_bad_input_fails(tmp_path, damage):
-    write_startup(tmp_path, running=0.0 if damage == "zero running" else 10e-6)
-    if damage == "no running":
-        (tmp_path / "running.dat").unlink()
-    if damage == "no ramp":
-        (tmp_path / "ramp_10us.dat").unlink()
-    if damage == "garbled ramp":
-        (tmp_path / "ramp_10us.dat").write_text("time supply\n1e-6 nonsense\n")
-    if damage == "no running state":
-        (tmp_path / "running_state.dat").unlink()
-    if damage == "no ramp state":
-        (tmp_path / "state_10us.dat").unlink()
-    if damage == "garbled state":
-        (tmp_path / "state_10us.dat").write_text("time split port\n1e-6 0.1 nan\n")
-    if damage == "state without port":
-        (tmp_path / "state_10us.dat").write_text("time split\n1e-6 0.1\n")
+    write_startup(tmp_path)
+    name, text = DAMAGES[damage]
+    if text is None:
+        (tmp_path / name).unlink()
+    else:
+        (tmp_path / name).write_text(text)
     assert startup_main([str(tmp_path)]) == 1
 
 
