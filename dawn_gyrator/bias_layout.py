@@ -35,8 +35,14 @@ RESISTOR_HEAD = 2.28
 HEAD_MIDDLE = 0.9975
 RESISTOR_GAP = 1.5
 
+# R1 may reach this far below the array, where the cell's guard ring follows it down
+RESISTOR_OVERHANG = 5.0
+
 # Space between the NMOS row and the array
 ARRAY_GAP = 0.6
+
+# The mirror's units, interleaved by branch, fold into rows of this many
+MIRROR_ROW_UNITS = 6
 
 # Local spines of the leaker's inner nodes stand this far outside the strip
 LOCAL_OFFSET = 0.8
@@ -55,13 +61,15 @@ def _netlist(design):
     return {device["name"]: device for group in bias_groups(design) for device in group["devices"]}
 
 
-def mirror_row(design):
-    """MP1, MP2 and MPout unit by unit, with a dummy at each end, in one n-well row on vdd."""
+def mirror_rows(design):
+    """MP1, MP2 and MPout unit by unit, folded into rows of at most MIRROR_ROW_UNITS with a dummy at each end, in
+    the n-well on vdd."""
     mp = design.devices["mp"]
     legs = [unit_slots(mp, name, drain, "pbias", "vdd") for name, drain in (("MP1", "nbias"), ("MP2", "pbias"),
                                                                           ("MPout", "iref"))]
     slots = [slot for units in zip(*legs) for slot in units]
-    return Row("nwell", [dummy_slot(mp, "vdd")] + slots + [dummy_slot(mp, "vdd")], body="vdd")
+    return [Row("nwell", [dummy_slot(mp, "vdd")] + slots[start:start + MIRROR_ROW_UNITS] + [dummy_slot(mp, "vdd")],
+                body="vdd") for start in range(0, len(slots), MIRROR_ROW_UNITS)]
 
 
 def leaker_rows(design):
@@ -155,13 +163,15 @@ def draw_array(plan, design, left, bottom):
 
 
 def draw_resistor(plan, design, x, bottom, strap):
-    """R1 standing beside the array, its foot on bottom; the lower head joins the e8 ring's bottom strap."""
+    """R1 standing beside the array, its foot on bottom or, when it is longer than the array is tall, below it;
+    the lower head joins the e8 ring's bottom strap. Returns the lowest edge of the resistor's cell."""
     length = design.resistor_l
     room = ARRAY_SIZE - 2 * RESISTOR_HEAD
-    if length > room + 1e-9:
+    if length > room + RESISTOR_OVERHANG + 1e-9:
         raise LayoutError(f"resistor: field 'l' is {length:g} um, but R1 is drawn in one piece beside the 3 x 3 PNP "
-                          f"array, which has room for {room:.2f} um")
-    middle = bottom + length / 2 + RESISTOR_HEAD
+                          f"array and at most {RESISTOR_OVERHANG:g} um below it, which has room for "
+                          f"{room + RESISTOR_OVERHANG:.2f} um")
+    middle = bottom + length / 2 + RESISTOR_HEAD - max(0.0, length - room)
 
     # No guard ring of its own, since the cell's ring on vss encloses it
     plan.place(RESISTOR, f"l {length:g} guard 0", x, middle, ["R1"])
@@ -170,13 +180,14 @@ def draw_resistor(plan, design, x, bottom, strap):
     foot = middle - length / 2 - HEAD_MIDDLE
     plan.via1(x, foot)
     half = E8_WIDTH / 2
-    plan.rect("metal2", x - half, foot - half, x + half, strap[1] + half)
+    plan.rect("metal2", x - half, min(foot, strap[1]) - half, x + half, max(foot, strap[1]) + half)
     plan.rect("metal2", strap[0], strap[1] - half, x + half, strap[1] + half)
 
     # Upper head to rtop
     head = middle + length / 2 + HEAD_MIDDLE
     plan.via1(x, head)
     plan.point("rtop", head, x)
+    return middle - length / 2 - RESISTOR_HEAD
 
 
 # FLOORPLAN
@@ -200,7 +211,7 @@ def plan_layout(design):
     top = 0.0
     wells = []
     leakers = leaker_rows(design)
-    for row in [mirror_row(design)] + leakers:
+    for row in mirror_rows(design) + leakers:
         placed = draw_row(plan, row, 0.0, top, (ring_left, ring_left))
         wells.append(placed["well"])
         top = placed["bottom"]
@@ -220,13 +231,13 @@ def plan_layout(design):
     bottom = placed["bottom"] - ARRAY_GAP - ARRAY_SIZE
     low, high = draw_array(plan, design, 0.0, bottom)
     resistor_x = snap(ARRAY_SIZE + RESISTOR_GAP + RESISTOR_HALF_WIDTH)
-    draw_resistor(plan, design, resistor_x, bottom, low)
+    lowest = draw_resistor(plan, design, resistor_x, bottom, low)
     right = max(right, resistor_x + RESISTOR_HALF_WIDTH)
     draw_spine(plan, plan.points, "e1", high[0] - PNP_PITCH)
     draw_spine(plan, plan.points, "rtop", resistor_x)
 
     # Base and collector frames to the guard ring on the left and below
-    ring_bottom = bottom - RING_CLEARANCE
+    ring_bottom = min(bottom, lowest) - RING_CLEARANCE
     plan.rect("metal1", ring_left - RING_WIDTH, bottom + COLLECTOR_RING[0], COLLECTOR_RING[1],
               bottom + ARRAY_SIZE - COLLECTOR_RING[0])
     plan.rect("metal1", COLLECTOR_RING[0], ring_bottom - RING_WIDTH, ARRAY_SIZE - COLLECTOR_RING[0],

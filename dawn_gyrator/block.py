@@ -1,12 +1,13 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .bench import SINE, SWEEP, probe_values, setting_name, simulate
+from .bench import SINE, SWEEP, SimulationError, probe_values, setting_name, simulate
 from .bias import render_bias
 from .design import L_CODES, Q_CODES
 from .netlist import environment, render_core
-from .trim import L_BITS, Q_BITS, render_block, render_trim
-from .zin import OFF_RESISTANCE
+from .opmodel import corner_il
+from .trim import L_BITS, Q_BITS, code_ratio, render_block, render_trim
+from .zin import OFF_RESISTANCE, read_sweep
 
 # Power-up transient of the block's settings. optran steps every source at its start unless given a ramp, and
 # after such a step at ff 27 C, lcode 3 and qcode 12 the bias cell's nodes stood at megavolts in the operating
@@ -119,3 +120,60 @@ def write_block_benches(trim, folder):
         path.write_text(text)
         paths.append(path)
     return paths
+
+
+# WINDOW THROUGH THE TRIM
+# A study current drawn out of the trim cell's balance node, where MQ, the MP reference and the steps meet, moves
+# r off the codes in steps of the ML unit's current at the corner, so that both window edges lie on a grid. It
+# is in no sign-off bench. ngspice's optran leaves an independent current source out of the operating point that
+# it finds, as a 0 V source in series with one reads no current there, so the study current comes from a VCCS
+# on a voltage source, which optran ramps like the supply. The node's name in the schematic and in signoff's
+# extracted netlist of dai:
+BALANCE_NODES = dict(schematic="xdut.xtrim.balance", extracted="xdut.xtrim_balance")
+
+
+@dataclass(frozen=True)
+class TrimWindow:
+    """The block at the top code with the study current, on its extracted netlist or, where netlist is None, on
+    its schematic. r at a grid point is the top code's r from the unit counts plus the study current over one ML
+    unit's current at the corner's temperature."""
+    core: object
+    bias: object
+    trim: object
+    netlist: str | None = None
+
+    def deck(self, settings):
+        node = BALANCE_NODES["schematic" if self.netlist is None else "extracted"]
+        circuit = environment().get_template("dai_codes.j2").render(pins=CODE_PINS,
+                                                                    first=settings[0]["params"])
+        circuit += (f"\n* Study current out of balance, which moves r off the codes, from a VCCS of 1 uS on a "
+                    f"voltage source\n.param knob=0\nVknob knob 0 {{knob*1e6}}\nGknob {node} 0 knob 0 1u\n")
+        return environment().get_template("zin.sp.j2").render(
+            cell="dai", generator="dawn_gyrator.block", source=self.trim.source, circuit=circuit, settings=settings,
+            probes=[], optran=OPTRAN, **SWEEP)
+
+    def settings(self, temp, lcode, ratios):
+        """The code pins at the top code and the study current in A for each r of ratios."""
+        unit = corner_il(self.core, lcode, temp) / self.core.devices["ml"].units
+        top = code_ratio(self.trim, Q_CODES - 1)
+        levels = Codes(lcode, Q_CODES - 1).levels
+        return [dict(name=f"lcode{lcode}_point{index:03d}", params=dict(levels, knob=f"{(ratio - top) * unit:.6e}"))
+                for index, ratio in enumerate(ratios)]
+
+    def sweeps(self, job, lcode, ratios, folder):
+        """The port's sweep at each r of ratios, in order, for the job's corner and seed."""
+        settings = self.settings(job.temp, lcode, ratios)
+        folder = Path(folder)
+        if self.netlist is None:
+            simulate(self.deck(settings), folder, render_cells(self.core, self.bias, self.trim), job.process,
+                     job.temp, vdd=job.vdd, seed=job.seed, cell="cells")
+        else:
+            simulate(self.deck(settings), folder, self.netlist, job.process, job.temp, vdd=job.vdd, seed=job.seed,
+                     cell="dai")
+        found = []
+        for setting in settings:
+            path = folder / f"{setting['name']}.dat"
+            if not path.is_file():
+                raise SimulationError(f"ngspice wrote no {path.name} in {folder}; see bench.log there")
+            found.append(read_sweep(path))
+        return found

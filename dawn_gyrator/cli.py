@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .bench import SimulationError, zin_settings
 from .bias import corner_table, load_bias, run_corner, write_bias
-from .block import write_block_benches
+from .block import TrimWindow, write_block_benches
 from .bias_layout import build_bias_layout
 from .block_layout import build_block_layout
 from .design import L_CODES, PORTS, Q_CODES, DesignError, load_design
@@ -28,7 +28,7 @@ from .spread import SpreadError, run_offsets, shares, spread_table
 from .tables import WORKERS, TableError, build_tables, tables_summary
 from .temperature import run_temperatures, temperature_table
 from .opmodel import ModelError
-from .trim import load_trim, nominal_step, write_block, write_trim
+from .trim import BLOCK_PORTS, check_trim, load_trim, nominal_step, write_block, write_trim
 from .trim_layout import build_trim_layout
 from .window import (Grid, WindowError, budget, budget_table, corner_jobs, offset_jobs, sample_jobs,
                      search, spread, window_table)
@@ -54,16 +54,24 @@ def command_size(arguments):
 def command_samples(arguments):
     spec = load_spec(arguments.spec)
     design = sized_design(spec, arguments.out)
-    core = _core(arguments.core)
-    if core is None:
-        raise SimulationError("--core is needed: the samples are drawn on the extracted core")
+    if (arguments.core is None) == (arguments.block is None):
+        raise SimulationError("give one of --core and --block: the samples are drawn on the extracted core, or on "
+                              "the extracted block through its own trim")
     if arguments.samples < 2:
         raise SizingError(f"--samples is {arguments.samples}; the spread needs 2 or more")
+    core, block = _core(arguments.core), None
+    if arguments.block is not None:
+        bias = _bias_design(spec, arguments.spec)
+        trim = load_trim(_trim_path(spec, arguments.spec))
+        check_trim(trim, design, bias)
+        block = TrimWindow(design, bias, trim, _block(arguments.block))
     folder = Path(arguments.out) / spec.name
     corners, grids, windows = run_samples(spec, design, folder / WINDOW_FILE, core, arguments.samples,
-                                         folder / "samples", lcodes=arguments.lcodes, workers=arguments.workers)
+                                         folder / ("samples" if block is None else "block_samples"),
+                                         lcodes=arguments.lcodes, workers=arguments.workers, block=block)
     path = folder / SAMPLES_FILE
-    path.write_text(samples_text(design, corners, grids, windows, arguments.samples, arguments.core))
+    path.write_text(samples_text(design, corners, grids, windows, arguments.samples,
+                                 arguments.core or arguments.block, block=block is not None))
     print(window_table(windows) + "\n" + spread(windows), end="")
     print(f"samples    {path}")
     empty = empty_samples(windows)
@@ -101,7 +109,8 @@ def command_build(arguments):
     if spec.trim is not None:
         if spec.bias is None:
             raise SpecError(f"{arguments.spec}: field 'trim' needs field 'bias', as the trim cell's DAC runs from it")
-        trim_design = load_trim(spec.trim, design)
+        trim_design = load_trim(spec.trim)
+        check_trim(trim_design, design, bias_design)
         folder = Path(arguments.out) / "dai_trim"
         print(f"schematic  {write_trim(trim_design, design, folder)}")
         print(f"layout     {build_trim_layout(trim_design, design, folder)}")
@@ -123,6 +132,19 @@ def _report(text, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(text, end="")
+
+
+def _block(path):
+    """The extracted netlist of the block dai, or None."""
+    if path is None:
+        return None
+    try:
+        block = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot be read ({error.strerror})") from None
+    if not re.search(rf"(?m)^\.subckt dai {' '.join(BLOCK_PORTS)}\s*$", block):
+        raise SimulationError(f"{path}: no .subckt dai with the ports {' '.join(BLOCK_PORTS)}")
+    return block
 
 
 def _core(path):
@@ -257,9 +279,10 @@ def command_ratio(arguments):
         raise SpecError(f"--lcode {arguments.lcode} is outside 0 to {L_CODES - 1}")
     workers = arguments.workers or os.cpu_count() or 1
     if arguments.block:
-        trim_design = load_trim(_trim_path(spec, arguments.spec), design)
+        trim_design = load_trim(_trim_path(spec, arguments.spec))
         bias_design = _bias_design(spec, arguments.spec)
-        step = nominal_step(trim_design, design)
+        check_trim(trim_design, design, bias_design)
+        step = nominal_step(trim_design)
         folder = Path(arguments.out) / "dai" / "ratio"
 
         def run(task):
@@ -394,7 +417,10 @@ def main(argv=None):
     sampling = commands.add_parser("samples", help="the Q window of mismatch samples of the extracted core at the "
                                    "sizing's binding corners, for the spread that size reads")
     sampling.add_argument("spec")
-    sampling.add_argument("--core", required=True, help="the extracted dai_core netlist")
+    sampling.add_argument("--core", help="the extracted dai_core netlist, whose window is searched on the core's "
+                                         "testbench")
+    sampling.add_argument("--block", help="the extracted dai netlist, whose window is searched through the block's "
+                                          "own trim")
     sampling.add_argument("--samples", type=int, default=30, help="samples at each corner, seeds 1 to N (default 30)")
     sampling.add_argument("--lcodes", type=_codes, default=[0, 3], help="IL codes, comma-separated (default 0,3)")
     sampling.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")

@@ -1,14 +1,9 @@
 from .design import DEVICE_KEYS, PORTS, instance_groups
-from .primitives import (GRID, RING_CLEARANCE, SLOT_GAP, SPINE_PITCH, SPINE_WIDTH, TAP_HEIGHT, Fet, LayoutError, Plan,
-                         Row, Slot, bands, build_cell, draw_ring, draw_row, draw_spine, dummy_slot, render_cell,
-                         snap, unit_slots, wire_slot, write_script)
+from .primitives import (GRID, RING_CLEARANCE, RING_INSIDE, RING_OUTSIDE, SLOT_GAP, SPINE_PITCH, SPINE_WIDTH,
+                         WELL_ENCLOSURE, Fet, LayoutError, Plan, Row, Slot, bands, build_cell, draw_deep_well,
+                         draw_islands, draw_ring, draw_row, draw_spine, dummy_slot, render_cell, snap, unit_slots,
+                         wire_slot, write_script)
 
-
-# Isolated p-well islands in the deep n-well
-WELL_ENCLOSURE = 0.34
-ISLAND_GAP = 1.0
-RING_INSIDE = 1.03
-RING_OUTSIDE = 0.4
 
 # Track pitch under the islands, wider than in the rows
 CORE_PITCH = 1.0
@@ -20,9 +15,13 @@ MIM_MARGIN = 0.3
 PMOS_KEYS = ("mp",)
 
 # Mirrors folded into stacked rows
-MT_ROWS = 2
-ML_ROWS = 3
-MP_ROWS = 3
+MT_ROWS = 3
+ML_ROWS = 9
+MP_ROWS = 9
+
+# Track pitch of the mirror rows. The port nets run the length of every ML and MP row, and at 0.6 um pitch with
+# the mirrors in six rows they took 99 fF to AC ground per port node, against 72 fF in nine rows at 1.2 um
+MIRROR_PITCH = 1.2
 
 # Spine order across the bus between the columns
 LEFT_SPINES = ("tail", "iqn_ref", "vss", "inp", "vdd", "inn")
@@ -128,32 +127,10 @@ def device_rows(design):
 
 # DRAWING
 
-def draw_islands(plan, islands, left, top):
-    """Isolated p-well islands side by side, to go inside a deep n-well that draw_deep_well adds."""
-    slots = [slot for slot, _ in islands]
-    gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = bands(slots, top, ("n2b", "n2a"), CORE_STRIPS,
-                                                                       CORE_PITCH)
-    well_bottom = tap_bottom - 0.2
-    well_top = y + max(slot.fet.pad_top for slot in slots) + 0.1
-
-    # Island positions
-    wells = []
-    cursor = left + RING_OUTSIDE + RING_INSIDE
-    for slot, body in islands:
-        slot.x = snap(cursor + WELL_ENCLOSURE + slot.fet.half_width)
-        wells.append((cursor, well_bottom, cursor + 2 * (WELL_ENCLOSURE + slot.fet.half_width), well_top))
-        cursor = wells[-1][2] + ISLAND_GAP
-    for well in wells:
-        plan.rect("pwell", *well)
-
-    # Devices, island taps and wiring
-    for slot, body in islands:
-        plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
-        plan.tap("p", slot.x - slot.fet.half_width, tap_bottom, slot.x + slot.fet.half_width, tap_top)
-        wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, (tap_bottom + tap_top) / 2)
-
-    right = wells[-1][2] + RING_INSIDE + RING_OUTSIDE
-    return dict(gate_tracks=gate_tracks, strip_tracks=strip_tracks, right=right, bottom=bottom, top=top, wells=wells)
+def draw_core_islands(plan, islands, left, top):
+    """The core's islands, their tracks in the core's order and pitch."""
+    return draw_islands(plan, islands, left, top, gate_order=("n2b", "n2a"), strip_order=CORE_STRIPS,
+                        pitch=CORE_PITCH)
 
 
 def draw_well_row(plan, row, left, top):
@@ -174,37 +151,6 @@ def draw_well_row(plan, row, left, top):
         plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
         wire_slot(plan, slot, y, gate_tracks, strip_tracks, row.body, (tap_bottom + tap_top) / 2)
     return dict(right=well[2] + RING_INSIDE + RING_OUTSIDE, bottom=bottom, top=top, wells=[well])
-
-
-def draw_deep_well(plan, wells, left, right):
-    """One deep n-well around the isolated p-wells, with n-well between them and a closed n-tap ring on vdd.
-
-    Returns the bottom edge of the n-well."""
-    deep = (left + RING_OUTSIDE, min(well[1] for well in wells) - RING_INSIDE, right - RING_OUTSIDE,
-            max(well[3] for well in wells) + RING_INSIDE)
-    plan.rect("dnwell", *deep)
-    plan.rect("nwell", left, deep[1] - RING_OUTSIDE, right, deep[3] + RING_OUTSIDE)
-
-    # Magic paints the later of two well layers over the earlier, so the n-well goes in before the p-wells
-    plan.shapes[0:0] = plan.shapes[-2:]
-    del plan.shapes[-2:]
-
-    # N-well ring taps
-    inset = (RING_INSIDE - RING_OUTSIDE) / 2
-    ring = (deep[0] + inset, deep[1] + inset, deep[2] - inset, deep[3] - inset)
-    half = TAP_HEIGHT / 2
-    plan.tap("n", ring[0] - half, ring[1] - half, ring[2] + half, ring[1] + half)
-    plan.tap("n", ring[0] - half, ring[3] - half, ring[2] + half, ring[3] + half)
-    plan.tap("n", ring[0] - half, ring[1] - half, ring[0] + half, ring[3] + half)
-    plan.tap("n", ring[2] - half, ring[1] - half, ring[2] + half, ring[3] + half)
-
-    # Deep n-well tie to vdd, on the side facing the spines, beside the topmost wells
-    middle = snap((wells[0][1] + wells[0][3]) / 2)
-    plan.mcon(ring[2], middle)
-    plan.square("metal1", ring[2], middle, 0.4)
-    plan.via1(ring[2], middle)
-    plan.point("vdd", middle, ring[2])
-    return deep[1] - RING_OUTSIDE
 
 
 def draw_mim(plan, design, left, gate_tracks):
@@ -312,7 +258,7 @@ def plan_layout(design):
     ring_left = -RING_CLEARANCE
 
     # LEFT COLUMN
-    core = draw_islands(plan, island_row(design), 0.0, 0.0)
+    core = draw_core_islands(plan, island_row(design), 0.0, 0.0)
     wells = list(core["wells"])
     deep_right = core["right"]
     left_bottom = core["bottom"]
@@ -346,7 +292,7 @@ def plan_layout(design):
     plan.points = {}
     right_bottom = 0.0
     for row in right_rows:
-        placed = draw_row(plan, row, column_left, right_bottom, (ring_right, ring_right))
+        placed = draw_row(plan, row, column_left, right_bottom, (ring_right, ring_right), pitch=MIRROR_PITCH)
         right_bottom = placed["bottom"]
     right_points = plan.points
 

@@ -23,6 +23,12 @@ TAP_CLEARANCE = 0.35
 RING_WIDTH = 0.29
 RING_CLEARANCE = 1.0
 
+# Isolated p-well islands in a deep n-well
+WELL_ENCLOSURE = 0.34
+ISLAND_GAP = 1.0
+RING_INSIDE = 1.03
+RING_OUTSIDE = 0.4
+
 # Least room between two nets that share a track
 LANE_SEPARATION = 1.0
 
@@ -328,7 +334,7 @@ def lane_bands(slots, top, body, spines, pitch=TRACK_PITCH):
     return gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom
 
 
-def draw_row(plan, row, left, top, tap_span, spines=None, tie=None):
+def draw_row(plan, row, left, top, tap_span, spines=None, tie=None, pitch=TRACK_PITCH):
     """A row of slots over its body tap. With spines, a dict of each net's spine x, the nets share tracks where
     they can (lane_bands); tie is then the x where the tap meets the body net's metal."""
     margin = 0.5 if row.kind == "nwell" else 0.3
@@ -339,9 +345,10 @@ def draw_row(plan, row, left, top, tap_span, spines=None, tie=None):
         slot.x = snap(cursor + slot.fet.half_width)
         cursor += 2 * slot.fet.half_width + SLOT_GAP
     if spines is None:
-        gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = bands(row.slots, top)
+        gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = bands(row.slots, top, pitch=pitch)
     else:
-        gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = lane_bands(row.slots, top, row.body, spines)
+        gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = lane_bands(row.slots, top, row.body, spines,
+                                                                                pitch)
     first = row.slots[0].x - row.slots[0].fet.half_width
     last = row.slots[-1].x + row.slots[-1].fet.half_width
     if tie is not None:
@@ -397,6 +404,68 @@ def draw_spine(plan, points, net, x, extra=()):
                       y + TRACK_WIDTH / 2)
             plan.via2(x, y)
     return ys
+
+
+# ISOLATED P-WELLS
+
+def draw_islands(plan, islands, left, top, spines=None, gate_order=(), strip_order=(), pitch=TRACK_PITCH):
+    """Isolated p-well islands side by side, one slot each with its tap on its own body, to go inside a deep n-well
+    that draw_deep_well adds. With spines, nets share tracks where they can, as in draw_row."""
+    slots = [slot for slot, _ in islands]
+    cursor = left + RING_OUTSIDE + RING_INSIDE
+    wells = []
+    for slot, _ in islands:
+        slot.x = snap(cursor + WELL_ENCLOSURE + slot.fet.half_width)
+        wells.append([cursor, 0.0, cursor + 2 * (WELL_ENCLOSURE + slot.fet.half_width), 0.0])
+        cursor = wells[-1][2] + ISLAND_GAP
+    if spines is None:
+        gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = bands(slots, top, gate_order, strip_order, pitch)
+    else:
+        gate_tracks, strip_tracks, y, tap_bottom, tap_top, bottom = lane_bands(slots, top, "", spines, pitch)
+    for well in wells:
+        well[1], well[3] = tap_bottom - 0.2, y + max(slot.fet.pad_top for slot in slots) + 0.1
+        plan.rect("pwell", *well)
+
+    # Devices, island taps and wiring
+    for slot, body in islands:
+        plan.place("sky130_fd_pr__" + slot.fet.model, slot.fet.parameters(), slot.x, y, slot.names)
+        plan.tap("p", slot.x - slot.fet.half_width, tap_bottom, slot.x + slot.fet.half_width, tap_top)
+        wire_slot(plan, slot, y, gate_tracks, strip_tracks, body, (tap_bottom + tap_top) / 2)
+
+    right = wells[-1][2] + RING_INSIDE + RING_OUTSIDE
+    return dict(gate_tracks=gate_tracks, strip_tracks=strip_tracks, right=right, bottom=bottom, top=top,
+                wells=[tuple(well) for well in wells])
+
+
+def draw_deep_well(plan, wells, left, right):
+    """One deep n-well around the isolated p-wells, with n-well between them and a closed n-tap ring on vdd.
+
+    Returns the bottom edge of the n-well."""
+    deep = (left + RING_OUTSIDE, min(well[1] for well in wells) - RING_INSIDE, right - RING_OUTSIDE,
+            max(well[3] for well in wells) + RING_INSIDE)
+    plan.rect("dnwell", *deep)
+    plan.rect("nwell", left, deep[1] - RING_OUTSIDE, right, deep[3] + RING_OUTSIDE)
+
+    # Magic paints the later of two well layers over the earlier, so the n-well goes in before the p-wells
+    plan.shapes[0:0] = plan.shapes[-2:]
+    del plan.shapes[-2:]
+
+    # N-well ring taps
+    inset = (RING_INSIDE - RING_OUTSIDE) / 2
+    ring = (deep[0] + inset, deep[1] + inset, deep[2] - inset, deep[3] - inset)
+    half = TAP_HEIGHT / 2
+    plan.tap("n", ring[0] - half, ring[1] - half, ring[2] + half, ring[1] + half)
+    plan.tap("n", ring[0] - half, ring[3] - half, ring[2] + half, ring[3] + half)
+    plan.tap("n", ring[0] - half, ring[1] - half, ring[0] + half, ring[3] + half)
+    plan.tap("n", ring[2] - half, ring[1] - half, ring[2] + half, ring[3] + half)
+
+    # Deep n-well tie to vdd, on the side facing the spines, beside the topmost wells
+    middle = snap((wells[0][1] + wells[0][3]) / 2)
+    plan.mcon(ring[2], middle)
+    plan.square("metal1", ring[2], middle, 0.4)
+    plan.via1(ring[2], middle)
+    plan.point("vdd", middle, ring[2])
+    return deep[1] - RING_OUTSIDE
 
 
 # MAGIC

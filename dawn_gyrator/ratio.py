@@ -87,7 +87,7 @@ def run_block_ratio(core, bias, trim, corner, folder, lcode=0, qcodes=range(Q_CO
     probes = [probe for pair in HALVES.values() for group in pair for probe in _probes(core, group, "xdut.xcore")]
     values = run_codes(core, bias, trim, codes, corner.process, corner.temp, folder, vdd=corner.vdd, probes=probes)
     il_wanted = corner_il(core, lcode, corner.temp)
-    return [_halves(core, values[item.name], item.qcode, code_ratio(trim, core, item.qcode), corner.name,
+    return [_halves(core, values[item.name], item.qcode, code_ratio(trim, item.qcode), corner.name,
                     "xdut.xcore", lcode, il_wanted) for item in codes]
 
 

@@ -9,12 +9,14 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .bench import Setting, render_bench, run_settings
+from .bias import BiasDesign, load_bias, run_point
 from .design import L_CODES, Q_CODES, Design, Device, Mim, Trim, load_design
 from .models import thermal_voltage
 from .netlist import render_core, render_references
 from .opmodel import (Layout, ModelError, corner_il, operating_point, port_sweep, predict, stable_to)
 from .spec import SpecError, parse_corner
 from .tables import cache_key, build_tables, find, lookup, mim_tables
+from .trim import load_trim
 from .window import WindowError, edges as window_edges, vt_sigma_mv
 from .zin import judge
 
@@ -24,12 +26,16 @@ from .zin import judge
 # M1 has in all, and M2 takes M1's unit and count.
 UNITS = {
     "m1": Device("nfet_01v8_lvt", 2.0, 0.5, 1, 2),
-    # Near weak inversion, as tail leaves it about 0.1 V at the cold corners
-    "mt": Device("nfet_01v8_lvt", 6.0, 3.0, 2, 2),
-    # The kit's longest channel, for sigma(r). Two units per side, as the trim cell draws its references
-    # against two
-    "ml": Device("nfet_01v8", 1.67, 20.0, 1, 2),
-    "mp": Device("pfet_01v8", 5.4, 20.0, 1, 2),
+    # Near weak inversion, as tail leaves it about 0.1 V at the cold corners. MT has twice MP's units per side,
+    # so that its reference in the trim cell is one unit fed by one MP unit
+    "mt": Device("nfet_01v8_lvt", 1.5, 3.0, 1, 16),
+    # The kit's longest channel, for sigma(r). Each reference in the trim cell is one unit and carries an eighth
+    # of IL, within the current budget. ML's unit is 0.5 um wide, as the ss model of nfet_01v8 0.42/20 um carries
+    # milliamperes with a negative output conductance at 125 C.
+    "ml": Device("nfet_01v8", 0.5, 20.0, 1, 8),
+    # MP is a low-threshold device, so that the MP reference's gate stands above V(inp) and its follower in the
+    # trim cell saturates
+    "mp": Device("pfet_01v8_lvt", 4.0, 20.0, 1, 8),
 }
 MOST_FINGERS = 4
 
@@ -65,15 +71,17 @@ MT_SHARE = 0.95
 WINDOW_SIGMAS = 2.5
 DAC_STEPS = 0.6
 CODE_STEP = 0.01
-TOP_GRID = 0.001
+
+# The top code's r is one ML unit's current less whole offset units of the trim diode's, so it lies on the step
+TOP_GRID = CODE_STEP
 
 # Bias, references and replica at 27 C, PTAT over temperature, on top of the core's current
 OVERHEAD_UA = 2.8
 
 # Wiring capacitance of the dai_core layout, from the extracted netlist of the committed layout generator at the
 # sized design (signoff extract signoff/dai.toml dai_core, then python3 -m dawn_gyrator.wiring on it)
-LAYOUT = Layout(node1=31.04e-15, node2=8.86e-15, across1=6.39e-15, across2=7.28e-15, same=2.97e-15,
-                opposite=2.54e-15)
+LAYOUT = Layout(node1=72.25e-15, node2=8.92e-15, across1=8.66e-15, across2=7.69e-15, same=2.97e-15,
+                opposite=2.55e-15)
 
 # AC search of the window: grid step in r, and the grid's reach below the modelled Q edge and above the
 # modelled stable edge
@@ -89,6 +97,40 @@ SEARCH_WIDENINGS = 3
 MODEL_REACH = 0.3
 
 DESIGN_FILE = "dai_core.design.toml"
+BIAS_FILE = "dai_bias.design.toml"
+TRIM_FILE = "dai_trim.design.toml"
+
+# BIAS AND TRIM CELLS
+# The bias cell's devices. The mirror's unit is the IL DAC's leg, so the legs carry whole eighths of a branch.
+BIAS_UNITS = {
+    "mp": Device("pfet_01v8_lvt", 0.5, 4.0, 1, 8),
+    "mn": Device("nfet_01v8_lvt", 8.0, 8.0, 1, 1),
+    "leak": Device("pfet_01v8", 0.42, 20.0, 1, 4),
+    "sense": Device("nfet_01v8", 0.42, 8.0, 1, 1),
+    "kick": Device("nfet_01v8", 2.0, 0.5, 1, 1),
+}
+
+# IL DAC legs always on, a multiple of three so that lcode0 adds a third of them and lcode1 two thirds
+BASE_LEGS = 3
+
+# Trim diode and IQ step unit, and the code logic
+TRIM_UNITS = {
+    "step": Device("pfet_01v8", 0.42, 4.0, 1, 1),
+    # The replica's follower carries the offset units' current at about M1's current density
+    "follower": Device("nfet_01v8_lvt", 0.42, 12.0, 1, 1),
+    # Switches 0.5 um long, as at 0.15 um the lift switches leak into the trim diode at 125 C
+    "switch": Device("pfet_01v8", 0.42, 0.5, 1, 1),
+    "switch_n": Device("nfet_01v8", 0.42, 0.5, 1, 1),
+    "inverter_n": Device("nfet_01v8", 0.42, 0.15, 1, 1),
+    "inverter_p": Device("pfet_01v8", 0.42, 0.15, 1, 1),
+}
+
+# The bias resistor's length is found by simulation at the reference corner, from this start, until the branch
+# current lies within RESISTOR_TOLERANCE of its target; res_xhigh_po is close to linear in its length
+RESISTOR_START_UM = 15.0
+RESISTOR_GRID_UM = 0.01
+RESISTOR_TOLERANCE = 0.002
+RESISTOR_TRIES = 4
 PREDICTION_FILE = "prediction.toml"
 WINDOW_FILE = "window.toml"
 
@@ -136,11 +178,10 @@ class Sizing:
 
 # DESIGN
 
-def rule_design(il_ua=1.0, fingers=1, sink_units=2, mim_side=LEAST_MIM_UM, top_ratio=1.0):
+def rule_design(il_ua=1.0, fingers=1, mim_side=LEAST_MIM_UM, top_ratio=1.0):
     m1 = replace(UNITS["m1"], fingers=fingers)
     m3 = replace(m1, fingers=m1.units * m1.fingers, units=1)
-    devices = dict(m1=m1, m3=m3, m2=m1, mt=UNITS["mt"],
-                   ml=replace(UNITS["ml"], units=sink_units), mp=replace(UNITS["mp"], units=sink_units))
+    devices = dict(m1=m1, m3=m3, m2=m1, mt=UNITS["mt"], ml=UNITS["ml"], mp=UNITS["mp"])
     return Design(cell="dai_core", il_ua=il_ua, trim=Trim(top_ratio, CODE_STEP), devices=devices,
                   mim=Mim(mim_side, mim_side), source="dai.toml")
 
@@ -677,7 +718,8 @@ def size(spec, folder, workers=None, progress=sys.stderr, samples=None, provisio
     lines.append(f"M1 {m1.units} islands of {m1.fingers} fingers of {m1.w:g}/{m1.l:g} um per side, the fewest at "
                  f"{M1_EFFICIENCY:g} of its weak-inversion gm/ID that hold tail {MT_SATURATION_UT:g} UT up at r = 1; "
                  f"tightest at {corner.name} lcode {lcode}, tail {tail * 1e3:.0f} mV; M3 and M2 the same unit and count")
-    lines.append(f"ML and MP {design.devices['ml'].units} units per side, as the trim cell's references are drawn")
+    lines.append(f"ML and MP {design.devices['ml'].units} units per side and MT {design.devices['mt'].units} units, "
+                 f"each reference in the trim cell one unit")
     lines.append(f"MiM halves {design.mim.w:g} x {design.mim.l:g} um, for {spec.l_target_uh:g} uH at {reference.name}")
 
     # BUDGETS BEFORE SIMULATION
@@ -717,6 +759,73 @@ def size(spec, folder, workers=None, progress=sys.stderr, samples=None, provisio
     lines += check(final_budgets(spec, design, tables, mims, edges))
     lines.append(mt_share_line(design, tables, spec.corners))
     return Sizing(design, sigma, edges, tuple(lines)), tables, mims
+
+
+# BIAS AND TRIM
+
+def branch_target(design):
+    """The bias branch current in A that gives IL at lcode 0 through BASE_LEGS legs of the mirror's unit into the
+    ML reference, one of ML's units per side."""
+    mirror = BIAS_UNITS["mp"].units
+    return design.il_ua * 1e-6 * mirror / (design.devices["ml"].units * BASE_LEGS)
+
+
+def size_bias(design, corner, folder, progress=sys.stderr):
+    """The bias resistor's length that gives branch_target at the corner, from the simulated output leg."""
+    target = branch_target(design)
+    length = RESISTOR_START_UM
+    for attempt in range(RESISTOR_TRIES):
+        bias = BiasDesign(devices=dict(BIAS_UNITS), resistor_l=length, source="sizing")
+        current = run_point(bias, corner.process, corner.temp, Path(folder) / f"bias_{attempt}", vdd=corner.vdd).iref
+        print(f"size: bias resistor {length:g} um gives {current * 1e6:.4f} uA against {target * 1e6:.4f} uA",
+              file=progress, flush=True)
+        if abs(current / target - 1) <= RESISTOR_TOLERANCE:
+            return bias, current
+        length = round(length * current / target / RESISTOR_GRID_UM) * RESISTOR_GRID_UM
+    raise SizingError(f"bias: the resistor's length did not bring the branch current within "
+                      f"{100 * RESISTOR_TOLERANCE:g}% of {target * 1e6:.4f} uA in {RESISTOR_TRIES} simulations")
+
+
+def trim_units(design):
+    """Trim diode units, one step each, and the offset units that set the top code, from the core's trim."""
+    units = round(1 / design.trim.step)
+    offset = round((1 - design.trim.top_ratio) * units)
+    if abs(design.trim.step * units - 1) > 1e-9 or abs(1 - offset / units - design.trim.top_ratio) > 1e-9:
+        raise SizingError(f"trim: the step {design.trim.step:g} and the top ratio {design.trim.top_ratio:g} are not "
+                          f"whole units of the trim diode")
+    if offset < 0:
+        raise SizingError(f"trim: the top ratio {design.trim.top_ratio:g} lies above 1, which one MQ unit against "
+                          f"the ML reference cannot give")
+    return units, offset
+
+
+def _device_lines(devices):
+    lines = []
+    for key, device in devices.items():
+        lines += ["", f"[device.{key}]", f'model = "{device.model}"', f"w = {device.w:g}", f"l = {device.l:g}",
+                  f"fingers = {device.fingers}", f"units = {device.units}"]
+    return lines
+
+
+def bias_text(bias, source):
+    lines = [f"# Generated by dawn_gyrator.sizing from {source}; do not edit.", "", 'cell = "dai_bias"', "",
+             "# DEVICES", "# w is the width of one finger in um; each unit is one kit instance per finger."]
+    lines += _device_lines(bias.devices)
+    lines += ["", "# res_xhigh_po_0p35, l in um, for the branch current that gives IL through the IL DAC",
+              "[resistor]", f"l = {bias.resistor_l:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_text(design, source):
+    units, offset = trim_units(design)
+    lines = [f"# Generated by dawn_gyrator.sizing from {source}; do not edit.", "", 'cell = "dai_trim"', "",
+             "# IL DAC: legs of the bias mirror's unit always on; lcode0 adds a third of them and lcode1 two thirds",
+             "[dac]", f"base_legs = {BASE_LEGS}", "",
+             "# IQ DAC: a trim diode of trim_units step units, fed with one ML unit's current; offset_units are",
+             "# always on and set the top code",
+             "[iq]", f"trim_units = {units}", f"offset_units = {offset}", "", "# DEVICES"]
+    lines += _device_lines(dict(leg=replace(BIAS_UNITS["mp"], units=1), **TRIM_UNITS))
+    return "\n".join(lines) + "\n"
 
 
 # FILES
@@ -819,6 +928,20 @@ def write_sizing(spec, folder, workers=None, progress=sys.stderr, source="dai.to
     path = folder / DESIGN_FILE
     path.write_text(design_text(sizing))
     load_design(path)
+
+    # Bias and trim cells from the sized core
+    bias, current = size_bias(sizing.design, reference_corner(spec), folder / "bias", progress)
+    (folder / BIAS_FILE).write_text(bias_text(bias, source))
+    load_bias(folder / BIAS_FILE)
+    (folder / TRIM_FILE).write_text(trim_text(sizing.design, source))
+    load_trim(folder / TRIM_FILE)
+    units, offset = trim_units(sizing.design)
+    il = current * sizing.design.devices["ml"].units * BASE_LEGS / bias.devices["mp"].units
+    sizing = replace(sizing, lines=sizing.lines + (
+        f"bias resistor {bias.resistor_l:g} um, for {current * 1e6:.4f} uA in each branch at "
+        f"{reference_corner(spec).name}, which gives IL = {il * 1e6:.4f} uA through {BASE_LEGS} legs of "
+        f"1/{bias.devices['mp'].units} of a branch",
+        f"trim diode {units} units, {offset} of them always on for the top code {sizing.design.trim.top_ratio:g}"))
     (folder / PREDICTION_FILE).write_text(prediction_text(spec, sizing.design, tables, mims))
     (folder / WINDOW_FILE).write_text(window_text(sizing, spec))
     report = "\n".join(sizing.lines) + "\n\n" + edge_table(sizing.edges)

@@ -1,11 +1,12 @@
 from .primitives import (RING_CLEARANCE, SLOT_GAP, SPINE_PITCH, SPINE_WIDTH, Fet, LayoutError, Plan, Row, Slot,
-                         build_cell, draw_ring, draw_row, draw_spine, dummy_slot, render_cell, snap, write_script)
+                         build_cell, draw_deep_well, draw_islands, draw_ring, draw_row, draw_spine, dummy_slot,
+                         render_cell, snap, write_script)
 from .trim import L_BITS, PORTS, Q_BITS, trim_groups
 
 CELL = "dai_trim"
 
 # Rows of trim diode and step fingers, in one n-well under the legs
-STEP_ROWS = 4
+STEP_ROWS = 6
 
 # The logic rows stand right of the bus, beside MTr. Each code bit has a group of this width there: its switches and
 # inverter, then the spines of its code, inverted code, gate line and, in the first L and first Q group, of pbias
@@ -15,11 +16,14 @@ BIT_SPINES = (3.6, 4.4, 5.2, 6.0)
 BITS_LEFT = 75.4
 
 # Spines of the nets that run the height of the cell, over the legs
-BUS = ("il_ref", "iqp_ref", "iqn_ref", "vdd", "vss")
+BUS = ("il_ref", "iqp_ref", "iqn_ref", "vdd", "vss", "balance", "n2r")
 BUS_LEFT = 64.0
 
 # A spine on one track only runs this far above it, for met3's least area
 SHORT_SPINE = 0.6
+
+# The replica's deep n-well band keeps this much below the last reference row
+REPLICA_GAP = 1.5
 
 
 def _netlist(design, core):
@@ -98,8 +102,10 @@ def _single(device, finger):
 
 
 def logic_rows(netlist, design, left):
-    """The inverter NMOS of each bit in one row, and its inverter PMOS and two switches in the row below."""
-    switch, inverter_n, inverter_p = (design.devices[key] for key in ("switch", "inverter_n", "inverter_p"))
+    """The inverter NMOS of each bit and any NMOS pass switch in one row, and its inverter PMOS and two PMOS
+    switches in the row below."""
+    switch, switch_n, inverter_n, inverter_p = (design.devices[key] for key in
+                                                ("switch", "switch_n", "inverter_n", "inverter_p"))
     pmos, nmos = [], []
     for index, bit in enumerate(_bits()):
         start = left + index * BIT_PITCH
@@ -107,9 +113,11 @@ def logic_rows(netlist, design, left):
         slots = [_single(inverter_p, inverter), _single(switch, off), _single(switch, on)]
         slots[0].at = start
         pmos += slots
-        slot = _single(inverter_n, netlist[f"MI{bit}n_1_1"])
-        slot.at = start
-        nmos.append(slot)
+        slots = [_single(inverter_n, netlist[f"MI{bit}n_1_1"])]
+        if f"MS{bit}onn_1_1" in netlist:
+            slots.append(_single(switch_n, netlist[f"MS{bit}onn_1_1"]))
+        slots[0].at = start
+        nmos += slots
     return nmos, pmos
 
 
@@ -129,44 +137,51 @@ def bit_spines(netlist, left):
 # TRIM DIODE AND STEPS
 
 def step_rows(netlist, design):
-    """MTD and MQS fingers dealt over STEP_ROWS rows, steps spread evenly, in pairs that share a drain strip."""
-    trim, step = design.devices["trim"], design.devices["step"]
-    if (trim.model, trim.w, trim.l) != (step.model, step.w, step.l) or trim.fingers != 1:
-        raise LayoutError("device.trim and device.step must be one finger of the same model, w and l, "
-                          "as they share rows")
-    diodes = _named(netlist, "MTD")
+    """MTD, MQO and MQS fingers in pairs of one drain net that share a drain strip, dealt over STEP_ROWS rows with
+    the offset and step pairs spread evenly among the diode pairs, and a lone finger of each drain net at the end
+    of one of the last rows."""
+    step = design.devices["step"]
     steps = sorted((device for name, device in netlist.items() if name.startswith("MQS")),
                    key=lambda device: (-int(device["name"][3]), device["name"]))
-    total = len(diodes) + len(steps)
-    sizes = [total // STEP_ROWS + (1 if row < total % STEP_ROWS else 0) for row in range(STEP_ROWS)]
-    dealt = [steps[row::STEP_ROWS] for row in range(STEP_ROWS)]
-    rows, taken = [], 0
-    fet = Fet.of(trim, 1)
-    for size, row_steps in zip(sizes, dealt):
-        count = size - len(row_steps)
-        if count < 0:
-            raise LayoutError(f"dai_trim layout: {len(steps)} steps do not fit {STEP_ROWS} rows of {size}")
-        row_diodes, taken = diodes[taken:taken + count], taken + count
-        pairs = ([row_diodes[index:index + 2] for index in range(0, len(row_diodes), 2)],
-                 [row_steps[index:index + 2] for index in range(0, len(row_steps), 2)])
+    groups = [_named(netlist, "MTD"), _named(netlist, "MQO"), steps]
+    pairs = [[group[index:index + 2] for index in range(0, len(group), 2)] for group in groups]
+    full = [[pair for pair in group if len(pair) == 2] for group in pairs]
+    lone = [pair for group in pairs for pair in group if len(pair) == 1]
 
-        # Diode and step pairs by turns, a lone finger last
-        full = [[pair for pair in group if len(pair) == 2] for group in pairs]
-        lone = [pair for group in pairs for pair in group if len(pair) == 1]
-        if len(lone) > 1:
-            raise LayoutError(f"device.trim: {len(diodes)} units leave a row of {len(row_diodes)} diode and "
-                              f"{len(row_steps)} step fingers, with one of each that has no partner of its kind "
-                              f"to share a drain strip")
-        sequence = [pair for couple in zip(*full) for pair in couple]
-        sequence += full[0][len(full[1]):] + full[1][len(full[0]):] + lone
-        fingers = [finger for pair in sequence for finger in pair]
+    # Offset and step pairs at even spacing through the diode pairs
+    sequence, others = list(full[0]), full[1] + full[2]
+    for index, pair in enumerate(others):
+        sequence.insert(round((index + 0.5) * len(full[0]) / len(others)) + index, pair)
+    per_row = -(-len(sequence) // STEP_ROWS)
+    dealt = [sequence[start:start + per_row] for start in range(0, len(sequence), per_row)]
+    if len(lone) > len(dealt):
+        raise LayoutError(f"dai_trim layout: {len(lone)} lone fingers need as many rows, and the steps fill "
+                          f"{len(dealt)}")
+    for index, pair in enumerate(lone):
+        dealt[-1 - index].append(pair)
+
+    rows = []
+    for row_pairs in dealt:
+        fingers = [finger for pair in row_pairs for finger in pair]
         strips = ["vdd" if index % 2 == 0 else fingers[index - 1]["drain"] for index in range(len(fingers) + 1)]
         bridges = tuple((index, index + 1 - index % 2) for index, finger in enumerate(fingers)
                         if finger["gate"] == finger["drain"])
-        slot = Slot(Fet(fet.model, fet.w, fet.l, len(fingers)), strips, [finger["gate"] for finger in fingers],
+        slot = Slot(Fet(step.model, step.w, step.l, len(fingers)), strips, [finger["gate"] for finger in fingers],
                     [finger["name"] for finger in fingers], bridges=bridges)
         rows.append(Row("nwell", [slot], body="vdd"))
     return rows
+
+
+# REPLICA
+
+def replica_islands(netlist):
+    """M3r with its gate bridged to its vdd drain, and M1r, each on the island of its source."""
+    m3r, m1r = netlist["M3r_1_1"], netlist["M1r_1_1"]
+    load = Slot(Fet(m3r["model"], float(m3r["w"]), float(m3r["l"]), 1), [m3r["source"], m3r["drain"]],
+                [m3r["gate"]], [m3r["name"]], bridges=((0, 1),))
+    follower = Slot(Fet(m1r["model"], float(m1r["w"]), float(m1r["l"]), 1), [m1r["source"], m1r["drain"]],
+                    [m1r["gate"]], [m1r["name"]])
+    return [(load, m3r["body"]), (follower, m1r["body"])]
 
 
 # FLOORPLAN
@@ -185,8 +200,9 @@ def plan_layout(design, core):
     rows += [reference_row(netlist, "MPr", devices["mp"], "nwell"),
              reference_row(netlist, "MPf", devices["mp"], "nwell"),
              reference_row(netlist, "MLr", devices["ml"], "substrate"),
-             reference_row(netlist, "MQ", design.devices["sink"], "substrate"),
-             reference_row(netlist, "MF", design.devices["feed"], "substrate")]
+             reference_row(netlist, "MQ", devices["ml"], "substrate"),
+             reference_row(netlist, "MF", devices["ml"], "substrate"),
+             reference_row(netlist, "MLs", devices["ml"], "substrate")]
     if mt.width > BITS_LEFT:
         raise LayoutError(f"device.mt: the MTr row is {mt.width:.2f} um wide and runs into the code logic at "
                           f"{BITS_LEFT} um")
@@ -215,11 +231,15 @@ def plan_layout(design, core):
         if placed["well"]:
             wells.append(placed["well"])
         top = placed["bottom"]
-    bottom = top
-
     # One n-well under the legs, steps and MP rows
     plan.rect("nwell", min(well[0] for well in wells), min(well[1] for well in wells),
               max(well[2] for well in wells), max(well[3] for well in wells))
+
+    # REPLICA
+    # M3r and M1r each in an isolated p-well on its own source, as in the core, in a deep n-well of their own
+    replica = replica_islands(netlist)
+    band = draw_islands(plan, replica, 0.0, top - REPLICA_GAP, spines=spines)
+    bottom = min(band["bottom"], draw_deep_well(plan, band["wells"], 0.0, band["right"]) - 0.5)
 
     # SPINES AND PORTS
     tops = {}

@@ -110,20 +110,26 @@ def edges(ratios, states, q_target=Q_TARGET):
 
 # RUNS
 
-def _run(design, job, grid, lcodes, folder, core):
+def _run(design, job, grid, lcodes, folder, core, block=None):
     """Each IL code's ratios upward in batches of BATCH_POINTS, one ngspice process per batch, until a batch
     holds a failing setting. A port past its edge may oscillate in the power-up transient, which is slow, so
-    the search runs few settings beyond the first failure."""
+    the search runs few settings beyond the first failure. block, where given, runs the points on the block
+    through its own trim in place of the core's testbench."""
     ratios = grid.ratios()
     windows = []
     for lcode in lcodes:
         states = []
         for first in range(0, len(ratios), BATCH_POINTS):
             batch = ratios[first:first + BATCH_POINTS]
+            folder_batch = Path(folder) / f"lcode{lcode}_from{first:03d}"
+            if block is not None:
+                states += [judge(sweep) for sweep in block.sweeps(job, lcode, batch, folder_batch)]
+                if not all(state.passes for state in states):
+                    break
+                continue
             settings = [Setting(f"lcode{lcode}_point{first + index:03d}", design.il(lcode), ratio)
                         for index, ratio in enumerate(batch)]
-            sweeps, _ = run_settings(design, settings, job.process, job.temp,
-                                     Path(folder) / f"lcode{lcode}_from{first:03d}", vdd=job.vdd, core=core,
+            sweeps, _ = run_settings(design, settings, job.process, job.temp, folder_batch, vdd=job.vdd, core=core,
                                      seed=job.seed, offsets=job.offsets)
             states += [judge(sweeps[setting.name]) for setting in settings]
             if not all(state.passes for state in states):
@@ -133,11 +139,14 @@ def _run(design, job, grid, lcodes, folder, core):
     return windows
 
 
-def search(design, jobs, grid, folder, lcodes=(0,), workers=None, progress=sys.stderr, core=None):
+def search(design, jobs, grid, folder, lcodes=(0,), workers=None, progress=sys.stderr, core=None, block=None):
     """Windows of every job, one ngspice process and one folder per job, spread over the cores.
 
     core is a dai_core netlist to use in place of the schematic, such as the extracted one. A job's VT offsets
-    go into a copy of it for that job."""
+    go into a copy of it for that job. block is a TrimWindow, which runs the jobs on the block through its own
+    trim instead."""
+    if block is not None and (core is not None or any(job.offsets for job in jobs)):
+        raise WindowError("a search through the block's trim takes neither a core netlist nor VT offsets")
     folder = Path(folder)
     workers = workers or os.cpu_count() or 1
     labels = [job.label for job in jobs]
@@ -150,7 +159,7 @@ def search(design, jobs, grid, folder, lcodes=(0,), workers=None, progress=sys.s
     done = []
 
     def one(job):
-        windows = _run(design, job, grid, lcodes, folder / job.label, cores[job.label])
+        windows = _run(design, job, grid, lcodes, folder / job.label, cores[job.label], block)
         done.append(job.label)
         if progress:
             print(f"window: {len(done)} of {len(jobs)} runs done ({job.label})", file=progress, flush=True)

@@ -20,8 +20,8 @@ The design review of the first plan found eight faults in the DAI design, and a 
    * - 2. The Q-trim ratio follows the N/P skew
      - MP as a plain 20/1 µm pfet_01v8_lvt mirror at r = 0.875: effective r from 0.95 to 1.22 over the corners.
      - high
-     - ML and MP are long-channel devices in strong inversion. In the block each is fed from a reference of three core units in series in the trim cell ``dai_trim``, and the benches of ``dai_core`` alone feed references of equal size. The replica that holds the reference drains at V(inp) is not built.
-     - ``dawn-gyrator ratio specs/dai.toml`` reads I_MP/I_ML of each half from the device currents at every corner, IL code and qcode, with the testbench's ideal references. On the resized core every code lies within 0.56 of a step of its ratio, but 15 of the 60 corner and IL code pairs miss the bound of 0.3 of a step at qcode 15, the worst at sf 27 °C (run R8 of the trim note). ``tests/test_ratio.py`` keeps the tt 27 °C miss as a listed strict xfail and checks a VT step on MPr against gm/ID. Through the DACs, ``dawn-gyrator ratio specs/dai.toml --block`` finds the top code's r falling from 0.951 to 0.959 at −40 °C to 0.912 to 0.919 at 125 °C at lcode 0, against 0.970 drawn, and every corner and IL code outside the bound (run R7 of *The trim cell dai_trim and the block dai*, section Results through the block's own trim). Still open under ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``.
+     - ML and MP are long-channel devices in strong inversion, eight units per side. In the block each is set by a reference of one of its own units in the trim cell ``dai_trim``, in the same connection, and every ratio comes from unit counts. A replica of a core half and a follower hold the node where the MP reference and its sink meet at V(inp), where the core's ML and MP drains sit. The benches of ``dai_core`` alone feed references of equal size.
+     - ``dawn-gyrator ratio specs/dai.toml --block`` reads I_MP/I_ML of each half from the device currents at every corner, IL code and qcode of the block's schematic. Every code lies within 0.17 of a step of its r from the unit counts, against the bound of 0.3 (runs R9 and R11 of *The trim cell dai_trim and the block dai*). On the core's testbench, whose references hold their drains at their own VGS, r lies up to 0.99 of a step over its code at lcode 3, which ``tests/test_cli.py`` keeps as the command's result and ``unbuilt:sizer:sizing`` lists.
    * - 3. Mirror mismatch is wider than the Q window
      - 30 samples at tt −40 °C with 5/5 µm weak-inversion mirrors: samples both unstable and below Q = 10.
      - high
@@ -82,7 +82,7 @@ A second reading of the plan, with nothing simulated, raised three cases. Each i
 Second round
 ------------
 
-The second round came after the first block was built and measured. Findings 9, 11 and 12 are answered by the resized core. Finding 14 and the benches of finding 10 are answered by the benches on the block, while the references of finding 10 and the bias of finding 13 are not built. Their parts stay in ``signoff/pending`` under the rows named.
+The second round came after the first block was built and measured. Findings 9, 11 and 12 are answered by the resized core. Finding 14 and the benches of finding 10 are answered by the benches on the block, and the references of finding 10 by the trim cell of single-unit references and its replica, while the bias of finding 13 is not built. Their parts stay in ``signoff/pending`` under the rows named.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +101,8 @@ The second round came after the first block was built and measured. Findings 9, 
    * - 10. Every ac row was measured with ideal references, not the block's trim
      - The extracted block with its own bias and DACs gave peak Q of 8.29 to 8.90 at 125 °C at lcode 0, where the core's bench reported 10.3 to 11.6.
      - high
-     - Every sign-off bench now runs on the extracted block with its codes on the pins, stepped inside one ngspice run, and signoff no longer reports kit devices outside a layout. ``dawn-gyrator ratio --block`` judges r against 0.3 of a code step and IL against 2% at every corner, IL code and qcode. The references of the same unit and connection as the devices they set, and the replica, are not built.
-     - Run S5 of the trim note finds rows q_peak and l_fit_error missed through the block's own trim, and run R7 the DAC outside both bounds at every corner and IL code. Both stay open under ``dai:spec:q_peak``, ``dai:spec:l_fit_error``, ``unbuilt:dai:trim`` and ``unbuilt:dai:replica``. Tests of the bounds are in ``tests/test_ratio.py``.
+     - Every sign-off bench runs on the extracted block with its codes on the pins, stepped inside one ngspice run, and signoff no longer reports kit devices outside a layout. ``dawn-gyrator ratio --block`` judges r against 0.3 of a code step and IL against 2% at every corner, IL code and qcode. Each reference is one unit of the device that it sets, in the same connection, every ratio comes from unit counts, and a replica of a core half with a follower holds the MP reference's drain at V(inp).
+     - Run S6 of the trim note meets rows q_peak and l_fit_error at every corner through the block's own trim, and runs R9 and R11 put every code within 0.17 of a step of its r. IL misses the 2% bound at 46 of 60 corner and IL code pairs, from the bias branch's rise with temperature, under ``unbuilt:dai:trim`` and ``unbuilt:dai:ptat_bias``. Tests of the bounds are in ``tests/test_ratio.py``.
    * - 11. MT's headroom rule allowed it to lose half its current
      - fs −40 °C, lcode 3: ``tail`` at 21 to 27 mV and MT at 0.59 of its reference.
      - high
@@ -111,8 +111,8 @@ The second round came after the first block was built and measured. Findings 9, 
    * - 12. The top code was to be placed on half the spread that sign-off sees
      - A shared window of 0.042 with the top code 0.021 from each edge passes 30 extracted samples with a probability of about 4%.
      - high
-     - The sizing simulates both edges at every corner and IL code and reads their spread from 30 samples of the extracted core at the two binding corners (``dawn-gyrator samples``). The window budget takes 2.5 σ of each edge and 0.6 of a code step off the shared window, and the top code sits in the middle of what is left. The kit's VT draws were compared on the schematic and the extracted netlist before the spread was used.
-     - The sizing's window budget with tests just past it and worst picks in both orders (``tests/test_sizing.py``). The kit's draws are the same on both netlists (runs R6 and R7 of the window study). The first chip's core misses the budget by 0.0234 and is sized with ``--accept-window-miss``. In run R10 row ``re_zin_min_mc`` is met on 30 of 30 samples and ``q_peak_mc`` on 29 of 30, and the miss stays under ``dai:spec:q_peak_mc``. The spread through the block's own trim is not drawn yet (``unbuilt:sizer:sizing``).
+     - The sizing simulates both edges at every corner and IL code and reads their spread from 30 samples of the extracted block through its own bias, references and DACs at the two binding corners (``dawn-gyrator samples --block``), with r moved off the top code by a study current at the trim cell's node ``balance``. The window budget takes 2.5 σ of each edge and 0.6 of a code step off the shared window, and the top code sits in the middle of what is left. The kit's VT draws were compared on the schematic and the extracted netlist before the spread was used.
+     - The sizing's window budget with tests just past it and worst picks in both orders (``tests/test_sizing.py``). Through the trim the edges spread 1.4 to 2.3 times as wide as on the core's testbench (run B1 of the window study), the budget is missed by 0.0913 and the design is sized with ``--accept-window-miss``. In run S6 of the trim note row ``re_zin_min_mc`` misses on 9 of 30 samples and ``q_peak_mc`` on 1, both listed in ``signoff/pending``. The samples at tt −40 °C through the trim are not drawn.
    * - 13. Lowering ILmin cannot absorb the resistor's temperature coefficient
      - 18.8 µA at 125 °C in simulation is about 24.9 µA on silicon.
      - high

@@ -360,6 +360,71 @@ Fault ``m2_double_width`` doubles the M2 width after the sizing. The ``stab`` be
 
 R10 ran these benches on ``dai_core`` with the testbench's ideal references. Signoff now runs them on the extracted block through its own bias, references and DACs, and run S5 of *The trim cell dai_trim and the block dai* gives the rows there. Through the DACs r lies under its drawn value at every corner, so row ``q_peak_mc`` is met on all 30 samples (least 10.26) while row ``q_peak`` is missed at the 125 °C corners. The window study's samples have not been drawn through the block's trim yet.
 
+Window through the block's own trim
+-----------------------------------
+
+With single-unit references in the trim cell, ML and MP in eight units per side and MP a pfet_01v8_lvt (note *The trim cell dai_trim and the block dai*, section Circuit), we drew the window of 30 samples twice at the sizing's binding corners, sf 125 °C for q_start and fs −40 °C for stable_to, and IL codes 0 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - Gives
+   * - C1
+     - ``dawn-gyrator samples specs/dai.toml --core build/extracted/dai_core.spice``
+     - the extracted core on its testbench, with the ML and MP rows folded in six at 0.6 µm track pitch
+   * - B1
+     - ``dawn-gyrator samples specs/dai.toml --block build/extracted/dai.spice``
+     - the extracted block through its own bias, references and DACs, with the ML and MP rows folded in nine at 1.2 µm, the layout that is signed off
+
+Both ran after the provisional sizing, whose top code of 0.95 sets the trim cell's five offset units. B1's file is the committed samples file of the sizing, ``specs/dai.samples.toml``. The standard deviation of each edge over the 30 samples is this.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner and IL code
+     - q_start σ, C1
+     - q_start σ, B1
+     - stable_to σ, C1
+     - stable_to σ, B1
+     - mean q_start, B1
+     - mean stable_to, B1
+   * - sf 125 °C, lcode 0
+     - 0.0077
+     - 0.0129
+     - 0.0056
+     - 0.0127
+     - 0.9628
+     - 1.0082
+   * - sf 125 °C, lcode 3
+     - 0.0064
+     - 0.0108
+     - 0.0045
+     - 0.0096
+     - 0.9437
+     - 1.0002
+   * - fs −40 °C, lcode 0
+     - 0.0145
+     - 0.0206
+     - 0.0092
+     - 0.0196
+     - 0.9523
+     - 1.0048
+   * - fs −40 °C, lcode 3
+     - 0.0108
+     - 0.0160
+     - 0.0063
+     - 0.0146
+     - 0.9430
+     - 0.9980
+
+Through the trim the edges spread 1.4 to 2.3 times as wide as on the core's testbench. The testbench's references are eight units each, and the trim cell's one unit each, so their mismatch reaches r about three times as strongly, and the trim's offset and step units add their own. The two runs also differ in the layout of the ML and MP rows, which moves the nominal edges and not their spread. Over both corners B1's q_start runs from 0.9025 to 0.9922 and its stable_to from 0.9654 to 1.0485, so no code is inside the window of all 30 samples at lcode 0.
+
+As a second simulation of the study current, B1's nominal netlist at sf 125 °C and lcode 0 gave q_start 0.9544 and stable_to 1.0004 through the trim, and a first run of the block at the six-row layout gave 0.9613 and 1.0015, where C1's nominal extracted core on its testbench gave 0.9624 and 1.0008. The nominal edges through the trim lie within 0.0011 of the testbench's at the same layout.
+
 The first design
 ----------------
 
@@ -732,5 +797,5 @@ Open
 
 - Row q_peak_mc misses on sample 8 of the resized core at tt −40 °C, by 0.0005 in r. Its window lies highest at all five corners drawn, from the largest M1 imbalance of the 30 seeds. The attempts above are recorded, and the row stays in ``signoff/pending`` with its figure.
 - The sizing's window budget is missed by 0.0234, and the first chip's core is sized with ``--accept-window-miss``.
-- The window is searched with the testbench's ideal references. The IQ DAC and the replica of the block add their own ratio error, which this budget does not hold yet.
+- The sizing's spread now comes through the block's own trim (run B1), but its nominal edges at every corner still come from the core's testbench, whose references take r up to a step over its code at lcode 3 (note *The trim cell dai_trim and the block dai*, run R10). The samples' shift against the testbench's edges absorbs that at the binding corners only.
 - Mismatch has been drawn at five of the fifteen corners on the extracted netlist.

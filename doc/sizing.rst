@@ -1,7 +1,7 @@
 Sizing dai_core from the spec file
 ==================================
 
-``dawn-gyrator size SPEC`` sizes the gyrator core ``dai_core`` from the spec file alone and writes its design file, ``build/dai/dai_core.design.toml``, with the model's prediction of the port at every corner, ``build/dai/prediction.toml``. ``dawn-gyrator build`` takes the core from that file, and the trim cell takes the width of its MQ sink from it. ``specs/dai_core.design.toml`` is the committed copy that the tests and the study commands read. Signoff's ``rebuilt`` check holds it equal to the file just sized, so a hand edit of the copy fails signoff.
+``dawn-gyrator size SPEC`` sizes the gyrator core ``dai_core`` from the spec file alone and writes its design file, ``build/dai/dai_core.design.toml``, with the model's prediction of the port at every corner, ``build/dai/prediction.toml``. From the sized core it also writes the design files of the bias cell and the trim cell, ``build/dai/dai_bias.design.toml`` and ``build/dai/dai_trim.design.toml``. ``dawn-gyrator build`` takes the core from the first file and the other two cells from their committed copies. ``specs/dai_core.design.toml``, ``specs/dai_bias.design.toml`` and ``specs/dai_trim.design.toml`` are the committed copies that the build, the tests and the study commands read. Signoff's ``rebuilt`` checks hold each equal to the file just sized, so a hand edit of a copy fails signoff.
 
 The sizing works from the device tables and the operating-point model of the note *Small-signal models of dai_core*. It finds the top IQ code by simulating the schematic.
 
@@ -32,18 +32,18 @@ Each device role has a fixed unit. The sizing chooses IL, the fingers of M1, the
      - M1's unit and count, so that M2 runs at M1's current density and adds no more VGS to the stack than M1
    * - MT
      - nfet_01v8_lvt
-     - 6/3, two fingers
-     - two units, near weak inversion under the 0.1 V that ``tail`` leaves it at the cold corners
+     - 1.5/3
+     - sixteen units in all, near weak inversion under the 0.1 V that ``tail`` leaves it at the cold corners, twice MP's count so that its reference is one unit fed by one MP unit
    * - ML
      - nfet_01v8
-     - 1.67/20
-     - two units, as the trim cell draws its references against two
+     - 0.5/20
+     - eight units, so that a reference of one unit carries IL/8 within the current budget
    * - MP
-     - pfet_01v8
-     - 5.4/20
+     - pfet_01v8_lvt
+     - 4/20
      - as many units as ML
 
-ML and MP take the kit's longest channel. In strong inversion a mirror's current mismatch at a given current falls with the channel length and hardly with the width, so the length sets σ(r) and the width only the overdrive. The earlier rule that held the MiM at 70% of C2, so that an open MiM would fail row l_target, is withdrawn. It held M1 at one unit per side and left MT without headroom at the cold corners.
+ML and MP take the kit's longest channel. In strong inversion a mirror's current mismatch at a given current falls with the channel length and hardly with the width, so the length sets σ(r) and the width only the overdrive. ML's unit is 0.5 µm wide, as the ss model of nfet_01v8 0.42/20 µm carries milliamperes with a negative output conductance at 125 °C. MP is a low-threshold device, so that the MP reference's gate line stands above V(inp) and the replica's follower in the trim cell saturates (note *The trim cell dai_trim and the block dai*, section Circuit). The earlier rule that held the MiM at 70% of C2, so that an open MiM would fail row l_target, is withdrawn. It held M1 at one unit per side and left MT without headroom at the cold corners.
 
 Steps
 -----
@@ -52,9 +52,10 @@ Steps
 2. **ILmin, M1 and MiM.** For IL from 0.5 µA upward in 0.05 µA steps, the tool counts M1's fingers by the rule above and sizes the MiM for the spec's L target at tt 27 °C, at the Lmax setting and r = 1, rounded up to 0.1 µm. It starts at the first IL whose MiM is at least 2.0 µm square, and from there takes the least IL whose modelled window holds the window budget with the model's σ(r). The window widens with IL, as the MiM takes a larger share of C2 against M1's capacitances. The scan stops at the first IL that misses the current or overdrive budget, and then takes the IL whose modelled window was widest.
 3. **Screen.** Before any simulation the modelled window shared by the corners, less only the DACs' 0.6 of a code step, must leave something. A spec that fails here, or whose modelled Q never reaches the spec's q_peak below the stable edge, is refused with the budget and its figure. The model's σ(r) is provisional and its window is narrower than the schematic's, so a miss of the full window budget by the model is reported and left to the simulated window.
 4. **Window.** For each corner and IL code the tool simulates the schematic's ``zin`` setting on a grid of r 0.005 apart, from 0.03 below the modelled Q edge to 0.03 above the modelled stable edge. ``q_start`` is the first r whose peak Q reaches the spec's q_peak and ``stable_to`` the last r before Re(Zin) reaches zero below three times the self-resonance, both interpolated between grid points. When an edge lies off the grid, the grid moves out by 0.03 on that side and the run is repeated, three times at most. Each run is cached under ``build/dai/search/cache`` with a key of the netlist, the deck, the corner and the kit. The corner of the greatest ``q_start`` and the corner of the least ``stable_to`` are the binding corners, written to ``build/dai/window.toml``.
-5. **Spread.** ``dawn-gyrator samples SPEC --core NETLIST`` runs 30 mismatch samples of the extracted core at the two binding corners and IL codes 0 and 3, each on a grid about the extracted netlist's own edges, and writes ``build/dai/samples.toml``. The committed copy is ``specs/dai_core.samples.toml``, which the spec file names in its field ``samples``. The sizing reads from it each edge's greatest standard deviation and the mean shift of each edge against the schematic's at the same corner and IL code, taken the way that narrows the window. A samples file of another core, or one that lacks a binding corner, is refused. Without one, ``size`` stops before the window simulation unless ``--provisional`` asks for the model's σ(r) in its place.
-6. **Top code.** The window budget takes 2.5 σ of each edge and 0.6 of the 0.01 code step off the shared window after the shifts. The top code is the middle of what is left, rounded to 0.001. When nothing is left the sizing is refused with the window budget and its figure, unless ``--accept-window-miss`` asks it to write the middle of the missed window and mark the budget as missed.
+5. **Spread.** ``dawn-gyrator samples SPEC --block NETLIST`` runs 30 mismatch samples of the extracted block ``dai`` at the two binding corners and IL codes 0 and 3, through the block's own bias, references and DACs, each on a grid about the extracted netlist's own edges, and writes ``build/dai/samples.toml``. The block sits at the top code, and a study current drawn out of the trim cell's node ``balance`` moves r off it, one ML unit's current at the corner's temperature for each unit of r. The edges are therefore in the r that the unit counts give, with the mismatch of the references and DACs in them. ``--core NETLIST`` searches the extracted core on its testbench in the same way. The committed copy is ``specs/dai_core.samples.toml``, which the spec file names in its field ``samples``. The sizing reads from it each edge's greatest standard deviation and the mean shift of each edge against the schematic's at the same corner and IL code, taken the way that narrows the window. A samples file of another core, or one that lacks a binding corner, is refused. Without one, ``size`` stops before the window simulation unless ``--provisional`` asks for the model's σ(r) in its place.
+6. **Top code.** The window budget takes 2.5 σ of each edge and 0.6 of the 0.01 code step off the shared window after the shifts. The top code is the middle of what is left, rounded to 0.01, since the trim cell sets it by whole offset units of its trim diode, each a hundredth of the ML reference current. When nothing is left the sizing is refused with the window budget and its figure, unless ``--accept-window-miss`` asks it to write the middle of the missed window and mark the budget as missed.
 7. **Budgets.** The tool checks the sized core against the budgets below and refuses it, naming the budget, if one is missed.
+8. **Bias and trim cells.** The bias cell's devices are fixed units, its PMOS mirror eight units of the IL DAC's leg per branch. The tool simulates the bias cell at tt 27 °C and sets its resistor's length, from 15 µm and in 0.01 µm steps, until the output leg carries IL/3 within 0.2%, so that three legs of an eighth of a branch give IL/8 into the ML reference. It refuses the sizing if four simulations do not get there. The trim cell's trim diode takes 1/step units, 100, and as many offset units as the top code lies steps under 1, and the rest of its units are fixed.
 
 The model's prediction adds the wiring capacitance of the layout, from the extracted netlist of ``dai_core`` at IL = 1.45 µA with 4.1 µm MiM halves (``signoff extract signoff/dai.toml dai_core``, then ``python3 -m dawn_gyrator.wiring build/extracted/dai_core.spice``). It gives 31.0 fF from each port node to AC ground, 8.86 fF from each node 2, 6.39 fF across the port, 7.28 fF across node 2, 2.97 fF from each node 1 to node 2 of its own half and 2.54 fF to that of the other half.
 
@@ -184,6 +185,7 @@ Special cases
 Not done
 --------
 
-- ``dai_bias`` and the trim cell's legs, feed and trim diode keep hand-set design files. The IL DAC is drawn for IL = 1.35 µA at 27 °C, about 7% under the sized ILmin.
-- The spread comes from the core's testbench references, not the block's own references and DACs.
+- The bias cell's devices are fixed units, and only its resistor is sized.
+- The window search runs on the core's testbench, whose diode references put r up to a step over its code at lcode 3 (run R10 of the trim note). The spread and its shift come through the block's own trim at the binding corners only.
+- The window budget is missed by 0.0913 through the trim, and the first chip's core is sized with ``--accept-window-miss``.
 - The crossings with the MiM and resistor corners have not been run on the resized core.

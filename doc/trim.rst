@@ -21,6 +21,25 @@ The block has three cells.
    * - ``Xtrim``
      - ``dai_trim``, with the code pins and the three gate lines
 
+Each reference is one unit of the core device that it sets, in the same connection, and every current ratio in the cell comes from a count of equal units. ML and MP have eight units per side and MT sixteen, so a reference of one unit carries an eighth of IL, or of r·IL, within the current budget. The replica of a core half holds the MP reference's drain at V(inp), where the core's ML and MP drains sit.
+
+- **IL DAC.** Legs of the bias mirror's own unit, pfet_01v8_lvt 0.5/4 µm, on ``pbias``. The mirror has eight such units per branch, so each leg carries an eighth of a branch. Three are always on, ``lcode0`` adds one and ``lcode1`` two, so the ML reference current runs from IL/8 to 2·IL/8. The sizing step sets the bias resistor's length so that three legs give IL/8 at tt 27 °C.
+- **ML reference.** MLr, one ML unit, diode-connected on ``il_ref``.
+- **MP reference.** MQ, one ML unit on ``il_ref``, draws the MP reference current out of the node ``balance``. MPr, one MP unit with its gate on ``iqp_ref``, feeds ``balance``. MQ, MPr and the core's ML and MP then differ only in their drains, which the loop below holds at V(inp).
+- **Replica and loop.** M3r, an nfet_01v8_lvt of M3's length and an eighth of its width per side, stands from ``vdd`` on ``n2r`` and carries one ML unit's current through MLs, so ``n2r`` stands where the core holds ``n2a``. The follower M1r, nfet_01v8_lvt 0.42/12 µm, has its gate on ``n2r``, its source and body on ``balance`` and its drain on ``iqp_ref``. It carries the offset units' current, about M1's current density, so it holds ``balance`` near V(inp). Any current that MPr and MQ leave over moves ``iqp_ref``, which sets MPr and the core's MP, until they balance. M3r and M1r each stand in an isolated p-well on their sources, as M3 and M1 do.
+- **MT reference.** MPf, one MP unit on ``iqp_ref``, feeds MTr, one MT unit, diode-connected on ``iqn_ref``. MT's sixteen units then carry IQ = 2·r·IL.
+- **IQ DAC.** The feed MF, one ML unit on ``il_ref``, runs a trim diode MTD of 100 step units, pfet_01v8 0.42/4 µm. Each step unit on ``trim`` therefore carries a hundredth of the ML reference current. Two offset units MQO feed the follower from ``vdd`` into ``iqp_ref`` and so take their current out of MPr. The steps MQS0 to MQS3, 1, 2, 4 and 8 units, feed ``balance`` and take theirs out of MPr as well, each step while its bit is 0. r is then 1 − (2 + 15 − qcode)/100, 0.98 at qcode 15 and one hundredth lower for each code below. The sizing step sets the offset from the top code and the unit count from the step.
+- **Switches.** Every DAC leg is switched at its gate. One inverter and two switches serve each bit. The pass switch ties the legs' gates to the mirror line, and the lift switch ties them to ``vdd``. Both are pfet_01v8 0.42/0.5 µm. The IQ bits add an nfet_01v8 0.42/0.5 µm beside the pass switch.
+
+Four choices in this list come from the first runs of the circuit, on scratch decks of the block's schematic that we did not keep.
+
+- With MP a pfet_01v8, as before, ``iqp_ref`` stood 0.2 to 0.43 V under V(inp), and MQ, whose drain was then ``iqp_ref``, had 0.39 to 0.46 V across it at lcode 3. At tt 125 °C it carried 3.8% less than MLr there. MP is therefore a pfet_01v8_lvt, 4/20 µm, whose gate stood 0.07 to 0.5 V above ``balance`` over the corners with five offset units, so that the follower saturates.
+- Before the loop, with MP already a pfet_01v8_lvt, the top code's r lay 0.1 under to 0.9 of a step over its value from the unit counts over the corners, as the MP reference's drain sat at its gate and not at V(inp). With the loop the ratio command's runs R9 and R11 below find every code within 0.17 of a step.
+- With 0.15 µm lift switches the off leakage into ``trim`` took 7% of the trim diode's current at ff 125 °C. With a PMOS pass switch alone, 1 µm long, the pass switch left the step gates 38 mV above ``trim`` at sf −40 °C. With an NMOS pass switch alone it did not pass ``trim`` at fs 125 °C, where ``trim`` stands at 1.22 V, and a pfet_01v8_lvt pass switch leaked a quarter of the diode's current there. The pair of 0.5 µm passes it at every corner.
+- Step units 2 µm long carried 3 to 4% more than the diode's units, as their drains sit about 0.5 V lower. At 4 µm the whole range of codes lies within 0.16 of a step.
+
+The first trim cell, whose runs S1 to S5 and R1 to R8 below describe, had references of three long units in series and ratios from drawn widths.
+
 The supply budget does not allow references that carry the core's current. Each reference is therefore three units of its core device in series, which carries a sixth of the current of the two core units in parallel.
 
 - **IL DAC.** Legs of pfet_01v8_lvt 1.8/12 µm on ``pbias`` each carry 0.15 of a bias branch's current. Three are always on, ``lcode0`` adds one and ``lcode1`` two, so the ML reference current runs from IL/6 to 2·IL/6.
@@ -63,6 +82,8 @@ In ``zin``, ``stab`` and ``tran`` each code pin is a source of ``{pin*vdd}``, an
 The sinks fix the supply current however it splits between the halves, so a core latched with one side of M1 off draws the running current. The ``startup`` bench therefore writes V(n2a) − V(n2b) and V(inp) of the running block and at the end of each ramp. Its post script fails the run when either differs from the running block's by more than 10 mV, and prints ``t_settle_us`` and ``i_final_ratio`` for each ramp otherwise.
 
 ``dawn-gyrator ratio specs/dai.toml --block`` runs the schematic of ``dai`` at every corner and IL code, with each qcode on the pins, and reads I_MP/I_ML and I_ML of each half from the device currents. It compares r with the code's r from the drawn sizes and IL with the sized IL at the corner's temperature, scaled as a PTAT current from 27 °C. A code misses when either half's r lies more than 0.3 of a code step from the code's, and an IL code misses when either half's IL lies more than 2% from the sized IL. The command prints the worst code of each corner and IL code, and exits with an error that lists every miss.
+
+``dawn-gyrator samples specs/dai.toml --block build/extracted/dai.spice`` searches the window of the extracted block through its own trim, for the nominal netlist and seeds 1 to 30 at the sizing's two binding corners and IL codes 0 and 3. The block sits at qcode 15, and a study current drawn out of ``balance`` moves r off the top code by the current over one ML unit's current at the corner's temperature. That current comes from a VCCS of 1 µS on a voltage source, because ngspice's ``optran`` leaves an independent current source out of the operating point that it finds. With a current source of 9.4 nA, 0.05 of an ML unit's current at tt 27 °C, r moved by 0.0155, and a 0 V source in series read no current. With the VCCS it moved by 0.0497, as a plain ``op`` gave as well. The edges are in the r that the unit counts give, so the mismatch of the references and DACs lies in them, and the sizing takes its spread from this samples file.
 
 The supply bench reads its current from a transient rather than an operating point. After ngspice's ``optran`` the branch current of the supply source is wrong, 8.56 µA against 13.07 µA from the device currents at tt 27 °C, while the device currents themselves agree.
 
@@ -357,6 +378,122 @@ In S5 five settings came out of their first power-up capacitive or off and ran i
 
 F1 ran before the post script took the running-current band, and we judged its run folders again with the final post script. At tt, ss, ff and fs −40 °C the supply current after the 10 µs ramp does not settle within 300 µs and ends at 0.60 to 1.42 of the running current, with V(n2a) − V(n2b) between −48 and +12 mV, so rows startup and startup_current fail there. After the 1 ms ramp, and at the other eleven corners after both ramps, the block ends in its running state. We read this as the DAC's r, which R7 puts highest at −40 °C, reaching the doubled M2's stable edge there and not when hot. No run has checked that reading.
 
+Results with single-unit references and the replica
+---------------------------------------------------
+
+The cell of the section Circuit, on the core with ML and MP in eight units per side and MP a pfet_01v8_lvt, gave these runs. R9 and R10 ran on the provisional sizing, with the top code at 0.95 and five offset units. The final sizing then took the spread of B1 and set the top code to 0.98, with two offset units, which S6 signs off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - Gives
+   * - R9
+     - ``dawn-gyrator ratio specs/dai.toml --block``
+     - r and IL through the bias cell, the references and the DACs at every corner, IL code and qcode, on the schematic
+   * - R10
+     - ``dawn-gyrator ratio specs/dai.toml --lcode 3``
+     - the same on ``dai_core`` with the testbench's diode references of eight units each, fed with ideal PTAT currents
+   * - B1
+     - ``dawn-gyrator samples specs/dai.toml --block build/extracted/dai.spice``
+     - the window of 30 samples through the block's own trim at the binding corners (note *The Q window of dai_core under corners and mismatch*, section Window through the block's own trim)
+   * - S6
+     - ``signoff run signoff/dai.toml``
+     - every row on the extracted block, and the faults
+   * - R11
+     - ``dawn-gyrator ratio specs/dai.toml --block``
+     - R9 again at the final sizing
+
+R9 finds every code at every corner and IL code within 0.3 of a step of its r from the unit counts. The worst code lies 0.16 of a step under at ss and fs 125 °C, lcode 3 and qcode 0, and 0.07 over at ff −40 °C, lcode 0 and qcode 15. The top code's r lies between 0.9495 and 0.9507 against 0.95.
+
+IL misses the bound of 2% at 46 of the 60 pairs. It lies within it at every IL code at tt and ff 27 °C, at lcodes 0 to 2 at sf 27 °C, at lcodes 0 and 1 at ss 27 °C and at lcode 3 at fs 27 °C, and otherwise runs from −8.47% at ss −40 °C, lcode 3 to +14.98% at fs 125 °C, lcode 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - IL error, all IL codes
+     - −8.47 to −2.02%
+     - −2.25 to +2.60%
+     - +2.22 to +14.98%
+
+The legs carry their share of the bias branch. At lcode 0 and qcode 15 one leg carried 1.7% more than one unit of MP1 at tt 27 °C and 0.3% more at fs 125 °C, in a scratch deck of the block's schematic. The bias branch itself rises with temperature faster than the PTAT scaling that the sizing assumes: eight units of MP1 carried 0.493 µA at tt 27 °C, 0.692 µA at tt 125 °C and 0.734 µA at fs 125 °C, 5.8% and 12% over the PTAT figure. The IL error therefore comes from the bias cell, whose corner runs are the subject of ``unbuilt:dai:ptat_bias``.
+
+R11 repeats R9 at the final sizing, whose two offset units feed the follower with less current than five did. Every code lies within 0.3 of a step again, from 0.02 over at sf 125 °C, lcode 3 and qcode 5 to 0.17 over at ff −40 °C, lcode 0 and qcode 15, with the top code's r between 0.9802 and 0.9817 against 0.98. IL is as in R9, within 2% at 14 of the 60 pairs. In a scratch deck of the final schematic ``balance`` stood 0.04 to 0.06 V above V(inp), and the follower's gate margin fell to 32 mV at sf 27 °C, lcode 3 and qcode 15.
+
+R10 puts r on the core's testbench up to 0.99 of a step over its code at lcode 3, from +0.39 at ff 27 °C to +0.99 at fs 125 °C, and within the bound only at the three sf corners. The testbench's references hold their drains at their own VGS, and MP's reference then has its drain above V(inp). The sizing's window search runs on this testbench, so its edges in r are those of the testbench's r. B1's shift against them carries the difference at the binding corners.
+
+S6 gives these figures over the fifteen corners, and over 30 samples at tt −40 °C for the mismatch rows, at the top code 0.98.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 23 23
+
+   * - Figure
+     - Row
+     - Least
+     - Greatest
+   * - ``q_peak``
+     - q_peak, at least 10
+     - 12.21 (sf_125)
+     - 14.32 (fs_m40)
+   * - ``l_max_uh``
+     - l_target, at least 200 µH
+     - 288 (fs_125)
+     - 606 (ss_m40)
+   * - ``l_fit_error_pct``
+     - l_fit_error, at most 25 %
+     - 0.053 (sf_27)
+     - 22.36 (fs_125)
+   * - ``srf_mhz``
+     - srf_lmax, at least 20 MHz
+     - 22.68 (ss_m40)
+     - 32.78 (fs_125)
+   * - ``l_ratio``
+     - l_ratio, at least 3
+     - 3.260 (fs_125)
+     - 3.455 (fs_27)
+   * - ``re_zin_min_ohm``
+     - re_zin_min, above 0.001 Ω
+     - 56.4 (ff_27)
+     - 79.3 (fs_m40)
+   * - ``l_tran_error_pct``
+     - l_tran_error, at most 10 %
+     - 0.012 (fs_m40)
+     - 0.077 (ff_125)
+   * - ``i_total_ua``
+     - total_current, at most 20 µA
+     - 10.22 (ss_m40)
+     - 21.66 (fs_125)
+   * - ``t_settle_us``
+     - startup, at most 100 µs
+     - 0
+     - 19.2 (sf_m40)
+   * - ``q_peak``, 30 samples
+     - q_peak_mc, at least 10
+     - 9.961 (sample 18)
+     - 16.74
+   * - ``re_zin_min_ohm``, 30 samples
+     - re_zin_min_mc, above 0.001 Ω
+     - −2438.8 (sample 17)
+     - 287
+   * - ``l_iq_shift_pct``
+     - stretch row l_iq_shift, at most 10 %
+     - 0.27 (ff_125)
+     - 4.28 (fs_m40)
+   * - L sigma/mean, 30 samples
+     - stretch row l_sigma, at most 0.05
+     - 0.176
+     -
+
+Rows q_peak and l_fit_error, missed in S5 at the 125 °C and −40 °C corners, are met at every corner through the block's own trim. Row total_current is missed at the five 125 °C corners, from 20.06 µA at ss to 21.66 µA at fs, where the bias branch runs fastest over the PTAT scaling. Row re_zin_min_mc is missed on 9 of the 30 samples and q_peak_mc on one, sample 18 at Q = 9.961. The top code of 0.98 is the middle of a window budget missed by 0.0913, and B1's stable edges at fs −40 °C reach down to 0.9654. Row area is missed, as the section Layout gives. All five faults are caught, ``mim_open_fit`` among them now that row l_fit_error is met without it. In S6 nine settings of mismatch samples powered up a second time with 10 ns steps, and signoff notes that some operating points came only from ngspice's transient fallback.
+
 Layout
 ------
 
@@ -367,15 +504,17 @@ The cell dai_trim
 
 The cell is one column of rows inside a p-tap guard ring on ``vss``. From the top:
 
-- The top band holds MTr on the left, three MT fingers in series with a dummy MT finger on ``vss`` at each end. On the right stand the two rows of the code logic, the six inverter NMOS in the upper one and the inverter PMOS and two gate switches of each bit in the lower one. Each bit has a group of its own in both rows, the L bits first.
+- The top band holds MTr on the left, one MT unit with a dummy MT unit on ``vss`` at each end. On the right stand the two rows of the code logic, the six inverter NMOS and the four IQ bits' NMOS pass switches in the upper one and the inverter PMOS and two PMOS gate switches of each bit in the lower one. Each bit has a group of its own in both rows, the L bits first.
 - The next row holds the six IL DAC legs as one six-finger device with ``il_ref`` on the shared drains. The two legs of lcode1 stand at the ends and the lcode0 leg next to the middle.
-- Four rows hold the 29 trim diode units MTD and the 15 IQ step units MQS0 to MQS3, eleven fingers to a row. Fingers come in pairs that share a drain strip, diode pairs and step pairs by turns, and the steps of each bit are dealt over the four rows. Each diode finger has its gate tied to its drain strip on local interconnect.
-- MPr and MPf follow, each three MP units in series drawn as one device whose inner nodes are the shared strips, with a dummy MP unit on ``vdd`` at each end.
-- MLr, MQ and MF close the column, three units in series each in the same way, with a dummy unit on ``vss`` at each end.
+- Six rows hold the 100 trim diode units MTD, the two offset units MQO and the 15 IQ step units MQS0 to MQS3. Fingers come in pairs of one drain net that share a drain strip, and the offset and step pairs are spread evenly among the diode pairs. A finger left without a partner of its net ends one of the last rows. Each diode finger has its gate tied to its drain strip on local interconnect.
+- MPr and MPf follow, then MLr, MQ, MF and MLs, each one unit with a dummy unit at each end.
+- At the bottom, M3r and M1r stand in isolated p-wells on their sources, side by side in a deep n-well of their own with an n-tap ring on ``vdd``, as M3 and M1 do in the core.
 
-The legs, the diode and step rows and MPr and MPf share one n-well on ``vdd``, and the row of gate switches has an n-well of its own. Each row's tap meets ``vdd`` or ``vss`` through a tie at its right end, so no source is fed through a well alone. MTr's tap runs into the guard ring instead. Metal-2 tracks run above and below each row, and two nets share a track where their spans leave room. Metal-3 spines over the legs carry ``il_ref``, ``iqp_ref``, ``iqn_ref``, ``vdd`` and ``vss`` down the column. Each bit's group carries the spines of its code, its inverted code and its gate line, and ``pbias`` and ``trim`` run in the first L and the first Q group. The twelve ports are labelled on metal 3 at the tops of their spines, in the cell's port order.
+The legs, the diode and step rows and MPr and MPf share one n-well on ``vdd``, and the row of gate switches has an n-well of its own. Each row's tap meets ``vdd`` or ``vss`` through a tie at its right end, so no source is fed through a well alone. MTr's tap runs into the guard ring instead. Metal-2 tracks run above and below each row, and two nets share a track where their spans leave room. Metal-3 spines over the legs carry ``il_ref``, ``iqp_ref``, ``iqn_ref``, ``vdd``, ``vss``, ``balance`` and ``n2r`` down the column. Each bit's group carries the spines of its code, its inverted code and its gate line, and ``pbias`` and ``trim`` run in the first L and the first Q group. The twelve ports are labelled on metal 3 at the tops of their spines, in the cell's port order.
 
-The generator refuses a design whose trim diode and step units differ, since they share rows, and one whose diode count leaves a diode and a step finger in one row without a partner of their own kind.
+The generator refuses a core whose MTr row would run into the code logic.
+
+The first cell drew its reference stacks as one device of three fingers in series each, with four rows of 29 diode and 15 step units.
 
 The block dai
 ~~~~~~~~~~~~~
@@ -416,6 +555,8 @@ S1, ``signoff run signoff/dai.toml``, gave these results for the two layouts.
 
 ``python3 layout/guard_ring.py build/dai_trim/dai_trim.gds --cell dai_trim`` passes as well.
 
+In S6, with the single-unit references, ``dai_core`` takes 10904 µm², ``dai_trim`` 8624.5 µm², ``dai_bias`` 3471.6 µm² and the block 27614 µm². ML and MP have eight units of 20 µm length per side, folded in nine rows to hold the port nodes' wiring at 72 fF, the bias mirror has eight units per branch in four rows, and the trim cell has 117 step units in six rows. The paragraph below describes the first cell.
+
 The block misses the row ``area``, which allows 10000 µm². ``dai_core`` and ``dai_bias`` side by side already take a band of 116.5 × 60.5 µm, and ``dai_core`` is 17 µm shorter than ``dai_bias``, which leaves a channel of about 79 × 17 µm empty under it. The trim cell is wide because each reference stack with its two end dummies is 103 µm long at L = 20 µm. Its track bands cost more than the devices themselves in the rows of 0.42 µm wide diode and step units. Turning the long devices so that their channels run across the rows would shorten these rows, but by our estimate of such a floorplan the block would still stand near 11000 µm².
 
 Layout not done
@@ -435,9 +576,9 @@ Attempts
 Open
 ----
 
-- The references and DACs. R7 misses both bounds, and R8 shows that references of the core's own units miss the r bound as well unless their drains are held at V(inp). The replica of the architecture, which holds them there, is not built.
-- The current of single-unit references. With two ML and two MP units per side, a reference of one unit carries IL/2, and the ML, MP and MT references would add about IL at lcode 3, against the stacks' IL/2 now. At ff 125 °C, where S5 puts the block at 18.77 µA and IL at lcode 3 near 4.0 µA, that is about 22.7 µA by hand, over row total_current. Single-unit references within the budget need the core's mirrors in six or more units per side, each then a third of the area of the present ML and MP units.
-- The sizing step does not size the trim cell, and the window's samples are not drawn through it (``unbuilt:sizer:sizing``).
-- The zin and stab benches take a port that is capacitive or off at 10 kHz after its power-up as a failed setting, after one more power-up with 10 ns steps. A setting that powers up into any other wrong state would be judged by its port alone.
-- The extracted block draws 17.54 to 18.77 µA at 125 °C in S5, above the 15 µA that the second review's case 2 sets for the simulated current at 125 °C, since the kit's resistor model holds res_xhigh_po flat against its stated coefficient. The bias is not compensated yet (``unbuilt:dai:ptat_bias``).
-- Row ``area``: the block is 15177 µm² against 10000 µm², as the section Layout explains.
+- IL through the bias cell and the IL DAC misses the 2% bound at 46 of 60 corner and IL code pairs in R9, from the bias branch's rise with temperature (``unbuilt:dai:trim``, ``unbuilt:dai:ptat_bias``).
+- The window's 30 samples through the trim are drawn at the sizing's binding corners, and not at tt −40 °C.
+- The references of one unit spread the window edges 1.4 to 2.3 times as wide as the core's testbench did (run B1), and the window budget is missed by 0.0913 (``unbuilt:sizer:sizing``).
+- The zin and stab benches judge a setting by its port alone. A setting that powers up capacitive or off runs again and fails, but a core latched into a second state whose port stays inductive passes. ``tests/test_zin.py`` keeps such a port, from the core's testbench at tt 27 °C with MPr offset by −1 mV and r = 1.00, as a strict xfail.
+- The extracted block's current at 125 °C stays above the 15 µA that the second review's case 2 sets for the simulated current, since the bias is not compensated yet (``unbuilt:dai:ptat_bias``).
+- Row ``area``: the single-unit references put ML and MP in eight units per side, and the block grows, as the section Layout gives.

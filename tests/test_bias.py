@@ -24,11 +24,12 @@ def design():
 @pytest.mark.parametrize("old, new, words", [
     ('cell = "dai_bias"', 'cell = "dai_core"', "field 'cell'"),
     ("[device.kick]", "[device.push]", "table 'device.kick' is missing"),
-    ("[resistor]\nl = 15.0", "[resistor]\nl = 600.0", "longer than 500 um"),
-    ("[resistor]\nl = 15.0", "[resistor]\nl = = 15.0", "not valid TOML"),
+    ("[resistor]\nl = 15\n", "[resistor]\nl = 600.0\n", "longer than 500 um"),
+    ("[resistor]\nl = 15\n", "[resistor]\nl = = 15.0\n", "not valid TOML"),
 ])
 def test_design_file_refuses_bad_input(tmp_path, old, new, words):
-    text = DESIGN.read_text()
+    # The sizing step sets the resistor's length, so the text starts from a known one
+    text = re.sub(r"\[resistor\]\nl = [0-9.]+\n", "[resistor]\nl = 15\n", DESIGN.read_text())
     assert old in text
     path = tmp_path / "bad.design.toml"
     path.write_text(text.replace(old, new))

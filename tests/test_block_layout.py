@@ -1,5 +1,6 @@
 import re
 from collections import Counter
+from dataclasses import replace
 
 import pytest
 
@@ -19,7 +20,7 @@ CASES = PROJECT_ROOT / "tests" / "cases"
 @pytest.fixture(scope="module")
 def designs():
     core = load_design(SPECS / "dai_core.design.toml")
-    return core, load_bias(SPECS / "dai_bias.design.toml"), load_trim(SPECS / "dai_trim.design.toml", core)
+    return core, load_bias(SPECS / "dai_bias.design.toml"), load_trim(SPECS / "dai_trim.design.toml")
 
 
 def test_every_instance_is_placed_once(designs, tmp_path):
@@ -51,9 +52,10 @@ def test_magic_writes_the_gds(designs, tmp_path):
 
 
 def test_a_trim_cell_it_cannot_draw(designs, tmp_path):
-    core, bias, _ = designs
-    with pytest.raises(LayoutError, match="device.trim: 28 units"):
-        write_tcl(core, bias, load_trim(CASES / "dai_trim_unpaired.design.toml"), tmp_path)
+    core, bias, trim = designs
+    long = replace(core, devices=dict(core.devices, mt=replace(core.devices["mt"], l=30.0)))
+    with pytest.raises(LayoutError, match="device.mt: the MTr row"):
+        write_tcl(long, bias, trim, tmp_path)
     assert not (tmp_path / "dai.tcl").exists()
 
 
@@ -62,7 +64,7 @@ def test_a_trim_cell_it_cannot_draw(designs, tmp_path):
 def test_resized_core_is_placed_and_routed(designs, tmp_path, fingers, side):
     core, bias, _ = designs
     core = resized(core, fingers, side)
-    trim = load_trim(SPECS / "dai_trim.design.toml", core)
+    trim = load_trim(SPECS / "dai_trim.design.toml")
     tcl = write_tcl(core, bias, trim, tmp_path).read_text()
     groups = instance_groups(core) + bias_groups(bias) + trim_groups(trim, core)
     assert placed_instances(tcl) == Counter(device["name"] for group in groups for device in group["devices"]

@@ -23,8 +23,10 @@ WORKERS = ["--workers", "2"]
 # Q reaches 10 near r = 0.910 at tt 27 C and the port stays stable up to 0.984, so this grid holds q_start only
 GRID = ["--start", "0.88", "--stop", "0.94", "--step", "0.02", "--lcodes", "0"]
 
-# The budget needs both edges of every offset run on the grid. Three points hold them with offsets of 1 mV.
-BUDGET_GRID = ["--start", "0.88", "--stop", "1.00", "--step", "0.06", "--lcodes", "0", "--offset-mv", "1"]
+# The budget needs both edges of every offset run on the grid. Four points hold them with offsets of 1 mV.
+# The grid ends just past the stable edge: at r = 1.00 with MPr offset by -1 mV the core's testbench comes out in a
+# second state whose port passes the judgement with Q under 2, so no stable edge would be found
+BUDGET_GRID = ["--start", "0.86", "--stop", "0.995", "--step", "0.045", "--lcodes", "0", "--offset-mv", "1"]
 
 
 class Searched(Exception):
@@ -266,22 +268,21 @@ def test_powerup(capsys, tmp_path):
 
 
 def test_ratio_of_the_core(capsys, tmp_path):
-    # The testbench's diode references hold their drains at their own VGS, which takes the top codes of lcode 0
-    # 0.31 of a step low at tt 27 C; lcode 3 stays within the bound
-    code, out, _ = run(capsys, "ratio", SPEC, "--lcode", "3", *WORKERS, "--out", str(tmp_path))
-    assert code == 0
-    assert row(out, "tt_27")[1:2] == ["3"] and row(out, "tt_27")[-1] == "none"
+    # The testbench's diode references hold their drains at their own VGS. MP's low-threshold reference then stands
+    # with its gate above V(inp), which takes r 0.41 of a step over its code at tt 27 C and lcode 3
+    code, out, err = run(capsys, "ratio", SPEC, "--lcode", "3", *WORKERS, "--out", str(tmp_path))
+    assert code == 2
+    assert "I_MP/I_ML is more than 0.3 of a step from the code at tt_27 lcode 3" in err
+    assert row(out, "tt_27")[1:3] == ["3", "15"] and 0.3 < float(row(out, "tt_27")[6]) < 0.6
     assert (tmp_path / "dai_core" / "ratio" / "corners_lcode3.txt").read_text() == out
 
 
 def test_ratio_through_the_block(capsys, tmp_path):
-    # Through the DACs the top code's r is about 0.934 at tt 27 C against 0.970 from the drawn sizes, so the
-    # command lists every code as off and exits with 2 (open item unbuilt:dai:trim)
+    # Through the block's own trim every code lies within the bound at tt 27 C, and IL within 2% of the sized IL
     code, out, err = run(capsys, "ratio", SPEC, "--block", "--corner", "tt_27", "--lcode", "0", *WORKERS, "--out",
                          str(tmp_path))
-    assert code == 2
-    assert "dawn-gyrator: I_MP/I_ML is more than 0.3 of a step from the code at tt_27 lcode 0" in err
-    assert row(out, "tt_27")[2] == "15"
+    assert code == 0, err
+    assert abs(float(row(out, "tt_27")[6])) < 0.3 and row(out, "tt_27")[-1] == "none"
     assert (tmp_path / "dai" / "ratio" / "tt_27_lcode0.txt").read_text() == out
 
 

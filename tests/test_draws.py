@@ -10,7 +10,7 @@ from dawn_gyrator.design import load_design
 from dawn_gyrator.draws import GroupDraws, draws_table, group_draws, ratio_band, run_draws, seed_table
 from dawn_gyrator.mismatch import MismatchError, map_instances
 
-DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
+DESIGN = PROJECT_ROOT / "tests" / "cases" / "dai_core_hand.design.toml"
 CASES = PROJECT_ROOT / "tests" / "cases"
 EXTRACTED = (CASES / "dai_core_extracted.spice").read_text()
 SPEC = str(PROJECT_ROOT / "specs" / "dai.toml")

@@ -47,7 +47,7 @@ def test_ports_are_labelled_on_metal(tmp_path):
 @pytest.mark.parametrize("case, words", [
     ("dai_core_odd_m1.design.toml", ("device.m1", "'units'")),
     ("dai_core_odd_ml.design.toml", ("device.ml", "'units'")),
-    ("dai_core_four_ml.design.toml", ("device.ml", "'units'", "3 rows")),
+    ("dai_core_four_ml.design.toml", ("device.ml", "'units'", "9 rows")),
     ("dai_core_pfet_m2.design.toml", ("device.m2", "'model'", "nfet")),
 ])
 def test_design_the_layout_cannot_draw(tmp_path, case, words):

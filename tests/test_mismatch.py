@@ -7,7 +7,7 @@ from dawn_gyrator.netlist import render_core
 from dawn_gyrator.opmodel import GROUPS
 from dawn_gyrator.window import Grid, Job, search
 
-DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
+DESIGN = PROJECT_ROOT / "tests" / "cases" / "dai_core_hand.design.toml"
 CASES = PROJECT_ROOT / "tests" / "cases"
 EXTRACTED = (CASES / "dai_core_extracted.spice").read_text()
 UNMATCHED = (CASES / "dai_core_unmatched.spice").read_text()

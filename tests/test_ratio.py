@@ -131,7 +131,7 @@ def test_reference_offset_against_mirror_hand_figure(design, nominal, tmp_path):
     # offset's: the gate sees its net less the step
     offset = 5e-3
     shifted = run_ratio(design, TT_27, tmp_path / "shifted", offsets={"MPr": offset})
-    probe = "@m.xdut.xmpa_1_1.msky130_fd_pr__pfet_01v8"
+    probe = f"@m.xdut.xmpa_1_1.msky130_fd_pr__{design.devices['mp'].model}"
     top = Setting("top", design.il(0), design.trim.ratio(15))
     _, values = run_settings(design, [top], "tt", 27, tmp_path / "op", probes=[f"{probe}[gm]", f"{probe}[id]"])
     gm_over_id = abs(values["top"][f"{probe}[gm]"] / values["top"][f"{probe}[id]"])
@@ -154,7 +154,7 @@ def test_table_gives_the_top_code_in_either_order():
 # the block runs after the power-up in 10 ns steps that follows.
 @pytest.mark.parametrize("corner, lcode, qcode", [(FF_27, 3, 12), (SS_M40, 0, 7)], ids=["ff_27", "ss_m40"])
 def test_setting_that_powered_up_off_runs(design, tmp_path, corner, lcode, qcode):
-    trim = load_trim(SPECS / "dai_trim.design.toml", design)
+    trim = load_trim(SPECS / "dai_trim.design.toml")
     bias = load_bias(SPECS / "dai_bias.design.toml")
 
     ratio, = run_block_ratio(design, bias, trim, corner, tmp_path, lcode=lcode, qcodes=[qcode])

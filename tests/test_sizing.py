@@ -34,20 +34,23 @@ NO_SPREAD = Spread(0.0, 0.0, 0.0, 0.0, "")
 # TOP CODE
 
 def test_top_code_sits_in_the_middle_of_what_is_left():
-    # 0.9200 + 2.5 x 0.004 + 0.003 = 0.9330 and 0.9800 - 2.5 x 0.006 - 0.003 = 0.9620, middle 0.9475
+    # 0.9200 + 2.5 x 0.004 + 0.003 = 0.9330 and 0.9800 - 2.5 x 0.006 - 0.003 = 0.9620, middle 0.9475, which
+    # the trim diode's grid of one step takes to 0.95
     spread = Spread(0.004, 0.006, 0.0, 0.0, "samples.toml")
     top, highest, lowest, low, high = top_code([edge("tt_125", 0, 0.92, 0.99), edge("ss_m40", 3, 0.90, 0.98)],
                                                spread)
     assert (low, high) == pytest.approx((0.9330, 0.9620))
-    assert top == pytest.approx(0.948)
+    assert top == pytest.approx(0.95)
     assert (highest.corner, lowest.corner) == ("tt_125", "ss_m40")
 
 
 def test_top_code_takes_the_samples_shifts():
-    # The samples lift q_start by 0.01 and lower stable_to by 0.005: 0.933 and 0.972, middle 0.9525
+    # The samples lift q_start by 0.01 and lower stable_to by 0.005: 0.933 and 0.972, middle 0.9525, and 0.95
+    # on the grid; without the shifts the middle is 0.9475 and also 0.95, so the shifts are seen in low and high
     spread = Spread(0.0, 0.0, 0.01, -0.005, "samples.toml")
-    top, *_ = top_code([edge("tt_27", 0, 0.92, 0.98)], spread)
-    assert top == pytest.approx(0.9525 - 0.0005, abs=0.0011)
+    top, highest, lowest, low, high = top_code([edge("tt_27", 0, 0.92, 0.98)], spread)
+    assert top == pytest.approx(0.95)
+    assert (low, high) == pytest.approx((0.933, 0.972))
 
 
 def test_binding_edges_in_either_order():

@@ -1,4 +1,5 @@
 from collections import Counter
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -6,11 +7,11 @@ import pytest
 
 from dawn_gyrator import PROJECT_ROOT
 from dawn_gyrator.bias import load_bias
-from dawn_gyrator.block import Codes, run_codes
+from dawn_gyrator.block import Codes, TrimWindow, run_codes
 from dawn_gyrator.design import DesignError, load_design
 from dawn_gyrator.ratio import run_block_ratio
 from dawn_gyrator.startup import main as startup_main
-from dawn_gyrator.trim import code_ratio, load_trim, nominal_step, sink_width, top_ratio, trim_groups
+from dawn_gyrator.trim import check_trim, code_ratio, load_trim, nominal_step, top_ratio, trim_groups
 
 SPECS = PROJECT_ROOT / "specs"
 CASES = PROJECT_ROOT / "tests" / "cases"
@@ -24,8 +25,13 @@ def core():
 
 
 @pytest.fixture(scope="module")
-def trim(core):
-    return load_trim(SPECS / "dai_trim.design.toml", core)
+def bias():
+    return load_bias(SPECS / "dai_bias.design.toml")
+
+
+@pytest.fixture(scope="module")
+def trim():
+    return load_trim(SPECS / "dai_trim.design.toml")
 
 
 def devices(trim, core):
@@ -35,8 +41,10 @@ def devices(trim, core):
 # DESIGN FILE
 
 @pytest.mark.parametrize("case, words", [
-    ("dai_trim_no_reference.design.toml", "table 'reference' is missing"),
+    ("dai_trim_no_iq.design.toml", "table 'iq' is missing"),
     ("dai_trim_two_leg_units.design.toml", "device.leg is one unit"),
+    ("dai_trim_offset_over.design.toml", "take all of the 20 units. current"),
+    ("dai_trim_four_base_legs.design.toml", "must be a multiple of 3"),
     ("garbled.toml", "not valid TOML"),
     ("nothing_here.design.toml", "no such design file"),
 ])
@@ -45,9 +53,30 @@ def test_design_file_refused(case, words):
         load_trim(CASES / case)
 
 
+def test_one_unit_left_at_code_zero_is_accepted():
+    assert load_trim(CASES / "dai_trim_offset_fits.design.toml").trim_units == 21
+
+
 def test_core_design_file_is_not_a_trim_design():
     with pytest.raises(DesignError, match="must be \"dai_trim\""):
         load_trim(SPECS / "dai_core.design.toml")
+
+
+def test_committed_trim_fits_the_core_and_bias(trim, core, bias):
+    check_trim(trim, core, bias)
+
+
+def test_legs_of_another_unit_than_the_mirror_refused(core, bias):
+    with pytest.raises(DesignError, match="device.leg must be the unit of"):
+        check_trim(load_trim(CASES / "dai_trim_wide_leg.design.toml"), core, bias)
+
+
+@pytest.mark.parametrize("offset, units", [(-1, 0), (1, 0), (0, 1)])
+def test_top_code_or_step_other_than_the_core_refused(trim, core, bias, offset, units):
+    # One offset unit either way, or one trim unit more, from the committed design
+    with pytest.raises(DesignError, match="give the top ratio"):
+        check_trim(replace(trim, offset_units=trim.offset_units + offset, trim_units=trim.trim_units + units), core,
+                   bias)
 
 
 # NETLIST
@@ -57,21 +86,80 @@ def test_every_instance_named_once(trim, core):
     assert max(names.values()) == 1
 
 
-def test_references_are_series_stacks_of_the_core_units(trim, core):
+def test_references_are_single_units_of_the_core(trim, core):
     found = devices(trim, core)
-    for prefix, key in (("MLr_", "ml"), ("MPr_", "mp"), ("MTr_", "mt"), ("MPf_", "mp")):
-        stack = [device for device in found if device["name"].startswith(prefix)]
+    for prefix, key in (("MLr_", "ml"), ("MQ_", "ml"), ("MF_", "ml"), ("MPr_", "mp"), ("MPf_", "mp"),
+                        ("MTr_", "mt")):
         unit = core.devices[key]
-        assert len(stack) == trim.series
-        assert {(device["w"], device["l"]) for device in stack} == {(f"{unit.w:g}", f"{unit.l:g}")}
+        reference = [device for device in found if device["name"].startswith(prefix)]
+        assert [(device["model"], device["w"], device["l"]) for device in reference] == [
+            (unit.model, f"{unit.w:g}", f"{unit.l:g}")]
 
 
-def test_dac_legs_are_binary(trim, core):
+def test_diodes_share_gate_and_drain(trim, core):
+    found = {device["name"]: device for device in devices(trim, core)}
+    for name, net in (("MLr_1_1", "il_ref"), ("MTr_1_1", "iqn_ref"), ("MTD_1_1", "trim")):
+        assert found[name]["gate"] == found[name]["drain"] == net
+
+
+def test_dac_unit_counts(trim, core):
     found = devices(trim, core)
     count = Counter(device["name"].split("_")[0] for device in found)
-    assert count["MDbase"] == trim.base_legs
+    assert count["MDbase"] == trim.base_legs == 3
     assert [count[f"MD{bit}"] for bit in range(2)] == [1, 2]
     assert [count[f"MQS{bit}"] for bit in range(4)] == [1, 2, 4, 8]
+    assert count["MTD"] == trim.trim_units
+    assert count["MQO"] == trim.offset_units
+
+
+@pytest.mark.parametrize("key, units, words", [
+    ("mp", 6, "device.mp must have device.ml's 8 units"),
+    ("mt", 8, "device.mt must have 16 units"),
+    ("ml", 9, "device.mp must have device.ml's 9 units"),
+])
+def test_unit_counts_that_break_the_ratios_refused(trim, core, key, units, words):
+    devices = dict(core.devices, **{key: replace(core.devices[key], units=units)})
+    with pytest.raises(DesignError, match=words):
+        trim_groups(trim, replace(core, devices=devices))
+
+
+def test_references_of_two_finger_units_refused(trim, core):
+    devices = dict(core.devices, ml=replace(core.devices["ml"], fingers=2))
+    with pytest.raises(DesignError, match="device.ml must be units of one finger"):
+        trim_groups(trim, replace(core, devices=devices))
+
+
+def test_replica_runs_at_the_core_density(trim, core):
+    found = {device["name"]: device for device in devices(trim, core)}
+    m3, ml = core.devices["m3"], core.devices["ml"]
+    load, sink, follower = found["M3r_1_1"], found["MLs_1_1"], found["M1r_1_1"]
+
+    # Hand figure: M3 is 8 um wide per side and ML has 8 units per side, so M3r is 1 um wide at one unit's current
+    assert (load["model"], load["w"], load["l"]) == (m3.model, "1", f"{m3.l:g}")
+    assert (load["drain"], load["gate"], load["source"], load["body"]) == ("vdd", "vdd", "n2r", "n2r")
+    assert (sink["w"], sink["l"], sink["drain"], sink["gate"]) == (f"{ml.w:g}", f"{ml.l:g}", "n2r", "il_ref")
+    assert (follower["drain"], follower["gate"], follower["source"], follower["body"]) == (
+        "iqp_ref", "n2r", "balance", "balance")
+
+
+def test_loop_nodes(trim, core):
+    # MQ, the MP reference and the steps meet on balance; the offset units feed the follower from iqp_ref
+    found = devices(trim, core)
+    by_prefix = lambda prefix: {device["drain"] for device in found if device["name"].startswith(prefix)}
+    assert by_prefix("MQ_") == by_prefix("MPr_") == by_prefix("MQS") == {"balance"}
+    assert by_prefix("MQO") == {"iqp_ref"}
+    assert {device["gate"] for device in found if device["name"].startswith("MPr_")} == {"iqp_ref"}
+
+
+def test_replica_too_narrow_refused(trim, core):
+    devices = dict(core.devices, m3=replace(core.devices["m3"], w=0.5, fingers=1))
+    with pytest.raises(DesignError, match="leaves 0.06 um for the replica's M3r"):
+        trim_groups(trim, replace(core, devices=devices))
+
+
+def test_offset_units_feed_the_follower():
+    with pytest.raises(DesignError, match="field 'offset_units'"):
+        load_trim(CASES / "dai_trim_no_offset.design.toml")
 
 
 def test_switch_sense(trim, core):
@@ -82,39 +170,27 @@ def test_switch_sense(trim, core):
     assert found["MSQ2on_1_1"]["gate"] == "qcode2"
     assert found["MSQ2off_1_1"]["gate"] == "qcode2_b"
 
-
-# MQ SINK
-
-def test_sink_width_follows_the_top_ratio(core):
-    # ML's 1.67 um at r = 0.99 gives 1.6533 um, 1.65 on the 10 nm grid; at r = 1.02, 1.7034 gives 1.70
-    assert sink_width(core) == pytest.approx(round(core.devices["ml"].w * core.trim.top_ratio, 2))
-    for ratio, width in ((0.99, 1.65), (1.02, 1.70)):
-        design = SimpleNamespace(devices=dict(ml=SimpleNamespace(w=1.67)), trim=SimpleNamespace(top_ratio=ratio))
-        assert sink_width(design) == pytest.approx(width)
-
-
-def test_trim_sink_width_needs_the_core():
-    with pytest.raises(DesignError, match="device.sink takes its width from the dai_core design"):
-        load_trim(SPECS / "dai_trim.design.toml")
-
-
-def test_trim_sink_width_comes_from_the_core(trim, core):
-    assert trim.devices["sink"].w == pytest.approx(sink_width(core))
+    # The IQ bits pass the trim diode's gate through a PMOS and NMOS pair, the IL bits through a PMOS alone
+    assert (found["MSQ2onn_1_1"]["gate"], found["MSQ2onn_1_1"]["source"]) == ("qcode2_b", "trim")
+    assert "MSL1onn_1_1" not in found
 
 
 # CODES
 
-def test_code_ratio_steps_down_from_the_top(trim, core):
-    step = nominal_step(trim, core)
-    assert code_ratio(trim, core, 15) == pytest.approx(top_ratio(trim, core))
-    assert code_ratio(trim, core, 14) == pytest.approx(top_ratio(trim, core) - step)
-    assert 0.009 < step < 0.012
+def test_code_ratio_from_unit_counts(trim):
+    # Hand figures: 3 offset units of 100 give 0.97 at the top code, and each code below takes one unit more
+    trim = replace(trim, trim_units=100, offset_units=3)
+    assert code_ratio(trim, 15) == pytest.approx(0.97)
+    assert code_ratio(trim, 14) == pytest.approx(0.96)
+    assert code_ratio(trim, 0) == pytest.approx(0.82)
+    assert nominal_step(trim) == pytest.approx(0.01)
+    assert top_ratio(trim) == pytest.approx(0.97)
 
 
 @pytest.mark.parametrize("code", [-1, 16])
-def test_code_ratio_outside_the_codes(trim, core, code):
+def test_code_ratio_outside_the_codes(trim, code):
     with pytest.raises(DesignError, match="outside 0 to 15"):
-        code_ratio(trim, core, code)
+        code_ratio(trim, code)
 
 
 def test_pin_levels():
@@ -197,30 +273,49 @@ def test_startup_fails_a_latched_core(tmp_path, capsys, split, port, fails):
 
 # THROUGH THE BLOCK
 
-def test_block_ratio_against_the_drawn_sizes(trim, core, tmp_path):
-    # The top code's r and one step from the drawn sizes, as a hand figure: the series stacks carry a few
-    # per cent less than their share in the kit's models, so the tolerance is 4% on r and 15% on the step
-    ratios = run_block_ratio(core, load_bias(SPECS / "dai_bias.design.toml"), trim, TT_27, tmp_path)
+def test_block_ratio_against_the_unit_counts(trim, core, bias, tmp_path):
+    # Hand figures from the unit counts: r at the top code and one step, to half the ratio command's bound
+    ratios = run_block_ratio(core, bias, trim, TT_27, tmp_path)
     top, below = ratios[15], ratios[14]
-    assert top.half_a == pytest.approx(top_ratio(trim, core), rel=0.04)
-    assert top.half_a - below.half_a == pytest.approx(nominal_step(trim, core), rel=0.15)
+    assert top.half_a == pytest.approx(top_ratio(trim), abs=0.15 * nominal_step(trim))
+    assert top.half_a - below.half_a == pytest.approx(nominal_step(trim), rel=0.05)
     assert top.half_a == pytest.approx(top.half_b, rel=1e-3)
 
 
-def test_block_il_against_the_bias_branch(trim, core, tmp_path):
-    # Hand figure of IL at lcode 0: three legs of W/L 1.8/12 against the bias mirror's 4/4 each carry 0.15 of
-    # the bias branch current into the ML reference, whose three units in series carry a sixth of the two
-    # core units in parallel. The series stack's shortfall is a few per cent, so the tolerance is 10%.
-    bias = load_bias(SPECS / "dai_bias.design.toml")
-    branch = "@m.xdut.xbias.xmp2_1_1.msky130_fd_pr__pfet_01v8_lvt[id]"
-    values = run_codes(core, bias, trim, [Codes(0, 15)], "tt", 27, tmp_path, probes=[branch])
+def test_study_current_against_hand_figures(trim, core, bias):
+    # The study current is r's distance from the top code times one ML unit's current: IL at lcode 0 and 27 C
+    # over ML's units per side, and at lcode 3 and -40 C twice that, scaled as a PTAT current by 233.15/300.15
+    window = TrimWindow(core, bias, trim)
+    top = top_ratio(trim)
+    unit = core.il_ua * 1e-6 / core.devices["ml"].units
+    first, second = window.settings(27, 0, [top + 0.02, top - 0.01])
+    assert float(first["params"]["knob"]) == pytest.approx(0.02 * unit, rel=1e-5)
+    assert float(second["params"]["knob"]) == pytest.approx(-0.01 * unit, rel=1e-5)
+    cold, = window.settings(-40, 3, [top + 0.02])
+    assert float(cold["params"]["knob"]) == pytest.approx(0.02 * 2 * unit * 233.15 / 300.15, rel=1e-5)
+    assert cold["params"]["lcode1"] == cold["params"]["lcode0"] == 1
+    assert all(cold["params"][f"qcode{bit}"] == 1 for bit in range(4))
+
+
+def test_study_current_comes_from_a_voltage_source(trim, core, bias):
+    # optran leaves an independent current source out of its operating point, so the deck has none but the AC drive
+    deck = TrimWindow(core, bias, trim).deck(TrimWindow(core, bias, trim).settings(27, 0, [0.95]))
+    assert "Gknob xdut.xtrim.balance 0 knob 0 1u" in deck
+    assert [line for line in deck.splitlines() if line.startswith("I")] == ["Iac inn inp dc 0 ac 1"]
+
+
+def test_block_il_against_the_bias_branch(trim, core, bias, tmp_path):
+    # Hand figure of IL at lcode 0: each leg is one unit of the bias mirror and carries one unit's current, the
+    # base legs run the ML reference, one ML unit, and each half has ML's units. The legs' drains sit at the ML
+    # reference and the mirror's at pbias, so the tolerance is 5%.
+    unit = "@m.xdut.xbias.xmp2_1_1.msky130_fd_pr__pfet_01v8_lvt[id]"
+    values = run_codes(core, bias, trim, [Codes(0, 15)], "tt", 27, tmp_path, probes=[unit])
     ratio, = run_block_ratio(core, bias, trim, TT_27, tmp_path / "ratio", qcodes=[15])
-    legs = trim.base_legs * (trim.devices["leg"].w / trim.devices["leg"].l) / (bias.devices["mp"].w / bias.devices["mp"].l)
 
-    hand = 2 * trim.series * legs * abs(values["lcode0_qcode15"][branch])
+    hand = core.devices["ml"].units * trim.base_legs * abs(values["lcode0_qcode15"][unit])
 
-    assert ratio.il_a == pytest.approx(hand, rel=0.10)
-    assert ratio.il_b == pytest.approx(hand, rel=0.10)
+    assert ratio.il_a == pytest.approx(hand, rel=0.05)
+    assert ratio.il_b == pytest.approx(hand, rel=0.05)
 
 
 # A block that never started ends far from the running current, and its figures carry the failure

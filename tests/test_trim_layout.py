@@ -1,5 +1,6 @@
 import re
 from collections import Counter
+from dataclasses import replace
 
 import pytest
 
@@ -18,7 +19,7 @@ CASES = PROJECT_ROOT / "tests" / "cases"
 @pytest.fixture(scope="module")
 def designs():
     core = load_design(CORE)
-    return load_trim(DESIGN, core), core
+    return load_trim(DESIGN), core
 
 
 def test_every_instance_is_placed_once(designs, tmp_path):
@@ -48,13 +49,19 @@ def test_magic_writes_the_gds(designs, tmp_path):
     assert sorted(texts) == sorted(PORTS)
 
 
-@pytest.mark.parametrize("case, words", [
-    ("dai_trim_unpaired.design.toml", ("device.trim", "28 units", "no partner")),
-    ("dai_trim_short_step.design.toml", ("device.trim and device.step", "same model, w and l")),
-])
-def test_design_the_layout_cannot_draw(designs, tmp_path, case, words):
-    with pytest.raises(LayoutError) as error:
-        write_tcl(load_trim(CASES / case), designs[1], tmp_path)
-    for word in words:
-        assert word in str(error.value)
+def test_a_core_whose_reference_row_it_cannot_draw(designs, tmp_path):
+    trim, core = designs
+    long = replace(core, devices=dict(core.devices, mt=replace(core.devices["mt"], l=30.0)))
+    with pytest.raises(LayoutError, match="device.mt: the MTr row is .* wide and runs into the code logic"):
+        write_tcl(trim, long, tmp_path)
     assert not (tmp_path / "dai_trim.tcl").exists()
+
+
+@pytest.mark.parametrize("units, offset", [(100, 3), (99, 2), (99, 3), (100, 2)])
+def test_odd_diode_and_step_counts_are_drawn(designs, tmp_path, units, offset):
+    # A finger with no partner of its kind ends a row of its own, where its drain strip is the row's last
+    trim, core = designs
+    trim = replace(trim, trim_units=units, offset_units=offset)
+    tcl = write_tcl(trim, core, tmp_path).read_text()
+    expected = Counter(device["name"] for group in trim_groups(trim, core) for device in group["devices"])
+    assert placed_instances(tcl) == expected

@@ -430,7 +430,7 @@ def test_stab_settings_top_code_every_lcode():
 
 def block_bench(bench):
     core = load_design(DESIGN)
-    return render_ac_bench(bench, load_trim(PROJECT_ROOT / "specs" / "dai_trim.design.toml", core))
+    return render_ac_bench(bench, load_trim(PROJECT_ROOT / "specs" / "dai_trim.design.toml"))
 
 
 @pytest.mark.parametrize("bench", ["zin", "stab"])
@@ -987,3 +987,14 @@ def test_port_resistance_past_the_off_limit_fails(factor, off):
     assert state.off is off
     if off:
         assert not state.passes and "the block is off" in state.reason
+
+
+# A second DC state past the stable edge. The core's testbench at tt 27 C with MPr offset by -1 mV and r = 1.00
+# came out of its power-up with the port at 17 kOhm and Q of 1.4, still inductive and stable, and the judgement
+# passes it as a running port. This is a listed miss: the benches judge a setting by its port alone.
+@pytest.mark.xfail(strict=True, reason="a setting is judged by its port alone, and a latched core that stays "
+                                       "inductive passes")
+def test_latched_core_with_an_inductive_port_fails():
+    state = judge(read_sweep(CASES / "zin_latched_core.dat"))
+    assert state.peak.q < 2
+    assert not state.passes

@@ -1,13 +1,13 @@
-# Four ML units per side and two dummies make ten devices, which do not fold into the three rows.
+# Four ML units per side and two dummies make ten devices, which do not fold into the nine rows.
 
 cell = "dai_core"
 
 # Bench setting: IL at the Lmax setting at 27 C, in uA
-il_ua = 1.3
+il_ua = 1.5
 
 # IQ trim: qcode 15 sets top_ratio, and each code below it is one step lower
 [trim]
-top_ratio = 0.99
+top_ratio = 0.95
 step = 0.01
 
 # DEVICES
@@ -36,26 +36,26 @@ units = 2
 
 [device.mt]
 model = "nfet_01v8_lvt"
-w = 6
+w = 1.5
 l = 3
-fingers = 2
-units = 2
+fingers = 1
+units = 16
 
 [device.ml]
 model = "nfet_01v8"
-w = 1.67
+w = 0.5
 l = 20
 fingers = 1
 units = 4
 
 [device.mp]
-model = "pfet_01v8"
-w = 5.4
+model = "pfet_01v8_lvt"
+w = 4
 l = 20
 fingers = 1
-units = 2
+units = 8
 
 # MiM halves, each cap_mim_m3_1 of w by l um
 [mim]
-w = 2.8
-l = 2.8
+w = 4.3
+l = 4.3

@@ -20,7 +20,7 @@ The project needs the machine's `signoff` command, which judges what we build: D
 
 ## The cell dai_core
 
-The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. M2 has its body on `tail` in an isolated p-well of its own, so that its slope factor follows M1's and the Q window stays in place from −40 to 125 °C. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels and MT near weak inversion. Their diode references are not in the cell. In the block they sit in the trim cell `dai_trim`, and the design commands that run `dai_core` alone feed diode references of the same size as ML, MP and MT in the testbench subcircuit `dai_core_references`.
+The port is the differential pair of source nodes `inp` and `inn`. Each half stacks the stabiliser M3 and the gyrator transistor M1 (nfet_01v8_lvt, each with its body tied to its source in an isolated p-well over deep n-well) above the IL sink ML. The cross-coupled negative-impedance pair M2 shares the node `tail` with the Q-tuning sink MT, and MP injects the M2 current from VDD so that M1 keeps IL whatever the IQ setting is. M2 has its body on `tail` in an isolated p-well of its own, so that its slope factor follows M1's and the Q window stays in place from −40 to 125 °C. The gyrator capacitor is a floating cap_mim_m3_1 in two cross-connected halves between `n2a` and `n2b`. ML and MP run in strong inversion with long channels, eight units per side each, and MT near weak inversion in sixteen units. MP is a low-threshold pfet_01v8_lvt, so that the MP reference's gate line stands above V(inp). Their references are not in the cell. In the block they sit in the trim cell `dai_trim`, one unit each, and the design commands that run `dai_core` alone feed diode references of the same size as ML, MP and MT in the testbench subcircuit `dai_core_references`.
 
 | order | port | function |
 |---|---|---|
@@ -32,7 +32,7 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 | 6 | `vdd` | 1.8 V supply, and the deep n-well |
 | 7 | `vss` | ground, substrate and guard ring |
 
-`dawn-gyrator size SPEC` sizes the cell from the spec file and writes its design file, the model's prediction of the port and the simulated Q window of every corner into `build/dai/`. M1 and M3 take four 2/0.5 µm fingers per side and M2 takes M1's unit and count, so that `tail` stays at least 4 UT above ground at every corner and IL code. The MiM is sized for the L target alone, and IL is the least current whose modelled window holds the window budget, or failing that the one whose modelled window is widest within the current and overdrive budgets. The top code sits in the middle of the Q window that the corners share, after the spread of 30 mismatch samples of the extracted core at the two binding corners, which `dawn-gyrator samples` draws and `specs/dai_core.samples.toml` holds. The window budget takes 2.5 σ of each edge and 0.6 of a code step off that window, and a sizing that leaves nothing is refused unless `--accept-window-miss` asks for the design to be written with the budget marked as missed. The first chip's core misses it, so `make signoff` sizes with that flag (section *Benches and results*). The note *Sizing dai_core from the spec file* gives the rules, the budgets it checks and its results. `specs/dai_core.design.toml` is the committed copy of the sized file, which signoff's `rebuilt` check holds equal to it. A spec that no sizing can meet is refused by the model before the first simulation, with the budget and its figure. `dawn-gyrator build SPEC` takes the sized file and renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
+`dawn-gyrator size SPEC` sizes the cell from the spec file and writes its design file, the model's prediction of the port and the simulated Q window of every corner into `build/dai/`. M1 and M3 take four 2/0.5 µm fingers per side and M2 takes M1's unit and count, so that `tail` stays at least 4 UT above ground at every corner and IL code. The MiM is sized for the L target alone, and IL is the least current whose modelled window holds the window budget, or failing that the one whose modelled window is widest within the current and overdrive budgets. The top code sits in the middle of the Q window that the corners share, after the spread of 30 mismatch samples of the extracted block through its own bias, references and DACs at the two binding corners, which `dawn-gyrator samples --block` draws and `specs/dai.samples.toml` holds. It lies on the step of 0.01, as the trim cell sets it by whole units of its trim diode. The window budget takes 2.5 σ of each edge and 0.6 of a code step off that window, and a sizing that leaves nothing is refused unless `--accept-window-miss` asks for the design to be written with the budget marked as missed. The first chip's core misses it, so `make signoff` sizes with that flag (section *Benches and results*). The note *Sizing dai_core from the spec file* gives the rules, the budgets it checks and its results. `specs/dai_core.design.toml` is the committed copy of the sized file, which signoff's `rebuilt` check holds equal to it. A spec that no sizing can meet is refused by the model before the first simulation, with the budget and its figure. `dawn-gyrator build SPEC` takes the sized file and renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
 
 ## The cell dai_bias
 
@@ -42,7 +42,7 @@ The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `
 
 ## The trim cell dai_trim and the block dai
 
-`dai_trim` holds the diode references of ML, MP and MT and the two code DACs. The block `dai` joins it to `dai_core` and `dai_bias` with the pins of the trim table. `dawn-gyrator build` writes both schematics into `build/dai/dai.spice` from `specs/dai_trim.design.toml`, which the spec file names in its field `trim`, and the five sign-off benches `zin`, `stab`, `tran`, `supply` and `startup` beside them. Both are laid out, and signoff runs every bench on the block's extracted netlist.
+`dai_trim` holds the references of ML, MP and MT, the replica of a core half and the two code DACs. Each reference is one unit of the core device that it sets, in the same connection, and every current ratio comes from a count of equal units: IL/8 into the ML reference from three legs of the bias mirror's unit, r·IL/8 into the MP reference, and 1 − (2 + 15 − qcode)/100 for r from a trim diode of 100 units. The replica M3r and its follower M1r hold the node where MQ and the MP reference meet at V(inp), so that the references' drains sit where the core's ML and MP drains sit. The block `dai` joins it to `dai_core` and `dai_bias` with the pins of the trim table. `dawn-gyrator size` writes the design files of all three cells, and `dawn-gyrator build` writes both schematics into `build/dai/dai.spice` from `specs/dai_trim.design.toml`, which the spec file names in its field `trim`, and the five sign-off benches `zin`, `stab`, `tran`, `supply` and `startup` beside them. Both are laid out, and signoff runs every bench on the block's extracted netlist.
 
 | order | port of dai | function |
 |---|---|---|
@@ -54,7 +54,7 @@ The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `
 
 - `supply` ramps the supply from zero with lcode 3 and qcode 15 on the pins and prints the mean supply current over the last 50 µs of 300 µs as `i_total_ua`.
 - `startup` takes the running block's supply current and its core's state, V(n2a) − V(n2b) and V(inp), from a plain operating point, then ramps the supply from zero over 10 µs and over 1 ms with no nodeset or initial condition. Its post script, `python3 -m dawn_gyrator.startup`, fails the run when the core's state at the end of a ramp lies more than 10 mV from the running block's, since a core latched with one side of M1 off draws the same current. Otherwise it prints `t_settle_us` and `i_final_ratio` for each ramp.
-- `dawn-gyrator ratio SPEC --block` reads I_MP/I_ML and IL of each half from the device currents of the block's schematic at every corner, IL code and qcode, with the codes on the pins. It compares r with the r that the drawn sizes give the code, against a bound of 0.3 of a code step, and IL with the sized IL at the corner's temperature, against 2%, and fails when either is missed.
+- `dawn-gyrator ratio SPEC --block` reads I_MP/I_ML and IL of each half from the device currents of the block's schematic at every corner, IL code and qcode, with the codes on the pins. It compares r with the r that the unit counts give the code, against a bound of 0.3 of a code step, and IL with the sized IL at the corner's temperature, against 2%, and fails when either is missed.
 
 The note *The trim cell dai_trim and the block dai* gives the circuit and the results. Fault `startup_open` applies `tests/faults/startup_open.patch`, which takes the drain of the start-up device MSkick off `pbias` in the schematic and the layout of `dai_bias`, and signoff checks that row startup_current then fails.
 
@@ -64,19 +64,19 @@ The cells and the block are written as Magic Tcl from one template and drawn wit
 
 `dai_core` is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
 
-- The left column holds the core. M1 sits in four isolated p-well islands A B B A, one unit of the design file's fingers in each with a dummy finger tied to its body, and M3a and M3b take two more islands, one unit each. The M2 row, its units A B B A with a dummy at each end, lies below them in a seventh isolated p-well on `tail`. All seven sit in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The guard ring keeps 0.3 µm above the halves' metal 3, so it rises above the top row for halves longer than 2.7 µm. The MT rows sit below the deep n-well.
-- The right column holds the ML rows and the MP rows, each pair A B B A about its centre with end dummies, folded into three rows.
+- The left column holds the core. M1 sits in four isolated p-well islands A B B A, one unit of the design file's fingers in each with a dummy finger tied to its body, and M3a and M3b take two more islands, one unit each. The M2 row, its units A B B A with a dummy at each end, lies below them in a seventh isolated p-well on `tail`. All seven sit in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The guard ring keeps 0.3 µm above the halves' metal 3, so it rises above the top row for halves longer than 2.7 µm. The three MT rows sit below the deep n-well.
+- The right column holds the ML rows and the MP rows, each pair A B B A about its centre with end dummies, folded into nine rows of two units each. Their metal-2 tracks stand 1.2 µm apart, as the port nets run the length of every row. In six rows at 0.6 µm pitch they took 99 fF to AC ground per port node in the extracted netlist, and in nine rows at 1.2 µm 72 fF.
 - The seven ports are labelled on metal 3 in the top cell.
 
-The generator refuses with a LayoutError, naming the design file's field, a design that it cannot draw. Such designs have an M1 count other than two units per side, an odd count in a mirrored row, ML or MP units that do not fold into three rows, or an MP that is not a pfet or another device that is not an nfet.
+The generator refuses with a LayoutError, naming the design file's field, a design that it cannot draw. Such designs have an M1 count other than two units per side, an odd count in a mirrored row, ML or MP units that do not fold into nine rows or MT units that do not fold into three, or an MP that is not a pfet or another device that is not an nfet.
 
 `dai_bias` is one column inside its own p-tap guard ring on `vss`, with a bus of metal-3 spines on its right that carries the five port labels.
 
-- At the top, MP1, MP2 and MPout stand side by side with a dummy at each end, and the four leaker units follow one to a row. All the PMOS rows share one n-well on `vdd`.
+- At the top, the eight units each of MP1, MP2 and MPout stand interleaved in four rows of six with a dummy at each end, and the four leaker units follow one to a row. All the PMOS rows share one n-well on `vdd`.
 - Below them, the NMOS row holds MSsense, MN1, MN2 and MSkick.
-- At the bottom, the nine PNPs form a 3 × 3 array at the kit's own pitch with Q1 in the centre, and R1 stands beside them. A metal-2 ring through the eight outer emitters makes `e8`, and `e1` leaves Q1 on metal 3.
+- At the bottom, the nine PNPs form a 3 × 3 array at the kit's own pitch with Q1 in the centre, and R1 stands beside them, reaching up to 5 µm below the array when it is longer than the array is tall. A metal-2 ring through the eight outer emitters makes `e8`, and `e1` leaves Q1 on metal 3.
 
-`dai_trim` is one column of rows inside its own p-tap guard ring on `vss`. MTr stands at the top left, beside two rows of code logic, one for the inverters' NMOS and one for the inverters' PMOS and the gate switches. The six IL DAC legs follow in a row of their own, then four rows of the trim diode MTD and the IQ steps MQS0 to MQS3, all in one n-well with MPr and MPf. The reference stacks follow, each as one device of three fingers in series with a dummy at each end. Nets share metal-2 tracks where their spans allow, and the twelve ports are labelled on metal 3 in the cell's port order. It passes DRC, LVS and extraction through signoff as a cell of its own.
+`dai_trim` is one column of rows inside its own p-tap guard ring on `vss`. MTr stands at the top left, beside two rows of code logic, one for the inverters' NMOS and the IQ bits' NMOS pass switches and one for the inverters' PMOS and the PMOS gate switches. The six IL DAC legs follow in a row of their own, then six rows of the trim diode MTD, the offset units MQO and the IQ steps MQS0 to MQS3, all in one n-well with MPr and MPf. The single-unit references MPr, MPf, MLr, MQ, MF and MLs follow, each with a dummy at each end, and at the bottom M3r and M1r stand in isolated p-wells on their sources inside a deep n-well of their own. Nets share metal-2 tracks where their spans allow, and the twelve ports are labelled on metal 3 in the cell's port order. It passes DRC, LVS and extraction through signoff as a cell of its own.
 
 The block `dai` places `dai_core` and `dai_bias` side by side over `dai_trim`, each with its own guard ring. Every position comes from the cells as drawn.
 
@@ -109,33 +109,33 @@ Every sign-off bench runs on the extracted block `dai`, with its own bias, refer
 - `tran` runs lcode 0 at qcode 15. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`.
 - `supply` and `startup` are described with the block above.
 
-The table gives the least and greatest figure over the fifteen corners on the extracted block, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml` with every bench on the block (run S5 of the trim note).
+The table gives the least and greatest figure over the fifteen corners on the extracted block, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml` with every bench on the block (run S6 of the trim note).
 
 | figure | row | least | greatest |
 |---|---|---|---|
-| `l_max_uh` | l_target, at least 200 µH | 329 (ff_125) | 867 (ss_m40) |
-| `l_fit_error_pct` | l_fit_error, at most 25 % | 1.61 (sf_125) | 75.2 (sf_m40) |
-| `srf_mhz` | srf_lmax, at least 20 MHz | 23.59 (ss_m40) | 38.08 (ff_125) |
-| `q_peak` | q_peak, at least 10 | 8.21 (sf_125) | 12.18 (fs_m40) |
-| `l_ratio` | l_ratio, at least 3 | 3.448 (fs_125) | 3.567 (ff_m40) |
-| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.78 (fs_125) | 4.03 (ss_m40) |
-| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 286 (fs_m40) | 748 (sf_125) |
-| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.004 (sf_m40) | 0.037 (fs_m40) |
-| `i_total_ua` | total_current, at most 20 µA | 8.46 (ss_m40) | 18.77 (ff_125) |
-| `t_settle_us` | startup, at most 100 µs | 0 | 25.7 (sf_m40) |
-| `i_final_ratio` | startup_current, 0.98 to 1.02 | 0.9993 | 1.0010 (ss_m40) |
-| `q_peak`, 30 samples | q_peak_mc, at least 10 | 10.26 (sample 12) | 13.33 |
-| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | 207 (sample 13) | 526 |
-| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.157 | |
-| `dai_core.area_um2` | | 3773.6 | |
-| `dai.area_um2` | area, at most 10000 µm² | 15177 | |
+| `l_max_uh` | l_target, at least 200 µH | 288 (fs_125) | 606 (ss_m40) |
+| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.053 (sf_27) | 22.36 (fs_125) |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 22.68 (ss_m40) | 32.78 (fs_125) |
+| `q_peak` | q_peak, at least 10 | 12.21 (sf_125) | 14.32 (fs_m40) |
+| `l_ratio` | l_ratio, at least 3 | 3.260 (fs_125) | 3.455 (fs_27) |
+| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.27 (ff_125) | 4.28 (fs_m40) |
+| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 56.4 (ff_27) | 79.3 (fs_m40) |
+| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.012 (fs_m40) | 0.077 (ff_125) |
+| `i_total_ua` | total_current, at most 20 µA | 10.22 (ss_m40) | 21.66 (fs_125) |
+| `t_settle_us` | startup, at most 100 µs | 0 | 19.2 (sf_m40) |
+| `i_final_ratio` | startup_current, 0.98 to 1.02 | 1.0000 | 1.0000 |
+| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.961 (sample 18) | 16.74 |
+| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | −2438.8 (sample 17) | 287 |
+| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.176 | |
+| `dai_core.area_um2` | | 10904 | |
+| `dai.area_um2` | area, at most 10000 µm² | 27614 | |
 
-Rows q_peak, l_fit_error and area and the stretch row l_sigma are missed and listed in `signoff/pending`. Through the DACs the top code's r lies 5 to 9 code steps under its drawn value at 125 °C, where Q stays under 10, and IL lies up to 18% under the sized IL at −40 °C, where L lies over the prediction (note *The trim cell dai_trim and the block dai*, section *Results through the block's own trim*). Fault `mim_open_fit` cannot be judged while row l_fit_error fails without it, and the other four faults are caught in the same run. The sizing step places the top code from the simulated window of every corner and IL code and the spread of 30 extracted samples of the core at the binding corners, on the core's testbench (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
+Rows total_current, q_peak_mc, re_zin_min_mc and area and the stretch row l_sigma are missed and listed in `signoff/pending`. The block draws more than 20 µA at the five 125 °C corners, as the bias branch rises up to 12% faster than a PTAT current and the references add five eighths of IL. Nine of the 30 samples are unstable at the top code and one stays under Q = 10, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. All five faults are caught in the same run. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
 
 | command | does |
 |---|---|
 | `dawn-gyrator size SPEC` | sizes dai_core from the spec file, sets the top code and writes the design file, the prediction and the window into `build/NAME/`; `--provisional` places the top code with the model's σ(r) when the spec names no samples file, and `--accept-window-miss` writes a design that misses the window budget, marked as missed |
-| `dawn-gyrator samples SPEC --core NETLIST` | the window of 30 mismatch samples of the extracted core at the sizing's two binding corners, into `build/NAME/samples.toml` for the spec's field `samples` |
+| `dawn-gyrator samples SPEC --block NETLIST` | the window of 30 mismatch samples of the extracted block `dai` through its own trim at the sizing's two binding corners, with r moved off the top code by a study current at the trim cell's node `balance`, into `build/NAME/samples.toml` for the spec's field `samples`; `--core NETLIST` searches the extracted core on its testbench instead |
 | `dawn-gyrator window SPEC` | the r where Q first reaches 10 and the last stable r, per corner, or per sample with `--corner C --samples N`, on the schematic or on a netlist given by `--core` |
 | `dawn-gyrator budget SPEC --corner C` | the same with a VT offset on one device group at a time, and the edges' sigma from the kit's mismatch, on the schematic or with `--core` on a given netlist |
 | `dawn-gyrator draws SPEC --corner C` | each device group's VT draws over 30 mismatch seeds against the kit's sigma for its size, on the schematic or with `--core` on a given netlist |
