@@ -1,7 +1,7 @@
 The PTAT bias cell dai_bias
 ==========================
 
-``dai_bias`` makes the reference current of the whole block. Its schematic is written from ``specs/dai_bias.design.toml`` into ``build/dai_bias/dai_bias.spice`` by ``dawn-gyrator build``, and its layout into ``build/dai_bias/dai_bias.gds`` by the same command. The trim cell ``dai_trim`` carries its current into ``dai_core`` in the block ``dai``, as the note *The trim cell dai_trim and the block dai* describes. The replica is not built.
+``dai_bias`` makes the reference current of the whole block. Its schematic is written from ``specs/dai_bias.design.toml`` into ``build/dai_bias/dai_bias.spice`` by ``dawn-gyrator build``, and its layout into ``build/dai_bias/dai_bias.gds`` by the same command. The trim cell ``dai_trim`` carries its current into ``dai_core`` in the block ``dai``, as the note *The trim cell dai_trim and the block dai* describes. Its mirror has eight units per branch, and each leg of the trim cell's IL DAC is one more such unit. The sizing step sets R1's length (note *Sizing dai_core from the spec file*).
 
 Circuit
 -------
@@ -34,6 +34,8 @@ Ports
 
 Results
 -------
+
+The tables of this section come from the first cell, whose mirror had one 4/4 µm unit per branch. The cell now has eight 0.5/4 µm units per branch. ``dawn-gyrator bias`` has not been run on it again, and the sizing step simulates it at tt 27 °C only. In signoff run S6 of the trim note it takes 3471.6 µm².
 
 ``dawn-gyrator bias specs/dai.toml`` runs the schematic at the fifteen corners: the operating point with ``iref`` into 0.9 V, and a supply ramp from zero over 10 µs and over 1 ms with no nodeset or initial condition. ``t_settle_us`` is the time from the end of the ramp until the supply current stays within 2% of its final value, and ``i_final_ratio`` is that final current over the operating point's. The hand figure is k·T·ln 8/q.
 
@@ -277,7 +279,7 @@ Layout
 
 The cell is one column inside a p-tap guard ring on ``vss``, drawn with the kit's generators. From the top:
 
-- The PMOS row holds MP1, MP2 and MPout side by side with a dummy on ``vdd`` at each end. The four leaker units follow, one to a row, each turned against the one above, so that each inner node joins two neighbouring rows on one side. All these rows share one n-well, tied to ``vdd`` through the mirror's source taps.
+- Four PMOS rows hold the eight units each of MP1, MP2 and MPout, interleaved by branch, six to a row with a dummy on ``vdd`` at each end. The first layout had one unit of each, side by side. The four leaker units follow, one to a row, each turned against the one above, so that each inner node joins two neighbouring rows on one side. All these rows share one n-well, tied to ``vdd`` through the mirror's source taps.
 - The NMOS row holds MSsense, MN1, MN2 and MSkick, with its p-tap joined to the guard ring.
 - The nine PNPs form a 3 × 3 array at the kit's pitch of 6.44 µm, at which neighbouring collector rings abut. Q1 is in the centre, so the eight on ``e8`` share its centroid. A metal-2 ring through the eight outer emitters makes ``e8``, and ``e1`` rises from Q1 on metal 3. Metal 1 covers every base and collector ring and runs to the guard ring.
 - R1 stands beside the array in one piece, from the bottom strap of the ``e8`` ring up to ``rtop``.

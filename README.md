@@ -1,6 +1,6 @@
 # dawn-gyrator
 
-dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The block `dai` joins the gyrator core `dai_core`, the PTAT bias `dai_bias` and the trim cell `dai_trim`, each laid out and through DRC, LVS and extraction, and the block is laid out whole. It is not signed off: its area, the trim DACs' accuracy over temperature and the rows in `signoff/pending` are open, and the IL replica is not built. Every sign-off bench runs on the extracted block with its codes on the pins.
+dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The block `dai` joins the gyrator core `dai_core`, the PTAT bias `dai_bias` and the trim cell `dai_trim`, each laid out and through DRC, LVS and extraction, and the block is laid out whole. It is not signed off: its area, its current at 125 °C, its window under mismatch and the other rows in `signoff/pending` are open. Every sign-off bench runs on the extracted block with its codes on the pins.
 
 ## Set-up
 
@@ -65,7 +65,7 @@ The cells and the block are written as Magic Tcl from one template and drawn wit
 `dai_core` is drawn in two columns with a wiring bus between them, inside one p-tap guard ring on `vss`.
 
 - The left column holds the core. M1 sits in four isolated p-well islands A B B A, one unit of the design file's fingers in each with a dummy finger tied to its body, and M3a and M3b take two more islands, one unit each. The M2 row, its units A B B A with a dummy at each end, lies below them in a seventh isolated p-well on `tail`. All seven sit in one deep n-well whose n-tap ring goes to `vdd`. The two MiM halves lie over the islands on metal 3 and 4, and n2a and n2b are routed inside the core. The guard ring keeps 0.3 µm above the halves' metal 3, so it rises above the top row for halves longer than 2.7 µm. The three MT rows sit below the deep n-well.
-- The right column holds the ML rows and the MP rows, each pair A B B A about its centre with end dummies, folded into nine rows of two units each. Their metal-2 tracks stand 1.2 µm apart, as the port nets run the length of every row. In six rows at 0.6 µm pitch they took 99 fF to AC ground per port node in the extracted netlist, and in nine rows at 1.2 µm 72 fF.
+- The right column holds the ML rows and the MP rows, each pair A B B A about its centre with end dummies, folded into nine rows of two units each. Their metal-2 tracks stand 1.2 µm apart, as the port nets run the length of every row. `python3 -m dawn_gyrator.wiring` on the netlist of `signoff extract signoff/dai.toml dai_core` gave 99 fF to AC ground per port node with six rows at 0.6 µm pitch, and 72 fF with nine rows at 1.2 µm.
 - The seven ports are labelled on metal 3 in the top cell.
 
 The generator refuses with a LayoutError, naming the design file's field, a design that it cannot draw. Such designs have an M1 count other than two units per side, an odd count in a mirrored row, ML or MP units that do not fold into nine rows or MT units that do not fold into three, or an MP that is not a pfet or another device that is not an nfet.
@@ -157,7 +157,7 @@ The faults `mim_open_lvs`, `mim_open_l` and `mim_open_fit` apply `tests/faults/m
 
 ## CI time
 
-The extracted `zin` deck of tt −40 °C, 33 settings on the block with their power-up transients in 100 ns steps, took 40 s of wall time when we ran it again in a scratch folder with one other run on the machine. The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 1976 s on this 8-core machine at the commit that moved every bench onto the block (422d323). Of that the tests took 895 s, and the sizing step and the sign-off with its five faults took the rest. It had been 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone. All are inside the budget of 45 minutes.
+The extracted `zin` deck of tt −40 °C, 33 settings on the block with their power-up transients in 100 ns steps, took 40 s of wall time when we ran it again in a scratch folder with one other run on the machine. The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 3689 s on this 8-core machine at the commit of the single-unit references and the replica (5591d01). Of that the tests took 1339 s, the spec rows 586 s and the five faults 1260 s, and the sizing step and the build the rest. That is over the budget of 45 minutes and over the 60-minute limit, and it is listed in `signoff/pending` as `unbuilt:ci:time`. The block's extracted netlist now holds 16 ML, 16 MP and 117 step units where it held 4, 4 and 44, and every bench and fault simulates it. The run had been 1976 s when every bench moved onto the block (422d323), 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone.
 
 ## Repository
 
