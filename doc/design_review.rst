@@ -112,7 +112,7 @@ The second round came after the first block was built and measured. Findings 9, 
      - A shared window of 0.042 with the top code 0.021 from each edge passes 30 extracted samples with a probability of about 4%.
      - high
      - The sizing simulates both edges at every corner and IL code and reads their spread from 30 samples of the extracted block through its own bias, references and DACs at the two binding corners (``dawn-gyrator samples --block``), with r moved off the top code by a study current at the trim cell's node ``balance``. The window budget takes 2.5 σ of each edge and 0.6 of a code step off the shared window, and the top code sits in the middle of what is left. The kit's VT draws were compared on the schematic and the extracted netlist before the spread was used.
-     - The sizing's window budget with tests just past it and worst picks in both orders (``tests/test_sizing.py``). Through the trim the edges spread 1.4 to 2.3 times as wide as on the core's testbench (run B1 of the window study), the budget is missed by 0.0913 and the design is sized with ``--accept-window-miss``. In run S6 of the trim note row ``re_zin_min_mc`` misses on 9 of 30 samples and ``q_peak_mc`` on 1, both listed in ``signoff/pending``. The samples at tt −40 °C through the trim are not drawn.
+     - The sizing's window budget with tests just past it and worst picks in both orders (``tests/test_sizing.py``). Through the trim the edges spread 1.4 to 2.3 times as wide as on the core's testbench (run B1 of the window study), the budget is missed by 0.0913 and the design is sized with ``--accept-window-miss``. In run S6 of the trim note row ``re_zin_min_mc`` misses on 9 of 30 samples and ``q_peak_mc`` on 1, both listed in ``signoff/pending``. Drawn through the trim at tt −40 °C (run B2 of the window study), the window leaves the top code outside the same nine samples and under Q = 10 on the same one.
    * - 13. Lowering ILmin cannot absorb the resistor's temperature coefficient
      - 18.8 µA at 125 °C in simulation is about 24.9 µA on silicon.
      - high

@@ -423,6 +423,8 @@ Both ran after the provisional sizing, whose top code of 0.95 sets the trim cell
 
 Through the trim the edges spread 1.4 to 2.3 times as wide as on the core's testbench. The testbench's references are eight units each, and the trim cell's one unit each, so their mismatch reaches r about three times as strongly, and the trim's offset and step units add their own. The two runs also differ in the layout of the ML and MP rows, which moves the nominal edges and not their spread. Over both corners B1's q_start runs from 0.9025 to 0.9922 and its stable_to from 0.9654 to 1.0485, so no code is inside the window of all 30 samples at lcode 0.
 
+We drew the same 30 seeds at tt −40 °C, the corner of the mismatch rows, through the final trim with its two offset units (run B2). B2 is ``run_samples`` of ``dawn_gyrator.samples`` with ``--block``'s TrimWindow on a copy of ``build/dai/window.toml`` that names tt_m40 as both binding corners, run from a scratch script that we did not keep, on the netlist of ``signoff extract signoff/dai.toml dai`` at the final sizing. At lcode 0 the nominal window runs from 0.9389 to 0.9921, and over the samples q_start has a standard deviation of 0.0207 and stable_to of 0.0202. Nine seeds, 6, 12, 15, 16, 17, 19, 21, 23 and 30, have stable_to at or under the top code of 0.98, and seed 18 has q_start over it. These are the nine samples on which signoff run S6 of the trim note finds Re(Zin) at or below zero and the one on which it finds Q under 10, so the window through the study current and signoff's own benches at the top code agree sample by sample.
+
 As a second simulation of the study current, B1's nominal netlist at sf 125 °C and lcode 0 gave q_start 0.9544 and stable_to 1.0004 through the trim, and a first run of the block at the six-row layout gave 0.9613 and 1.0015, where C1's nominal extracted core on its testbench gave 0.9624 and 1.0008. The nominal edges through the trim lie within 0.0011 of the testbench's at the same layout.
 
 The first design

@@ -492,7 +492,7 @@ S6 gives these figures over the fifteen corners, and over 30 samples at tt −40
      - 0.176
      -
 
-Rows q_peak and l_fit_error, missed in S5 at the 125 °C and −40 °C corners, are met at every corner through the block's own trim. Row total_current is missed at the five 125 °C corners, from 20.06 µA at ss to 21.66 µA at fs, where the bias branch runs fastest over the PTAT scaling. Row re_zin_min_mc is missed on 9 of the 30 samples and q_peak_mc on one, sample 18 at Q = 9.961. The top code of 0.98 is the middle of a window budget missed by 0.0913, and B1's stable edges at fs −40 °C reach down to 0.9654. Row area is missed, as the section Layout gives. All five faults are caught, ``mim_open_fit`` among them now that row l_fit_error is met without it. In S6 nine settings of mismatch samples powered up a second time with 10 ns steps, and signoff notes that some operating points came only from ngspice's transient fallback.
+Rows q_peak and l_fit_error, missed in S5 at the 125 °C and −40 °C corners, are met at every corner through the block's own trim. Row total_current is missed at the five 125 °C corners, from 20.06 µA at ss to 21.66 µA at fs, where the bias branch runs fastest over the PTAT scaling. Row re_zin_min_mc is missed on 9 of the 30 samples and q_peak_mc on one, sample 18 at Q = 9.961. Run B2 of the window study, the same seeds through the trim at tt −40 °C, puts the top code past the stable edge of the same nine samples and under the Q edge of sample 18. The top code of 0.98 is the middle of a window budget missed by 0.0913, and B1's stable edges at fs −40 °C reach down to 0.9654. Row area is missed, as the section Layout gives. All five faults are caught, ``mim_open_fit`` among them now that row l_fit_error is met without it. In S6 nine settings of mismatch samples powered up a second time with 10 ns steps, and signoff notes that some operating points came only from ngspice's transient fallback.
 
 Layout
 ------
@@ -577,7 +577,7 @@ Open
 ----
 
 - IL through the bias cell and the IL DAC misses the 2% bound at 46 of 60 corner and IL code pairs in R9, from the bias branch's rise with temperature (``unbuilt:dai:trim``, ``unbuilt:dai:ptat_bias``).
-- The window's 30 samples through the trim are drawn at the sizing's binding corners, and not at tt −40 °C.
+- The window's 30 samples at tt −40 °C through the trim (run B2 of the window study) were drawn with a scratch script on a window file that names tt −40 °C as the binding corner, and ``dawn-gyrator samples`` has no option for another corner.
 - The references of one unit spread the window edges 1.4 to 2.3 times as wide as the core's testbench did (run B1), and the window budget is missed by 0.0913 (``unbuilt:sizer:sizing``).
 - The zin and stab benches judge a setting by its port alone. A setting that powers up capacitive or off runs again and fails, but a core latched into a second state whose port stays inductive passes. ``tests/test_zin.py`` keeps such a port, from the core's testbench at tt 27 °C with MPr offset by −1 mV and r = 1.00, as a strict xfail.
 - The extracted block's current at 125 °C stays above the 15 µA that the second review's case 2 sets for the simulated current, since the bias is not compensated yet (``unbuilt:dai:ptat_bias``).
