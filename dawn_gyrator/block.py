@@ -45,7 +45,12 @@ class Codes:
         return levels
 
     def values(self):
-        return dict(name=self.name, params=self.levels)
+        return dict(name=self.name, params=self.levels, alters=pin_alters(self.levels))
+
+
+def pin_alters(levels):
+    """ngspice lines that set each code pin's VCVS on the supply to the pin's level."""
+    return [f"alter e{pin} gain={level}" for pin, level in levels.items()]
 
 
 def render_cells(core, bias, trim):
@@ -56,8 +61,8 @@ def render_cells(core, bias, trim):
 def run_codes(core, bias, trim, codes, process, temp, folder, vdd=1.8, probes=(), seed=None):
     """The printed probes at each code setting of the schematic of dai, by setting name and probe."""
     deck = environment().get_template("block_op.sp.j2").render(
-        source=trim.source, pins=CODE_PINS, settings=[dict(name=item.name, levels=item.levels) for item in codes],
-        probes=list(probes), optran=OPTRAN)
+        source=trim.source, pins=CODE_PINS, first=codes[0].levels, extra=[],
+        settings=[dict(name=item.name, levels=item.levels) for item in codes], probes=list(probes), optran=OPTRAN)
     output = simulate(deck, folder, render_cells(core, bias, trim), process, temp, vdd=vdd, seed=seed, cell="cells")
     return probe_values(output, codes, probes, folder)
 
@@ -104,7 +109,7 @@ def render_ac_bench(bench, trim, codes=None):
     settings = [item.values() for item in codes]
     if bench == "zin":
         settings[-1] = dict(settings[-1], name=setting_name(0, 0, repeat=True))
-    circuit = environment().get_template("dai_codes.j2").render(pins=CODE_PINS, first=codes[0].levels)
+    circuit = environment().get_template("dai_codes.j2").render(pins=CODE_PINS, first=codes[0].levels, extra=[])
     return environment().get_template(f"{bench}.sp.j2").render(
         cell="dai", generator="dawn_gyrator.block", source=trim.source, circuit=circuit, settings=settings,
         probes=[], optran=OPTRAN, tran=SINE.values(), **SWEEP)
@@ -144,10 +149,10 @@ class TrimWindow:
 
     def deck(self, settings):
         node = BALANCE_NODES["schematic" if self.netlist is None else "extracted"]
-        circuit = environment().get_template("dai_codes.j2").render(pins=CODE_PINS,
-                                                                    first=settings[0]["params"])
-        circuit += (f"\n* Study current out of balance, which moves r off the codes, from a VCCS of 1 uS on a "
-                    f"voltage source\n.param knob=0\nVknob knob 0 {{knob*1e6}}\nGknob {node} 0 knob 0 1u\n")
+        extra = ["* Study current out of balance, which moves r off the codes, from a VCCS of 1 uS on a voltage source",
+                 "Vknob knob 0 0", f"Gknob {node} 0 knob 0 1u"]
+        circuit = environment().get_template("dai_codes.j2").render(pins=CODE_PINS, first=settings[0]["params"],
+                                                                    extra=extra)
         return environment().get_template("zin.sp.j2").render(
             cell="dai", generator="dawn_gyrator.block", source=self.trim.source, circuit=circuit, settings=settings,
             probes=[], optran=OPTRAN, **SWEEP)
@@ -157,8 +162,12 @@ class TrimWindow:
         unit = corner_il(self.core, lcode, temp) / self.core.devices["ml"].units
         top = code_ratio(self.trim, Q_CODES - 1)
         levels = Codes(lcode, Q_CODES - 1).levels
-        return [dict(name=f"lcode{lcode}_point{index:03d}", params=dict(levels, knob=f"{(ratio - top) * unit:.6e}"))
-                for index, ratio in enumerate(ratios)]
+        settings = []
+        for index, ratio in enumerate(ratios):
+            current = (ratio - top) * unit
+            settings.append(dict(name=f"lcode{lcode}_point{index:03d}", params=dict(levels, knob=f"{current:.6e}"),
+                                 alters=pin_alters(levels) + [f"alter vknob dc={current * 1e6:.6e}"]))
+        return settings
 
     def sweeps(self, job, lcode, ratios, folder):
         """The port's sweep at each r of ratios, in order, for the job's corner and seed."""

@@ -9,7 +9,9 @@ let zin = v(inp) - v(inn)
 * floating above the supply. The setting powers up once more with finer steps, and fails if it stays so.
 if imag(zin[0]) le 0 | real(zin[0]) gt {{ optran.off_ohm }}
 echo setting {{ setting.name }} was capacitive or off after its power-up and powers up again with {{ optran.retry_ns }} ns steps
+{% if setting.alters is not defined %}
 reset
+{% endif %}
 {{ power_up(optran, optran.retry_ns) -}}
 ac dec {{ points_per_decade }} {{ start_hz }} {{ stop_hz }}
 let zin = v(inp) - v(inn)
@@ -17,9 +19,16 @@ end
 {% endif %}
 {% endmacro %}
 {% macro alter(setting) %}
+{% if setting.alters is defined %}
+{% for line in setting.alters %}
+{{ line }}
+{% endfor %}
+{% else %}
 {% for name, value in setting.params.items() %}
 alterparam {{ name }}={{ value }}
 {% endfor %}
+reset
+{% endif %}
 {% endmacro %}
 {% macro sweep(settings, points_per_decade, start_hz, stop_hz, optran, probes=()) %}
 .control
@@ -28,12 +37,12 @@ set wr_vecnames
 
 * The block has a second, latched DC state near the top of the trim range, and a plain op can land
 * in it. Each setting takes its operating point from a transient that starts at zero with the supply
-* switched on, which finds the state the block powers up in. reset clears optran, so it follows reset.
+* switched on, which finds the state the block powers up in. alterparam needs a reset, which clears
+* optran, so optran follows the setting's alter lines.
 {% for setting in settings %}
 
 * {{ setting.name }}
 {{ alter(setting) -}}
-reset
 {{ power_up(optran) -}}
 {% if probes %}
 op

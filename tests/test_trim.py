@@ -290,6 +290,7 @@ def test_study_current_against_hand_figures(trim, core, bias):
     unit = core.il_ua * 1e-6 / core.devices["ml"].units
     first, second = window.settings(27, 0, [top + 0.02, top - 0.01])
     assert float(first["params"]["knob"]) == pytest.approx(0.02 * unit, rel=1e-5)
+    assert first["alters"][-1] == f"alter vknob dc={0.02 * unit * 1e6:.6e}"
     assert float(second["params"]["knob"]) == pytest.approx(-0.01 * unit, rel=1e-5)
     cold, = window.settings(-40, 3, [top + 0.02])
     assert float(cold["params"]["knob"]) == pytest.approx(0.02 * 2 * unit * 233.15 / 300.15, rel=1e-5)
@@ -301,6 +302,7 @@ def test_study_current_comes_from_a_voltage_source(trim, core, bias):
     # optran leaves an independent current source out of its operating point, so the deck has none but the AC drive
     deck = TrimWindow(core, bias, trim).deck(TrimWindow(core, bias, trim).settings(27, 0, [0.95]))
     assert "Gknob xdut.xtrim.balance 0 knob 0 1u" in deck
+    assert "Vknob knob 0 0" in deck.splitlines()
     assert [line for line in deck.splitlines() if line.startswith("I")] == ["Iac inn inp dc 0 ac 1"]
 
 

@@ -454,16 +454,19 @@ def test_post_scripts_read_what_the_bench_writes(tmp_path, bench, render):
 def test_block_benches_set_each_code_on_the_pins(bench):
     lines = [line.strip() for line in block_bench(bench).splitlines()]
     codes = AC_CODES[bench]
-    resets = [index for index, line in enumerate(lines) if line == "reset" and lines[index - 1].startswith("alter")]
+    power_ups = [index for index, line in enumerate(lines) if line == "optran 0 0 0 100n 120u 10u"]
     retries = [index for index, line in enumerate(lines) if line.startswith("if imag(zin[0]) le 0 | real(zin[0]) gt ")]
 
-    assert len(resets) == len(retries) == len(codes)
-    for item, index, retry in zip(codes, resets, retries):
-        altered = dict(line.removeprefix("alterparam ").split("=") for line in lines[index - len(CODE_PINS):index])
+    # The pins are altered without a reset, which would put back the netlist's first code
+    assert "reset" not in lines
+    assert len(power_ups) == len(retries) == len(codes)
+    for item, index, retry in zip(codes, power_ups, retries):
+        altered = dict(line.removeprefix("alter e").split(" gain=") for line in lines[index - len(CODE_PINS):index])
         assert altered == {pin: str(level) for pin, level in item.levels.items()}
-        assert lines[index + 1] == "optran 0 0 0 100n 120u 10u"
-        assert lines[retry + 2:retry + 4] == ["reset", "optran 0 0 0 10n 120u 10u"]
+        assert lines[retry + 2] == "optran 0 0 0 10n 120u 10u"
     assert f"Xdut inp inn {' '.join(CODE_PINS)} vdd 0 dai" in lines
+    assert [line for line in lines if line.startswith("E")] == [f"E{pin} {pin} 0 vdd 0 {codes[0].levels[pin]}"
+                                                                for pin in CODE_PINS]
     assert not [line for line in lines if line[:1] in ("B", "I") and "ac 1" not in line and "sin(" not in line]
     assert not [line for line in lines if "references" in line.lower()]
 

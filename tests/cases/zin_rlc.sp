@@ -19,7 +19,8 @@ set wr_vecnames
 
 * The block has a second, latched DC state near the top of the trim range, and a plain op can land
 * in it. Each setting takes its operating point from a transient that starts at zero with the supply
-* switched on, which finds the state the block powers up in. reset clears optran, so it follows reset.
+* switched on, which finds the state the block powers up in. alterparam needs a reset, which clears
+* optran, so optran follows the setting's alter lines.
 
 * lcode0_qcode00
 alterparam il=1u

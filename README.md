@@ -157,7 +157,11 @@ The faults `mim_open_lvs`, `mim_open_l` and `mim_open_fit` apply `tests/faults/m
 
 ## CI time
 
-The extracted `zin` deck of tt −40 °C, 33 settings on the block with their power-up transients in 100 ns steps, took 40 s of wall time when we ran it again in a scratch folder with one other run on the machine. The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 3689 s on this 8-core machine at the commit of the single-unit references and the replica (5591d01). Of that the tests took 1339 s, the spec rows 586 s and the five faults 1260 s, and the sizing step and the build the rest. That is over the budget of 45 minutes and over the 60-minute limit, and it is listed in `signoff/pending` as `unbuilt:ci:time`. The block's extracted netlist now holds 16 ML, 16 MP and 117 step units where it held 4, 4 and 44, and every bench and fault simulates it. The run had been 1976 s when every bench moved onto the block (422d323), 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone.
+`.ci/run` installs the package once and then runs `make test` beside the build and the sign-off, as the tests run one ngspice at a time and the sign-off runs many. A failure of either fails the run, and the test log is printed after the sign-off.
+
+The benches on the block step the code pins inside one ngspice run. Each pin is a VCVS on the supply whose gain the control block alters between settings. An `alterparam` would need a `reset`, which parses the extracted netlist again, and that took about 40% of the `zin` deck's time. We ran signoff's extracted `zin` deck of tt −40 °C from the run at 5591d01 in a scratch folder both ways, each beside two to four other ngspice runs on the machine. It took 96 s of wall time with `alterparam` and `reset` and 59 s with the altered VCVS, and all 33 files of Zin were equal to the last digit.
+
+The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 3689 s on this 8-core machine at 5591d01, with the tests, the build and the sign-off one after another. Of that the tests took 1339 s, the spec rows 586 s and the five faults 1260 s. The block's extracted netlist then held 16 ML, 16 MP and 117 step units where it held 4, 4 and 44 before the trim issue, and every bench and fault simulates it. The run had been 1976 s when every bench moved onto the block (422d323), 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone.
 
 ## Repository
 
