@@ -25,8 +25,10 @@ E8_WIDTH = 0.4
 # Q1's via2 sits above its via field, where the e1 spine starts
 E1_RISE = 0.95
 
-# RESISTOR
+# RESISTORS
+# R1 and the segments of R2 share the generator's shape: poly 0.35 um wide with the same heads
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+COMPENSATOR = "sky130_fd_pr__res_high_po_0p35"
 
 # The generator's cell without guard ring: half its width, its length beyond the body at each end, and the middle
 # of the head contact above the body's end
@@ -35,8 +37,16 @@ RESISTOR_HEAD = 2.28
 HEAD_MIDDLE = 0.9975
 RESISTOR_GAP = 1.5
 
-# R1 may reach this far below the array, where the cell's guard ring follows it down
+# Pitch of R2's segments, whose res_high_po implants may touch
+SEGMENT_PITCH = 1.67
+
+# R2's segments may reach this far below the array, where the cell's guard ring follows them down
 RESISTOR_OVERHANG = 5.0
+
+# A met1 strap joins two heads at the height of their contacts
+STRAP_WIDTH = 0.3
+HEAD_METAL_HALF_WIDTH = 0.125
+
 
 # Space between the NMOS row and the array
 ARRAY_GAP = 0.6
@@ -162,32 +172,56 @@ def draw_array(plan, design, left, bottom):
     return low, high
 
 
-def draw_resistor(plan, design, x, bottom, strap):
-    """R1 standing beside the array, its foot on bottom or, when it is longer than the array is tall, below it;
-    the lower head joins the e8 ring's bottom strap. Returns the lowest edge of the resistor's cell."""
-    length = design.resistor_l
+def _strap(plan, x0, x1, y):
+    half = STRAP_WIDTH / 2
+    plan.rect("metal1", min(x0, x1) - HEAD_METAL_HALF_WIDTH, y - half, max(x0, x1) + HEAD_METAL_HALF_WIDTH, y + half)
+
+
+def draw_resistors(plan, design, x, bottom, strap):
+    """R2's segments in columns from x outward, joined head to head in turn, the first on the e8 ring's bottom
+    strap, and R1 in the last column, hung from the free head of the last segment with rtop at its other head.
+
+    Each segment stands beside the array with its foot on bottom or, when it is longer than the array is tall,
+    below it. Returns the lowest edge of the resistors' cells and the right edge of R1's."""
+    count, length = design.segments, design.segment_l
     room = ARRAY_SIZE - 2 * RESISTOR_HEAD
     if length > room + RESISTOR_OVERHANG + 1e-9:
-        raise LayoutError(f"resistor: field 'l' is {length:g} um, but R1 is drawn in one piece beside the 3 x 3 PNP "
-                          f"array and at most {RESISTOR_OVERHANG:g} um below it, which has room for "
+        raise LayoutError(f"compensator: field 'l' is {length:g} um, but each segment of R2 is drawn beside the "
+                          f"3 x 3 PNP array and at most {RESISTOR_OVERHANG:g} um below it, which has room for "
                           f"{room + RESISTOR_OVERHANG:.2f} um")
+    # The vias on the heads go on the grid, as Magic writes no cut for one that a half grid step shrinks
     middle = bottom + length / 2 + RESISTOR_HEAD - max(0.0, length - room)
+    foot = snap(middle - length / 2 - HEAD_MIDDLE)
+    head = snap(middle + length / 2 + HEAD_MIDDLE)
 
-    # No guard ring of its own, since the cell's ring on vss encloses it
-    plan.place(RESISTOR, f"l {length:g} guard 0", x, middle, ["R1"])
+    # No guard rings of their own, since the cell's ring on vss encloses them
+    columns = [snap(x + index * SEGMENT_PITCH) for index in range(count)]
+    for index, column in enumerate(columns):
+        plan.place(COMPENSATOR, f"l {length:g} guard 0", column, middle, [f"R2_{count - index}"])
 
-    # Lower head to the e8 ring
-    foot = middle - length / 2 - HEAD_MIDDLE
-    plan.via1(x, foot)
+    # First segment's foot to the e8 ring
+    plan.via1(columns[0], foot)
     half = E8_WIDTH / 2
-    plan.rect("metal2", x - half, min(foot, strap[1]) - half, x + half, max(foot, strap[1]) + half)
-    plan.rect("metal2", strap[0], strap[1] - half, x + half, strap[1] + half)
+    plan.rect("metal2", columns[0] - half, min(foot, strap[1]) - half, columns[0] + half, max(foot, strap[1]) + half)
+    plan.rect("metal2", strap[0], strap[1] - half, columns[0] + half, strap[1] + half)
 
-    # Upper head to rtop
-    head = middle + length / 2 + HEAD_MIDDLE
-    plan.via1(x, head)
-    plan.point("rtop", head, x)
-    return middle - length / 2 - RESISTOR_HEAD
+    # Segments head to head, at the top after an even column
+    for index in range(count - 1):
+        _strap(plan, columns[index], columns[index + 1], head if index % 2 == 0 else foot)
+    free = head if (count - 1) % 2 == 0 else foot
+
+    # R1 hangs from the free head, up or down
+    resistor_l = design.resistor_l
+    column = snap(columns[-1] + 2 * RESISTOR_HALF_WIDTH + RESISTOR_GAP)
+    sign = -1 if free == head else 1
+    centre = free + sign * (HEAD_MIDDLE + resistor_l / 2)
+    plan.place(RESISTOR, f"l {resistor_l:g} guard 0", column, centre, ["R1"])
+    _strap(plan, columns[-1], column, free)
+    top = snap(centre + sign * (resistor_l / 2 + HEAD_MIDDLE))
+    plan.via1(column, top)
+    plan.point("rtop", top, column)
+    lowest = min(middle - length / 2, centre - resistor_l / 2) - RESISTOR_HEAD
+    return lowest, column
 
 
 # FLOORPLAN
@@ -231,7 +265,7 @@ def plan_layout(design):
     bottom = placed["bottom"] - ARRAY_GAP - ARRAY_SIZE
     low, high = draw_array(plan, design, 0.0, bottom)
     resistor_x = snap(ARRAY_SIZE + RESISTOR_GAP + RESISTOR_HALF_WIDTH)
-    lowest = draw_resistor(plan, design, resistor_x, bottom, low)
+    lowest, resistor_x = draw_resistors(plan, design, resistor_x, bottom, low)
     right = max(right, resistor_x + RESISTOR_HALF_WIDTH)
     draw_spine(plan, plan.points, "e1", high[0] - PNP_PITCH)
     draw_spine(plan, plan.points, "rtop", resistor_x)

@@ -7,7 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .bench import SimulationError, zin_settings
-from .bias import corner_table, load_bias, run_corner, write_bias
+from .bias import PORTS as BIAS_PORTS
+from .bias import (MAX_SAMPLES, SAMPLE_CORNERS, bounds, check_probes, corner_table, load_bias, run_corner,
+                   sample_table, write_bias)
 from .block import TrimWindow, write_block_benches
 from .bias_layout import build_bias_layout
 from .block_layout import build_block_layout
@@ -59,12 +61,12 @@ def command_samples(arguments):
                               "the extracted block through its own trim")
     if arguments.samples < 2:
         raise SizingError(f"--samples is {arguments.samples}; the spread needs 2 or more")
-    core, block = _core(arguments.core), None
+    core, block = _netlist(arguments.core, "dai_core", PORTS), None
     if arguments.block is not None:
         bias = _bias_design(spec, arguments.spec)
         trim = load_trim(_trim_path(spec, arguments.spec))
         check_trim(trim, design, bias)
-        block = TrimWindow(design, bias, trim, _block(arguments.block))
+        block = TrimWindow(design, bias, trim, _netlist(arguments.block, "dai", BLOCK_PORTS))
     folder = Path(arguments.out) / spec.name
     corners, grids, windows = run_samples(spec, design, folder / WINDOW_FILE, core, arguments.samples,
                                          folder / ("samples" if block is None else "block_samples"),
@@ -134,30 +136,21 @@ def _report(text, path):
     print(text, end="")
 
 
-def _block(path):
-    """The extracted netlist of the block dai, or None."""
+def _netlist(path, cell, ports):
+    """A netlist of the cell given in place of its schematic, such as the extracted one, or None."""
     if path is None:
         return None
     try:
-        block = Path(path).read_text()
+        netlist = Path(path).read_text()
     except OSError as error:
         raise SimulationError(f"{path}: cannot be read ({error.strerror})") from None
-    if not re.search(rf"(?m)^\.subckt dai {' '.join(BLOCK_PORTS)}\s*$", block):
-        raise SimulationError(f"{path}: no .subckt dai with the ports {' '.join(BLOCK_PORTS)}")
-    return block
-
-
-def _core(path):
-    """A dai_core netlist given in place of the schematic, or None."""
-    if path is None:
-        return None
-    try:
-        core = Path(path).read_text()
-    except OSError as error:
-        raise SimulationError(f"{path}: cannot be read ({error.strerror})") from None
-    if not re.search(rf"(?m)^\.subckt dai_core {' '.join(PORTS)}\s*$", core):
-        raise SimulationError(f"{path}: no .subckt dai_core with the ports {' '.join(PORTS)}")
-    return core
+    except UnicodeDecodeError:
+        raise SimulationError(f"{path}: cannot be read (not a text file)") from None
+    if not re.search(rf"(?m)^\.subckt {cell} {' '.join(ports)}\s*$", netlist):
+        other = re.search(rf"(?m)^\.subckt {cell}\b(.*)$", netlist)
+        found = f" (it has the ports {' '.join(other[1].split())})" if other else ""
+        raise SimulationError(f"{path}: no .subckt {cell} with the ports {' '.join(ports)}{found}")
+    return netlist
 
 
 def command_window(arguments):
@@ -174,7 +167,7 @@ def command_window(arguments):
         jobs = corner_jobs([_corner(spec, arguments.corner)])
     else:
         jobs = corner_jobs(spec.corners)
-    core = _core(arguments.core)
+    core = _netlist(arguments.core, "dai_core", PORTS)
     folder = Path(arguments.out) / design.cell / ("window_extracted" if core else "window")
     windows = search(design, jobs, grid, folder, lcodes=arguments.lcodes, workers=arguments.workers, core=core)
     name = f"{arguments.corner}_samples" if arguments.samples else (arguments.corner or "corners")
@@ -186,7 +179,7 @@ def command_budget(arguments):
     design = _given_design(spec, arguments)
     corner = _corner(spec, arguments.corner)
     grid = Grid(arguments.start, arguments.stop, arguments.step)
-    core = _core(arguments.core)
+    core = _netlist(arguments.core, "dai_core", PORTS)
     folder = Path(arguments.out) / design.cell / ("budget_extracted" if core else "budget")
     windows = search(design, offset_jobs(corner, arguments.offset_mv), grid, folder, lcodes=arguments.lcodes,
                      workers=arguments.workers, core=core)
@@ -211,7 +204,7 @@ def command_draws(arguments):
     spec = load_spec(arguments.spec)
     design = _given_design(spec, arguments)
     corner = _corner(spec, arguments.corner)
-    core = _core(arguments.core)
+    core = _netlist(arguments.core, "dai_core", PORTS)
     folder = Path(arguments.out) / design.cell / ("draws_extracted" if core else "draws") / corner.name
     instances, nominal, drawn = run_draws(design, corner, arguments.samples, folder,
                                           core or render_core(design), workers=arguments.workers)
@@ -237,7 +230,7 @@ def command_powerup(arguments):
     corner = _corner(spec, arguments.corner)
     settings = zin_settings(design)[:-1]
     label = corner.name if arguments.seed is None else f"{corner.name}_sample_{arguments.seed}"
-    core = _core(arguments.core)
+    core = _netlist(arguments.core, "dai_core", PORTS)
     folder = Path(arguments.out) / design.cell / ("powerup_extracted" if core else "powerup") / label
     starts = run_powerup(design, settings, corner.process, corner.temp, folder, vdd=corner.vdd, seed=arguments.seed,
                          core=core)
@@ -263,11 +256,36 @@ def command_bias(arguments):
     spec = load_spec(arguments.spec)
     design = _bias_design(spec, arguments.spec)
     corners = [_corner(spec, arguments.corner)] if arguments.corner else list(spec.corners)
-    folder = Path(arguments.out) / "dai_bias" / "corners"
+    sampled = []
+    if arguments.samples is not None:
+        if not 2 <= arguments.samples <= MAX_SAMPLES:
+            raise SimulationError(f"--samples is {arguments.samples}; give 2 to {MAX_SAMPLES}, or leave it out")
+        sampled = corners if arguments.corner else [_corner(spec, name) for name in SAMPLE_CORNERS]
+    netlist = _netlist(arguments.netlist, "dai_bias", BIAS_PORTS)
+    if netlist is not None:
+        check_probes(netlist, arguments.netlist)
+    limits = bounds()
+
+    folder = Path(arguments.out) / "dai_bias" / ("corners_extracted" if netlist else "corners")
+    jobs = [(corner, None) for corner in corners]
+    jobs += [(corner, seed) for corner in sampled for seed in range(1, arguments.samples + 1)]
+
+    def run(job):
+        corner, seed = job
+        return run_corner(design, corner, folder if seed is None else folder / "samples", core=netlist, seed=seed)
+
     workers = arguments.workers or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda corner: run_corner(design, corner, folder), corners))
-    _report(corner_table(results), folder / f"{arguments.corner or 'corners'}.txt")
+        found = list(pool.map(run, jobs))
+
+    results, samples = found[:len(corners)], found[len(corners):]
+    source = f"netlist {arguments.netlist}" if netlist else f"schematic from {design.source}"
+    _report(f"dai_bias, {source}\n" + corner_table(results, limits), folder / f"{arguments.corner or 'corners'}.txt")
+    if samples:
+        prefix = f"{arguments.corner}_" if arguments.corner else ""
+        (folder / f"{prefix}sample_runs.txt").write_text(corner_table(samples, limits))
+        groups = {corner.name: [result for result in samples if result.corner == corner.name] for corner in sampled}
+        _report(sample_table(groups, limits), folder / f"{prefix}samples.txt")
 
 
 def command_ratio(arguments):
@@ -338,7 +356,7 @@ def command_sensitivity(arguments):
 def command_report(arguments):
     spec = load_spec(arguments.spec)
     design = load_design(spec.design)
-    core = _core(arguments.core)
+    core = _netlist(arguments.core, "dai_core", PORTS)
     folder = Path(arguments.out) / design.cell / ("report_extracted" if core else "report")
     workers = arguments.workers or os.cpu_count() or 1
     netlist = f"netlist {arguments.core}" if core else "schematic"
@@ -483,8 +501,8 @@ def main(argv=None):
     reporting.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     reporting.add_argument("--out", default="build", help="folder for generated files (default build)")
     reporting.set_defaults(run=command_report)
-    heating = commands.add_parser("temperature", help="L over temperature with the PTAT bias, with the kit's resistor "
-                                  "and with one carrying its stated coefficient")
+    heating = commands.add_parser("temperature", help="L over temperature with the PTAT bias, with the kit's resistors "
+                                  "and with R1 carrying its stated coefficient")
     heating.add_argument("spec")
     heating.add_argument("--process", default="tt", choices=("tt", "ss", "ff", "sf", "fs"), help="default tt")
     heating.add_argument("--temps", type=_temperatures, default=[-40.0, 0.0, 27.0, 85.0, 125.0],
@@ -509,9 +527,14 @@ def main(argv=None):
                          help=f"ngspice processes at once (default {WORKERS})")
     tabling.add_argument("--out", default="build", help="folder for generated files (default build)")
     tabling.set_defaults(run=command_tables)
-    biasing = commands.add_parser("bias", help="the PTAT bias cell's current and start-up at the corners")
+    biasing = commands.add_parser("bias", help="the PTAT bias cell's current and start-up at the corners, against "
+                                  "their bounds, and on mismatch samples")
     biasing.add_argument("spec")
     biasing.add_argument("--corner", help="one corner of the spec (default: all)")
+    biasing.add_argument("--netlist", help="a dai_bias netlist in place of the schematic, such as the extracted one")
+    biasing.add_argument("--samples", type=int, default=None,
+                         help=f"mismatch samples, seeds 1 to N up to {MAX_SAMPLES}, at --corner or at "
+                         f"{' and '.join(SAMPLE_CORNERS)} (default: none)")
     biasing.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores)")
     biasing.add_argument("--out", default="build", help="folder for generated files (default build)")
     biasing.set_defaults(run=command_bias)

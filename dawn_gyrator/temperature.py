@@ -7,10 +7,8 @@ from .bench import OPTRAN, SWEEP, SimulationError, simulate
 from .bias import render_bias, run_point
 from .design import Q_CODES
 from .netlist import environment, render_core, render_references
+from .resistors import REFERENCE_TEMP, resistor_lines, stated_netlist
 from .zin import ZinError, analyse, read_sweep
-
-# The kit's stated first-order coefficient of res_xhigh_po, which its ngspice model leaves out
-STATED_TC1 = -2.5e-3
 
 
 @dataclass(frozen=True)
@@ -21,15 +19,6 @@ class TemperaturePoint:
     srf_mhz: float | None
     q_peak: float | None
     reason: str | None
-
-
-def stated_resistor(bias_netlist, ohms, tc1=STATED_TC1):
-    """The bias netlist with its kit resistor replaced by a plain one of the same value at 27 C and the stated
-    coefficient, for a study only."""
-    replaced, count = re.subn(r"(?m)^XR1 (\S+) (\S+) .*$", rf"R1 \1 \2 {ohms:.6g} tc1={tc1:g}", bias_netlist)
-    if count != 1:
-        raise SimulationError("the bias netlist has no single resistor XR1 to replace")
-    return replaced
 
 
 def _point(design, bias_netlist, gain, ratio, process, temp, vdd, folder):
@@ -52,10 +41,11 @@ def run_temperatures(design, bias_design, process, temps, folder, vdd=1.8, state
     """L at the Lmax setting and the top qcode over temperature, with the gain of the testbench mirrors set so
     that IL is the design's at 27 C."""
     folder = Path(folder)
-    nominal = run_point(bias_design, process, 27, folder / "nominal", vdd=vdd)
+    nominal = run_point(bias_design, process, REFERENCE_TEMP, folder / "nominal", vdd=vdd)
     bias_netlist = render_bias(bias_design)
     if stated:
-        bias_netlist = stated_resistor(bias_netlist, nominal.delta_vbe / nominal.iref)
+        line = resistor_lines(process, REFERENCE_TEMP, folder / "lines", vdd=vdd)["xhigh"]
+        bias_netlist = stated_netlist(bias_netlist, line.ohms(bias_design.resistor_l))
     gain = design.il(0) * 1e-6 / nominal.iref
     ratio = design.trim.ratio(Q_CODES - 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -64,7 +54,7 @@ def run_temperatures(design, bias_design, process, temps, folder, vdd=1.8, state
 
 
 def temperature_table(kit_points, stated_points):
-    lines = ["temp_c  iref_ua  l_uh     srf_mhz  q_peak  |  stated tc1:  iref_ua  l_uh     srf_mhz  q_peak"]
+    lines = ["temp_c  iref_ua  l_uh     srf_mhz  q_peak  |  stated R1:   iref_ua  l_uh     srf_mhz  q_peak"]
     for kit, stated in zip(kit_points, stated_points):
         cells = []
         for point in (kit, stated):

@@ -55,7 +55,7 @@ Steps
 5. **Spread.** ``dawn-gyrator samples SPEC --block NETLIST`` runs 30 mismatch samples of the extracted block ``dai`` at the two binding corners and IL codes 0 and 3, through the block's own bias, references and DACs, each on a grid about the extracted netlist's own edges, and writes ``build/dai/samples.toml``. The block sits at the top code, and a study current drawn out of the trim cell's node ``balance`` moves r off it, one ML unit's current at the corner's temperature for each unit of r. The edges are therefore in the r that the unit counts give, with the mismatch of the references and DACs in them. ``--core NETLIST`` searches the extracted core on its testbench in the same way. The committed copy is ``specs/dai_core.samples.toml``, which the spec file names in its field ``samples``. The sizing reads from it each edge's greatest standard deviation and the mean shift of each edge against the schematic's at the same corner and IL code, taken the way that narrows the window. A samples file of another core, or one that lacks a binding corner, is refused. Without one, ``size`` stops before the window simulation unless ``--provisional`` asks for the model's σ(r) in its place.
 6. **Top code.** The window budget takes 2.5 σ of each edge and 0.6 of the 0.01 code step off the shared window after the shifts. The top code is the middle of what is left, rounded to 0.01, since the trim cell sets it by whole offset units of its trim diode, each a hundredth of the ML reference current. When nothing is left the sizing is refused with the window budget and its figure, unless ``--accept-window-miss`` asks it to write the middle of the missed window and mark the budget as missed.
 7. **Budgets.** The tool checks the sized core against the budgets below and refuses it, naming the budget, if one is missed.
-8. **Bias and trim cells.** The bias cell's devices are fixed units, its PMOS mirror eight units of the IL DAC's leg per branch. The tool simulates the bias cell at tt 27 °C and sets its resistor's length, from 15 µm and in 0.01 µm steps, until the output leg carries IL/3 within 0.2%, so that three legs of an eighth of a branch give IL/8 into the ML reference. It refuses the sizing if four simulations do not get there. The trim cell's trim diode takes 1/step units, 100, and as many offset units as the top code lies steps under 1, and the rest of its units are fixed.
+8. **Bias and trim cells.** The bias cell's devices are fixed units, its PMOS mirror eight units of the IL DAC's leg per branch. The bias resistor is R1, a res_xhigh_po, in series with R2, a res_high_po in segments of at most 20 µm. The tool fits both resistors' heads and body per µm in ngspice at tt 27 °C and gives R2 the share that makes the pair's stated first-order coefficient zero at 27 °C (note *The PTAT bias cell dai_bias*, section *Compensation of the resistor's coefficient*). It simulates the bias cell at tt 27 °C and scales the pair's series value, from 110 kΩ and with both lengths in 0.01 µm steps, until the output leg carries IL/3 within 0.2%, so that three legs of an eighth of a branch give IL/8 into the ML reference. It refuses the sizing if four simulations do not get there, or if a length falls under the kit's 0.5 µm or R2 needs more than 12 segments. The trim cell's trim diode takes 1/step units, 100, and as many offset units as the top code lies steps under 1, and the rest of its units are fixed.
 
 The model's prediction adds the wiring capacitance of the layout, from the extracted netlist of ``dai_core`` at IL = 1.45 µA with 4.1 µm MiM halves (``signoff extract signoff/dai.toml dai_core``, then ``python3 -m dawn_gyrator.wiring build/extracted/dai_core.spice``). It gives 31.0 fF from each port node to AC ground, 8.86 fF from each node 2, 6.39 fF across the port, 7.28 fF across node 2, 2.97 fF from each node 1 to node 2 of its own half and 2.54 fF to that of the other half.
 
@@ -185,7 +185,7 @@ Special cases
 Not done
 --------
 
-- The bias cell's devices are fixed units, and only its resistor is sized.
+- The bias cell's devices are fixed units, and only its two resistors are sized.
 - The window search runs on the core's testbench, whose diode references put r up to a step over its code at lcode 3 (run R10 of the trim note). The spread and its shift come through the block's own trim at the binding corners only.
 - The window budget is missed by 0.0913 through the trim, and the first chip's core is sized with ``--accept-window-miss``.
 - The crossings with the MiM and resistor corners have not been run on the resized core.

@@ -23,7 +23,7 @@ The block has three cells.
 
 Each reference is one unit of the core device that it sets, in the same connection, and every current ratio in the cell comes from a count of equal units. ML and MP have eight units per side and MT sixteen, so a reference of one unit carries an eighth of IL, or of r·IL, within the current budget. The replica of a core half holds the MP reference's drain at V(inp), where the core's ML and MP drains sit.
 
-- **IL DAC.** Legs of the bias mirror's own unit, pfet_01v8_lvt 0.5/4 µm, on ``pbias``. The mirror has eight such units per branch, so each leg carries an eighth of a branch. Three are always on, ``lcode0`` adds one and ``lcode1`` two, so the ML reference current runs from IL/8 to 2·IL/8. The sizing step sets the bias resistor's length so that three legs give IL/8 at tt 27 °C.
+- **IL DAC.** Legs of the bias mirror's own unit, pfet_01v8_lvt 0.5/4 µm, on ``pbias``. The mirror has eight such units per branch, so each leg carries an eighth of a branch. Three are always on, ``lcode0`` adds one and ``lcode1`` two, so the ML reference current runs from IL/8 to 2·IL/8. The sizing step sets the bias resistors' lengths so that three legs give IL/8 at tt 27 °C.
 - **ML reference.** MLr, one ML unit, diode-connected on ``il_ref``.
 - **MP reference.** MQ, one ML unit on ``il_ref``, draws the MP reference current out of the node ``balance``. MPr, one MP unit with its gate on ``iqp_ref``, feeds ``balance``. MQ, MPr and the core's ML and MP then differ only in their drains, which the loop below holds at V(inp).
 - **Replica and loop.** M3r, an nfet_01v8_lvt of M3's length and an eighth of its width per side, stands from ``vdd`` on ``n2r`` and carries one ML unit's current through MLs, so ``n2r`` stands where the core holds ``n2a``. The follower M1r, nfet_01v8_lvt 0.42/12 µm, has its gate on ``n2r``, its source and body on ``balance`` and its drain on ``iqp_ref``. It carries the offset units' current, about M1's current density, so it holds ``balance`` near V(inp). Any current that MPr and MQ leave over moves ``iqp_ref``, which sets MPr and the core's MP, until they balance. M3r and M1r each stand in an isolated p-well on their sources, as M3 and M1 do.
@@ -73,7 +73,7 @@ Signoff runs every bench of the specification on the extracted block ``dai``, wh
    * - ``startup``
      - lcode 3 and qcode 15, the running block's operating point against the end of a 10 µs and a 1 ms ramp from zero
 
-In ``zin``, ``stab`` and ``tran`` each code pin is a source of ``{pin*vdd}``, and each setting is a set of ``alterparam`` lines and a ``reset`` in one ngspice run, so that signoff's seed keeps a sample's mismatch through the search. Each setting takes its operating point from ngspice's ``optran``, a transient of 120 µs in 100 ns steps with the supply and the pins ramped over 10 µs.
+In ``zin``, ``stab`` and ``tran`` each code pin is a VCVS on the supply of gain 0 or 1, and each setting is a set of ``alter`` lines on those gains in one ngspice run. No ``reset`` comes between settings, so the extracted netlist is parsed once and a sample's mismatch stays the same through the search. Each setting takes its operating point from ngspice's ``optran``, a transient of 120 µs in 100 ns steps with the supply and the pins ramped over 10 µs.
 
 - With every source stepped at the start of ``optran``, the operating point that followed at ff 27 °C, lcode 3 and qcode 12 held the bias cell's resistor nodes at megavolts and the block off. With the ramp the block runs there.
 - The block settles slowly. At tt −40 °C, lcode 0 and qcode 15 peak Q after 60 µs was 0.4% under its value after 400 µs, and after 120 µs in 100 ns steps it lies within 0.15% of the same in 10 ns steps at tt and fs −40 °C. These came from single settings of signoff's extracted zin decks at those corners, run again with other optran values in scratch folders that we did not keep.

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from collections import Counter
 
@@ -71,7 +72,6 @@ def test_build_writes_both_layouts(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("dai_bias_long_r1.design.toml", ("resistor", "'l' is 40 um", "3 x 3 PNP array")),
     ("dai_bias_leak_fingers.design.toml", ("device.leak", "'fingers'")),
 ])
 def test_design_the_layout_cannot_draw(tmp_path, case, words):
@@ -80,3 +80,25 @@ def test_design_the_layout_cannot_draw(tmp_path, case, words):
     for word in words:
         assert word in str(error.value)
     assert not (tmp_path / "dai_bias.tcl").exists()
+
+
+@pytest.mark.parametrize("length, drawn", [(20.02, True), (20.03, False)])
+def test_segment_beside_the_array(design, tmp_path, length, drawn):
+    # The array is 19.58 um tall, less two heads of 2.28 um, and a segment may reach 5 um below it. A design file
+    # holds segments of 20 um at most, so this case is built in place.
+    longer = dataclasses.replace(design, segment_l=length)
+    if drawn:
+        write_tcl(longer, tmp_path)
+        return
+    with pytest.raises(LayoutError) as error:
+        write_tcl(longer, tmp_path)
+    for word in ("compensator", "'l' is 20.03 um", "3 x 3 PNP array", "20.02 um"):
+        assert word in str(error.value)
+
+
+@pytest.mark.parametrize("segments", [1, 2, 5, 6])
+def test_resistor_chain_is_drawn_for_odd_and_even_segments(design, segments):
+    # R1 hangs from the last segment's free head, which is the upper one after an odd count
+    plan = plan_layout(dataclasses.replace(design, segments=segments))
+    assert sorted(name for name in plan.names if name.startswith("R")) == sorted(
+        ["R1"] + [f"R2_{index + 1}" for index in range(segments)])

@@ -297,6 +297,7 @@ def test_bias(capsys, tmp_path):
     assert code == 0
     words = row(out, "tt_27")
     assert 0.3 < float(words[1]) < 0.8
+    assert out.splitlines()[-1].endswith(", all met")
     assert (tmp_path / "dai_bias" / "corners" / "corners.txt").read_text() == out
 
 

@@ -9,6 +9,7 @@ from dawn_gyrator import PROJECT_ROOT, sizing
 from dawn_gyrator.cli import main
 from dawn_gyrator.design import load_design
 from dawn_gyrator.opmodel import operating_point
+from dawn_gyrator.resistors import Line
 from dawn_gyrator.sizing import Edge, SizingError, Sizing, Spread, edges_from_states, top_code
 from dawn_gyrator.spec import Corner, load_spec
 from dawn_gyrator.tables import build_tables, find, lookup, mim_tables
@@ -450,3 +451,70 @@ def test_worst_of_a_least_allowed_budget_in_either_order():
     values = [(10.86, "sf_m40"), (11.5, "tt_27")]
     for order in (values, values[::-1]):
         assert sizing._worst(order, False) == (10.86, "sf_m40")
+
+
+# BIAS RESISTORS
+
+def bias_lines():
+    return dict(xhigh=Line(-213.0, 7376.0), high=Line(963.0, 995.0))
+
+
+def test_branch_target_against_hand_figure():
+    # By hand: IL of 1.5 uA in 8 ML units per side is 0.1875 uA a unit, which 3 legs of an eighth of a branch give
+    design = load_design(DESIGN)
+    expected = design.il_ua * 1e-6 / design.devices["ml"].units / sizing.BASE_LEGS * sizing.BIAS_UNITS["mp"].units
+    assert sizing.branch_target(design) == pytest.approx(expected, rel=1e-12)
+    assert sizing.branch_target(dataclasses.replace(design, il_ua=1.5)) == pytest.approx(0.5e-6, rel=1e-12)
+
+
+def test_bias_resistors_on_the_grid():
+    # Each of the five segments has its 963 ohm of heads, so the pair adds to the series value to the grid's
+    # 0.01 um of each length
+    lines = bias_lines()
+    xhigh, segments, segment = sizing.bias_resistors(lines, 110e3)
+    total = lines["xhigh"].ohms(xhigh) + segments * lines["high"].ohms(segment)
+
+    assert segments == 5
+    assert total == pytest.approx(110e3, abs=0.005 * 7376 + 5 * 0.005 * 995)
+    for length in (xhigh, segment):
+        assert length == pytest.approx(round(length / 0.01) * 0.01, abs=1e-9)
+    assert segment <= sizing.SEGMENT_L
+
+
+@pytest.mark.parametrize("ohms, words", [
+    (5e3, "under the kit's least length of 0.5 um"),
+    (400e3, "more than 12"),
+])
+def test_bias_resistors_refused(ohms, words):
+    with pytest.raises(SizingError, match=re.escape(words)):
+        sizing.bias_resistors(bias_lines(), ohms)
+
+
+class FakePoint:
+    def __init__(self, iref):
+        self.iref = iref
+
+
+@pytest.mark.parametrize("first, tries", [(1.0019, 1), (0.9981, 1), (1.0021, 2), (0.9979, 2)])
+def test_size_bias_tolerance(monkeypatch, tmp_path, first, tries):
+    # The first simulation lands at first times the target; the second always on it
+    design = load_design(DESIGN)
+    target = sizing.branch_target(design)
+    currents = iter([first * target, target])
+    calls = []
+    monkeypatch.setattr(sizing, "resistor_lines", lambda *args, **kwargs: bias_lines())
+    monkeypatch.setattr(sizing, "run_point", lambda *args, **kwargs: calls.append(args) or FakePoint(next(currents)))
+
+    bias, current = sizing.size_bias(design, load_spec(SPEC).corners[0], tmp_path, progress=open("/dev/null", "w"))
+    assert len(calls) == tries
+    assert current == (first * target if tries == 1 else target)
+
+
+def test_size_bias_gives_up(monkeypatch, tmp_path):
+    design = load_design(DESIGN)
+    target = sizing.branch_target(design)
+    monkeypatch.setattr(sizing, "resistor_lines", lambda *args, **kwargs: bias_lines())
+    monkeypatch.setattr(sizing, "run_point", lambda *args, **kwargs: FakePoint(1.01 * target))
+
+    with pytest.raises(SizingError, match="did not bring the branch current within 0.2% .* in 4 simulations"):
+        sizing.size_bias(design, load_spec(SPEC).corners[0], tmp_path, progress=open("/dev/null", "w"))

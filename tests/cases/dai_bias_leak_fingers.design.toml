@@ -43,4 +43,9 @@ units = 1
 
 # res_xhigh_po_0p35, l in um
 [resistor]
-l = 15.0
+l = 2.47
+
+# res_high_po_0p35 in equal segments of l um
+[compensator]
+l = 17.65
+segments = 5

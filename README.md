@@ -36,9 +36,9 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 
 ## The cell dai_bias
 
-`dai_bias` is the PTAT reference, from one pnp_05v5 against eight across a res_xhigh_po resistor, about 0.5 µA per branch at 27 °C, with a start-up branch. `dawn-gyrator build` writes its schematic from `specs/dai_bias.design.toml`, which the spec file names in its field `bias`. `dawn-gyrator bias SPEC` runs it at the corners, its current and ΔVBE against k·T·ln 8/q and its start-up from 10 µs and 1 ms supply ramps. The note *The PTAT bias cell dai_bias* gives the circuit and the results.
+`dai_bias` is the PTAT reference, from one pnp_05v5 against eight across a res_xhigh_po resistor in series with a res_high_po, about 0.5 µA per branch at 27 °C, with a start-up branch. The res_high_po's positive coefficient offsets the res_xhigh_po's stated negative one, which ngspice leaves out, so that on silicon the current at 125 °C is within 3.5% of the simulated one. `dawn-gyrator build` writes its schematic from `specs/dai_bias.design.toml`, which the spec file names in its field `bias`. `dawn-gyrator bias SPEC` runs it at the corners, its current and ΔVBE against k·T·ln 8/q and its start-up from 10 µs and 1 ms supply ramps, each against its bound. With `--netlist PATH` it runs an extracted netlist of the cell instead of the schematic, and with `--samples N` it adds N mismatch samples at tt −40 °C and tt 125 °C with the current's spread. The note *The PTAT bias cell dai_bias* gives the circuit and the results.
 
-The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `signoff/dai.toml` lists it as a cell of its own with the ports `pbias nbias iref vdd vss`. We ran `signoff run signoff/dai.toml --only drc,lvs,pex`, and dai_bias passes DRC, LVS and extraction. The note's section *Layout* gives its size. The corner and start-up runs have not been repeated on its extracted netlist.
+The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `signoff/dai.toml` lists it as a cell of its own with the ports `pbias nbias iref vdd vss`. We ran `signoff run signoff/dai.toml --only drc,lvs,pex`, and dai_bias passes DRC, LVS and extraction. The note's section *Layout* gives its size. Its extracted netlist meets the command's bounds at every corner, and under mismatch ΔVBE misses its 10% bound on 8 of 60 samples (note *The PTAT bias cell dai_bias*, section *Results*).
 
 ## The trim cell dai_trim and the block dai
 
@@ -74,7 +74,7 @@ The generator refuses with a LayoutError, naming the design file's field, a desi
 
 - At the top, the eight units each of MP1, MP2 and MPout stand interleaved in four rows of six with a dummy at each end, and the four leaker units follow one to a row. All the PMOS rows share one n-well on `vdd`.
 - Below them, the NMOS row holds MSsense, MN1, MN2 and MSkick.
-- At the bottom, the nine PNPs form a 3 × 3 array at the kit's own pitch with Q1 in the centre, and R1 stands beside them, reaching up to 5 µm below the array when it is longer than the array is tall. A metal-2 ring through the eight outer emitters makes `e8`, and `e1` leaves Q1 on metal 3.
+- At the bottom, the nine PNPs form a 3 × 3 array at the kit's own pitch with Q1 in the centre. The segments of R2 stand in columns beside them, reaching up to 5 µm below the array when they are longer than the array is tall, and R1 stands in the next column. A metal-2 ring through the eight outer emitters makes `e8`, and `e1` leaves Q1 on metal 3.
 
 `dai_trim` is one column of rows inside its own p-tap guard ring on `vss`. MTr stands at the top left, beside two rows of code logic, one for the inverters' NMOS and the IQ bits' NMOS pass switches and one for the inverters' PMOS and the PMOS gate switches. The six IL DAC legs follow in a row of their own, then six rows of the trim diode MTD, the offset units MQO and the IQ steps MQS0 to MQS3, all in one n-well with MPr and MPf. The single-unit references MPr, MPf, MLr, MQ, MF and MLs follow, each with a dummy at each end, and at the bottom M3r and M1r stand in isolated p-wells on their sources inside a deep n-well of their own. Nets share metal-2 tracks where their spans allow, and the twelve ports are labelled on metal 3 in the cell's port order. It passes DRC, LVS and extraction through signoff as a cell of its own.
 
@@ -102,35 +102,35 @@ The committed design file has F = 2, that is M1 and M2 units of two fingers and 
 
 ## Benches and results
 
-Every sign-off bench runs on the extracted block `dai`, with its own bias, references and DACs, and drives the code pins from sources of the testbench. The zin and stab benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz. Each code setting is a set of `alterparam` lines on the pin sources and a `reset` in a single ngspice run, and signoff's seed keeps a sample's mismatch across them. Each setting takes its operating point from a transient of 120 µs in 100 ns steps that starts at zero with the supply and the pins ramped over 10 µs (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state, and because with the sources stepped one setting at ff 27 °C came out with the block off. A setting whose port is capacitive at 10 kHz, or whose Re(Zin) there is above 1 MΩ as that of a block that is off, powers up once more with 10 ns steps, and fails if it stays so. The core's testbench, with ideal PTAT currents into diode references of the same size as ML, MP and MT (`dai_core_references`), serves only the design commands, such as `size`, `samples`, `window`, `budget` and `spread`.
+Every sign-off bench runs on the extracted block `dai`, with its own bias, references and DACs, and drives the code pins from sources of the testbench. The zin and stab benches drive a 1 A AC current into `inp` and out of `inn` from 10 kHz to 1 GHz. Each pin is a VCVS on the supply, and each code setting alters their gains to 0 or 1 in a single ngspice run with no `reset`, so a sample's mismatch stays the same across the settings. Each setting takes its operating point from a transient of 120 µs in 100 ns steps that starts at zero with the supply and the pins ramped over 10 µs (ngspice's `optran`), because near the top of the trim range a plain `op` can land in a latched second state, and because with the sources stepped one setting at ff 27 °C came out with the block off. A setting whose port is capacitive at 10 kHz, or whose Re(Zin) there is above 1 MΩ as that of a block that is off, powers up once more with 10 ns steps, and fails if it stays so. The core's testbench, with ideal PTAT currents into diode references of the same size as ML, MP and MT (`dai_core_references`), serves only the design commands, such as `size`, `samples`, `window`, `budget` and `spread`.
 
 - `zin` runs every qcode upward at the Lmax setting (lcode 0, IL = 1.45 µA at 27 °C) and at the Lmin setting (lcode 3, twice that), and then qcode 0 of lcode 0 again. Its post script, `python3 -m dawn_gyrator.zin`, stops at the first code whose port is unstable or not inductive at each end, takes the passing code with the best Q, and reports its self-resonance, its peak Q below it and L from a complex least-squares fit of a series Rs-L branch in parallel with Rp and Cp below 0.7 times the self-resonance. It fails the run if the repeated code differs from the first. A port with no passing code is reported with q_peak = 0. For row l_fit_error it reads the sizing step's L for the run's corner, named by `SIGNOFF_CORNER`, from `build/dai/prediction.toml`, or the file named by the environment's `DAI_PREDICTION`, or the one given with `--prediction PATH`. It also reports `l_ratio`, L at the Lmax setting over L at the Lmin setting, `l_iq_shift_pct`, the largest change of L over the codes tried, and `q_peak` as the lesser of the two ends (note *The L range, the IQ sweep and the crossings*). It reports the prediction at the chosen code, or at qcode 0 when no code passes, as `l_predicted_uh`, and the fitted L's distance from it in percent of the prediction as `l_fit_error_pct`. A missing or malformed prediction, or an unset corner, fails the run.
 - `stab` runs qcode 15 at every IL code, and its post script, `python3 -m dawn_gyrator.stab`, reports the least Re(Zin) from 10 kHz to three times the self-resonance. A port that is capacitive at 10 kHz, as a latched block is, counts as 0 Ω.
 - `tran` runs lcode 0 at qcode 15. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`.
 - `supply` and `startup` are described with the block above.
 
-The table gives the least and greatest figure over the fifteen corners on the extracted block, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml` with every bench on the block (run S6 of the trim note).
+The table gives the least and greatest figure over the fifteen corners on the extracted block, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml --only spec` with every bench on the block and R2 in the bias (run S7 of the bias note).
 
 | figure | row | least | greatest |
 |---|---|---|---|
-| `l_max_uh` | l_target, at least 200 µH | 288 (fs_125) | 606 (ss_m40) |
-| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.053 (sf_27) | 22.36 (fs_125) |
-| `srf_mhz` | srf_lmax, at least 20 MHz | 22.68 (ss_m40) | 32.78 (fs_125) |
-| `q_peak` | q_peak, at least 10 | 12.21 (sf_125) | 14.32 (fs_m40) |
-| `l_ratio` | l_ratio, at least 3 | 3.260 (fs_125) | 3.455 (fs_27) |
-| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.27 (ff_125) | 4.28 (fs_m40) |
-| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 56.4 (ff_27) | 79.3 (fs_m40) |
-| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.012 (fs_m40) | 0.077 (ff_125) |
-| `i_total_ua` | total_current, at most 20 µA | 10.22 (ss_m40) | 21.66 (fs_125) |
-| `t_settle_us` | startup, at most 100 µs | 0 | 19.2 (sf_m40) |
+| `l_max_uh` | l_target, at least 200 µH | 312 (fs_125) | 556 (ss_m40) |
+| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.10 (sf_27) | 15.97 (fs_125) |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 23.71 (ss_m40) | 31.53 (fs_125) |
+| `q_peak` | q_peak, at least 10 | 12.11 (sf_125) | 14.35 (fs_m40) |
+| `l_ratio` | l_ratio, at least 3 | 3.260 (fs_125) | 3.458 (ss_125) |
+| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.32 (ff_125) | 98.9 (ff_m40), and none at ss_m40 |
+| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 56.4 (tt_27) | 93.5 (ss_m40) |
+| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0057 (ss_27) | 0.078 (ff_125) |
+| `i_total_ua` | total_current, at most 20 µA | 10.71 (ss_m40) | 20.74 (fs_125) |
+| `t_settle_us` | startup, at most 100 µs | 0 | 19.0 (sf_m40) |
 | `i_final_ratio` | startup_current, 0.98 to 1.02 | 1.0000 | 1.0000 |
-| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.961 (sample 18) | 16.74 |
-| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | −2438.8 (sample 17) | 287 |
-| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.176 | |
+| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.798 (sample 1) | 17.12 |
+| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | −142.6 (sample 13) | 290 |
+| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.251 | |
 | `dai_core.area_um2` | | 10904 | |
 | `dai.area_um2` | area, at most 10000 µm² | 27614 | |
 
-Rows total_current, q_peak_mc, re_zin_min_mc and area and the stretch row l_sigma are missed and listed in `signoff/pending`. The block draws more than 20 µA at the five 125 °C corners, as the bias branch rises up to 12% faster than a PTAT current and the references add five eighths of IL. Nine of the 30 samples are unstable at the top code and one stays under Q = 10, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. All five faults are caught in the same run. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
+Rows total_current, q_peak_mc, re_zin_min_mc and area and the stretch rows l_sigma and l_iq_shift are missed and listed in `signoff/pending`. The block draws more than 20 µA at fs 125 °C, as the bias cell's ΔVBE lies up to 9.2% over k·T·ln 8/q there and the references add five eighths of IL. Seven of the 30 samples are unstable at the top code and one stays under Q = 10, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. At ss and ff −40 °C qcode 15 passes the zin judge at one IL setting with a port like that of the latched second state, which the search does not take but which spoils l_iq_shift. Before R2 was added (run S6 of the trim note) the block drew up to 21.66 µA, its least self-resonance was 22.68 MHz, the fit error reached 22.36%, l_iq_shift was met at every corner, and L sigma/mean was 0.176. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
 
 | command | does |
 |---|---|
@@ -143,8 +143,8 @@ Rows total_current, q_peak_mc, re_zin_min_mc and area and the stretch row l_sigm
 | `dawn-gyrator ratio SPEC` | I_MP/I_ML and IL from the device currents at every corner, IL code and qcode, against the code's ratio and the sized IL, on the core's testbench or through the trim cell with `--block` |
 | `dawn-gyrator sensitivity SPEC` | L against gm1 over a central ±5% IL step at the Lmax setting, against the lossy model's −2 |
 | `dawn-gyrator report SPEC` | a Markdown datasheet with plots of Zin, L, Q and Re(Zin) at the corners, on the schematic or on a netlist given by `--core` |
-| `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners |
-| `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistor and with its stated coefficient |
+| `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners, on the schematic or with `--netlist` on an extracted netlist, and with `--samples` under mismatch |
+| `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistors and with R1 at its stated coefficient |
 | `dawn-gyrator predict SPEC --corners FILE` | the model's prediction of the sized design at the `[[corner]]` tables of another file, such as `signoff/crossings.toml` |
 | `dawn-gyrator spread SPEC --corner C` | L and gm1 against a VT offset on each device group, and each group's part in the spread of L |
 | `dawn-gyrator tables SPEC` | ngspice operating-point tables of gm/ID, ID/W, gds and the capacitances of each core device at the spec's corners, cached in `build/tables/` (note *Small-signal models of dai_core*, section *Device tables*) |
