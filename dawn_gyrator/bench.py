@@ -181,10 +181,17 @@ def run_settings(design, settings, process, temp, folder, vdd=1.8, core=None, se
     deck = render_bench(bench, design, settings, probes, offsets)
     core = render_core(design, offsets) if core is None else core
     output = simulate(deck, folder, core, process, temp, vdd=vdd, seed=seed)
-    sweeps = {}
-    for setting in settings:
-        path = folder / f"{setting.name}.dat"
+    names = [setting.name for setting in settings]
+    sweeps = dict(zip(names, read_sweeps(folder, names)))
+    return sweeps, probe_values(output, settings, probes, folder) if probes else {}
+
+
+def read_sweeps(folder, names):
+    """The sweep that each named setting wrote into folder, in order."""
+    found = []
+    for name in names:
+        path = Path(folder) / f"{name}.dat"
         if not path.is_file():
             raise SimulationError(f"ngspice wrote no {path.name} in {folder}; see bench.log there")
-        sweeps[setting.name] = read_sweep(path)
-    return sweeps, probe_values(output, settings, probes, folder) if probes else {}
+        found.append(read_sweep(path))
+    return found

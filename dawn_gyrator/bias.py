@@ -195,8 +195,18 @@ def _printed(output, name, folder):
     return value
 
 
+def running_guess(temp):
+    """Node voltages near the running cell's at temp: Q1's emitter falls about 1.9 mV/K from 0.66 V at 27 C, R
+    spans k T ln 8 / q below it, and MN1's VGS and MP's VSG are about 0.57 and 0.6 V."""
+    emitter = 0.66 - 1.9e-3 * (temp - 27)
+    delta = BOLTZMANN_OVER_Q * (temp + 273.15) * math.log(PNP_RATIO)
+    return {"pbias": "{vdd-0.6}", "nbias": f"{emitter + 0.57:.4g}", "xbias.e1": f"{emitter:.4g}",
+            "xbias.rtop": f"{emitter:.4g}", "xbias.e8": f"{emitter - delta:.4g}"}
+
+
 def run_point(design, process, temp, folder, vdd=1.8, core=None, seed=None):
-    deck = environment().get_template("bias_op.sp.j2").render(source=design.source, probes=PROBES)
+    deck = environment().get_template("bias_op.sp.j2").render(source=design.source, probes=PROBES,
+                                                              nodeset=running_guess(temp))
     core = render_bias(design) if core is None else core
     output = simulate(deck, folder, core, process, temp, vdd=vdd, seed=seed, cell="dai_bias")
     values = [_printed(output, probe, folder) for probe in PROBES]

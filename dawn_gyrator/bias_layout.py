@@ -1,3 +1,5 @@
+import math
+
 from .bias import PORTS, bias_groups
 from .primitives import (RING_CLEARANCE, RING_WIDTH, SPINE_PITCH, SPINE_WIDTH, Fet, LayoutError, Plan, Row, Slot,
                          build_cell, draw_ring, draw_row, draw_spine, dummy_slot, render_cell, snap, unit_slots,
@@ -51,8 +53,9 @@ HEAD_METAL_HALF_WIDTH = 0.125
 # Space between the NMOS row and the array
 ARRAY_GAP = 0.6
 
-# The mirror's units, interleaved by branch, fold into rows of this many
-MIRROR_ROW_UNITS = 6
+# The mirror's units, interleaved by branch, fold into rows of whole triples, one unit of each branch, with at most
+# this much channel length in a row, so that the mirror stays about as wide as the PNP array and resistors below
+MIRROR_ROW_LENGTH = 24.0
 
 # Local spines of the leaker's inner nodes stand this far outside the strip
 LOCAL_OFFSET = 0.8
@@ -72,14 +75,14 @@ def _netlist(design):
 
 
 def mirror_rows(design):
-    """MP1, MP2 and MPout unit by unit, folded into rows of at most MIRROR_ROW_UNITS with a dummy at each end, in
-    the n-well on vdd."""
+    """MP1, MP2 and MPout unit by unit, folded into rows with a dummy at each end, in the n-well on vdd."""
     mp = design.devices["mp"]
     legs = [unit_slots(mp, name, drain, "pbias", "vdd") for name, drain in (("MP1", "nbias"), ("MP2", "pbias"),
                                                                           ("MPout", "iref"))]
     slots = [slot for units in zip(*legs) for slot in units]
-    return [Row("nwell", [dummy_slot(mp, "vdd")] + slots[start:start + MIRROR_ROW_UNITS] + [dummy_slot(mp, "vdd")],
-                body="vdd") for start in range(0, len(slots), MIRROR_ROW_UNITS)]
+    per_row = 3 * max(1, math.floor(MIRROR_ROW_LENGTH / (3 * mp.l)))
+    return [Row("nwell", [dummy_slot(mp, "vdd")] + slots[start:start + per_row] + [dummy_slot(mp, "vdd")],
+                body="vdd") for start in range(0, len(slots), per_row)]
 
 
 def leaker_rows(design):

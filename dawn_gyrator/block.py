@@ -1,13 +1,13 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .bench import SINE, SWEEP, SimulationError, probe_values, setting_name, simulate
+from .bench import SINE, SWEEP, probe_values, read_sweeps, setting_name, simulate
 from .bias import render_bias
 from .design import L_CODES, Q_CODES
 from .netlist import environment, render_core
 from .opmodel import corner_il
 from .trim import L_BITS, Q_BITS, code_ratio, render_block, render_trim
-from .zin import OFF_RESISTANCE, read_sweep
+from .zin import OFF_RESISTANCE
 
 # Power-up transient of the block's settings. optran steps every source at its start unless given a ramp, and
 # after such a step at ff 27 C, lcode 3 and qcode 12 the bias cell's nodes stood at megavolts in the operating
@@ -179,10 +179,4 @@ class TrimWindow:
         else:
             simulate(self.deck(settings), folder, self.netlist, job.process, job.temp, vdd=job.vdd, seed=job.seed,
                      cell="dai")
-        found = []
-        for setting in settings:
-            path = folder / f"{setting['name']}.dat"
-            if not path.is_file():
-                raise SimulationError(f"ngspice wrote no {path.name} in {folder}; see bench.log there")
-            found.append(read_sweep(path))
-        return found
+        return read_sweeps(folder, [setting["name"] for setting in settings])

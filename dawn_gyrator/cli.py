@@ -18,6 +18,7 @@ from .draws import draws_table, group_draws, run_draws, seed_table
 from .layout import LayoutError, build_layout
 from .mismatch import MismatchError
 from .netlist import render_core, write_core
+from .outline import PICTURE_WIDTH, OutlineError, draw, measure
 from .powerup import powerup_table, run_powerup
 from .ratio import IL_BOUND, RATIO_BOUND_STEPS, il_misses, misses, ratio_table, run_block_ratio, run_ratio
 from .report import run_corner as run_report_corner
@@ -102,12 +103,12 @@ def command_build(arguments):
     design = sized_design(spec, arguments.out, arguments.design)
     folder = Path(arguments.out) / design.cell
     print(f"schematic  {write_core(design, folder)}")
-    print(f"layout     {build_layout(design, folder)}")
+    _layout(build_layout(design, folder), design.cell)
     if spec.bias is not None:
         bias_design = load_bias(spec.bias)
         folder = Path(arguments.out) / "dai_bias"
         print(f"schematic  {write_bias(bias_design, folder)}")
-        print(f"layout     {build_bias_layout(bias_design, folder)}")
+        _layout(build_bias_layout(bias_design, folder), "dai_bias")
     if spec.trim is not None:
         if spec.bias is None:
             raise SpecError(f"{arguments.spec}: field 'trim' needs field 'bias', as the trim cell's DAC runs from it")
@@ -115,12 +116,27 @@ def command_build(arguments):
         check_trim(trim_design, design, bias_design)
         folder = Path(arguments.out) / "dai_trim"
         print(f"schematic  {write_trim(trim_design, design, folder)}")
-        print(f"layout     {build_trim_layout(trim_design, design, folder)}")
+        _layout(build_trim_layout(trim_design, design, folder), "dai_trim")
         folder = Path(arguments.out) / "dai"
         print(f"schematic  {write_block(trim_design, folder)}")
-        print(f"layout     {build_block_layout(design, bias_design, trim_design, folder)}")
+        _layout(build_block_layout(design, bias_design, trim_design, folder), "dai")
         for path in write_block_benches(trim_design, folder):
             print(f"bench      {path}")
+
+
+def _layout(path, cell):
+    print(f"layout     {path}")
+    print(f"outline    {measure(path, cell).line()}")
+
+
+CELLS = ("dai_core", "dai_bias", "dai_trim", "dai")
+
+
+def command_picture(arguments):
+    load_spec(arguments.spec)
+    for cell in CELLS:
+        gds = Path(arguments.out) / cell / f"{cell}.gds"
+        print(f"picture    {draw(gds, cell, gds.with_suffix('.png'), width=arguments.width)}")
 
 
 def _corner(spec, name):
@@ -527,6 +543,12 @@ def main(argv=None):
                          help=f"ngspice processes at once (default {WORKERS})")
     tabling.add_argument("--out", default="build", help="folder for generated files (default build)")
     tabling.set_defaults(run=command_tables)
+    picturing = commands.add_parser("picture",
+                                    help="a PNG of each cell's built layout, drawn with KLayout beside its GDS")
+    picturing.add_argument("spec")
+    picturing.add_argument("--width", type=int, default=PICTURE_WIDTH, help=f"pixels (default {PICTURE_WIDTH})")
+    picturing.add_argument("--out", default="build", help="folder of the built layouts (default build)")
+    picturing.set_defaults(run=command_picture)
     biasing = commands.add_parser("bias", help="the PTAT bias cell's current and start-up at the corners, against "
                                   "their bounds, and on mismatch samples")
     biasing.add_argument("spec")
@@ -542,7 +564,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (SpecError, DesignError, LayoutError, SimulationError, WindowError, TableError, SizingError,
-            ModelError, SpreadError, MismatchError) as error:
+            ModelError, SpreadError, MismatchError, OutlineError) as error:
         print(f"dawn-gyrator: {error}", file=sys.stderr)
         return 2
     return 0

@@ -174,7 +174,7 @@ def trim_groups(design, core):
         dict(title="MQ, one ML unit, drawing the MP reference current out of balance",
              devices=_stack("MQ", ml, "balance", "il_ref", "vss", "vss", 1)),
         dict(title="MP reference, one MP unit, its drain on balance and its gate on iqp_ref",
-             devices=_instance_list("MPr", mp, "balance", "iqp_ref", "vdd", "vdd")),
+             devices=_parallel("MPr", mp, "balance", "iqp_ref", "vdd", "vdd", 1)),
         dict(title="MT feed, one MP unit, and the MT reference, one MT unit",
              devices=_stack("MPf", mp, "vdd", "iqp_ref", "iqn_ref", "vdd", 1, nmos=False)
              + _stack("MTr", mt, "iqn_ref", "iqn_ref", "vss", "vss", 1)),
@@ -182,10 +182,6 @@ def trim_groups(design, core):
                    f"{design.offset_units} offset units are always on and each step is on while its qcode bit is 0, "
                    f"each taking one unit's current from the MP reference", devices=iq_dac),
     ]
-
-
-def _instance_list(name, device, drain, gate, source, body):
-    return [_instance(f"{name}_1_1", device, drain, gate, source, body)]
 
 
 def render_trim(design, core):

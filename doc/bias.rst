@@ -8,7 +8,52 @@ Circuit
 
 Two branches share a PMOS mirror. In the first, the diode-connected NMOS MN1 sits on one pnp_05v5, Q1. In the second, MN2 shares MN1's gate and sits on the resistor over eight pnp_05v5 in parallel, Q8_1 to Q8_8, each a separate kit instance because the kit's ``mult`` does not multiply the device. MN1 and MN2 hold the top of the resistor at Q1's emitter, so the resistor carries the difference of the two emitter-base voltages, UT·ln 8, and each branch carries UT·ln 8/R, about 0.5 µA at 27 °C. A third PMOS leg gives the cell's output ``iref``.
 
-The resistor is R1, a res_xhigh_po_0p35 of 2.47 µm, in series with R2, five res_high_po_0p35 segments of 17.65 µm, 106.8 kΩ in all at tt 27 °C. The section *Compensation of the resistor's coefficient* gives the reason for the pair.
+The resistor is R1, a res_xhigh_po_0p35 of 2.42 µm, in series with R2, five res_high_po_0p35 segments of 17.26 µm. The section *Compensation of the resistor's coefficient* gives the reason for the pair.
+
+The mirror's units are pfet_01v8_lvt 0.5/8 µm. MP1's drain sits at ``nbias`` and MP2's at ``pbias``, and the two differ by 0.26 to 0.49 V with the sign swapping from −40 to 125 °C. With units of 0.5/4 µm the mirror's output conductance then split the branches by −2.9% to +4.4% of their current, MN2 carried what MN1 did not, and the pair's VGS difference put ``rtop`` 2.9 mV under Q1's emitter at ss −40 °C and 4.1 mV over it at fs 125 °C. Q1 and Q8 themselves gave k·T·ln 8/q within 3.4%. A scratch run of the schematic's operating point at six corners (run V1) gave ΔVBE against the hand figure as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Variant
+     - tt −40 °C
+     - ss −40 °C
+     - tt 125 °C
+     - fs 125 °C
+     - sf −40 °C
+   * - MP 0.5/4 µm, MN 8/8 µm
+     - −3.84%
+     - −6.96%
+     - +5.44%
+     - +9.20%
+     - −6.37%
+   * - MN 16/16 µm
+     - −3.76%
+     - −6.79%
+     - +5.45%
+     - +9.19%
+     - −6.27%
+   * - MP 0.5/8 µm
+     - −3.20%
+     - −5.12%
+     - +3.36%
+     - +4.96%
+     - −5.08%
+   * - MP 0.5/12 µm
+     - −3.65%
+     - −5.62%
+     - +2.75%
+     - +3.96%
+     - −5.99%
+   * - MP 0.5/16 µm
+     - −4.07%
+     - −6.39%
+     - +2.37%
+     - +3.35%
+     - −7.51%
+
+A longer MN changes nothing, so the error is the mirror's. Units longer than 8 µm take more VSG, which leaves MP1 less drain voltage at −40 °C, and the cold corners get worse. The sizing step therefore takes 8 µm. The mirror's unit is also the IL DAC's leg.
 
 The zero-current state is also a solution, so the cell has a start-up branch. A leaker of four long PMOS in series lifts the node ``kick`` while the cell is off, and the NMOS MSkick on ``kick`` then pulls ``pbias`` down, which starts both branches. Once MN1's gate voltage rises, the long NMOS MSsense takes the leaker's current and ``kick`` falls, which turns MSkick off. MSsense is long, 0.42/8 µm, so that the small gate voltage of the cell that is still off, set by leakage through MN1 and Q1, does not turn it on before the cell has started.
 
@@ -66,26 +111,26 @@ The kit's model file states a temperature law for each part of both resistors, 1
 
 The res_xhigh_po tc1 is −1.47e-3 less 5e-7 times its sheet resistance of 2000 Ω. Its body is a behavioural resistor, which ngspice holds flat, so a bias of res_xhigh_po alone would carry 1.32 times the simulated current at 125 °C on silicon. We take its heads, about 1% of R1, at the body's law. A line fitted to R1 over its length puts the heads below zero, because the body's effective length is 0.06 µm short of the drawn one.
 
-R2's positive coefficient offsets R1's negative one. The sizing step fits each resistor's heads and body per µm from two lengths in ngspice at tt 27 °C. It then solves two linear conditions for the two lengths, the series value and a stated first-order coefficient of zero at 27 °C, with the heads of every R2 segment counted. It scales the series value until the branch current is within 0.2% of its target. R2 is 92.4 kΩ with its heads, 5.1 times R1's 18.0 kΩ.
+R2's positive coefficient offsets R1's negative one. The sizing step fits each resistor's heads and body per µm from two lengths in ngspice at tt 27 °C. It then solves two linear conditions for the two lengths, the series value and a stated first-order coefficient of zero at 27 °C, with the heads of every R2 segment counted. It scales the series value until the branch current is within 0.2% of its target. R2 is 90.7 kΩ with its heads, 5.1 times R1's 17.6 kΩ.
 
-On silicon the pair is flat to first order, and the second-order terms leave it 1.4% higher at 125 °C and 0.6% higher at −40 °C than at 27 °C. In ngspice R2's coefficient is applied and R1's is not, so the simulated series value is 4.9% higher at 125 °C and 2.3% lower at −40 °C. By these figures the current on silicon is 1.035 times the simulated one at 125 °C and 0.971 times at −40 °C, and the temperature study below gives 1.033 and 0.972. ``tests/test_bias.py`` checks the stated coefficients against the kit's model file and the pair's lengths and currents against hand figures.
+On silicon the pair is flat to first order, and the second-order terms leave it 1.4% higher at 125 °C and 0.6% higher at −40 °C than at 27 °C. In ngspice R2's coefficient is applied and R1's is not, so the simulated series value is 4.9% higher at 125 °C and 2.3% lower at −40 °C. By these figures the current on silicon is 1.035 times the simulated one at 125 °C and 0.971 times at −40 °C, and the temperature study below gives 1.034 and 0.972. ``tests/test_bias.py`` checks the stated coefficients against the kit's model file and the pair's lengths and currents against hand figures.
 
 Results
 -------
 
 ``dawn-gyrator bias specs/dai.toml --samples 30`` runs the cell's schematic at the fifteen corners, and with ``--netlist`` it runs a netlist of the cell, here the one that ``signoff extract signoff/dai.toml dai_bias`` writes from the layout. Each run takes the operating point with ``iref`` into 0.9 V and a supply ramp from zero over 10 µs and over 1 ms with no nodeset or initial condition. ``t_settle_us`` is the time from the end of a ramp until the supply current stays within 2% of its final value, and ``i_final_ratio`` is that final current over the operating point's. The command bounds them as the spec's rows ``startup`` and ``startup_current`` bound the block's, and bounds ΔVBE within 10% of the hand figure k·T·ln 8/q. It marks each figure outside its bound and names the worst corner of each. A netlist that lacks ``e1``, ``e8`` or ``rtop``, which the operating point reads, is refused before any simulation.
 
-The operating point takes a nodeset near the running state. Without it, the op of the extracted cell at ff 27 °C landed in the zero-current state with ``rtop`` at megavolts, and ``tests/test_bias.py`` keeps that case.
+The operating point takes a nodeset near the running state on every node of the loop, with Q1's emitter falling 1.9 mV/K from 0.66 V at 27 °C. With no nodeset, the op of the extracted cell with the earlier 0.5/4 µm mirror units landed at ff 27 °C with almost no current and ``rtop`` at megavolts. With only ``pbias`` and ``nbias`` set, the schematic with MSsense at 0.42/16 µm did the same at tt 27 °C. ``tests/test_bias.py`` keeps both cases.
 
-Run P1 is the schematic and run P2 the extracted netlist, both of the sized pair of resistors. The table gives P2's figures, with P1's iref beside them. Settling is the longer of the two ramps', and the final ratio the one further from 1.
+Run P3 is the schematic and run P4 the extracted netlist, both of the sized pair of resistors and the mirror of 0.5/8 µm units. The table gives P4's figures, with P3's iref beside them. Settling is the longer of the two ramps', and the final ratio the one further from 1.
 
 .. list-table::
    :header-rows: 1
    :widths: 10 10 10 10 10 10 10 10 10
 
    * - Corner
-     - iref, P1 (µA)
-     - iref, P2 (µA)
+     - iref, P3 (µA)
+     - iref, P4 (µA)
      - Supply (µA)
      - ΔVBE (mV)
      - Hand (mV)
@@ -93,142 +138,142 @@ Run P1 is the schematic and run P2 the extracted netlist, both of the sized pair
      - t_settle (µs)
      - Final ratio
    * - tt_m40
-     - 0.3771
-     - 0.3771
-     - 1.2588
-     - 40.18
+     - 0.3824
+     - 0.3824
+     - 1.2869
+     - 40.42
      - 41.78
-     - −3.83
-     - 0.310
-     - 0.99983
+     - −3.24
+     - 0.770
+     - 0.99990
    * - tt_27
-     - 0.5000
-     - 0.5000
-     - 1.6212
-     - 54.45
+     - 0.4995
+     - 0.4995
+     - 1.6309
+     - 54.02
      - 53.78
-     - +1.24
-     - 0.210
+     - +0.43
+     - 0.550
      - 1.00005
    * - tt_125
-     - 0.6619
-     - 0.6621
-     - 2.1032
-     - 75.23
+     - 0.6508
+     - 0.6511
+     - 2.0811
+     - 73.68
      - 71.35
-     - +5.44
-     - 1.230
-     - 0.99963
+     - +3.27
+     - 1.250
+     - 1.00001
    * - ss_m40
-     - 0.3739
-     - 0.3740
-     - 1.2328
-     - 38.88
+     - 0.3851
+     - 0.3851
+     - 1.2800
+     - 39.64
      - 41.78
-     - −6.93
-     - 0.410
-     - 0.99938
+     - −5.12
+     - 0.890
+     - 0.99933
    * - ss_27
-     - 0.5042
-     - 0.5041
-     - 1.6151
+     - 0.5072
+     - 0.5072
+     - 1.6371
+     - 53.39
+     - 53.78
+     - −0.73
+     - 0.590
+     - 1.00009
+   * - ss_125
+     - 0.6632
+     - 0.6635
+     - 2.1006
+     - 73.11
+     - 71.35
+     - +2.48
+     - 2.830
+     - 1.00000
+   * - ff_m40
+     - 0.3778
+     - 0.3778
+     - 1.2894
+     - 41.09
+     - 41.78
+     - −1.66
+     - 0.690
+     - 1.00024
+   * - ff_27
+     - 0.4906
+     - 0.4906
+     - 1.6213
+     - 54.58
+     - 53.78
+     - +1.47
+     - 13.470
+     - 0.99999
+   * - ff_125
+     - 0.6393
+     - 0.6396
+     - 2.0639
+     - 74.32
+     - 71.35
+     - +4.17
+     - 0.350
+     - 1.00006
+   * - sf_m40
+     - 0.3745
+     - 0.3745
+     - 1.2472
+     - 39.64
+     - 41.78
+     - −5.13
+     - 0.990
+     - 1.00017
+   * - sf_27
+     - 0.4940
+     - 0.4940
+     - 1.6003
      - 53.49
      - 53.78
-     - −0.54
-     - 0.210
-     - 0.99982
-   * - ss_125
-     - 0.6715
-     - 0.6717
-     - 2.1143
-     - 74.42
-     - 71.35
-     - +4.30
-     - 0.130
-     - 0.99999
-   * - ff_m40
-     - 0.3763
-     - 0.3763
-     - 1.2745
-     - 41.22
-     - 41.78
-     - −1.34
-     - 0.290
-     - 0.99974
-   * - ff_27
-     - 0.4933
-     - 0.4933
-     - 1.6195
-     - 55.24
-     - 53.78
-     - +2.71
-     - 0.210
-     - 1.00002
-   * - ff_125
-     - 0.6559
-     - 0.6561
-     - 2.1006
-     - 76.25
-     - 71.35
-     - +6.87
-     - 0.130
-     - 0.99997
-   * - sf_m40
-     - 0.3647
-     - 0.3649
-     - 1.2080
-     - 39.14
-     - 41.78
-     - −6.32
-     - 0.470
-     - 0.99940
-   * - sf_27
-     - 0.4895
-     - 0.4895
-     - 1.5777
-     - 53.60
-     - 53.78
-     - −0.35
-     - 0.230
-     - 0.99988
+     - −0.55
+     - 0.610
+     - 0.99946
    * - sf_125
-     - 0.6486
-     - 0.6488
-     - 2.0551
-     - 74.24
+     - 0.6443
+     - 0.6445
+     - 2.0496
+     - 73.10
      - 71.35
-     - +4.06
-     - 0.090
-     - 0.99994
+     - +2.46
+     - 4.290
+     - 1.00006
    * - fs_m40
-     - 0.3881
-     - 0.3881
-     - 1.3069
-     - 41.11
+     - 0.3880
+     - 0.3880
+     - 1.3203
+     - 40.96
      - 41.78
-     - −1.61
-     - 0.270
-     - 0.99991
+     - −1.95
+     - 103.000
+     - 1.00087
    * - fs_27
-     - 0.5119
-     - 0.5119
-     - 1.6691
-     - 55.38
+     - 0.5056
+     - 0.5056
+     - 1.6640
+     - 54.58
      - 53.78
-     - +2.97
-     - 0.210
+     - +1.47
+     - 10.470
      - 1.00000
    * - fs_125
-     - 0.7044
-     - 0.7047
-     - 2.2252
-     - 77.91
+     - 0.6675
+     - 0.6677
+     - 2.1389
+     - 74.85
      - 71.35
-     - +9.20
-     - 0.110
-     - 0.99999
+     - +4.91
+     - 0.350
+     - 1.00000
 
-Every corner meets every bound on both netlists. The cell starts within 1.3 µs of the end of either ramp. The extracted netlist gives the schematic's iref within 0.1% at every corner. ΔVBE lies from −6.9% (ss −40 °C) to +9.2% (fs 125 °C) from the hand figure, and the error rises with temperature at every process, so iref at tt rises 1.76 times from −40 to 125 °C against 1.71 for the absolute temperature. We have not traced the cause.
+The extracted netlist gives the schematic's iref within 0.05% at every corner. ΔVBE lies from −5.1% (sf −40 °C) to +4.9% (fs 125 °C) from the hand figure, and iref at tt rises 1.70 times from −40 to 125 °C against 1.71 for the absolute temperature. Every figure meets its bound on the schematic. On the extracted netlist the cell alone settles 103 µs after the end of the 1 ms ramp at fs −40 °C, past the bound, and 10 to 13.5 µs after the 10 µs ramp at ff and fs 27 °C. The paragraph on MSsense below gives what we found.
 
 The same runs drew 30 mismatch samples, seeds 1 to 30, at tt −40 °C and tt 125 °C. A seed does not draw the same mismatch on the two netlists, as their instances come in another order.
 
@@ -243,43 +288,43 @@ The same runs drew 30 mismatch samples, seeds 1 to 30, at tt −40 °C and tt 12
      - Worst ΔVBE error (%)
      - Samples past 10%
      - Worst t_settle (µs)
-   * - P1, tt_m40
-     - 0.3712
-     - 0.0318
-     - 0.0858
-     - −16.95 (seed 17)
-     - 6 of 30
-     - 0.002
-   * - P1, tt_125
-     - 0.6569
-     - 0.0293
-     - 0.0445
-     - +12.18 (seed 15)
-     - 2 of 30
+   * - P3, tt_m40
+     - 0.3800
+     - 0.0187
+     - 0.0491
+     - −9.66 (seed 11)
+     - 0 of 30
      - 0.200
-   * - P2, tt_m40
-     - 0.3711
-     - 0.0371
-     - 0.0999
-     - −19.07 (seed 7)
-     - 6 of 30
-     - 0.550
-   * - P2, tt_125
-     - 0.6567
-     - 0.0343
-     - 0.0522
-     - +11.18 (seed 3)
-     - 2 of 30
-     - 2.590
+   * - P3, tt_125
+     - 0.6492
+     - 0.0168
+     - 0.0258
+     - +7.12 (seed 15)
+     - 0 of 30
+     - 3.330
+   * - P4, tt_m40
+     - 0.3821
+     - 0.0181
+     - 0.0473
+     - −10.81 (seed 29)
+     - 1 of 30
+     - 0.950
+   * - P4, tt_125
+     - 0.6500
+     - 0.0154
+     - 0.0237
+     - +7.18 (seed 14)
+     - 0 of 30
+     - 1.730
 
-Every sample starts, and its final current is within 0.1% of its operating point. Under mismatch ΔVBE misses the command's 10% bound on 8 of 60 samples on each netlist, and iref spreads by 8.6 to 10% at −40 °C. That spread goes straight into IL, since the trim cell's legs copy the mirror. MN1 and MN2 are single units side by side, and we expect their offset to be the largest part, as it adds directly to ΔVBE, but we have not split the spread by device.
+Every sample starts, and its final current is within 0.1% of its operating point. Under mismatch ΔVBE misses the command's 10% bound on one sample of the extracted netlist, and iref spreads by 4.7 to 4.9% at −40 °C. Runs P1 and P2, of the same pair with the earlier 0.5/4 µm mirror units, gave 8.6 to 10% and eight samples of 60 past the bound on each netlist, so the mirror's own mismatch was the larger part. The spread goes straight into IL, since the trim cell's legs copy the mirror.
 
-In ``tests/test_bias.py`` the cell with MSkick removed stays off after a 1 ms ramp at tt −40 °C, at under a tenth of the running current. Two earlier sizings with MSsense at 1/1 µm started 169 and 189 µs after the end of a 1 ms ramp at ff 27 °C in the same command, because the off cell's leakage already turned MSsense on. The long MSsense is the fix.
+In ``tests/test_bias.py`` the cell with MSkick removed stays off after a 1 ms ramp at tt −40 °C, at under a tenth of the running current. Two earlier sizings with MSsense at 1/1 µm started 169 and 189 µs after the end of a 1 ms ramp at ff 27 °C in the same command, because the off cell's leakage already turned MSsense on. With the mirror's 0.5/8 µm units the extracted cell alone sits at 12% of its current through a 1 ms ramp at fs −40 °C and settles 103 µs after its end, past the command's bound of 100 µs. The block starts there within 23 µs, as row startup needs. An MSsense of 0.42/16 µm settled the cell alone within 1 µs at every corner, but in the temperature study's deck the core then came out of its power-up at −40 and 27 °C with no inductive port in ngspice's models and a Q of 1.3 and 2.1 with R1's stated coefficient (run T4), as the latched state does. MSsense therefore stays at 0.42/8 µm.
 
 Temperature study
 -----------------
 
-``dawn-gyrator temperature specs/dai.toml --temps=-40,27,125`` joins the schematics of ``dai_bias`` and ``dai_core`` in a study deck. Ideal testbench mirrors copy the output leg into the core's three references, with the gain that gives the design's IL at 27 °C and the top IQ code at the Lmax setting. Each temperature takes its operating point from a power-up transient, so the bias starts itself. The second half repeats the run with R1 replaced by a plain resistor of the same value at 27 °C that carries its stated tc1 and tc2. R2 stays the kit's, since ngspice already applies its stated coefficient. Both halves are at tt. Run T2 gave these figures for the sized pair.
+``dawn-gyrator temperature specs/dai.toml --temps=-40,27,125`` joins the schematics of ``dai_bias`` and ``dai_core`` in a study deck. Ideal testbench mirrors copy the output leg into the core's three references, with the gain that gives the design's IL at 27 °C and the top IQ code at the Lmax setting. Each temperature takes its operating point from a power-up transient, so the bias starts itself. The second half repeats the run with R1 replaced by a plain resistor of the same value at 27 °C that carries its stated tc1 and tc2. R2 stays the kit's, since ngspice already applies its stated coefficient. Both halves are at tt. Run T3 gave these figures for the sized pair and the mirror of 0.5/8 µm units.
 
 .. list-table::
    :header-rows: 1
@@ -295,77 +340,98 @@ Temperature study
      - SRF, stated (MHz)
      - Q, stated
    * - −40
-     - 0.3771
-     - 460.7
-     - 46.01
-     - 28.06
-     - 0.3665
-     - 484.9
-     - 44.22
-     - 27.82
+     - 0.3824
+     - 446.3
+     - 46.17
+     - 25.54
+     - 0.3716
+     - 469.9
+     - 45.14
+     - 25.36
    * - 27
-     - 0.5000
-     - 354.9
-     - 51.85
-     - 23.98
-     - 0.5000
-     - 355.0
-     - 51.85
-     - 23.98
+     - 0.4995
+     - 356.2
+     - 51.82
+     - 25.29
+     - 0.4995
+     - 356.2
+     - 51.82
+     - 25.29
    * - 125
-     - 0.6616
-     - 316.3
-     - 54.66
-     - 20.86
-     - 0.6836
-     - 297.9
-     - 56.78
-     - 21.09
+     - 0.6508
+     - 325.3
+     - 54.29
+     - 20.77
+     - 0.6727
+     - 306.1
+     - 55.59
+     - 21.00
 
-With the stated coefficients the current at 125 °C is 1.033 times the simulated one and at −40 °C 0.972 times. The single res_xhigh_po of 15 µm gave 1.33 and 0.87 in the same study, and L fell to 173 µH at 125 °C, under the 200 µH of row ``l_target``. With the pair L at 125 °C is 298 µH with the stated coefficients and 316 µH in ngspice. The self-resonance at −40 °C moves from 46.0 to 44.2 MHz. These are figures of the schematics on the core's testbench, and the extracted block's self-resonance is about half of them.
+With the stated coefficients the current at 125 °C is 1.034 times the simulated one and at −40 °C 0.972 times. The single res_xhigh_po of 15 µm gave 1.33 and 0.87 in the same study, and L fell to 173 µH at 125 °C, under the 200 µH of row ``l_target``. With the pair L at 125 °C is 306 µH with the stated coefficients and 325 µH in ngspice. The self-resonance at −40 °C moves from 46.2 to 45.1 MHz. These are figures of the schematics on the core's testbench, and the extracted block's self-resonance is about half of them. Run T2, with the mirror's earlier 0.5/4 µm units, gave the same ratios, 1.033 and 0.972.
 
 The block with the pair
 -----------------------
 
-Run S7 is ``signoff run signoff/dai.toml --only spec`` on the block with the sized pair, every bench on its extracted netlist. Run G3 is a scratch script that ran the ``supply`` deck of the block on its schematic at the five 125 °C corners.
+Runs S7 and S10 are ``signoff run signoff/dai.toml --only spec`` on the block, every bench on its extracted netlist, S7 with the pair and the mirror's 0.5/4 µm units and S10 with the 0.5/8 µm units of the committed design. S10 had R2's segments at 17.27 µm. The sizing step now writes 17.26 µm, as the operating point's fuller nodeset moved the current of its second simulation by a little under 0.01%, and runs P3, P4 and T3 also had 17.27 µm. Run G4 is a scratch script that ran the ``supply`` deck of the block on its schematic at the five 125 °C corners with the committed design.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - Figure
-     - Guard
+     - Guard or row
      - Before R2 (S6)
-     - With R2 (S7)
+     - R2, 4 µm (S7)
+     - R2, 8 µm (S10)
    * - Total current at 125 °C, extracted (µA)
-     - at most 15
+     - guard 15, row 20
      - 20.06 to 21.66
      - 19.34 to 20.74
-   * - Total current at 125 °C, schematic, run G3 (µA)
-     - at most 15
+     - 19.19 to 19.77
+   * - Total current at 125 °C, schematic, run G4 (µA)
+     - guard 15, row 20
      -
-     - 19.34 to 20.74
+     -
+     - 19.19 to 19.77
    * - Self-resonance at −40 °C, extracted (MHz)
-     - at least 23.5
+     - guard 23.5
      - 22.68 to 25.47
      - 23.71 to 25.42
+     - 24.25 to 25.41
    * - Least L at the Lmax setting (µH)
-     -
+     - row 200
      - 288
      - 312
+     - 357
    * - Greatest fit error against the prediction (%)
-     -
+     - row 25
      - 22.36
      - 15.97
+     - 4.92
+   * - Least peak Q of 30 samples at tt −40 °C
+     - row 10
+     - 9.961
+     - 9.798
+     - 10.45
+   * - Samples with Re(Zin) at or below zero
+     - row, none
+     - 9 of 30
+     - 7 of 30
+     - 5 of 30
+   * - L sigma/mean of 30 samples
+     - stretch 0.05
+     - 0.176
+     - 0.251
+     - 0.172
 
-The self-resonance guard now holds at every −40 °C corner. The current guard is missed at all five 125 °C corners, and row ``total_current`` is missed at fs 125 °C only. With the stated coefficients the current at 125 °C would be about 1.035 times these figures, so fs 125 °C stays over 20 µA on silicon. We did not run the schematic's self-resonance at −40 °C. The trim note's ratio runs of IL, R9 and R11, are of the bias before R2 and have not been repeated.
+With the 8 µm units rows ``total_current`` and ``q_peak_mc`` are met, and the self-resonance guard holds at every −40 °C corner. The current guard of 15 µA is missed at all five 125 °C corners. With the stated coefficients the current at 125 °C would be about 1.035 times these figures, up to 20.46 µA at fs 125 °C on silicon. The block starts within 22.9 µs of the end of either ramp at every corner (S10). We did not run the schematic's self-resonance at −40 °C. The trim note's ratio runs of IL, R9 and R11, are of the bias before R2 and have not been repeated.
 
 Layout
 ------
 
 The cell is one column inside a p-tap guard ring on ``vss``, drawn with the kit's generators. From the top:
 
-- Four PMOS rows hold the eight units each of MP1, MP2 and MPout, interleaved by branch, six to a row with a dummy on ``vdd`` at each end. The first layout had one unit of each, side by side. The four leaker units follow, one to a row, each turned against the one above, so that each inner node joins two neighbouring rows on one side. All these rows share one n-well, tied to ``vdd`` through the mirror's source taps.
+- Eight PMOS rows hold the eight units each of MP1, MP2 and MPout, one unit of each branch to a row with a dummy on ``vdd`` at each end. A row holds whole triples of units with at most 24 µm of channel length, so the 0.5/4 µm units of the earlier mirror stood six to a row. The first layout had one unit of each, side by side. The four leaker units follow, one to a row, each turned against the one above, so that each inner node joins two neighbouring rows on one side. All these rows share one n-well, tied to ``vdd`` through the mirror's source taps.
 - The NMOS row holds MSsense, MN1, MN2 and MSkick, with its p-tap joined to the guard ring.
 - The nine PNPs form a 3 × 3 array at the kit's pitch of 6.44 µm, at which neighbouring collector rings abut. Q1 is in the centre, so the eight on ``e8`` share its centroid. A metal-2 ring through the eight outer emitters makes ``e8``, and ``e1`` rises from Q1 on metal 3. Metal 1 covers every base and collector ring and runs to the guard ring.
 - R2's five segments stand in columns beside the array at a pitch of 1.67 µm, joined head to head by metal-1 straps, the first from the bottom strap of the ``e8`` ring. A segment longer than the array's 15.02 µm between heads reaches down to 5 µm below it, and the guard ring follows. R1 stands in the next column, 1.5 µm further out, hung from the free head of the last segment, with ``rtop`` at its other head.
@@ -374,7 +440,7 @@ A bus of metal-3 spines on the right joins the rows, and the five ports are labe
 
 MN1 and MN2 are one unit each, side by side, so they are not in common centroid. Their offset adds directly to the voltage across the resistor.
 
-We ran ``signoff run signoff/dai.toml --only drc,lvs,pex`` on the sized pair of resistors, which gave these results for dai_bias.
+We ran ``signoff run signoff/dai.toml --only drc,lvs,pex`` on the sized pair of resistors and the mirror of 0.5/8 µm units, which gave these results for dai_bias.
 
 .. list-table::
    :header-rows: 1
@@ -389,11 +455,11 @@ We ran ``signoff run signoff/dai.toml --only drc,lvs,pex`` on the sized pair of 
    * - PEX
      - PASS
    * - Size
-     - 48.27 × 74.51 µm, 3596.6 µm²
+     - 53.33 × 94.06 µm, 5016.2 µm²
 
 We ran the same checks on a scratch copy with R2 in six segments of 14.71 µm, whose last segment's free head is the lower one, and it also passed DRC and LVS.
 
-The cell is four times the 900 µm² that the area budget of *Differential active inductor on SKY130: architecture* sets aside for the PTAT cell. The mirror's eight units per branch take four rows and the leaker four more, the resistor columns widen the cell beside the array, and the width of the bus is left empty beside the array. Packing it is part of the block's area work.
+The cell is 5.6 times the 900 µm² that the area budget of *Differential active inductor on SKY130: architecture* sets aside for the PTAT cell. The mirror's eight units per branch take eight rows and the leaker four more, the resistor columns widen the cell beside the array, and the width of the bus is left empty beside the array. With 0.5/4 µm units in four rows the cell was 3596.6 µm². Packing it is part of the block's area work.
 
 Not built
 ---------

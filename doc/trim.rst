@@ -23,7 +23,7 @@ The block has three cells.
 
 Each reference is one unit of the core device that it sets, in the same connection, and every current ratio in the cell comes from a count of equal units. ML and MP have eight units per side and MT sixteen, so a reference of one unit carries an eighth of IL, or of r·IL, within the current budget. The replica of a core half holds the MP reference's drain at V(inp), where the core's ML and MP drains sit.
 
-- **IL DAC.** Legs of the bias mirror's own unit, pfet_01v8_lvt 0.5/4 µm, on ``pbias``. The mirror has eight such units per branch, so each leg carries an eighth of a branch. Three are always on, ``lcode0`` adds one and ``lcode1`` two, so the ML reference current runs from IL/8 to 2·IL/8. The sizing step sets the bias resistors' lengths so that three legs give IL/8 at tt 27 °C.
+- **IL DAC.** Legs of the bias mirror's own unit, pfet_01v8_lvt 0.5/8 µm, on ``pbias``. The mirror has eight such units per branch, so each leg carries an eighth of a branch. Three are always on, ``lcode0`` adds one and ``lcode1`` two, so the ML reference current runs from IL/8 to 2·IL/8. The sizing step sets the bias resistors' lengths so that three legs give IL/8 at tt 27 °C.
 - **ML reference.** MLr, one ML unit, diode-connected on ``il_ref``.
 - **MP reference.** MQ, one ML unit on ``il_ref``, draws the MP reference current out of the node ``balance``. MPr, one MP unit with its gate on ``iqp_ref``, feeds ``balance``. MQ, MPr and the core's ML and MP then differ only in their drains, which the loop below holds at V(inp).
 - **Replica and loop.** M3r, an nfet_01v8_lvt of M3's length and an eighth of its width per side, stands from ``vdd`` on ``n2r`` and carries one ML unit's current through MLs, so ``n2r`` stands where the core holds ``n2a``. The follower M1r, nfet_01v8_lvt 0.42/12 µm, has its gate on ``n2r``, its source and body on ``balance`` and its drain on ``iqp_ref``. It carries the offset units' current, about M1's current density, so it holds ``balance`` near V(inp). Any current that MPr and MQ leave over moves ``iqp_ref``, which sets MPr and the core's MP, until they balance. M3r and M1r each stand in an isolated p-well on their sources, as M3 and M1 do.
@@ -576,9 +576,9 @@ Attempts
 Open
 ----
 
-- IL through the bias cell and the IL DAC misses the 2% bound at 46 of 60 corner and IL code pairs in R9, from the bias branch's rise with temperature (``unbuilt:dai:trim``, ``unbuilt:dai:ptat_bias``).
+- IL through the bias cell and the IL DAC misses the 2% bound at 46 of 60 corner and IL code pairs in R9, from the bias branch's rise with temperature (``unbuilt:dai:trim``, ``unbuilt:dai:ptat_bias``). R9 ran on the bias before R2 and the mirror's 8 µm units and has not been repeated.
 - The window's 30 samples at tt −40 °C through the trim (run B2 of the window study) were drawn with a scratch script on a window file that names tt −40 °C as the binding corner, and ``dawn-gyrator samples`` has no option for another corner.
 - The references of one unit spread the window edges 1.4 to 2.3 times as wide as the core's testbench did (run B1), and the window budget is missed by 0.0913 (``unbuilt:sizer:sizing``).
 - The zin and stab benches judge a setting by its port alone. A setting that powers up capacitive or off runs again and fails, but a core latched into a second state whose port stays inductive passes. ``tests/test_zin.py`` keeps such a port, from the core's testbench at tt 27 °C with MPr offset by −1 mV and r = 1.00, as a strict xfail.
-- The extracted block's current at 125 °C stays above the 15 µA that the second review's case 2 sets for the simulated current, since the bias is not compensated yet (``unbuilt:dai:ptat_bias``).
+- The extracted block's current at 125 °C stays above the 15 µA that the second review's case 2 sets for the simulated current. The bias is now compensated, and row total_current is met with 19.77 µA at most (note *The PTAT bias cell dai_bias*, section *The block with the pair*, run S10), but the guard is missed (``unbuilt:dai:ptat_bias``).
 - Row ``area``: the single-unit references put ML and MP in eight units per side, and the block grows, as the section Layout gives.

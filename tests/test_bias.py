@@ -1,4 +1,5 @@
 import contextlib
+import dataclasses
 import io
 import math
 import re
@@ -373,9 +374,18 @@ def test_extracted_samples(extracted):
 
 
 def test_extracted_cell_runs_at_ff_27(design, tmp_path):
-    # A plain op of this netlist at ff 27 C landed in the zero-current state, with rtop at megavolts
-    point = run_point(design, "ff", 27, tmp_path, core=EXTRACTED.read_text())
+    # A plain op of this earlier extraction at ff 27 C landed with almost no current and rtop at megavolts
+    point = run_point(design, "ff", 27, tmp_path, core=(CASES / "dai_bias_extracted_mirror4.spice").read_text())
     assert point.iref == pytest.approx(0.49e-6, rel=0.05)
+    assert point.delta_vbe == pytest.approx(point.hand_delta_vbe, rel=0.1)
+
+
+def test_cell_with_a_longer_sense_device_runs_at_tt_27(design, tmp_path):
+    # With MSsense at 0.42/16 um, an op of the schematic that set only pbias and nbias landed in the same state
+    longer = dataclasses.replace(design, devices=dict(design.devices, sense=dataclasses.replace(
+        design.devices["sense"], l=16.0)))
+    point = run_point(longer, "tt", 27, tmp_path)
+    assert point.iref == pytest.approx(0.5e-6, rel=0.05)
     assert point.delta_vbe == pytest.approx(point.hand_delta_vbe, rel=0.1)
 
 

@@ -89,6 +89,7 @@ def test_unknown_command_is_refused(capsys):
     ("check", []), ("size", []), ("predict", ["--corners", CORNERS]), ("build", []), ("window", []),
     ("budget", ["--corner", "tt_27"]), ("powerup", ["--corner", "tt_27"]), ("ratio", []), ("sensitivity", []),
     ("report", []), ("temperature", []), ("spread", ["--corner", "tt_27"]), ("tables", []), ("bias", []),
+    ("picture", []),
 ])
 def test_missing_spec_is_refused(command, options, capsys, tmp_path):
     if command != "check":
@@ -216,6 +217,19 @@ def test_build(capsys, tmp_path):
         assert f"layout     {tmp_path / path}\n" in out
         assert (tmp_path / path).stat().st_size > 0
     assert f"bench      {tmp_path / 'dai' / 'startup.sp'}\n" in out
+    assert re.search(r"(?m)^outline    dai_bias: [0-9.]+ x [0-9.]+ um, [0-9.]+ um2, \d+ kit device cells on [0-9.]+% of it$",
+                     out)
+
+    code, out, _ = run(capsys, "picture", SPEC, "--width", "100", "--out", str(tmp_path))
+    assert code == 0
+    for cell in ("dai_core", "dai_bias", "dai_trim", "dai"):
+        assert f"picture    {tmp_path / cell / (cell + '.png')}\n" in out
+
+
+def test_picture_needs_a_built_layout(capsys, tmp_path):
+    code, out, err = run(capsys, "picture", SPEC, "--out", str(tmp_path))
+    assert code == 2
+    assert f"dawn-gyrator: {tmp_path / 'dai_core' / 'dai_core.gds'}: no such layout\n" == err
 
 
 # WINDOW AND BUDGET
@@ -333,3 +347,12 @@ def test_spread(capsys, tmp_path):
     assert re.search(r"(?m)^L \d+\.\d{2} uH, gm1 of M1a \d+\.\d{3} uS at the nominal run$", out)
     assert len(row(out, "all")) == 3
     assert (tmp_path / "dai_core" / "spread" / "tt_27" / "spread.txt").read_text() == out
+
+
+@pytest.mark.parametrize("options", [[], ["--core", "a.spice", "--block", "b.spice"]], ids=["neither", "both"])
+def test_samples_take_one_of_core_and_block(capsys, tmp_path, options):
+    (tmp_path / "dai").mkdir()
+    (tmp_path / "dai" / "dai_core.design.toml").write_text((PROJECT_ROOT / "specs" / "dai_core.design.toml").read_text())
+    code, _, err = run(capsys, "samples", SPEC, *options, "--out", str(tmp_path))
+    assert code == 2
+    assert "give one of --core and --block" in err

@@ -7,7 +7,7 @@ import pytest
 
 from dawn_gyrator import PROJECT_ROOT, sizing
 from dawn_gyrator.cli import main
-from dawn_gyrator.design import load_design
+from dawn_gyrator.design import Trim, load_design
 from dawn_gyrator.opmodel import operating_point
 from dawn_gyrator.resistors import Line
 from dawn_gyrator.sizing import Edge, SizingError, Sizing, Spread, edges_from_states, top_code
@@ -518,3 +518,49 @@ def test_size_bias_gives_up(monkeypatch, tmp_path):
 
     with pytest.raises(SizingError, match="did not bring the branch current within 0.2% .* in 4 simulations"):
         sizing.size_bias(design, load_spec(SPEC).corners[0], tmp_path, progress=open("/dev/null", "w"))
+
+
+# TRIM DIODE
+
+@pytest.mark.parametrize("step, top, expected", [
+    (0.01, 0.98, (100, 2)),
+    (0.01, 1.0, (100, 0)),
+    (0.015, 0.98, "not whole units of the trim diode"),
+    (0.01, 0.985, "not whole units of the trim diode"),
+    (0.01, 1.01, "lies above 1"),
+])
+def test_trim_diode_units(step, top, expected):
+    design = dataclasses.replace(load_design(DESIGN), trim=Trim(top, step))
+    if isinstance(expected, tuple):
+        assert sizing.trim_diode_units(design) == expected
+        return
+    with pytest.raises(SizingError, match=re.escape(expected)):
+        sizing.trim_diode_units(design)
+
+
+@pytest.mark.parametrize("ratio, refused", [(0.49, True), (0.51, False), (2.01, True), (1.99, False)])
+def test_size_bias_refuses_a_far_operating_point(monkeypatch, tmp_path, ratio, refused):
+    # An op that lands off the running cell gives a current far from the target, which must not scale R
+    design = load_design(DESIGN)
+    target = sizing.branch_target(design)
+    currents = iter([ratio * target, target])
+    monkeypatch.setattr(sizing, "resistor_lines", lambda *args, **kwargs: bias_lines())
+    monkeypatch.setattr(sizing, "run_point", lambda *args, **kwargs: FakePoint(next(currents)))
+    progress = open("/dev/null", "w")
+
+    if refused:
+        with pytest.raises(SizingError, match="too far to scale the resistors by"):
+            sizing.size_bias(design, load_spec(SPEC).corners[0], tmp_path, progress=progress)
+    else:
+        assert sizing.size_bias(design, load_spec(SPEC).corners[0], tmp_path, progress=progress)[1] == target
+
+
+def test_bias_resistors_where_the_segment_count_swaps():
+    # By hand with these lines: at 124.9 kohm R2 is 100.13 um in five segments, which needs six, and 99.33 um in
+    # six, which needs five; the larger count is taken
+    lines = bias_lines()
+    xhigh, segments, segment = sizing.bias_resistors(lines, 124.9e3)
+
+    assert segments == 6
+    assert segment == pytest.approx(16.55)
+    assert lines["xhigh"].ohms(xhigh) + 6 * lines["high"].ohms(segment) == pytest.approx(124.9e3, rel=1e-3)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from dawn_gyrator import PROJECT_ROOT
+from dawn_gyrator.bench import SimulationError, read_sweeps
 from dawn_gyrator.bias import load_bias
 from dawn_gyrator.block import Codes, TrimWindow, run_codes
 from dawn_gyrator.design import DesignError, load_design
@@ -332,3 +333,8 @@ def test_startup_state_is_judged_at_the_running_current(tmp_path, capsys, final,
     assert code == (1 if fails else 0)
     if not fails:
         assert f"i_final_ratio = {final / 10e-6:.6g}" in out
+
+
+def test_sweeps_need_every_file(tmp_path):
+    with pytest.raises(SimulationError, match="ngspice wrote no lcode0_point000.dat"):
+        read_sweeps(tmp_path, ["lcode0_point000"])

@@ -6,8 +6,8 @@ import pytest
 
 from dawn_gyrator import PROJECT_ROOT
 from dawn_gyrator.design import Device, load_design
-from dawn_gyrator.window import (GROUPS, Grid, Share, Window, WindowError, budget, budget_table, combined, edges,
-                                 group_sigmas, mean_shifts, offset_jobs, spread, vt_sigma_mv)
+from dawn_gyrator.window import (GROUPS, Grid, Job, Share, Window, WindowError, budget, budget_table, combined,
+                                 edges, group_sigmas, mean_shifts, offset_jobs, search, spread, vt_sigma_mv)
 from dawn_gyrator.zin import PeakQ, State, Sweep, judge, model_zin, self_resonance
 
 DESIGN = PROJECT_ROOT / "specs" / "dai_core.design.toml"
@@ -304,3 +304,11 @@ def test_spread_row_per_lcode():
 
     assert spread_row(windows, lcode=0).split()[:4] == ["0", "1", "0.9000..0.9000", "1.1000..1.1000"]
     assert spread_row(windows, lcode=1).split()[:4] == ["1", "2", "0.9500..0.9700", "1.0000..1.2000"]
+
+
+@pytest.mark.parametrize("core, offsets", [("* a core netlist\n", {}), (None, {"M1a": 1e-3})], ids=["core", "offsets"])
+def test_search_through_the_trim_refuses_a_core_or_offsets(tmp_path, core, offsets):
+    jobs = [Job("nominal", "tt", 27, offsets=offsets)]
+    with pytest.raises(WindowError, match="takes neither a core netlist nor VT offsets"):
+        search(load_design(DESIGN), jobs, Grid(0.9, 1.0, 0.01), tmp_path, core=core, block=object())
+    assert not any(tmp_path.iterdir())

@@ -1,6 +1,6 @@
 # dawn-gyrator
 
-dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The block `dai` joins the gyrator core `dai_core`, the PTAT bias `dai_bias` and the trim cell `dai_trim`, each laid out and through DRC, LVS and extraction, and the block is laid out whole. It is not signed off: its area, its current at 125 °C, its window under mismatch and the other rows in `signoff/pending` are open. Every sign-off bench runs on the extracted block with its codes on the pins.
+dawn-gyrator sizes a source-input gyrator-C differential active inductor (DAI) on sky130A and proves each sizing by laying the block out and signing it off. Our chips need tunable inductive loads of a few hundred microhenries at microamp currents, where a spiral is impossible. The block `dai` joins the gyrator core `dai_core`, the PTAT bias `dai_bias` and the trim cell `dai_trim`, each laid out and through DRC, LVS and extraction, and the block is laid out whole. It is not signed off: its area, its stability at the top code under mismatch and the other rows in `signoff/pending` are open. Every sign-off bench runs on the extracted block with its codes on the pins.
 
 ## Set-up
 
@@ -38,7 +38,7 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 
 `dai_bias` is the PTAT reference, from one pnp_05v5 against eight across a res_xhigh_po resistor in series with a res_high_po, about 0.5 µA per branch at 27 °C, with a start-up branch. The res_high_po's positive coefficient offsets the res_xhigh_po's stated negative one, which ngspice leaves out, so that on silicon the current at 125 °C is within 3.5% of the simulated one. `dawn-gyrator build` writes its schematic from `specs/dai_bias.design.toml`, which the spec file names in its field `bias`. `dawn-gyrator bias SPEC` runs it at the corners, its current and ΔVBE against k·T·ln 8/q and its start-up from 10 µs and 1 ms supply ramps, each against its bound. With `--netlist PATH` it runs an extracted netlist of the cell instead of the schematic, and with `--samples N` it adds N mismatch samples at tt −40 °C and tt 125 °C with the current's spread. The note *The PTAT bias cell dai_bias* gives the circuit and the results.
 
-The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `signoff/dai.toml` lists it as a cell of its own with the ports `pbias nbias iref vdd vss`. We ran `signoff run signoff/dai.toml --only drc,lvs,pex`, and dai_bias passes DRC, LVS and extraction. The note's section *Layout* gives its size. Its extracted netlist meets the command's bounds at every corner, and under mismatch ΔVBE misses its 10% bound on 8 of 60 samples (note *The PTAT bias cell dai_bias*, section *Results*).
+The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `signoff/dai.toml` lists it as a cell of its own with the ports `pbias nbias iref vdd vss`. We ran `signoff run signoff/dai.toml --only drc,lvs,pex`, and dai_bias passes DRC, LVS and extraction. The note's section *Layout* gives its size. Its extracted netlist meets the command's bounds at every corner but one, where the cell alone settles 103 µs after a 1 ms ramp at fs −40 °C, and under mismatch ΔVBE misses its 10% bound on 1 of 60 samples (note *The PTAT bias cell dai_bias*, section *Results*).
 
 ## The trim cell dai_trim and the block dai
 
@@ -72,7 +72,7 @@ The generator refuses with a LayoutError, naming the design file's field, a desi
 
 `dai_bias` is one column inside its own p-tap guard ring on `vss`, with a bus of metal-3 spines on its right that carries the five port labels.
 
-- At the top, the eight units each of MP1, MP2 and MPout stand interleaved in four rows of six with a dummy at each end, and the four leaker units follow one to a row. All the PMOS rows share one n-well on `vdd`.
+- At the top, the eight units each of MP1, MP2 and MPout, pfet_01v8_lvt 0.5/8 µm, stand interleaved in eight rows of three with a dummy at each end, and the four leaker units follow one to a row. All the PMOS rows share one n-well on `vdd`.
 - Below them, the NMOS row holds MSsense, MN1, MN2 and MSkick.
 - At the bottom, the nine PNPs form a 3 × 3 array at the kit's own pitch with Q1 in the centre. The segments of R2 stand in columns beside them, reaching up to 5 µm below the array when they are longer than the array is tall, and R1 stands in the next column. A metal-2 ring through the eight outer emitters makes `e8`, and `e1` leaves Q1 on metal 3.
 
@@ -96,6 +96,17 @@ The committed design file has F = 2, that is M1 and M2 units of two fingers and 
 | 3 | 2.8 µm | 3993.8 µm² | 7556.6 µm² | 2192.9 µm² | 15969 µm² |
 | 3 | 2.0 µm | 3989.2 µm² | 7556.6 µm² | 2192.9 µm² | 15969 µm² |
 
+`dawn-gyrator build` prints each cell's outline after its layout: the bounding box, its area, and the share of it that the kit's device cells cover, their outlines joined so that an overlap counts once. `dawn-gyrator picture SPEC` draws each built layout with KLayout in the kit's layer colours, every level of the hierarchy shown, into a PNG beside its GDS. The build of the committed design printed these outlines.
+
+| cell | outline | area | kit device cells | share of the outline |
+|---|---|---|---|---|
+| `dai_core` | 85.27 × 127.88 µm | 10903.9 µm² | 68 | 22.9% |
+| `dai_bias` | 53.33 × 94.06 µm | 5016.2 µm² | 63 | 25.3% |
+| `dai_trim` | 118.03 × 73.07 µm | 8624.5 µm² | 58 | 19.1% |
+| `dai` | 138.85 × 206.40 µm | 28657.9 µm² | 189 | 18.9% |
+
+`doc/dai.png` is the block as `dawn-gyrator picture specs/dai.toml --width 600` drew it from that build. It shows the empty left column of `dai_core` under the core devices, the space beside `dai_bias` and the short rows of `dai_trim`.
+
 `python3 -m dawn_gyrator.wiring build/extracted/dai_core.spice` reads the extracted netlist that `signoff extract signoff/dai.toml dai_core` writes and prints the six wiring capacitances that the sizing model adds, each the mean of the two halves. Every net other than `inp`, `inn`, `n2a` and `n2b` counts as AC ground, `tail` included, since it is a virtual ground for the differential port. A missing netlist, a garbled capacitor line, or a node 1 or node 2 with no capacitor fails the command.
 
 `python3 layout/guard_ring.py build/dai_core/dai_core.gds` checks that the guard ring is closed around every device, contacted and on `vss`, and that the deep n-well has its closed n-tap ring. With `--cell dai_bias` on `build/dai_bias/dai_bias.gds` it passes for the bias cell too, and with `--cell dai_trim` for the trim cell. Magic extracts the isolated p-wells with an area term only, so `layout/well_junction.py` measures each well and gives its capacitance from the kit's pw2dn junction model. `doc/well_junction.rst` compares the two and the effect on the self-resonance.
@@ -109,28 +120,28 @@ Every sign-off bench runs on the extracted block `dai`, with its own bias, refer
 - `tran` runs lcode 0 at qcode 15. After the same power-up and `.ac` sweep it drives a 10 nA, 1 MHz sine current into `inp` and out of `inn` for 30 cycles. Its post script, `python3 -m dawn_gyrator.tran`, drops the first 10 cycles and fits a sine, a cosine and a constant at 1 MHz to the port voltage and to the drive current by linear least squares. It reports L = Im(Zin)/ω from the transient as `l_tran_uh`, from the `.ac` Zin at 1 MHz as `l_ac_uh`, and the magnitude of their difference in percent of `l_ac_uh` as `l_tran_error_pct`.
 - `supply` and `startup` are described with the block above.
 
-The table gives the least and greatest figure over the fifteen corners on the extracted block, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml --only spec` with every bench on the block and R2 in the bias (run S7 of the bias note).
+The table gives the least and greatest figure over the fifteen corners on the extracted block, and over 30 samples at tt −40 °C for the mismatch rows, from `signoff run signoff/dai.toml --only spec` with every bench on the block, R2 in the bias and the mirror's 0.5/8 µm units (run S10 of the bias note).
 
 | figure | row | least | greatest |
 |---|---|---|---|
-| `l_max_uh` | l_target, at least 200 µH | 312 (fs_125) | 556 (ss_m40) |
-| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.10 (sf_27) | 15.97 (fs_125) |
-| `srf_mhz` | srf_lmax, at least 20 MHz | 23.71 (ss_m40) | 31.53 (fs_125) |
-| `q_peak` | q_peak, at least 10 | 12.11 (sf_125) | 14.35 (fs_m40) |
-| `l_ratio` | l_ratio, at least 3 | 3.260 (fs_125) | 3.458 (ss_125) |
-| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.32 (ff_125) | 98.9 (ff_m40), and none at ss_m40 |
-| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 56.4 (tt_27) | 93.5 (ss_m40) |
-| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0057 (ss_27) | 0.078 (ff_125) |
-| `i_total_ua` | total_current, at most 20 µA | 10.71 (ss_m40) | 20.74 (fs_125) |
-| `t_settle_us` | startup, at most 100 µs | 0 | 19.0 (sf_m40) |
+| `l_max_uh` | l_target, at least 200 µH | 357 (fs_125) | 535 (fs_m40) |
+| `l_fit_error_pct` | l_fit_error, at most 25 % | 0.018 (tt_125) | 4.92 (sf_m40) |
+| `srf_mhz` | srf_lmax, at least 20 MHz | 24.25 (ss_m40) | 29.59 (fs_125) |
+| `q_peak` | q_peak, at least 10 | 12.09 (sf_125) | 14.34 (fs_m40) |
+| `l_ratio` | l_ratio, at least 3 | 3.290 (fs_m40) | 3.493 (tt_125) |
+| `l_iq_shift_pct` | stretch row l_iq_shift, at most 10 % | 0.35 (tt_125) | 86.2 (ss_m40) |
+| `re_zin_min_ohm` | re_zin_min, above 0.001 Ω | 55.8 (tt_27) | 79.9 (fs_m40) |
+| `l_tran_error_pct` | l_tran_error, at most 10 % | 0.0031 (tt_m40) | 0.057 (fs_125) |
+| `i_total_ua` | total_current, at most 20 µA | 11.02 (sf_m40) | 19.77 (fs_125) |
+| `t_settle_us` | startup, at most 100 µs | 0 | 22.9 (sf_m40) |
 | `i_final_ratio` | startup_current, 0.98 to 1.02 | 1.0000 | 1.0000 |
-| `q_peak`, 30 samples | q_peak_mc, at least 10 | 9.798 (sample 1) | 17.12 |
-| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | −142.6 (sample 13) | 290 |
-| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.251 | |
+| `q_peak`, 30 samples | q_peak_mc, at least 10 | 10.45 (sample 19) | 15.91 |
+| `re_zin_min_ohm`, 30 samples | re_zin_min_mc, above 0.001 Ω | −1.158e7 (sample 20) | 234 |
+| L sigma/mean, 30 samples | stretch row l_sigma, at most 0.05 | 0.172 | |
 | `dai_core.area_um2` | | 10904 | |
-| `dai.area_um2` | area, at most 10000 µm² | 27614 | |
+| `dai.area_um2` | area, at most 10000 µm² | 28658 | |
 
-Rows total_current, q_peak_mc, re_zin_min_mc and area and the stretch rows l_sigma and l_iq_shift are missed and listed in `signoff/pending`. The block draws more than 20 µA at fs 125 °C, as the bias cell's ΔVBE lies up to 9.2% over k·T·ln 8/q there and the references add five eighths of IL. Seven of the 30 samples are unstable at the top code and one stays under Q = 10, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. At ss and ff −40 °C qcode 15 passes the zin judge at one IL setting with a port like that of the latched second state, which the search does not take but which spoils l_iq_shift. Before R2 was added (run S6 of the trim note) the block drew up to 21.66 µA, its least self-resonance was 22.68 MHz, the fit error reached 22.36%, l_iq_shift was met at every corner, and L sigma/mean was 0.176. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
+Rows re_zin_min_mc and area and the stretch rows l_sigma and l_iq_shift are missed and listed in `signoff/pending`. Five of the 30 samples are unstable at the top code, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. At ss −40 °C and lcode 3 one setting, qcode 12, gave an L of 22 µH against about 155 µH at its neighbours, which the zin judge passes and which spoils l_iq_shift. The block grew by 1044 µm² when the bias mirror's units went from 4 to 8 µm. Before R2 was added (run S6 of the trim note) the block drew up to 21.66 µA, its least self-resonance was 22.68 MHz, the fit error reached 22.36%, one sample stayed under Q = 10 and L sigma/mean was 0.176. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
 
 | command | does |
 |---|---|
@@ -143,6 +154,7 @@ Rows total_current, q_peak_mc, re_zin_min_mc and area and the stretch rows l_sig
 | `dawn-gyrator ratio SPEC` | I_MP/I_ML and IL from the device currents at every corner, IL code and qcode, against the code's ratio and the sized IL, on the core's testbench or through the trim cell with `--block` |
 | `dawn-gyrator sensitivity SPEC` | L against gm1 over a central ±5% IL step at the Lmax setting, against the lossy model's −2 |
 | `dawn-gyrator report SPEC` | a Markdown datasheet with plots of Zin, L, Q and Re(Zin) at the corners, on the schematic or on a netlist given by `--core` |
+| `dawn-gyrator picture SPEC` | a PNG of each built layout, drawn with KLayout |
 | `dawn-gyrator bias SPEC` | the PTAT cell's current and start-up at the corners, on the schematic or with `--netlist` on an extracted netlist, and with `--samples` under mismatch |
 | `dawn-gyrator temperature SPEC` | L over temperature with the PTAT cell feeding the core through testbench mirrors, with the kit's resistors and with R1 at its stated coefficient |
 | `dawn-gyrator predict SPEC --corners FILE` | the model's prediction of the sized design at the `[[corner]]` tables of another file, such as `signoff/crossings.toml` |
@@ -161,7 +173,7 @@ The faults `mim_open_lvs`, `mim_open_l` and `mim_open_fit` apply `tests/faults/m
 
 The benches on the block step the code pins inside one ngspice run. Each pin is a VCVS on the supply whose gain the control block alters between settings. An `alterparam` would need a `reset`, which parses the extracted netlist again, and that took about 40% of the `zin` deck's time. We ran signoff's extracted `zin` deck of tt −40 °C from the run at 5591d01 in a scratch folder both ways, each beside two to four other ngspice runs on the machine. It took 96 s of wall time with `alterparam` and `reset` and 59 s with the altered VCVS, and all 33 files of Zin were equal to the last digit.
 
-The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 3689 s on this 8-core machine at 5591d01, with the tests, the build and the sign-off one after another. Of that the tests took 1339 s, the spec rows 586 s and the five faults 1260 s. The block's extracted netlist then held 16 ML, 16 MP and 117 step units where it held 4, 4 and 44 before the trim issue, and every bench and fault simulates it. The run had been 1976 s when every bench moved onto the block (422d323), 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone.
+The whole `.ci/run` on a fresh clone with an empty HOME printed 3208 s at ccfada2, the first commit with the tests beside the sign-off, while we ran other simulations on the same machine. The tests took 2303 s of it, the spec rows 1179 s and the five faults 1258 s, and the faults `mim_open_l` and `mim_open_fit` set the length, at about 150 s a corner. With the MiM's top plates open the `zin` deck warns of a singular matrix at the floating plate in every setting, and a corner took about twice as long as the intact block's did in the spec rows of the same run. At 5591d01, with the tests before the build, the run printed 3689 s, of which the tests took 1339 s, the spec rows 586 s and the faults 1260 s. The block's extracted netlist then held 16 ML, 16 MP and 117 step units where it held 4, 4 and 44 before the trim issue, and every bench and fault simulates it. The run had been 1976 s when every bench moved onto the block (422d323), 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone.
 
 ## Repository
 
@@ -173,5 +185,5 @@ The whole `.ci/run` on a fresh clone with an empty HOME printed a run time of 36
 | `signoff/` | `dai.toml`, the locked `dai.limits.toml`, `pending`, and `crossings.toml` for the crossing runs outside CI |
 | `layout/` | the guard-ring check and the isolated-well junction measurement, KLayout Python |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for fault patches |
-| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note, the trim cell and block note, the small-signal model note, the sizing note, the L-range and crossings note and the generated datasheet |
+| `doc/` | the design review table, the isolated-well junction note, the Q-window study, the bias cell note, the trim cell and block note, the small-signal model note, the sizing note, the L-range and crossings note, the generated datasheet and the generated picture of the block |
 | `build/` | everything generated, ignored by git |
