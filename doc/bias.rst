@@ -10,7 +10,7 @@ Two branches share a PMOS mirror. In the first, the diode-connected NMOS MN1 sit
 
 The resistor is R1, a res_xhigh_po_0p35 of 2.42 µm, in series with R2, five res_high_po_0p35 segments of 17.26 µm. The section *Compensation of the resistor's coefficient* gives the reason for the pair.
 
-The mirror's units are pfet_01v8_lvt 0.5/8 µm. MP1's drain sits at ``nbias`` and MP2's at ``pbias``, and the two differ by 0.26 to 0.49 V with the sign swapping from −40 to 125 °C. With units of 0.5/4 µm the mirror's output conductance then split the branches by −2.9% to +4.4% of their current, MN2 carried what MN1 did not, and the pair's VGS difference put ``rtop`` 2.9 mV under Q1's emitter at ss −40 °C and 4.1 mV over it at fs 125 °C. Q1 and Q8 themselves gave k·T·ln 8/q within 3.4%. A scratch run of the schematic's operating point at six corners (run V1) gave ΔVBE against the hand figure as follows.
+The mirror's units are pfet_01v8_lvt 0.5/8 µm. MP1's drain sits at ``nbias`` and MP2's at ``pbias``, and the two differ by 0.26 to 0.49 V with the sign swapping from −40 to 125 °C. With units of 0.5/4 µm the mirror's output conductance then split the branches by −2.9% to +4.4% of their current, MN2 carried what MN1 did not, and the pair's VGS difference put ``rtop`` 2.9 mV under Q1's emitter at ss −40 °C and 4.1 mV over it at fs 125 °C. Q1 and Q8 themselves gave k·T·ln 8/q within 3.4%. A scratch run of the schematic's operating point at six corners (run V1) gave ΔVBE against the hand figure as follows, at the five of them outside 27 °C.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ A longer MN changes nothing, so the error is the mirror's. Units longer than 8 �
 
 The zero-current state is also a solution, so the cell has a start-up branch. A leaker of four long PMOS in series lifts the node ``kick`` while the cell is off, and the NMOS MSkick on ``kick`` then pulls ``pbias`` down, which starts both branches. Once MN1's gate voltage rises, the long NMOS MSsense takes the leaker's current and ``kick`` falls, which turns MSkick off. MSsense is long, 0.42/8 µm, so that the small gate voltage of the cell that is still off, set by leakage through MN1 and Q1, does not turn it on before the cell has started.
 
-The mirror and the NMOS pair are low-threshold devices near weak inversion, because the second branch stacks a PMOS, MN2 and R1 over a pnp's emitter-base voltage under 1.8 V at −40 °C.
+The mirror and the NMOS pair are low-threshold devices near weak inversion, because the second branch stacks a PMOS, MN2 and the resistor over a pnp's emitter-base voltage under 1.8 V at −40 °C.
 
 Ports
 -----
@@ -424,7 +424,7 @@ Runs S7 and S10 are ``signoff run signoff/dai.toml --only spec`` on the block, e
      - 0.251
      - 0.172
 
-With the 8 µm units rows ``total_current`` and ``q_peak_mc`` are met, and the self-resonance guard holds at every −40 °C corner. The current guard of 15 µA is missed at all five 125 °C corners. With the stated coefficients the current at 125 °C would be about 1.035 times these figures, up to 20.46 µA at fs 125 °C on silicon. The block starts within 22.9 µs of the end of either ramp at every corner (S10). We did not run the schematic's self-resonance at −40 °C. The trim note's ratio runs of IL, R9 and R11, are of the bias before R2 and have not been repeated.
+With the 8 µm units row ``total_current`` is met, and the self-resonance guard holds at every −40 °C corner. Row ``q_peak_mc`` was met in S10 but not in CI's run at 0f69316, the committed design with R2's segments 0.01 µm shorter, where sample 7 gave a peak Q of 9.976 and 8 of 30 samples had Re(Zin) at or below zero. The two extracted netlists differ in R2's segments, so we do not take a seed to draw the same mismatch in both, and the row stands within one sample of its bound. The stretch row l_iq_shift missed at ss −40 °C in S10 and at tt 27 °C in CI's run, each time from one setting. The current guard of 15 µA is missed at all five 125 °C corners. With the stated coefficients the current at 125 °C would be about 1.035 times these figures, up to 20.46 µA at fs 125 °C on silicon. The block starts within 22.9 µs of the end of either ramp at every corner (S10). We did not run the schematic's self-resonance at −40 °C. The trim note's ratio runs of IL, R9 and R11, are of the bias before R2 and have not been repeated.
 
 Layout
 ------

@@ -141,7 +141,7 @@ The table gives the least and greatest figure over the fifteen corners on the ex
 | `dai_core.area_um2` | | 10904 | |
 | `dai.area_um2` | area, at most 10000 µm² | 28658 | |
 
-Rows re_zin_min_mc and area and the stretch rows l_sigma and l_iq_shift are missed and listed in `signoff/pending`. Five of the 30 samples are unstable at the top code, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. At ss −40 °C and lcode 3 one setting, qcode 12, gave an L of 22 µH against about 155 µH at its neighbours, which the zin judge passes and which spoils l_iq_shift. The block grew by 1044 µm² when the bias mirror's units went from 4 to 8 µm. Before R2 was added (run S6 of the trim note) the block drew up to 21.66 µA, its least self-resonance was 22.68 MHz, the fit error reached 22.36%, one sample stayed under Q = 10 and L sigma/mean was 0.176. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
+Rows re_zin_min_mc and area and the stretch rows l_sigma and l_iq_shift are missed and listed in `signoff/pending`. Row q_peak_mc, met in S10, missed on one sample with Q = 9.976 in CI's run at 0f69316, whose R2 segments are 0.01 µm shorter, so it is listed too. Five of the 30 samples are unstable at the top code, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. At ss −40 °C and lcode 3 one setting, qcode 12, gave an L of 22 µH against about 155 µH at its neighbours, which the zin judge passes and which spoils l_iq_shift. The block grew by 1044 µm² when the bias mirror's units went from 4 to 8 µm. Before R2 was added (run S6 of the trim note) the block drew up to 21.66 µA, its least self-resonance was 22.68 MHz, the fit error reached 22.36%, one sample stayed under Q = 10 and L sigma/mean was 0.176. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
 
 | command | does |
 |---|---|
