@@ -173,7 +173,7 @@ The faults `mim_open_lvs`, `mim_open_l` and `mim_open_fit` apply `tests/faults/m
 
 The benches on the block step the code pins inside one ngspice run. Each pin is a VCVS on the supply whose gain the control block alters between settings. An `alterparam` would need a `reset`, which parses the extracted netlist again, and that took about 40% of the `zin` deck's time. We ran signoff's extracted `zin` deck of tt −40 °C from the run at 5591d01 in a scratch folder both ways, each beside two to four other ngspice runs on the machine. It took 96 s of wall time with `alterparam` and `reset` and 59 s with the altered VCVS, and all 33 files of Zin were equal to the last digit.
 
-The whole `.ci/run` on a fresh clone with an empty HOME printed 3208 s at ccfada2, the first commit with the tests beside the sign-off, while we ran other simulations on the same machine. The tests took 2303 s of it, the spec rows 1179 s and the five faults 1258 s, and the faults `mim_open_l` and `mim_open_fit` set the length, at about 150 s a corner. With the MiM's top plates open the `zin` deck warns of a singular matrix at the floating plate in every setting, and a corner took about twice as long as the intact block's did in the spec rows of the same run. At 5591d01, with the tests before the build, the run printed 3689 s, of which the tests took 1339 s, the spec rows 586 s and the faults 1260 s. The block's extracted netlist then held 16 ML, 16 MP and 117 step units where it held 4, 4 and 44 before the trim issue, and every bench and fault simulates it. The run had been 1976 s when every bench moved onto the block (422d323), 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone.
+The whole `.ci/run` on a fresh clone with an empty HOME printed 2545 s at 04bc686 on this 8-core machine with nothing else running, under the 45-minute budget. The tests took 1699 s beside the build and sign-off, the spec rows 695 s and the five faults 1260 s. It printed 3208 s at ccfada2, the first commit with the tests beside the sign-off, while we ran other simulations on the same machine. The tests took 2303 s of it, the spec rows 1179 s and the five faults 1258 s, and the faults `mim_open_l` and `mim_open_fit` set the length, at about 150 s a corner. With the MiM's top plates open the `zin` deck warns of a singular matrix at the floating plate in every setting, and a corner took about twice as long as the intact block's did in the spec rows of the same run. At 5591d01, with the tests before the build, the run printed 3689 s, of which the tests took 1339 s, the spec rows 586 s and the faults 1260 s. The block's extracted netlist then held 16 ML, 16 MP and 117 step units where it held 4, 4 and 44 before the trim issue, and every bench and fault simulates it. The run had been 1976 s when every bench moved onto the block (422d323), 1909 s when the core was resized, 1003 s when the sizing step was added, 662 s with the block and its hand-set core, and 316 s with `dai_core` alone.
 
 ## Repository
 
