@@ -424,7 +424,7 @@ Runs S7 and S10 are ``signoff run signoff/dai.toml --only spec`` on the block, e
      - 0.251
      - 0.172
 
-With the 8 µm units row ``total_current`` is met, and the self-resonance guard holds at every −40 °C corner. Row ``q_peak_mc`` was met in S10 but not in CI's run at 0f69316, the committed design with R2's segments 0.01 µm shorter, where sample 7 gave a peak Q of 9.976 and 8 of 30 samples had Re(Zin) at or below zero. The two extracted netlists differ in R2's segments, so we do not take a seed to draw the same mismatch in both, and the row stands within one sample of its bound. The stretch row l_iq_shift missed at ss −40 °C in S10 and at tt 27 °C in CI's run, each time from one setting. The current guard of 15 µA is missed at all five 125 °C corners. With the stated coefficients the current at 125 °C would be about 1.035 times these figures, up to 20.46 µA at fs 125 °C on silicon. The block starts within 22.9 µs of the end of either ramp at every corner (S10). We did not run the schematic's self-resonance at −40 °C. The trim note's ratio runs of IL, R9 and R11, are of the bias before R2 and have not been repeated.
+With the 8 µm units row ``total_current`` is met in ngspice, which holds R1 flat, and the self-resonance guard holds at every −40 °C corner. Row ``q_peak_mc`` was met in S10 but not in CI's run at 0f69316, the committed design with R2's segments 0.01 µm shorter, where sample 7 gave a peak Q of 9.976 and 8 of 30 samples had Re(Zin) at or below zero. The two extracted netlists differ in R2's segments, so we do not take a seed to draw the same mismatch in both, and the row stands within one sample of its bound. The stretch row l_iq_shift missed at ss −40 °C in S10 and at tt 27 °C in CI's run, each time from one setting. The current guard of 15 µA is missed at all five 125 °C corners. With R1's stated coefficient the current at 125 °C is about 1.035 times these figures, up to 20.46 µA at fs 125 °C, so row ``total_current`` is missed there. The block starts within 22.9 µs of the end of either ramp at every corner (S10). We did not run the schematic's self-resonance at −40 °C. The trim note's ratio runs of IL, R9 and R11, are of the bias before R2 and have not been repeated.
 
 Layout
 ------

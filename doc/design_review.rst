@@ -116,8 +116,8 @@ The second round came after the first block was built and measured. Findings 9, 
    * - 13. Lowering ILmin cannot absorb the resistor's temperature coefficient
      - 18.8 µA at 125 °C in simulation is about 24.9 µA on silicon.
      - high
-     - Not built in this change. The sizing keeps the cold-corner self-resonance guard of 23.5 MHz in its budgets, and the spec file's L target stays at 400 µH.
-     - Open under ``unbuilt:dai:ptat_bias``.
+     - R2 of res_high_po offsets R1's stated coefficient.
+     - Row ``total_current`` misses at 125 °C with that coefficient (``unbuilt:dai:ptat_bias``).
    * - 14. The start-up rows cannot see a latched core
      - A power-up with one side of M1 off reads ``i_final_ratio`` = 1.00.
      - medium

@@ -32,6 +32,8 @@ The port is the differential pair of source nodes `inp` and `inn`. Each half sta
 | 6 | `vdd` | 1.8 V supply, and the deep n-well |
 | 7 | `vss` | ground, substrate and guard ring |
 
+The port's conditions of use are those of the block, given below its port table.
+
 `dawn-gyrator size SPEC` sizes the cell from the spec file and writes its design file, the model's prediction of the port and the simulated Q window of every corner into `build/dai/`. M1 and M3 take four 2/0.5 µm fingers per side and M2 takes M1's unit and count, so that `tail` stays at least 4 UT above ground at every corner and IL code. The MiM is sized for the L target alone, and IL is the least current whose modelled window holds the window budget, or failing that the one whose modelled window is widest within the current and overdrive budgets. The top code sits in the middle of the Q window that the corners share, after the spread of 30 mismatch samples of the extracted block through its own bias, references and DACs at the two binding corners, which `dawn-gyrator samples --block` draws and `specs/dai.samples.toml` holds. It lies on the step of 0.01, as the trim cell sets it by whole units of its trim diode. The window budget takes 2.5 σ of each edge and 0.6 of a code step off that window, and a sizing that leaves nothing is refused unless `--accept-window-miss` asks for the design to be written with the budget marked as missed. The first chip's core misses it, so `make signoff` sizes with that flag (section *Benches and results*). The note *Sizing dai_core from the spec file* gives the rules, the budgets it checks and its results. `specs/dai_core.design.toml` is the committed copy of the sized file, which signoff's `rebuilt` check holds equal to it. A spec that no sizing can meet is refused by the model before the first simulation, with the budget and its figure. `dawn-gyrator build SPEC` takes the sized file and renders the schematic and the benches with Jinja2 and writes the Magic Tcl that places every device with the kit's generators, then runs Magic to write the GDS. `dawn-gyrator check SPEC` only reads the spec and design files. A spec that names another kit than sky130A, or a missing, garbled or impossible field, is refused with a message that names the field.
 
 ## The cell dai_bias
@@ -51,6 +53,15 @@ The same build command writes its layout to `build/dai_bias/dai_bias.gds`, and `
 | 5 to 8 | `qcode0` to `qcode3` | IQ code, the top r at 15 and one step lower for each code below |
 | 9 | `vdd` | 1.8 V supply |
 | 10 | `vss` | ground |
+
+Every figure of the port is a small-signal one, for an open port driven by a small AC current. A chip that takes the block as its inductive load must keep to these conditions.
+
+- The port takes no DC current. It is AC-coupled to what it loads and sits at its own DC level, because even a small DC current moves M1's current off IL, and the Q window with it, and can make the port unstable or latch it.
+- A larger signal latches the cross-coupled pair for as long as it lasts.
+- A change of the IL code while the block runs can leave the port latched until the replica loop settles.
+- A qcode trimmed at one temperature can leave a chip unstable at another.
+
+Two sign-off benches and one design command are described here with the block.
 
 - `supply` ramps the supply from zero with lcode 3 and qcode 15 on the pins and prints the mean supply current over the last 50 µs of 300 µs as `i_total_ua`.
 - `startup` takes the running block's supply current and its core's state, V(n2a) − V(n2b) and V(inp), from a plain operating point, then ramps the supply from zero over 10 µs and over 1 ms with no nodeset or initial condition. Its post script, `python3 -m dawn_gyrator.startup`, fails the run when the core's state at the end of a ramp lies more than 10 mV from the running block's, since a core latched with one side of M1 off draws the same current. Otherwise it prints `t_settle_us` and `i_final_ratio` for each ramp.
@@ -141,7 +152,7 @@ The table gives the least and greatest figure over the fifteen corners on the ex
 | `dai_core.area_um2` | | 10904 | |
 | `dai.area_um2` | area, at most 10000 µm² | 28658 | |
 
-Rows re_zin_min_mc and area and the stretch rows l_sigma and l_iq_shift are missed and listed in `signoff/pending`. Row q_peak_mc, met in S10, missed on one sample with Q = 9.976 in CI's run at 0f69316, whose R2 segments are 0.01 µm shorter, so it is listed too. Five of the 30 samples are unstable at the top code, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. At ss −40 °C and lcode 3 one setting, qcode 12, gave an L of 22 µH against about 155 µH at its neighbours, which the zin judge passes and which spoils l_iq_shift. The block grew by 1044 µm² when the bias mirror's units went from 4 to 8 µm. Before R2 was added (run S6 of the trim note) the block drew up to 21.66 µA, its least self-resonance was 22.68 MHz, the fit error reached 22.36%, one sample stayed under Q = 10 and L sigma/mean was 0.176. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
+Rows re_zin_min_mc and area and the stretch rows l_sigma and l_iq_shift are missed and listed in `signoff/pending`. Row total_current is met in ngspice, which holds R1 of the bias flat over temperature, and missed with R1's stated coefficient at 125 °C, up to 20.46 µA at fs 125 °C by the bias note's figure from runs S10 and T3. Signoff's row passes on ngspice's figures, so the miss is listed under `unbuilt:dai:ptat_bias`. Row q_peak_mc, met in S10, missed on one sample with Q = 9.976 in CI's run at 0f69316, whose R2 segments are 0.01 µm shorter, so it is listed too. Five of the 30 samples are unstable at the top code, since the references of one unit spread the window's edges 1.4 to 2.3 times as wide as the core's testbench did and the window budget is missed by 0.0913. At ss −40 °C and lcode 3 one setting, qcode 12, gave an L of 22 µH against about 155 µH at its neighbours, which the zin judge passes and which spoils l_iq_shift. The block grew by 1044 µm² when the bias mirror's units went from 4 to 8 µm. Before R2 was added (run S6 of the trim note) the block drew up to 21.66 µA, its least self-resonance was 22.68 MHz, the fit error reached 22.36%, one sample stayed under Q = 10 and L sigma/mean was 0.176. The sizing step places the top code from the simulated window of every corner and IL code on the core's testbench and the spread of 30 samples of the extracted block through its own trim at the binding corners (note *Sizing dai_core from the spec file*). The window study, *The Q window of dai_core under corners and mismatch*, gives the window per corner and per sample at five corners, where the spread comes from, and the attempts at closing row q_peak_mc on the core's testbench, run R10 there. Its runs use these commands.
 
 | command | does |
 |---|---|
